@@ -1,0 +1,30 @@
+# Midrac: build the cosimulated logic, convert at typical, run the tests and the sign-off.
+#   make convert   the whole converter on transistors at the typical corner: codes and errors
+#   make test      pytest, then `signoff run` on each configuration in signoff/
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+# Every configuration in signoff/ but the locked limits it includes.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all convert test pytest signoff clean
+all: logic
+
+include mk/logic.mk
+
+convert: logic
+	signoff sim signoff/midrac.toml convert --corner tt
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@rc=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; signoff run $$c || rc=$$?; \
+	done; exit $$rc
+
+clean:
+	rm -rf build

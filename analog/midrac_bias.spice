@@ -1,0 +1,95 @@
+* midrac_bias: bias generator of Midrac, from the external 10 uA reference current IREF.
+* IREF is sunk in the NMOS diode MNR0; NMOS mirrors pull the PMOS wide-swing cascode reference
+* (VBP, VBPCC), from which every sourced current is copied. No self-biased loop.
+*
+* Ports (in order):
+*   IREF  in   10 uA pushed into the pin (bench: source with 10 Mohm // 2 pF); the pin sits at
+*              the diode's ~0.68 V
+*   VBP   out  PMOS current-source gate: 10 uA in the unit W/L = 5/0.5 at Vsd ~0.25 V
+*              (op-amp tail, loads and CMFB branch; IBH, IBL, VCMI branch here)
+*   VBPC  out  op-amp first-stage PMOS cascode gate, 0.4 x V(VD) ~0.27 V
+*   VBNC  out  op-amp first-stage NMOS cascode gate, ~1.1 V
+*   VCMB  out  CMFB control bias level: Vgs of a replica of the op-amp's MNC at its current
+*   VCMI  out  op-amp input common mode, 0.6 x V(VD) ~0.40 V (+-5 % over corners), 4 pF MIM
+*              decoupling, 67 kohm source resistance
+*   IBH   out  10 uA sourced (PMOS cascode), compliance 0.3-1.2 V at VDD = 1.62 V
+*   IBL   out  10 uA sourced, as IBH
+*   VDD   supply 1.62-1.98 V
+*   VSS   ground
+* Within 10 % over corners (fixed IREF): every current copied from VBP (IBH, IBL 9.6-10.0 uA;
+* the op-amp's currents within +-6 %); VCMI within +-5 %.
+* Supply current ~61 uA (IREF's own 10 uA not included): reference 10 + VBPCC 5 + IBH/IBL 20 +
+* VCMI branch 10 + VBNC 5 + VCMB 10.
+* Devices are unit cells (nf = 1) repeated with m/mult, so that mirrors scale exactly;
+* junction areas per unit: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
+.subckt midrac_bias IREF VBP VBPC VBNC VCMB VCMI IBH IBL VDD VSS
+
+*---- NMOS reference: L = 2 for mirror accuracy at the different drain voltages -----------
+XMNR0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
+* 10 uA into the PMOS reference
+XMNR1 VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
+* 5 uA into the VBPCC diode (one finger of the reference)
+XMNR2 VBPCC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+*---- PMOS wide-swing cascode reference --------------------------------------------------
+* MPB: diode with a high current density, Vsg = Vsg(cascode) + ~0.25 V, so the current sources
+* below the cascodes sit at Vsd 0.23-0.26 V, just above their Vdsat
+XMPB VBPCC VBPCC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* reference source: the unit of every PMOS current source (1 uA/sq, Vdsat ~0.17 V)
+XMPR RS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* reference cascode at 0.25 uA/sq (Vdsat ~0.1 V) for 1.2 V compliance at 1.62 V
+XMPRC VBP VBPCC RS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+
+*---- comparator bias currents IBH, IBL: copies of the reference and its cascode ----------
+XMPH HS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPHC IBH VBPCC HS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMPL LS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPLC IBL VBPCC LS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+
+*---- VCMI = 0.6 x V(VD): NMOS diode MNV like MNR0 (0.65-0.71 V over corners), divided
+* by res_high_po units (ratio of like units: no sheet-resistance corner), 4 pF decoupling
+XMPV VS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPVC VD VBPCC VS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMNV VD VD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
+* divider: 10 units of ~28 kohm (w = 0.35, l = 27), 2.4 uA: VCMI at 6/10, VBPC at 4/10 of V(VD);
+* source resistance 67 kohm at either tap
+XRV1 VD RV1 VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV2 RV1 RV2 VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV3 RV2 RV3 VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV4 RV3 VCMI VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV5 VCMI RV5 VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV6 RV5 VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV7 VBPC RV7 VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV8 RV7 RV8 VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV9 RV8 RV9 VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV10 RV9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27
+* VBPC = 0.4 x V(VD), the tap two units below VCMI (no current of its own): 0.26-0.28 V over
+* the corners, which centres the op-amp's first-stage PMOS pair and cascode in saturation at the
+* critical corner, ss_hot (0.27 V wanted there)
+* 4 pF decoupling (45 x 45 um): holds VCMI against the MDAC's top-plate charge dumps
+* (tau = 270 ns; a 2 fC dump moves it 0.5 mV); bottom plate on VSS
+XCV VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+*---- VBNC: 5 uA into a long NMOS diode at high density: Vgs(cascode) + ~0.25 V, which leaves the
+* op-amp's sinks 0.19-0.29 V and its cascodes >= 0.26 V over the corners
+XMPN VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNB VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+*---- VCMB: replica of the op-amp's MNC (W/L = 1.6/0.5) at one reference unit (11 uA at Vsd ~1 V),
+* the current MNC carries at balance with the op-amp's 21-unit tail: output CM 0.795-0.803 V
+XMPC VCMB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNCB VCMB VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
+*---- decoupling of the bias lines (MIM, bottom plate on the supply it refers to) ----------
+* VBP: 2 pF keeps the gate line of the op-amp's PMOS sources quiet against the outputs'
+* Cgd coupling (the line's own impedance is ~10 kohm)
+XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCBPC VBPC VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCBNC VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* VCMB: 0.5 pF takes the CMFB refresh capacitors' charge each phase
+XCCMB VCMB VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+*---- wire loads (no layout yet) -----------------------------------------------------------
+Cw_ibh IBH VSS 10f ; wire load estimate
+Cw_ibl IBL VSS 10f ; wire load estimate
+.ends midrac_bias

@@ -1,0 +1,170 @@
+* midrac_clkgen: non-overlapping clock generator of the Midrac cyclic ADC (SKY130, 1.62-1.98 V)
+*
+* CLK buffer, an RC delay line of ~4.1 ns (tt), a cross-coupled NOR pair that opens each phase only
+* after the other has fallen at its switch gates (non-overlap), and per-line drivers with complements.
+* Phase 1 = CLK high, phase 2 = CLK low, each ended ~4.5 ns after its CLK edge:
+*   P1C falls 0.3-1 ns after CLK falls (comparator strobe, from the undelayed clock);
+*   P1E falls with the delayed clock, 3-6 ns after P1C; P1, P3, P1I fall 0.2-0.6 ns after P1E;
+*   P2 rises 0.5-1.5 ns after P1 falls; P2 falls ~4.5 ns after CLK rises; the P1 family rises
+*   0.5-1.5 ns after P2 falls (P1C with it, as an AND of the clock and the early phase).
+* FIRST is re-latched in a latch transparent only while P2 is high (FIRST_L), so P3 = P1.FIRST_L
+* and P1I = P1.notFIRST_L never glitch in phase 1 (review R2).
+* Start-up: with CLK low at the operating point (benches start at CLK's rising edge) P2 is high,
+* the latch is transparent and FIRST_L follows FIRST: the latch starts defined. The NOR pair is
+* defined for either CLK level.
+*
+* Ports (in order)
+*   CLK   in   0-VDD clock pin, 20 MHz 50 %, driven through 50 ohm with 1 ns edges
+*   FIRST in   from the logic through a kit cell, 0-VDD; high from the CLK fall that starts cycle 5's
+*              phase 2 to the one that starts cycle 1's; changes ~1 ns after CLK falls
+*   CLKO  out  buffered CLK for the logic boundary (kit-cell input, ~10 fF), 0.3 ns after CLK at tt
+*   P1  P1B    out  phase 1 and complement (MDAC C1 bottom-plate TGs, C3 hold switch), 250 fF each
+*   P1E P1EB   out  early phase 1 (top plates to VCMI), 120 fF each
+*   P1C P1CB   out  comparator sampling phase, falls at the strobe, 60 fF each
+*   P2  P2B    out  phase 2 and complement (flip-around, top plates to X, DAC selects), 250 fF each
+*   P3  P3B    out  P1.FIRST_L: input sampling and op-amp reset in cycle 1, 150 fF each
+*   P1I P1IB   out  P1.notFIRST_L: residue sampling in cycles 2-5, 100 fF each
+*   VDD VSS    supply
+* Levels: every output swings VSS-VDD with <= 0.3 ns 10-90 % edges into the loads above.
+* benches/clkgen_edges.sp, schematic, tt / ss_hot / ss_cold / ff_cold: gap 0.83 / 1.21 / 1.25 /
+* 0.58 ns (min), lead P1C -> P1E 4.31 / 5.83 / 5.62 / 3.16 ns, P1E -> P1 0.33 / 0.48 / 0.49 /
+* 0.22 ns (min), edges <= 0.26 ns, phases >= 22.99 ns, supply 92 / 90 / 88 / 93 uA at 20 MHz
+* (58 uA of it at tt charges the line loads).
+*
+* Gate primitives (static CMOS, kit devices only). Widths in um; junctions of a single finger:
+* ad = as = 0.29 W, pd = ps = 2 (W + 0.29). All L = 0.15 um (minimum: speed) unless stated.
+
+.subckt midrac_clkgen_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends midrac_clkgen_inv
+
+* Detector inverter on the RC nodes: low-Vt devices keep overdrive at the trip point at ss_cold
+* (there Vtn + |Vtp| of the 1.8 V devices is ~VDD, and a slow ramp would add ~0.7 ns of lag).
+.subckt midrac_clkgen_invlvt A Y VDD VSS wn=0.42 wp=1
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends midrac_clkgen_invlvt
+
+* NAND2: A next to the output, B next to VSS (B is the static or tied input where one is).
+.subckt midrac_clkgen_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XMNA Y A NS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends midrac_clkgen_nand2
+
+* NOR2: A next to the output, B next to VDD.
+.subckt midrac_clkgen_nor2 A B Y VDD VSS wn=0.42 wp=1.68
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA Y A PS VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB PS B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends midrac_clkgen_nor2
+
+* Line driver: from N (low while the phase is active) to the true line P (three stages,
+* taper ~3.3) and to the complement PB (two stages; the first stage is made small so that the
+* two paths have the same delay and P and PB cross within ~0.15 ns).
+* Sizes per line scale with its load: last stage wn = 2.8 um, wp = 8.8 um per 100 fF
+* (ss: 10-90 % edge ~0.25 ns; wp/wn ~3 balances rise and fall at ss_cold).
+.subckt midrac_clkgen_drv N P PB VDD VSS wn3=2.8 wp3=8.8 kj=7.6
+XI1 N  A1 VDD VSS midrac_clkgen_inv wn={max(wn3/11,0.42)} wp={max(wp3/11,0.42)}
+XI2 A1 A2 VDD VSS midrac_clkgen_inv wn={max(wn3/3.3,0.42)} wp={max(wp3/3.3,0.42)}
+XI3 A2 P  VDD VSS midrac_clkgen_inv wn={wn3} wp={wp3}
+XJ1 N  B1 VDD VSS midrac_clkgen_inv wn={max(wn3/kj,0.42)} wp={max(wp3/kj,0.42)}
+XJ2 B1 PB VDD VSS midrac_clkgen_inv wn={wn3} wp={wp3}
+.ends midrac_clkgen_drv
+
+.subckt midrac_clkgen CLK FIRST CLKO P1 P1B P1E P1EB P1C P1CB P2 P2B P3 P3B P1I P1IB VDD VSS
+
+* ---- CLK input buffer: pin through 50 ohm; small first stage keeps the pin load ~3 fF
+XIB1 CLK CB  VDD VSS midrac_clkgen_inv wn=0.6 wp=1.5  ; trip ~VDD/2 (wp/wn 2.5)
+XIB2 CB  C   VDD VSS midrac_clkgen_inv wn=1.5 wp=3.6  ; drives the delay line, P1C gate, CLKO
+Cw_c C VSS 5f ; wire load estimate
+* CLKO to the logic boundary (0.3 ns after the CLK pin at tt)
+XO1 C  CO1  VDD VSS midrac_clkgen_inv wn=0.5 wp=1.2
+XO2 CO1 CLKO VDD VSS midrac_clkgen_inv wn=1 wp=2.5    ; ~10 fF kit-cell input and wire, ~0.1 ns edge
+
+* ---- Delay line, 4.1 ns at tt (DA to CDB; 3.0 ns ff_cold, 5.5 ns ss_hot): it sets the lead
+* P1C -> P1E (3-6 ns) and P2's fall after CLK rises (~4.5 ns). Two RC sections with an odd number
+* of inversions between them, so that each clock edge sees one rising and one falling RC crossing
+* and the sum tau*(ln(1/x) + ln(1/(1-x))) hardly moves with the detector's trip x (1.39 tau at
+* x = 0.5, 1.43 tau at 0.4). tau = 23 kohm x 105 fF = 2.4 ns; the kit's corners move R and C
+* together (ss +25 %, ff -22 %), gates move ~2.3x, so the delay is mostly RC.
+XD0 C  DA  VDD VSS midrac_clkgen_inv wn=1 wp=2.5      ; Ron ~2 kohm << 23 kohm
+XR1 DA RC1 VSS sky130_fd_pr__res_high_po w=0.35 l=22.5  ; ~23 kohm (0.97 kohm/um at w = 0.35 um, 0.7 kohm head)
+XC1 RC1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7        ; ~100 fF, bottom plate (met3) on VSS
+XD1 RC1 DB VDD VSS midrac_clkgen_invlvt wn=0.42 wp=1  ; detector: small, limits crowbar on the slow ramp
+XD1B DB DBB VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84
+XD1C DBB DC VDD VSS midrac_clkgen_inv wn=1 wp=2.5     ; drives the second section, Ron << R
+XR2 DC RC2 VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XC2 RC2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XD2 RC2 D2O VDD VSS midrac_clkgen_invlvt wn=0.42 wp=1 ; detector, same load as XD1 (one minimum inverter)
+XD2B D2O D2OB VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84
+XD2C D2OB CDB VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 ; CDB = delayed clock, inverted
+XD3 CDB CD  VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84
+Cw_cd CD VSS 3f ; wire load estimate
+Cw_cdb CDB VSS 3f ; wire load estimate
+
+* ---- Cross-coupled non-overlap pair, fed back from the loaded P1 and P2 lines
+* X1 high: phase 1 allowed (delayed clock high and P2 low at its switch gates)
+* Y2 high: phase 2 allowed (delayed clock low and P1 low at its switch gates)
+* Feedback delays set the two gaps (0.58 ns at ff_cold, 1.3 ns at ss_cold; window 0.5-1.5 ns):
+* four inverters, L = 0.3-0.5 um, each way (a gap spreads ~2.2x over the corners).
+XF2A P2  F2A VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.5
+XF2B F2A F2B VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.3
+XF2C F2B F2C VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.3
+XF2D F2C P2D VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.3
+XF1A P1  F1A VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.5
+XF1B F1A F1B VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.5
+XF1C F1B F1C VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.5
+XF1D F1C P1D VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.3
+XN1 CDB P2D X1 VDD VSS midrac_clkgen_nor2 wn=0.42 wp=1.68 ; minimum: drives one inverter
+XN2 CD  P1D Y2 VDD VSS midrac_clkgen_nor2 wn=0.42 wp=1.68 ; series PMOS 4x the NMOS
+Cw_p1fb P1 VSS 3f ; wire load estimate
+Cw_p2fb P2 VSS 3f ; wire load estimate
+
+* ---- Phase 1 family
+XX1B X1 X1B VDD VSS midrac_clkgen_inv wn=0.84 wp=1.68   ; drives two NANDs and the tail delay
+* tail delay: P1, P3, P1I fall 0.22 ns (ff_cold) to 0.54 ns (ss_cold) after P1E; long L sets it
+XT1 X1B T1 VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84
+XT2 T1  T2 VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.5
+XT3 T2  T3 VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.4
+XT4 T3 X1D VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84
+* X1L = X1 or X1D: rises with X1, falls with X1D. X1E = X1 through a matched gate.
+XGL X1B X1D X1L VDD VSS midrac_clkgen_nand2 wn=1.2 wp=1.2 ; fans out to three line gates
+XGE X1B VDD X1E VDD VSS midrac_clkgen_nand2 wn=1.2 wp=1.2 ; same gate as XGL, B tied high
+Cw_x1l X1L VSS 3f ; wire load estimate
+Cw_x1e X1E VSS 3f ; wire load estimate
+* line gates: every line passes one NAND2 so all rise together
+XG1 X1L VDD     N1  VDD VSS midrac_clkgen_nand2 wn=1.2 wp=1.2   ; larger: the 250 fF driver's first stages
+XG3 X1L FIRSTL  N3  VDD VSS midrac_clkgen_nand2 wn=0.84 wp=0.84 ; FIRST_L static through phase 1
+XGI X1L FIRSTLB NI  VDD VSS midrac_clkgen_nand2 wn=0.84 wp=0.84
+XGE2 X1E VDD    NE  VDD VSS midrac_clkgen_nand2 wn=0.84 wp=0.84
+XGC X1E C       NC  VDD VSS midrac_clkgen_nand2 wn=0.84 wp=0.84   ; falls with the undelayed clock
+XDR1 N1 P1  P1B  VDD VSS midrac_clkgen_drv wn3=7   wp3=22   ; 250 fF
+XDR3 N3 P3  P3B  VDD VSS midrac_clkgen_drv wn3=4.2 wp3=13.2 ; 150 fF
+XDRI NI P1I P1IB VDD VSS midrac_clkgen_drv wn3=2.8 wp3=8.8  ; 100 fF
+XDRE NE P1E P1EB VDD VSS midrac_clkgen_drv wn3=3.4 wp3=10.6 ; 120 fF
+XDRC NC P1C P1CB VDD VSS midrac_clkgen_drv wn3=1.7 wp3=5.3  ; 60 fF
+
+* ---- Phase 2
+XY2B Y2 N2 VDD VSS midrac_clkgen_inv wn=0.84 wp=1.68 ; drives the 250 fF driver's first stages
+XDR2 N2 P2 P2B VDD VSS midrac_clkgen_drv wn3=7 wp3=22      ; 250 fF
+
+* ---- FIRST_L latch, transparent while P2 is high, holds through phase 1
+XLTN FIRST P2  LS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; input TG
+XLTP FIRST P2B LS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLI1 LS LSB VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84  ; minimum: static in phase 1
+* keeper: clocked inverter LSB -> LS, on only while P2 is low, so it never fights the input TG;
+* L = 0.3 on its data devices keeps it slower than the TG hand-over at the P2 edges
+XLKP1 LKP LSB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLKP2 LS  P2  LKP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLKN2 LS  P2B LKN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLKN1 LKN LSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLI2 LSB FIRSTL  VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84
+XLI3 FIRSTL FIRSTLB VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84
+Cw_fl FIRSTL VSS 2f ; wire load estimate
+Cw_flb FIRSTLB VSS 2f ; wire load estimate
+
+.ends midrac_clkgen

@@ -1,0 +1,109 @@
+* midrac_opamp: two-stage fully differential op-amp of the Midrac MDAC.
+* First stage: PMOS-input (lvt) telescopic cascode with NMOS cascode sinks; second stage: NMOS
+* common source with PMOS current-source loads; cascode Miller (Ahuja) compensation from each
+* output to the source of the NMOS cascode (low-impedance node) of the branch that drives it.
+* Common mode: the switched-capacitor CMFB (midrac_cmfb) drives CMC; CMC sets the first-stage
+* sinks through an inverting, statically biased branch (fixed PMOS current split between MNC,
+* gate CMC, and the diode MND that sets the sink gate VBN1). One loop thus sets both stages:
+* output CM up -> CMC up -> VBN1 down -> sinks weaker -> GP/GN up -> outputs down.
+* Reset: RST high shorts OUTP-OUTN and GP-GN with transmission gates, so the differential output
+* goes to zero and no internal node saturates; the CM loop keeps running through reset.
+*
+* Ports (in order):
+*   INP   in   P-half input (the MDAC's XP), CM = VCMI ~0.40 V; OUTP moves opposite to INP
+*   INN   in   N-half input (XN): OUTP - OUTN = -A0 * (INP - INN)
+*   OUTP  out  P-half output, CM 0.80 V, 0.4-1.2 V
+*   OUTN  out  N-half output
+*   CMC   in   CMFB control (from midrac_cmfb), ~VCMB + (output CM - 0.8 V)
+*   RST   in   reset, active high (P3), 0/VDD
+*   RSTB  in   complement of RST (P3B)
+*   VBP   in   PMOS current-source gate (midrac_bias; 10 uA in W/L = 5/0.5 reference)
+*   VBPC  in   first-stage PMOS cascode gate (midrac_bias; ~0.27 V)
+*   VBNC  in   first-stage NMOS cascode gate (midrac_bias; ~1.1 V)
+*   VDD   supply 1.62-1.98 V
+*   VSS   ground
+* Current (tt): tail 0.22 mA, second stage 2 x 0.28 mA, CMFB branch 44 uA: 0.83 mA
+* (0.79-0.87 mA over the corners, for a fixed IREF).
+* Devices are unit cells (nf = 1) repeated with m/mult, so that mirrors and pairs scale exactly;
+* junction areas per unit: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
+.subckt midrac_opamp INP INN OUTP OUTN CMC RST RSTB VBP VBPC VBNC VDD VSS
+
+*---- first stage -------------------------------------------------------------------------
+* tail: 21 units of the 10 uA bias reference (W/L = 5/0.5, the same unit): 0.22 mA at tt; the
+* 21st unit balances MNC at the current of its VCMB replica (output CM on 0.8 V within mV);
+* Vsd 0.33 V at ss_cold 1.62 V against Vdsat 0.15 V (no room for a cascode)
+XMPT S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=21 m=21
+* input pair, lvt for headroom (a 1.8 V pfet's Vsg ~1.25 V at ss_cold would put S above VDD);
+* body on VDD: the body effect lifts S by ~0.1 V, room the cascode needs at tt/ff where the
+* lvt Vt is low, and it costs the tail only at ss_cold, where Vt is high anyway;
+* L = 0.5: the PMOS side's ro sets the first-stage gain (L = 0.35 lost 7 dB);
+* W = 10 x 5 um: gm 1.0 mS at 0.1 mA (0.85 mS at ss_hot), Cgg 0.1 pF (part of X's load)
+XMP1 DN INP S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10
+XMP2 DP INN S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10
+* PMOS cascodes, lvt (their gate VBPC ~0.27 V; a 1.8 V pfet would need a negative gate);
+* body on own source (no body effect); W = 30 x 5 um (0.7 uA/um) for Vdsat 0.13-0.14 V in
+* the ~0.53 V that S - GN leaves for input and cascode at ss_hot; L = 0.5 for ro
+XMP3 GN VBPC DN DN sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=30 m=30
+XMP4 GP VBPC DP DP sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=30 m=30
+* NMOS cascodes: gm 1.1-1.6 mS keeps the Ahuja node KN/KP low-impedance (pole > 2 GHz)
+XMN3 GN VBNC KN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
+XMN4 GP VBNC KP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
+* sinks: 0.1 mA each, 10 units of MND/MNC's 1.6/0.5 (ratio 10:3 to MND); Vdsat 0.12-0.18 V
+* with Vds 0.19-0.29 V set by VBNC; L = 1 would halve their share of the offset (~2 mV of
+* ~4 mV, 1 sigma) but moved the VBN1 pole down to 52 deg of CM margin (ff_cold, phase 1)
+XMN1 KN VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=10 m=10
+XMN2 KP VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=10 m=10
+
+*---- CMFB inverting branch ---------------------------------------------------------------
+* fixed 4 units of the PMOS reference (44 uA at tt) split between MNC (12 uA, gate CMC) and
+* the diode MND (32 uA, sets VBN1 for the sinks). CM gain into each first-stage node:
+* gm(MNC) x 10/3 ~0.42 mS, 0.4 x the input pair's gm, so the CM loop crosses below the DM
+* loop (CM 57-98 MHz against DM 84-150 MHz); the VBN1 pole gm(MND)/C(VBN1) ~0.33 mS / 0.12 pF
+* ~440 MHz stays above it. MNC = the unit 1.6/0.5 at ~1.5 uA/um, the level VCMB replicates.
+XMPM VBN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMNC VBN1 CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+* MND's drain is held by its own cascode MNDC (gate VBNC, W 3 um = 0.3 x the sinks' cascode,
+* the same density) at the sinks' drain level, so the 10:3 ratio holds without channel-length
+* error (an uncascoded MND, at Vds = Vgs, left the output CM 18 mV low)
+XMNDC VBN1 VBNC KD VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMND KD VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=3 m=3
+
+*---- second stage ------------------------------------------------------------------------
+* NMOS common source, lvt, W/L = 34 x 5 / 0.35 at 1.7 uA/um: Vgs 0.56 V (0.62 V ss_cold) is
+* the first-stage output level GN/GP, low enough to leave both first-stage PMOS saturated;
+* gm 4.7-6.6 mS; L = 0.35 (not 0.25) for ro: +4 dB of A0 at the swing ends
+XMN5 OUTN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=34 m=34
+XMN6 OUTP GP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=34 m=34
+* loads: 26 units of the reference (0.28 mA: their Vsd ~1 V against the reference's 0.3 V adds
+* ~9 %); Vdsat 0.15-0.19 V, in saturation up to OUT = 1.2 V at 1.62 V
+XMP5 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
+XMP6 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
+
+*---- Ahuja compensation ------------------------------------------------------------------
+* Cc = 16 x 16 um (0.52 pF): GBW 200 MHz at tt, 159 MHz at ss_hot with the phase-2 load, so
+* that the loop crosses at >= 66 MHz there (84 MHz); bottom plate (substrate parasitic) on the
+* output, which is driven, not on the cascode node
+XCCN KN OUTN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCP KP OUTP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+*---- reset (P3): short outputs and first-stage outputs --------------------------------
+* output TG: <= 1 kohm over 0.4-1.2 V at ss_cold 1.62 V (lvt Vt + |Vt| leave mid-rail weakest);
+* it discharges a 0.8 V differential output within the 24 ns of P3 (tau ~ 1 kohm x 1.3 pF / 2)
+XMRON OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMROP OUTP RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* first-stage TG: GP/GN sit at ~0.6 V, where the NMOS half conducts well
+XMRGN GP RST GN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRGP GP RSTB GN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+*---- wire loads (no layout yet) -----------------------------------------------------------
+Cw_s S VSS 10f ; wire load estimate
+Cw_dn DN VSS 5f ; wire load estimate
+Cw_dp DP VSS 5f ; wire load estimate
+Cw_gn GN VSS 10f ; wire load estimate
+Cw_gp GP VSS 10f ; wire load estimate
+Cw_kn KN VSS 5f ; wire load estimate
+Cw_kp KP VSS 5f ; wire load estimate
+Cw_vbn1 VBN1 VSS 10f ; wire load estimate
+Cw_outp OUTP VSS 20f ; wire load estimate
+Cw_outn OUTN VSS 20f ; wire load estimate
+.ends midrac_opamp

@@ -1,0 +1,58 @@
+Midrac bias generator: output levels, supply current, IBH/IBL over their compliance range
+*
+* IREF = 10 uA through 10 Mohm // 2 pF; IBH and IBL are sunk by voltage sources swept over
+* 0.3-1.2 V (the comparators' diode range); the op-amp gates load the other outputs only with
+* capacitance, so they are left open here (their decoupling is inside the cell).
+* Figures: the levels at IBH = IBL = 0.8 V, the supply current, and the least and greatest
+* IBH/IBL over 0.3-1.2 V.
+
+*==== Include ===============================================================================
+* (models, temperature and the cell midrac_bias come from signoff)
+
+*==== Options ===============================================================================
+
+*==== Parameters ============================================================================
+.param vout=0.8
+
+*==== Force =================================================================================
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 1
+IIREF 0 iref 10u
+RIREF iref 0 10meg
+CIREF iref 0 2p
+VH ibh 0 {vout}
+VL ibl 0 {vout}
+
+*==== DUT ===================================================================================
+XBIAS iref vbp vbpc vbnc vcmb vcmi ibh ibl vdd 0 midrac_bias
+
+*==== Measures ==============================================================================
+* (in the control block)
+
+*==== Probe =================================================================================
+.save v(iref) v(vbp) v(vbpc) v(vbnc) v(vcmb) v(vcmi) v(vdd) i(vsup) i(vh) i(vl)
+
+*==== control ===============================================================================
+.control
+set num_threads=1
+op
+let iref_v = v(iref)
+let vbp_v = v(vbp)
+let vbp_from_vdd_v = v(vdd) - v(vbp)
+let vbpc_v = v(vbpc)
+let vbnc_v = v(vbnc)
+let vcmb_v = v(vcmb)
+let vcmi_v = v(vcmi)
+let ibh_ua = 1e6*i(vh)
+let ibl_ua = 1e6*i(vl)
+let idd_bias_ua = -1e6*i(vsup)
+print iref_v vbp_v vbp_from_vdd_v vbpc_v vbnc_v vcmb_v vcmi_v ibh_ua ibl_ua idd_bias_ua
+* compliance: IBH swept 0.3-1.2 V with IBL at the same level
+dc VH 0.3 1.2 0.05 VL 0.3 1.2 0.9
+let ih = 1e6*i(vh)
+let ibh_min_ua = vecmin(ih)
+let ibh_max_ua = vecmax(ih)
+print ibh_min_ua ibh_max_ua
+.endc
+
+.end

@@ -1,0 +1,75 @@
+* convert: the whole Midrac converter on transistors, 16 DC inputs over the range at 4 MS/s
+* Sequencer and corrector cosimulated (d_cosim, Icarus). Prints power_mw here and, through
+* midrac.convert (post), each input, code and error, and max_err_lsb.
+
+*** Include: the levels above the leaf cells (signoff supplies the leaf cells and the models)
+.include $ROOT/analog/midrac_core.spice
+.include $ROOT/analog/midrac_subadc.spice
+.include $ROOT/analog/midrac_clkgen.spice
+.include $ROOT/analog/midrac_logic_if.spice
+.include $ROOT/analog/midrac.spice
+
+*** Options
+.option method=gear
+
+*** Parameters
+.param vdd=1.8 vdd0={vdd} tramp=1n
+.param tclk=50n tdel=5n
+* RST_N: released 10 ns after the 7th rising edge (supply and bias settled from the operating
+* point); the first whole conversion samples (P3) in the clock-high phase starting 8 periods in.
+.param trst={tdel+6*tclk+10n}
+* inputs: conversion k's level is applied 3 periods before its P3 (150 ns to settle)
+.param tconv={5*tclk} tin={tdel+5*tclk}
+.param tstop={tdel+89*tclk+10n} tpow={tdel+8*tclk}
+
+*** Force
+.include $ROOT/benches/common/top_force.spice
+* 16 differential inputs, -0.78 V to +0.78 V in steps of 0.104 V
+VD vd_src 0 pwl(0 -0.7800
++ {tin+1*tconv} -0.7800 {tin+1*tconv+1n} -0.6760
++ {tin+2*tconv} -0.6760 {tin+2*tconv+1n} -0.5720
++ {tin+3*tconv} -0.5720 {tin+3*tconv+1n} -0.4680
++ {tin+4*tconv} -0.4680 {tin+4*tconv+1n} -0.3640
++ {tin+5*tconv} -0.3640 {tin+5*tconv+1n} -0.2600
++ {tin+6*tconv} -0.2600 {tin+6*tconv+1n} -0.1560
++ {tin+7*tconv} -0.1560 {tin+7*tconv+1n} -0.0520
++ {tin+8*tconv} -0.0520 {tin+8*tconv+1n} 0.0520
++ {tin+9*tconv} 0.0520 {tin+9*tconv+1n} 0.1560
++ {tin+10*tconv} 0.1560 {tin+10*tconv+1n} 0.2600
++ {tin+11*tconv} 0.2600 {tin+11*tconv+1n} 0.3640
++ {tin+12*tconv} 0.3640 {tin+12*tconv+1n} 0.4680
++ {tin+13*tconv} 0.4680 {tin+13*tconv+1n} 0.5720
++ {tin+14*tconv} 0.5720 {tin+14*tconv+1n} 0.6760
++ {tin+15*tconv} 0.6760 {tin+15*tconv+1n} 0.7800
++ )
+
+*** Measures (in the control block): mean supply power while converting, from tpow to tstop
+.csparam tstop={tstop}
+.csparam tpow={tpow}
+
+*** Probe: only what is read
+.save v(vinp) v(vinn) v(xdut.p3) v(rst_n) v(dvalid) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
++ v(vsup) vsup#branch
+
+.control
+set num_threads=1
+tran 0.1n $&tstop
+meas tran isup avg i(vsup) from=$&tpow to=$&tstop > /dev/null
+let power_mw = -isup * v(vsup)[length(v(vsup))-1] * 1e3
+print power_mw
+let vind = v(vinp) - v(vinn)
+let p3 = v(xdut.p3)
+let rst_n = v(rst_n)
+let dvalid = v(dvalid)
+let d5 = v(d5)
+let d4 = v(d4)
+let d3 = v(d3)
+let d2 = v(d2)
+let d1 = v(d1)
+let d0 = v(d0)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat vind p3 rst_n dvalid d5 d4 d3 d2 d1 d0 vdd
+.endc
+.end

@@ -1,0 +1,107 @@
+"""Codes of a whole-converter run, read from the table that a conversion deck writes.
+
+The deck writes `convert.dat` (wrdata, one time column) with these columns:
+  vind    differential input at the IP's pins, V
+  p3      the cycle-1 sampling phase (its fall, after P1E's, ends input sampling)
+  rst_n   the reset pin
+  dvalid  and d5 .. d0, the output pins
+  vdd     the IP's supply pin
+and, optionally, outd (differential op-amp output) and p2, to give each conversion's
+cycle-1 residue.
+
+A conversion counts when its sampling instant (a fall of P3) lies after RST_N's release
+and after `after`, and its DVALID pulse ends inside the record; its code is read at the
+middle of that pulse. The input is the differential pin voltage at the sampling instant.
+"""
+
+import argparse
+import os
+import sys
+
+from .codes import decode_word, ideal_code, worst_error, UndefinedLevel
+from .edges import crossings, value_at, last_before
+from .waves import read_table, TableError
+
+BITS = ["d5", "d4", "d3", "d2", "d1", "d0"]
+# DVALID rises on the clock edge that ends cycle 5's phase 2, about 4.4 cycles after the
+# fall of P3; the window below spans 3 to 8 cycles of the slowest clock used (50 ns).
+MIN_LATENCY = 150e-9
+MAX_LATENCY = 400e-9
+
+
+def conversions(tab, after=0.0):
+    """[(sampling time, input V, code, cycle-1 residue V or None)] in time order."""
+    t = tab["time"]
+    vdd = sum(tab["vdd"]) / len(tab["vdd"])
+    half = vdd / 2
+    rel = crossings(t, tab["rst_n"], half, rising=True)
+    if not rel:
+        raise TableError("RST_N is never released in the record")
+    start = max(rel[0], after)
+    samples = crossings(t, tab["p3"], half, rising=False)
+    rises = crossings(t, tab["dvalid"], half, rising=True)
+    falls = crossings(t, tab["dvalid"], half, rising=False)
+    p2_falls = crossings(t, tab["p2"], half, rising=False) if "p2" in tab else []
+    out = []
+    for r in rises:
+        f = next((x for x in falls if x > r), None)
+        if f is None:
+            continue                    # pulse cut off by the end of the record
+        s = last_before(samples, r - MIN_LATENCY)
+        if s is None or s < start or r - s > MAX_LATENCY:
+            continue
+        mid = 0.5 * (r + f)
+        v_mid = value_at(t, tab["vdd"], mid)
+        code = decode_word([value_at(t, tab[b], mid) for b in BITS], v_mid)
+        vin = value_at(t, tab["vind"], s)
+        res = None
+        if p2_falls:
+            e = next((x for x in p2_falls if x > s), None)
+            if e is not None and e < r:
+                res = value_at(t, tab["outd"], e)
+        out.append((s, vin, code, res))
+    return out
+
+
+def report(convs, expect):
+    """Lines 'name = value' for each conversion and the worst error; raises if too few."""
+    if len(convs) < expect:
+        raise TableError(f"{len(convs)} whole conversions in the record, {expect} expected")
+    convs = convs[:expect]
+    codes = [c for _, _, c, _ in convs]
+    ideals = [ideal_code(v) for _, v, _, _ in convs]
+    worst, _ = worst_error(codes, ideals)
+    lines = []
+    for k, ((s, v, c, res), i) in enumerate(zip(convs, ideals)):
+        lines.append(f"vin_{k:02d}_mv = {1e3 * v:.3f}")
+        lines.append(f"code_{k:02d} = {c}")
+        lines.append(f"err_{k:02d}_lsb = {c - i}")
+        if res is not None:
+            lines.append(f"res1_{k:02d}_mv = {1e3 * res:.3f}")
+    lines.append(f"conversions = {len(convs)}")
+    lines.append(f"max_err_lsb = {worst}")
+    return lines
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--inputs", type=int, required=True, help="whole conversions expected")
+    ap.add_argument("--after", type=float, default=0.0, help="count samples after this time, s")
+    ap.add_argument("--table", default="convert.dat")
+    args = ap.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table)
+    names = ["vind", "p3", "rst_n", "dvalid", *BITS, "vdd"]
+    try:
+        header = open(path).readline().split()
+        extra = [n for n in ("outd", "p2") if n in header]
+        tab = read_table(path, names + extra)
+        lines = report(conversions(tab, args.after), args.inputs)
+    except (OSError, TableError, UndefinedLevel, ValueError) as exc:
+        print(f"convert: {exc}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+"""Tables written by the benches with ngspice's wrdata.
+
+The benches set `wr_singlescale` and `wr_vecnames`, so a table is one header line of names
+(the first being time) followed by one row of numbers per time point.
+"""
+
+
+class TableError(ValueError):
+    """A table that cannot be read as the bench promised: fail, never guess."""
+
+
+def read_table(path, names):
+    """Return {name: [values]} for the columns `names` (and 'time') of the table at `path`.
+
+    A missing file raises FileNotFoundError; a missing column, a row of the wrong length,
+    a field that is not a number, or a table with fewer than two rows raises TableError.
+    """
+    with open(path) as f:
+        lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    if not lines:
+        raise TableError(f"{path}: empty table")
+    header = lines[0].split()
+    if header[0] != "time":
+        raise TableError(f"{path}: first column is {header[0]!r}, not time")
+    missing = [n for n in names if n not in header]
+    if missing:
+        raise TableError(f"{path}: no column {', '.join(missing)}")
+    cols = {n: [] for n in header}
+    for lineno, ln in enumerate(lines[1:], start=2):
+        fields = ln.split()
+        if len(fields) != len(header):
+            raise TableError(f"{path}:{lineno}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(x) for x in fields]
+        except ValueError as exc:
+            raise TableError(f"{path}:{lineno}: {exc}") from None
+        for n, v in zip(header, values):
+            cols[n].append(v)
+    if len(cols["time"]) < 2:
+        raise TableError(f"{path}: fewer than two rows")
+    t = cols["time"]
+    if any(b <= a for a, b in zip(t, t[1:])):
+        raise TableError(f"{path}: time does not increase")
+    return {n: cols[n] for n in ["time", *names]}

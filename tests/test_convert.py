@@ -1,0 +1,107 @@
+import pytest
+
+from midrac import convert
+from midrac.codes import UndefinedLevel
+from midrac.waves import TableError
+
+VDD = 1.8
+T = 50e-9          # clock period
+CONV = 5 * T       # one conversion
+
+
+def pulse(t0, t1, edge=0.2e-9):
+    """Breakpoints of a 0 -> VDD -> 0 pulse as (time, value) pairs."""
+    return [(t0, 0.0), (t0 + edge, VDD), (t1, VDD), (t1 + edge, 0.0)]
+
+
+def record(vins, codes, t_rel=100e-9, dout_late=0.0):
+    """A synthetic conversion record: conversion k samples at the fall of P3 and shows
+    its code while DVALID is high, 4.4 cycles later. The input steps half-way through
+    each P3 pulse, so a reader taking the rising edge of P3 gets the previous input."""
+    points = {n: [(0.0, 0.0)] for n in convert.BITS + ["vind", "p3", "dvalid"]}
+    points["rst_n"] = [(0.0, 0.0), (t_rel, 0.0), (t_rel + 0.2e-9, VDD)]
+    t_end = 200e-9 + (len(vins) + 1) * CONV + 100e-9
+    prev_v = 0.0
+    for k, (v, c) in enumerate(zip(vins, codes)):
+        c0 = 200e-9 + k * CONV                       # cycle 1 starts
+        s = c0 + 30e-9                               # P3 falls here
+        points["p3"] += pulse(c0 + 5e-9, s)
+        points["vind"] += [(c0 + 15e-9, prev_v), (c0 + 15.2e-9, v)]
+        prev_v = v
+        r = c0 + CONV                                # DVALID with the next cycle 1
+        points["dvalid"] += pulse(r, r + T)
+        for i, b in enumerate(convert.BITS):
+            bit = (c >> (5 - i)) & 1
+            level = VDD if bit else 0.0
+            points[b] += [(r + dout_late, points[b][-1][1]), (r + dout_late + 0.2e-9, level)]
+    times = sorted({p[0] for pts in points.values() for p in pts} | {t_end})
+    tab = {"time": times}
+    for n, pts in points.items():
+        xs = [p[0] for p in pts]
+        ys = [p[1] for p in pts]
+        col = []
+        for t in times:
+            j = max(i for i, x in enumerate(xs) if x <= t)
+            if j + 1 < len(xs):
+                x0, x1, y0, y1 = xs[j], xs[j + 1], ys[j], ys[j + 1]
+                col.append(y0 + (y1 - y0) * (t - x0) / (x1 - x0) if x1 > x0 else y1)
+            else:
+                col.append(ys[j])
+        tab[n] = col
+    tab["vdd"] = [VDD] * len(times)
+    return tab
+
+
+def write(tab, path):
+    names = list(tab)
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for i in range(len(tab["time"])):
+            f.write(" ".join(f"{tab[n][i]:.9e}" for n in names) + "\n")
+
+
+def test_known_answer_codes_and_worst_error():
+    vins = [-0.4, 0.1, 0.3]                 # ideal codes 15, 35, 43
+    tab = record(vins, [15, 36, 41])        # errors 0, +1, -2
+    convs = convert.conversions(tab)
+    assert [c for _, _, c, _ in convs] == [15, 36, 41]
+    assert [round(v, 6) for _, v, _, _ in convs] == vins   # the falling edge of P3
+    lines = convert.report(convs, 3)
+    assert "max_err_lsb = 2" in lines
+    assert "err_01_lsb = 1" in lines and "err_02_lsb = -2" in lines
+
+
+def test_worst_error_in_both_orders():
+    a = convert.report(convert.conversions(record([0.0, 0.1], [34, 35])), 2)
+    b = convert.report(convert.conversions(record([0.1, 0.0], [35, 34])), 2)
+    assert "max_err_lsb = 3" in a and "max_err_lsb = 3" in b
+
+
+def test_samples_before_reset_release_do_not_count():
+    tab = record([0.0, 0.1], [31, 35], t_rel=300e-9)
+    convs = convert.conversions(tab)
+    assert [c for _, _, c, _ in convs] == [35]
+    with pytest.raises(TableError):
+        convert.report(convs, 2)           # fewer conversions than inputs fails
+
+
+def test_dout_between_thresholds_fails():
+    # DOUT still moving at the middle of DVALID: a level between the thresholds.
+    tab = record([0.0], [31], dout_late=25e-9)
+    with pytest.raises(UndefinedLevel):
+        convert.conversions(tab)
+
+
+def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
+    write(record([0.2, -0.2], [39, 23]), tmp_path / "convert.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert convert.main(["--inputs", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "code_00 = 39" in out and "max_err_lsb = 0" in out
+
+
+def test_main_fails_on_missing_and_garbled(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert convert.main(["--inputs", "1"]) == 1                 # no file
+    (tmp_path / "convert.dat").write_text("time vind\n0 zero\n")
+    assert convert.main(["--inputs", "1"]) == 1                 # garbled
