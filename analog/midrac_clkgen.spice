@@ -31,49 +31,8 @@
 * 0.22 ns (min), edges <= 0.26 ns, phases >= 22.99 ns, supply 92 / 90 / 88 / 93 uA at 20 MHz
 * (58 uA of it at tt charges the line loads).
 *
-* Gate primitives (static CMOS, kit devices only). Widths in um; junctions of a single finger:
-* ad = as = 0.29 W, pd = ps = 2 (W + 0.29). All L = 0.15 um (minimum: speed) unless stated.
-
-.subckt midrac_clkgen_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends midrac_clkgen_inv
-
-* Detector inverter on the RC nodes: low-Vt devices keep overdrive at the trip point at ss_cold
-* (there Vtn + |Vtp| of the 1.8 V devices is ~VDD, and a slow ramp would add ~0.7 ns of lag).
-.subckt midrac_clkgen_invlvt A Y VDD VSS wn=0.42 wp=1
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends midrac_clkgen_invlvt
-
-* NAND2: A next to the output, B next to VSS (B is the static or tied input where one is).
-.subckt midrac_clkgen_nand2 A B Y VDD VSS wn=0.84 wp=0.84
-XMNA Y A NS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends midrac_clkgen_nand2
-
-* NOR2: A next to the output, B next to VDD.
-.subckt midrac_clkgen_nor2 A B Y VDD VSS wn=0.42 wp=1.68
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMPA Y A PS VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMPB PS B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends midrac_clkgen_nor2
-
-* Line driver: from N (low while the phase is active) to the true line P (three stages,
-* taper ~3.3) and to the complement PB (two stages; the first stage is made small so that the
-* two paths have the same delay and P and PB cross within ~0.15 ns).
-* Sizes per line scale with its load: last stage wn = 2.8 um, wp = 8.8 um per 100 fF
-* (ss: 10-90 % edge ~0.25 ns; wp/wn ~3 balances rise and fall at ss_cold).
-.subckt midrac_clkgen_drv N P PB VDD VSS wn3=2.8 wp3=8.8 kj=7.6
-XI1 N  A1 VDD VSS midrac_clkgen_inv wn={max(wn3/11,0.42)} wp={max(wp3/11,0.42)}
-XI2 A1 A2 VDD VSS midrac_clkgen_inv wn={max(wn3/3.3,0.42)} wp={max(wp3/3.3,0.42)}
-XI3 A2 P  VDD VSS midrac_clkgen_inv wn={wn3} wp={wp3}
-XJ1 N  B1 VDD VSS midrac_clkgen_inv wn={max(wn3/kj,0.42)} wp={max(wp3/kj,0.42)}
-XJ2 B1 PB VDD VSS midrac_clkgen_inv wn={wn3} wp={wp3}
-.ends midrac_clkgen_drv
+* Gate primitives and line drivers: midrac_clkgen_inv, _invlvt, _nand2, _nor2 (leaf cells) and
+* midrac_clkgen_drv (a level, .included by the decks before this file).
 
 .subckt midrac_clkgen CLK FIRST CLKO P1 P1B P1E P1EB P1C P1CB P2 P2B P3 P3B P1I P1IB VDD VSS
 

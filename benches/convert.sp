@@ -5,12 +5,13 @@
 *** Include: the levels above the leaf cells (signoff supplies the leaf cells and the models)
 .include $ROOT/analog/midrac_core.spice
 .include $ROOT/analog/midrac_subadc.spice
+.include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice
 .include $ROOT/analog/midrac_logic_if.spice
 .include $ROOT/analog/midrac.spice
 
 *** Options
-.option method=gear
+.option method=gear klu tmax=0.5n
 
 *** Parameters
 .param vdd=1.8 vdd0={vdd} tramp=1n
