@@ -17,8 +17,9 @@
 * one instance per unit so that mismatch varies per unit; top plates (first terminal) on TP/YP, the nodes
 * that must not see the met3-to-substrate parasitic; bottom plates on the driven nodes.
 * Switch sizes come from benches/ron_sweep.sp at ss_cold and ss_hot, 1.62 V: an lvt TG of W = 1 um
-* (nfet L 0.15, pfet L 0.35) has up to ~25 kohm*um near 0.9 V at ss_cold; with Wp = 2.4 Wn the worst is
-* ~13.5 kohm*um of Wn. Switches at X, TP, YP and VCMI (~0.4 V) are lvt NMOS only (~1.3 kohm*um at ss_cold).
+* (nfet L 0.15, pfet L 0.35) with Wp = 2.4 Wn has up to ~11 kohm*um of Wn near mid-rail at ss_cold
+* (~5.5 at ss_hot). Switches at X, TP, YP and VCMI (~0.4 V) are lvt NMOS only (~1.5 kohm*um at ss_cold,
+* ~2.1 at ss_hot, where they are worst).
 *
 * Ports (direction, level):
 *   VINP VINN    in   converter input, CM 0.8 V, 0.4-1.2 V per side (through 50 ohm)
@@ -57,56 +58,60 @@ XC3BN  YPN OUTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; C3, unit 2 of 2
 *---------------------------------------------------------------------------------------------------
 * Bus switches (lvt TGs; signal 0.4-1.2 V), P side
 *---------------------------------------------------------------------------------------------------
-* S3: samples VIN onto C1+C2+comparators (~1.05 pF): Wn 6 / Wp 15 -> <= 2.3 kohm at ss_cold (<= 3 kohm),
-* tau <= 2.4 ns, >= 9 tau in the 22 ns phase
-XS3NP  VINP P3  BP   VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; S3 n
-XS3PP  VINP P3B BP   VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; S3 p
-* S1i: OUT onto C1+C2 in phase 1 (op-amp load through ~1 kohm): Wn 10 / Wp 24 -> <= 1.4 kohm at ss_cold
+* S3: samples VIN onto C1+C2+comparators (~1.1 pF). The whole path (50 ohm source, S3, C1's bottom TG,
+* C1, TP->VCMI) must settle a 1.6 V differential step to 0.1 mV in 21.6 ns: tau <= 2.2 ns
+* (benches/ron_sweep.sp). Wn 12 / Wp 29 -> <= 0.9 kohm at ss_cold, path tau ~1.7 ns (Wn 6 gave 3.0 ns)
+XS3NP  VINP P3  BP   VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; S3 n
+XS3PP  VINP P3B BP   VDD sky130_fd_pr__pfet_01v8_lvt w=29 l=0.35 ad=8.41 as=8.41 pd=58.58 ps=58.58 ; S3 p
+* S1i: OUT onto C1+C2 in phase 1 (op-amp load through ~1 kohm): Wn 10 / Wp 24 -> <= 1.1 kohm at ss_cold,
+* sampling path (S1i, C1's bottom TG, C1, TP->VCMI) tau ~1.9 ns against 2.2 ns
 XS1INP OUTP P1I  BP  VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; S1i n
 XS1IPP OUTP P1IB BP  VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; S1i p
 * S2f: flip-around, in the phase-2 loop: pole R*(C_BP + C2 series C1+C_X ~ 250 fF) >= 425 MHz
-* (5 x 85 MHz crossover) needs <= 1.5 kohm: Wn 10 / Wp 24 -> <= 1.4 kohm at ss_cold.
+* (5 x 85 MHz crossover) needs <= 1.5 kohm: Wn 10 / Wp 24 -> <= 1.1 kohm at ss_cold.
 * Its gates are P2/P2B delayed locally (P2D/P2DB, below): S2f must open after TP->X, or its
 * signal-dependent channel charge reaches X through C2 and is held on X into phase 1.
 XS2NP  OUTP P2D  BP   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; S2f n
 XS2PP  OUTP P2DB BP   VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; S2f p
-* Bottom-plate switches of C1a/C1b on P1 (in series with S3 or S1i, 200 fF each): Wn 5 / Wp 12 ->
-* <= 2.8 kohm at ss_cold, tau <= 0.6 ns
-XS1ANP BP P1  B1AP   VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; C1a bottom n
-XS1APP BP P1B B1AP   VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; C1a bottom p
-XS1BNP BP P1  B1BP   VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; C1b bottom n
-XS1BPP BP P1B B1BP   VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; C1b bottom p
+* Bottom-plate switches of C1a/C1b on P1 (in series with S3 or S1i, 200 fF each): Wn 8 / Wp 19 ->
+* <= 1.4 kohm at ss_cold, 0.3 ns of the sampling path's 2.2 ns (Wn 5 took 0.46 ns)
+XS1ANP BP P1  B1AP   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; C1a bottom n
+XS1APP BP P1B B1AP   VDD sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; C1a bottom p
+XS1BNP BP P1  B1BP   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; C1b bottom n
+XS1BPP BP P1B B1BP   VDD sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; C1b bottom p
 * Bus switches, N side (mirror)
-XS3NN  VINN P3  BN   VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; S3 n
-XS3PN  VINN P3B BN   VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; S3 p
+XS3NN  VINN P3  BN   VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; S3 n
+XS3PN  VINN P3B BN   VDD sky130_fd_pr__pfet_01v8_lvt w=29 l=0.35 ad=8.41 as=8.41 pd=58.58 ps=58.58 ; S3 p
 XS1INN OUTN P1I  BN  VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; S1i n
 XS1IPN OUTN P1IB BN  VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; S1i p
 XS2NN  OUTN P2D  BN   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; S2f n
 XS2PN  OUTN P2DB BN   VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; S2f p
-XS1ANN BN P1  B1AN   VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; C1a bottom n
-XS1APN BN P1B B1AN   VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; C1a bottom p
-XS1BNN BN P1  B1BN   VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; C1b bottom n
-XS1BPN BN P1B B1BN   VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; C1b bottom p
+XS1ANN BN P1  B1AN   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; C1a bottom n
+XS1APN BN P1B B1AN   VDD sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; C1a bottom p
+XS1BNN BN P1  B1BN   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; C1b bottom n
+XS1BPN BN P1B B1BN   VDD sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; C1b bottom p
 
 *---------------------------------------------------------------------------------------------------
 * Summing-node switches (lvt NMOS at ~0.4 V, Vgs ~1.2 V: ~1.3 kohm*um at ss_cold), P side
 *---------------------------------------------------------------------------------------------------
-* TP->VCMI on P1E: samples the top plates (800 fF): W 2 -> ~0.7 kohm, tau 0.5 ns; small enough that its
-* channel charge (~1.5 fC, common mode, signal independent) stays a few mV of output CM
-XTCNP  TPP P1E VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TP->VCMI
+* TP->VCMI on P1E: samples the top plates (800 fF), in the sampling path: W 3 -> <= 0.7 kohm at ss_hot,
+* tau 0.57 ns (W 2 took 0.85 ns); its channel charge (~2 fC, common mode, signal independent) stays a
+* few mV of output CM
+XTCNP  TPP P1E VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->VCMI
 * TP->X on P2: in the phase-2 loop with C_X ~100 fF: W 3 -> ~0.45 kohm, pole > 3 GHz
 XTXNP  TPP P2  XP    VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->X
 * YP->X on P1: in the phase-1 hold loop with C_X: W 2 -> ~0.7 kohm, pole > 2 GHz (>= 5 x 170 MHz)
 XYXNP  YPP P1  XP    VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; YP->X
-* YP->VCMI on P2: C3 (400 fF) samples OUT: W 2 -> ~0.7 kohm, load zero at ~600 MHz, tau 0.3 ns
-XYCNP  YPP P2  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; YP->VCMI
+* YP->VCMI on P2: C3 (400 fF) samples OUT, a load of the phase-2 loop: W 3 -> <= 0.7 kohm at ss_hot,
+* tau 0.28 ns, pole >= 5 x 85 MHz (W 2: 1.05 kohm, 0.42 ns, at ss_hot)
+XYCNP  YPP P2  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; YP->VCMI
 * X->VCMI on P3: op-amp input reset in cycle 1 (R6): W 1 -> ~1.4 kohm into ~100 fF, tau 0.15 ns
 XXCNP  XP  P3  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; X reset
 * N side
-XTCNN  TPN P1E VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TP->VCMI
+XTCNN  TPN P1E VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->VCMI
 XTXNN  TPN P2  XN    VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->X
 XYXNN  YPN P1  XN    VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; YP->X
-XYCNN  YPN P2  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; YP->VCMI
+XYCNN  YPN P2  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; YP->VCMI
 XXCNN  XN  P3  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; X reset
 
 *---------------------------------------------------------------------------------------------------

@@ -17,7 +17,8 @@ midrac_subadc: comparator thresholds, strobe to select at 1 mV overdrive, kickba
 *    before it; kick_settle_mv: the same at P1E's fall (strobe + lead).
 
 *------------------------------------------------------------------ Include
-* (midrac_comp and midrac_subadc are supplied by the configuration's cell list)
+* midrac_comp is supplied by the configuration's cell list; the level above it is included here
+.include $ROOT/analog/midrac_subadc.spice
 
 *------------------------------------------------------------------ Options
 .options reltol=1e-4 method=gear

@@ -24,13 +24,17 @@ from .waves import read_table, TableError
 
 BITS = ["d5", "d4", "d3", "d2", "d1", "d0"]
 # DVALID rises on the clock edge that ends cycle 5's phase 2, about 4.4 cycles after the
-# fall of P3; the window below spans 3 to 8 cycles of the slowest clock used (50 ns).
-MIN_LATENCY = 150e-9
-MAX_LATENCY = 400e-9
+# fall of P3; a conversion's DVALID is looked for 3 to 8 clock periods after its sample.
+MIN_LATENCY_CYCLES = 3
+MAX_LATENCY_CYCLES = 8
+TCLK = 50e-9
 
 
-def conversions(tab, after=0.0):
-    """[(sampling time, input V, code, cycle-1 residue V or None)] in time order."""
+def conversions(tab, after=0.0, tclk=TCLK):
+    """[(sampling time, input V, code, cycle-1 residue V or None)] in time order;
+    tclk is the clock period, s."""
+    min_latency = MIN_LATENCY_CYCLES * tclk
+    max_latency = MAX_LATENCY_CYCLES * tclk
     t = tab["time"]
     vdd = sum(tab["vdd"]) / len(tab["vdd"])
     half = vdd / 2
@@ -47,8 +51,8 @@ def conversions(tab, after=0.0):
         f = next((x for x in falls if x > r), None)
         if f is None:
             continue                    # pulse cut off by the end of the record
-        s = last_before(samples, r - MIN_LATENCY)
-        if s is None or s < start or r - s > MAX_LATENCY:
+        s = last_before(samples, r - min_latency)
+        if s is None or s < start or r - s > max_latency:
             continue
         mid = 0.5 * (r + f)
         v_mid = value_at(t, tab["vdd"], mid)
@@ -87,6 +91,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--inputs", type=int, required=True, help="whole conversions expected")
     ap.add_argument("--after", type=float, default=0.0, help="count samples after this time, s")
+    ap.add_argument("--tclk", type=float, default=TCLK, help="clock period, s")
     ap.add_argument("--table", default="convert.dat")
     args = ap.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table)
@@ -95,7 +100,7 @@ def main(argv=None):
         header = open(path).readline().split()
         extra = [n for n in ("outd", "p2") if n in header]
         tab = read_table(path, names + extra)
-        lines = report(conversions(tab, args.after), args.inputs)
+        lines = report(conversions(tab, args.after, args.tclk), args.inputs)
     except (OSError, TableError, UndefinedLevel, ValueError) as exc:
         print(f"convert: {exc}", file=sys.stderr)
         return 1

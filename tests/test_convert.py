@@ -105,3 +105,10 @@ def test_main_fails_on_missing_and_garbled(tmp_path, monkeypatch):
     assert convert.main(["--inputs", "1"]) == 1                 # no file
     (tmp_path / "convert.dat").write_text("time vind\n0 zero\n")
     assert convert.main(["--inputs", "1"]) == 1                 # garbled
+
+
+def test_latency_window_follows_the_clock_period():
+    tab = record([0.0, 0.1], [31, 35])                 # DVALID 4.4 periods of 50 ns after P3
+    assert len(convert.conversions(tab, tclk=50e-9)) == 2
+    assert len(convert.conversions(tab, tclk=33.3e-9)) == 2   # 6.6 periods: still inside
+    assert convert.conversions(tab, tclk=20e-9) == []         # 11 periods: outside 3-8

@@ -1,0 +1,63 @@
+* convert_6msps: the whole Midrac converter on transistors at 6 MS/s (30 MHz clock), 8 DC inputs
+* Stretch row: five cycles of a 33.3 ns clock per conversion (phases of ~15.5 ns). Sequencer and
+* corrector cosimulated (d_cosim, Icarus). Prints, through midrac.convert (post), each input, code
+* and error, and max_err_lsb.
+
+*** Include: the levels above the leaf cells (signoff supplies the leaf cells and the models)
+.include $ROOT/analog/midrac_core.spice
+.include $ROOT/analog/midrac_subadc.spice
+.include $ROOT/analog/midrac_clkgen_drv.spice
+.include $ROOT/analog/midrac_clkgen.spice
+.include $ROOT/analog/midrac_logic_if.spice
+.include $ROOT/analog/midrac.spice
+
+*** Options
+.option method=gear klu tmax=0.5n
+
+*** Parameters
+.param vdd=1.8 vdd0={vdd} tramp=1n
+.param tclk=33.333n tdel=5n
+* RST_N: released 8 ns after the 7th rising edge, inside its window (>= 2 ns after the rise,
+* >= 5 ns before the fall of a 16.7 ns high phase)
+.param trst={tdel+6*tclk+8n}
+* inputs: conversion k's level is applied 3 periods before its P3 (100 ns to settle)
+.param tconv={5*tclk} tin={tdel+5*tclk}
+.param tstop={tdel+49*tclk+10n}
+
+*** Force
+.include $ROOT/benches/common/top_force.spice
+* 8 differential inputs at code centres, -0.7 V to +0.7 V in steps of 0.2 V (codes 3 to 59)
+VD vd_src 0 pwl(0 -0.7000
++ {tin+1*tconv} -0.7000 {tin+1*tconv+1n} -0.5000
++ {tin+2*tconv} -0.5000 {tin+2*tconv+1n} -0.3000
++ {tin+3*tconv} -0.3000 {tin+3*tconv+1n} -0.1000
++ {tin+4*tconv} -0.1000 {tin+4*tconv+1n} 0.1000
++ {tin+5*tconv} 0.1000 {tin+5*tconv+1n} 0.3000
++ {tin+6*tconv} 0.3000 {tin+6*tconv+1n} 0.5000
++ {tin+7*tconv} 0.5000 {tin+7*tconv+1n} 0.7000
++ )
+
+.csparam tstop={tstop}
+
+*** Probe: only what is read
+.save v(vinp) v(vinn) v(xdut.p3) v(rst_n) v(dvalid) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
+
+.control
+set num_threads=1
+tran 0.1n $&tstop
+let vind = v(vinp) - v(vinn)
+let p3 = v(xdut.p3)
+let rst_n = v(rst_n)
+let dvalid = v(dvalid)
+let d5 = v(d5)
+let d4 = v(d4)
+let d3 = v(d3)
+let d2 = v(d2)
+let d1 = v(d1)
+let d0 = v(d0)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat vind p3 rst_n dvalid d5 d4 d3 d2 d1 d0 vdd
+.endc
+.end

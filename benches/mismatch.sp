@@ -1,0 +1,60 @@
+* mismatch: the whole Midrac converter, one mismatch sample, four inputs 0.25 LSB either side of the
+* two major transitions 31|32 (+12.5 mV) and 15|16 (-387.5 mV), LSB = 25 mV
+* signoff runs it once for each fixed seed. Printed beside each code and error (midrac.convert, post):
+* the cycle-1 residue res1_k_mv, an analog figure that differs from sample to sample even where the
+* codes agree.
+
+*** Include: the levels above the leaf cells (signoff supplies the leaf cells and the models)
+.include $ROOT/analog/midrac_core.spice
+.include $ROOT/analog/midrac_subadc.spice
+.include $ROOT/analog/midrac_clkgen_drv.spice
+.include $ROOT/analog/midrac_clkgen.spice
+.include $ROOT/analog/midrac_logic_if.spice
+.include $ROOT/analog/midrac.spice
+
+*** Options
+.option method=gear klu tmax=0.5n
+
+*** Parameters
+.param vdd=1.8 vdd0={vdd} tramp=1n
+.param tclk=50n tdel=5n
+.param trst={tdel+6*tclk+10n}
+* conversion k's level is applied 3 periods before its P3 (as in convert)
+.param tconv={5*tclk} tin={tdel+5*tclk}
+.param tstop={tdel+29*tclk+10n}
+
+*** Force
+.include $ROOT/benches/common/top_force.spice
+VD vd_src 0 pwl(0 0.00625
++ {tin+1*tconv} 0.00625 {tin+1*tconv+1n} 0.01875
++ {tin+2*tconv} 0.01875 {tin+2*tconv+1n} -0.39375
++ {tin+3*tconv} -0.39375 {tin+3*tconv+1n} -0.38125
++ )
+
+.csparam tstop={tstop}
+
+*** Probe: only what is read
+.save v(vinp) v(vinn) v(xdut.p3) v(xdut.p2) v(xdut.outp) v(xdut.outn) v(rst_n) v(dvalid)
++ v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
+
+.control
+set num_threads=1
+tran 0.1n $&tstop
+let vind = v(vinp) - v(vinn)
+let p3 = v(xdut.p3)
+let p2 = v(xdut.p2)
+let outd = v(xdut.outp) - v(xdut.outn)
+let rst_n = v(rst_n)
+let dvalid = v(dvalid)
+let d5 = v(d5)
+let d4 = v(d4)
+let d3 = v(d3)
+let d2 = v(d2)
+let d1 = v(d1)
+let d0 = v(d0)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat vind p3 rst_n dvalid d5 d4 d3 d2 d1 d0 vdd outd p2
+.endc
+.end

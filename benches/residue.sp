@@ -1,0 +1,135 @@
+* residue: MDAC residue at the end of every phase 2 against 2 Vin - D Vref (review R5, R6)
+*
+* Core (op-amp, CMFB, MDAC), sub-ADC, clock generator and bias on transistors, wired as in the
+* top cell (analog/midrac.spice) without the cosimulated logic: the sequencer's FIRST comes
+* from a pulse source through a kit sky130_fd_sc_hd__inv_2, high from the CLK fall that starts
+* cycle 5's phase 2 to the one that starts cycle 1's, ~1.1 ns after the CLK pin (as the logic's
+* flop and inv_2 do), so that P3 comes once every five clocks. H, L and CLKO see the kit
+* buf_2 inputs the logic boundary puts on them.
+* Inputs, one a conversion (5 clocks, 250 ns), each applied 3 clocks before its P3:
+*   c0 -0.78 V   warm-up (CMFB and bias settle from the operating point), not counted
+*   c1 +0.78 V   full scale after full scale of the opposite sign (R6: op-amp reset in P3)
+*   c2 -0.78 V   the same, other sign
+*   c3 +0.201 V  just above +Vref/4, after -full scale
+*   c4 +0.199 V  just below +Vref/4
+*   c5  0        mid-scale
+*   c6 +0.78 V   full scale, to precede c7
+*   c7 -0.201 V  just below -Vref/4, after +full scale
+*   c8 -0.199 V  just above -Vref/4
+* midrac.residue (post) reads residue.dat and prints each residue, its D and its error, and
+* max_err_mv over the 40 phases 2 of c1..c8 (all five cycles of each conversion).
+
+*==== Include ===============================================================================
+* (signoff supplies the leaf cells and the models; the levels above them are included here)
+.include $ROOT/analog/midrac_core.spice
+.include $ROOT/analog/midrac_subadc.spice
+.include $ROOT/analog/midrac_clkgen_drv.spice
+.include $ROOT/analog/midrac_clkgen.spice
+
+*==== Options ===============================================================================
+.option method=gear klu tmax=0.5n
+
+*==== Parameters ============================================================================
+.param vdd=1.8 tclk=50n tdel=5n
+* conversion k's cycle 1 starts at tdel + 5 k tclk; its input is applied 3 clocks earlier
+.param tconv={5*tclk} tin={tdel-3*tclk}
+* FIRST's edges: 1.3 ns after the CLK pin starts to fall (logic flop 0.3 ns + kit cells)
+.param tfirst={tdel+tclk/2+1.3n}
+.param tstop={tdel+45*tclk+10n} tafter={tdel+5*tclk}
+
+*==== Force =================================================================================
+* as benches/common/top_force.spice: supply through 1 ohm, references through 50 ohm, IREF
+* from 10 Mohm // 2 pF, CLK 0-vdd with 1 ns edges through 50 ohm (low at the operating point)
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 1
+VRP vrefp_src 0 1.2
+RRP vrefp_src vrefp 50
+VRN vrefn_src 0 0.4
+RRN vrefn_src vrefn 50
+IIREF 0 iref 10u
+RIREF iref 0 10meg
+CIREF iref 0 2p
+VCLK clk_src 0 pulse(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
+RCLK clk_src clk 50
+* FIRST, inverted, 0.2 ns edges (the cosimulation's dac_bridge), into the kit inverter:
+* low (FIRST high) at the operating point, so that the first phase 1 is P3
+VFN firstn_src 0 pulse(0 {vdd} {tfirst} 0.2n 0.2n {4*tclk-0.2n} {tconv})
+XFIRST firstn_src 0 0 vdd vdd first sky130_fd_sc_hd__inv_2
+* input: CM 0.8 V, +-vd/2 a side through 50 ohm, 1 ns edges
+VD vd_src 0 pwl(0 -0.780
++ {tin+1*tconv} -0.780 {tin+1*tconv+1n} 0.780
++ {tin+2*tconv} 0.780 {tin+2*tconv+1n} -0.780
++ {tin+3*tconv} -0.780 {tin+3*tconv+1n} 0.201
++ {tin+4*tconv} 0.201 {tin+4*tconv+1n} 0.199
++ {tin+5*tconv} 0.199 {tin+5*tconv+1n} 0
++ {tin+6*tconv} 0 {tin+6*tconv+1n} 0.780
++ {tin+7*tconv} 0.780 {tin+7*tconv+1n} -0.201
++ {tin+8*tconv} -0.201 {tin+8*tconv+1n} -0.199
++ )
+VCM cm_src 0 0.8
+EVP vinp_src cm_src vd_src 0 0.5
+EVN vinn_src cm_src vd_src 0 -0.5
+RVP vinp_src vinp 50
+RVN vinn_src vinn 50
+
+*==== DUT ===================================================================================
+* the top cell's analog part (analog/midrac.spice), nets by the same names
+XBIAS iref vbp vbpc vbnc vcmb vcmi ibh ibl vdd 0 midrac_bias
+XCORE vinp vinn outp outn bp bn vrefp vrefn vcmi vbp vbpc vbnc vcmb
++ p1 p1b p1e p1eb p2 p2b p3 p3b p1i p1ib sh shb snh snhb sl slb snl snlb vdd 0 midrac_core
+XSUB bp bn vrefp vrefn ibh ibl p1 p1b p1c p1cb p2 p2b h l sh shb snh snhb sl slb snl snlb
++ vdd 0 midrac_subadc
+XCLK clk first clko p1 p1b p1e p1eb p1c p1cb p2 p2b p3 p3b p1i p1ib vdd 0 midrac_clkgen
+* reference decoupling, as the top cell
+XDCP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+XDCN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+* the logic boundary's loads on CLKO, H, L: kit buf_2 inputs (midrac_logic_if)
+XBCLK clko 0 0 vdd vdd bclk sky130_fd_sc_hd__buf_2
+XBH   h    0 0 vdd vdd bh   sky130_fd_sc_hd__buf_2
+XBL   l    0 0 vdd vdd bl   sky130_fd_sc_hd__buf_2
+CBCLK bclk 0 5f
+CBH   bh   0 5f
+CBL   bl   0 5f
+* wire loads of the top cell's nets (the top cell's estimates)
+CW_P1   p1   0 15f
+CW_P1B  p1b  0 15f
+CW_P2   p2   0 15f
+CW_P2B  p2b  0 15f
+CW_P1E  p1e  0 8f
+CW_P1EB p1eb 0 8f
+CW_P1C  p1c  0 8f
+CW_P1CB p1cb 0 8f
+CW_P3   p3   0 10f
+CW_P3B  p3b  0 10f
+CW_P1I  p1i  0 8f
+CW_P1IB p1ib 0 8f
+CW_BP   bp   0 10f
+CW_BN   bn   0 10f
+CW_H    h    0 5f
+CW_L    l    0 5f
+CW_FST  first 0 5f
+CW_CKO  clko 0 5f
+
+*==== Measures ==============================================================================
+* (midrac.residue, post: every residue and max_err_mv)
+.csparam tstop={tstop}
+
+*==== Probe =================================================================================
+.save v(outp) v(outn) v(vinp) v(vinn) v(p1e) v(p2) v(p3) v(h) v(l) v(vdd)
+
+.control
+set num_threads=1
+tran 0.1n $&tstop
+let outd = v(outp) - v(outn)
+let vind = v(vinp) - v(vinn)
+let p1e = v(p1e)
+let p2 = v(p2)
+let p3 = v(p3)
+let h = v(h)
+let l = v(l)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata residue.dat outd vind p1e p2 p3 h l vdd
+.endc
+.end

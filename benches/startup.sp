@@ -1,0 +1,62 @@
+* startup: the whole Midrac converter from a supply ramp of 0 to vdd in 1 us, with the clock running
+* The bench holds RST_N low through the ramp and releases it 415 ns after the ramp ends, while CLK is
+* high (the port's window); the bias generator, VCMI, the CMFB and the references' decoupling start
+* from zero (the operating point is taken at VDD = 0). Counted: the four conversions that start
+* (P3 rises) 2 us after the ramp ends, at 3.005, 3.255, 3.505 and 3.755 us. Prints, through
+* midrac.convert (post), each input, code and error, and max_err_lsb.
+
+*** Include: the levels above the leaf cells (signoff supplies the leaf cells and the models)
+.include $ROOT/analog/midrac_core.spice
+.include $ROOT/analog/midrac_subadc.spice
+.include $ROOT/analog/midrac_clkgen_drv.spice
+.include $ROOT/analog/midrac_clkgen.spice
+.include $ROOT/analog/midrac_logic_if.spice
+.include $ROOT/analog/midrac.spice
+
+*** Options
+.option method=gear klu tmax=0.5n
+
+*** Parameters
+.param vdd=1.8 vdd0=0 tramp=1u
+.param tclk=50n tdel=5n
+* RST_N released 10 ns after rising edge 28 (1.415 us); P3 of conversion j then rises with clock
+* edge 30 + 5 j, so conversion 6 rises at edge 60 = 3.005 us, 2 us after the ramp's end.
+.param trst={tdel+28*tclk+10n}
+* counted conversions at edges 60, 65, 70, 75; each level applied 3 periods before its P3
+.param tin={tdel+57*tclk} tconv={5*tclk}
+.param tstop={tdel+81*tclk+10n}
+
+*** Force
+.include $ROOT/benches/common/top_force.spice
+* mid-scale until the first counted conversion, then four inputs at code centres
+VD vd_src 0 pwl(0 0
++ {tin} 0 {tin+1n} -0.6000
++ {tin+1*tconv} -0.6000 {tin+1*tconv+1n} 0.6000
++ {tin+2*tconv} 0.6000 {tin+2*tconv+1n} -0.2000
++ {tin+3*tconv} -0.2000 {tin+3*tconv+1n} 0.2000
++ )
+
+.csparam tstop={tstop}
+
+*** Probe: only what is read
+.save v(vinp) v(vinn) v(xdut.p3) v(rst_n) v(dvalid) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
+
+.control
+set num_threads=1
+tran 0.1n $&tstop
+let vind = v(vinp) - v(vinn)
+let p3 = v(xdut.p3)
+let rst_n = v(rst_n)
+let dvalid = v(dvalid)
+let d5 = v(d5)
+let d4 = v(d4)
+let d3 = v(d3)
+let d2 = v(d2)
+let d1 = v(d1)
+let d0 = v(d0)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat vind p3 rst_n dvalid d5 d4 d3 d2 d1 d0 vdd
+.endc
+.end
