@@ -23,8 +23,11 @@
 *   P2, P2B     in   phase 2 and its complement
 *   VDD, VSS    supply, ground (switch bodies)
 * Capacitors cap_mim_m3_1 with the bottom plate (met3, substrate parasitic) on the driven side
-* (outputs, references), the top plate on CMC. Switches: lvt transmission gates, minimum size
-* (charge injection on CMC ~0.1 fC per edge, partly cancelled by the complementary halves).
+* (outputs, references), the top plate on CMC. Switches: lvt transmission gates, Wn 1 / Wp 2.4 um
+* (benches/ron_sweep.sp): minimum-size TGs (0.42 / 0.42) reached 85 kohm near mid-rail at ss_cold,
+* a 5.9 ns refresh time constant against the 2.2 ns sampling budget (review R1); at this size a
+* refresh through two switches in series stays inside it. Their channel charge on CMC (a few fC,
+* the halves partly cancelling, diluted by ~230 fF) is common mode and the same every cycle.
 .subckt midrac_cmfb OUTP OUTN CMC VCMB VREFP VREFN P1 P1B P2 P2B VDD VSS
 
 *---- sense capacitors: 64 fF each (5.5 x 5.5 um); the DM load they add is 64 fF per side,
@@ -41,25 +44,25 @@ XCPC CMC VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XCRP TRP BRP sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 XCRN TRN BRN sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
-*---- phase 1: refresh capacitors across outputs and CMC ----------------------------------
-XS1A BRP P1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1B BRP P1B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1C TRP P1 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1D TRP P1B CMC VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1E BRN P1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1F BRN P1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1G TRN P1 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1H TRN P1B CMC VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*---- phase 1: refresh capacitors across outputs and CMC (TGs Wn 1 / Wp 2.4: R1, see above) ----
+XS1A BRP P1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1B BRP P1B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XS1C TRP P1 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1D TRP P1B CMC VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XS1E BRN P1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1F BRN P1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XS1G TRN P1 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1H TRN P1B CMC VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 *---- phase 2: refresh to VREFP - VCMB and VREFN - VCMB -------------------------------------
-XS2A BRP P2 VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2B BRP P2B VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2C TRP P2 VCMB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2D TRP P2B VCMB VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2E BRN P2 VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2F BRN P2B VREFN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2G TRN P2 VCMB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2H TRN P2B VCMB VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2A BRP P2 VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2B BRP P2B VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XS2C TRP P2 VCMB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2D TRP P2B VCMB VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XS2E BRN P2 VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2F BRN P2B VREFN VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XS2G TRN P2 VCMB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2H TRN P2B VCMB VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 *---- wire loads (no layout yet) -----------------------------------------------------------
 Cw_cmc CMC VSS 5f ; wire load estimate

@@ -63,13 +63,13 @@ XCRN3 GN CRN sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; CR N, unit 3
 XCRN4 GN CRN sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; CR N, unit 4
 XCRN5 GN CRN sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; CR N, unit 5
 
-* Input switches (sampling, 0.4-1.2 V): lvt TG Wn 5 / Wp 12 -> <= 2.8 kohm at ss_cold (<= 3 kohm)
+* Input switches (sampling, 0.4-1.2 V): lvt TG Wn 5 / Wp 12 -> <= 2.3 kohm at ss_cold (<= 3 kohm)
 XSIPN INP P1  CIP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; input TG n
 XSIPP INP P1B CIP VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input TG p
 XSINN INN P1  CIN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; input TG n
 XSINP INN P1B CIN VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input TG p
 * CI bottoms to the references in phase 2 (P to VRB, N to VRA). The references sit at 0.4 or 1.2 V, where
-* one half of a plain TG conducts: nfet W 0.42 (~4 kohm at 0.4 V), pfet W 2 (~8 kohm at 1.2 V, ss_cold);
+* one half of a plain TG conducts: nfet W 0.42 (~4 kohm at 0.4 V), pfet W 2 (<= 7.9 kohm at 1.2 V, ss_cold);
 * tau <= 0.8 ns on 96 fF
 XRCPN CIP P2  VRB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; CI P reset n
 XRCPP CIP P2B VRB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CI P reset p
@@ -84,8 +84,8 @@ XRRN2N CRN P2  VRB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XRRN2P CRN P2B VRB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CR N phase 2 p
 XRRN1N CRN P1  VRA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; CR N phase 1 n
 XRRN1P CRN P1B VRA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CR N phase 1 p
-* Top plates to VLO (0.4 V) in phase 2: nfet W 0.42 (Vgs 1.2 V, ~4 kohm into ~180 fF); minimum size
-* keeps its channel charge (~0.2 fC, common mode) below 1 mV on the tops
+* Top plates to VLO (0.4 V) in phase 2: nfet W 0.42 (Vgs 1.2 V, <= 7.3 kohm at ss_hot into ~180 fF: tau
+* 1.3 ns against 2.2 ns); minimum size keeps its channel charge (~0.2 fC, common mode) below 1 mV on the tops
 XRGP GP P2 VLO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; top P reset
 XRGN GN P2 VLO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; top N reset
 

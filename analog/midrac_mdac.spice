@@ -19,7 +19,8 @@
 * Switch sizes come from benches/ron_sweep.sp at ss_cold and ss_hot, 1.62 V: an lvt TG of W = 1 um
 * (nfet L 0.15, pfet L 0.35) with Wp = 2.4 Wn has up to ~11 kohm*um of Wn near mid-rail at ss_cold
 * (~5.5 at ss_hot). Switches at X, TP, YP and VCMI (~0.4 V) are lvt NMOS only (~1.5 kohm*um at ss_cold,
-* ~2.1 at ss_hot, where they are worst).
+* ~2.1 at ss_hot, where they are worst). Worst time constant against its budget (benches/ron_sweep.sp):
+* 0.84 at ss_cold (sampling path of cycles 2-5, 1.86 ns of 2.23), 0.73 at ss_hot (YP->VCMI in the phase-2 loop).
 *
 * Ports (direction, level):
 *   VINP VINN    in   converter input, CM 0.8 V, 0.4-1.2 V per side (through 50 ohm)
@@ -98,14 +99,15 @@ XS1BPN BN P1B B1BN   VDD sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51
 * tau 0.57 ns (W 2 took 0.85 ns); its channel charge (~2 fC, common mode, signal independent) stays a
 * few mV of output CM
 XTCNP  TPP P1E VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->VCMI
-* TP->X on P2: in the phase-2 loop with C_X ~100 fF: W 3 -> ~0.45 kohm, pole > 3 GHz
+* TP->X on P2: in the phase-2 loop with C_X ~100 fF: W 3 -> <= 0.7 kohm (ss_hot), pole > 2 GHz
 XTXNP  TPP P2  XP    VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->X
-* YP->X on P1: in the phase-1 hold loop with C_X: W 2 -> ~0.7 kohm, pole > 2 GHz (>= 5 x 170 MHz)
+* YP->X on P1: in the phase-1 hold loop with C_X: W 2 -> <= 1.05 kohm (ss_hot), pole ~1.5 GHz (>= 5 x 170 MHz)
 XYXNP  YPP P1  XP    VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; YP->X
 * YP->VCMI on P2: C3 (400 fF) samples OUT, a load of the phase-2 loop: W 3 -> <= 0.7 kohm at ss_hot,
 * tau 0.28 ns, pole >= 5 x 85 MHz (W 2: 1.05 kohm, 0.42 ns, at ss_hot)
 XYCNP  YPP P2  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; YP->VCMI
-* X->VCMI on P3: op-amp input reset in cycle 1 (R6): W 1 -> ~1.4 kohm into ~100 fF, tau 0.15 ns
+* X->VCMI on P3: op-amp input reset in cycle 1 (R6): W 1 -> <= 2.3 kohm (ss_hot) into ~100 fF, tau 0.23 ns;
+* C3 is cleared through it and YP->X in series: tau 1.4 ns against 2.2 ns
 XXCNP  XP  P3  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; X reset
 * N side
 XTCNN  TPN P1E VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->VCMI

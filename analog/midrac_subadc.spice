@@ -3,10 +3,9 @@
 * Function: H = [VBP - VBN > +Vref/4], L = [VBP - VBN > -Vref/4], decided at P1C's fall and held until
 * the next strobe (D = H + L - 1). Select lines for the MDAC's reference switches, on transistors:
 *   SH = P2.H, SNH = P2.notH, SL = P2.L, SNL = P2.notL, each with its complement (..B = NAND output).
-* The selects follow a delayed copy of P2 (P2S, 2 inverters + NAND, ~0.2-0.5 ns after P2): at the end of
-* phase 2 the MDAC's summing-node switch (TP->X, on P2 itself) opens before any reference switch, so
-* the references' turn-off charge cannot reach X. At the start of phase 2 the references join ~0.3 ns
-* late, out of ~23 ns.
+* The selects follow a delayed copy of P2 (~0.2-0.5 ns): at the end of phase 2 the MDAC's summing-node
+* switch (TP->X, on P2 itself) opens before any reference switch (midrac_dacsel).
+* A level: instances (midrac_comp x 2, midrac_dacsel) and the wire loads of the nets it holds.
 *
 * Ports (direction, level):
 *   BP BN        in   sample bus (MDAC C2 bottoms), 0.4-1.2 V per side, tracked in phase 1
@@ -25,52 +24,10 @@
 XCH BP BN VREFP VREFN VREFN IBH P1 P1B P1C P1CB P2 P2B H  HB VDD VSS midrac_comp
 XCL BP BN VREFN VREFP VREFN IBL P1 P1B P1C P1CB P2 P2B L  LB VDD VSS midrac_comp
 
-*---------------------------------------------------------------------------------------------------
-* Delayed phase 2 for the selects: P2 -> P2SN -> P2S. First stage L 0.5 for ~0.1-0.25 ns of delay;
-* the second drives the four NAND gates (~12 fF).
-*---------------------------------------------------------------------------------------------------
-XD1N P2SN P2   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow first stage
-XD1P P2SN P2   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; slow first stage
-XD2N P2S  P2SN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 4 NAND inputs
-XD2P P2S  P2SN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 4 NAND inputs
-
-*---------------------------------------------------------------------------------------------------
-* Select gates. ..B = NAND2(P2S, decision) drives the MDAC's VREFP pfets (lvt W 8 L 0.35, ~27 fF,
-* + ~10 fF of wire): series nfets W 2, pfets W 2 for <= 0.3 ns edges at ss_cold. The true line is an
-* inverter of it (drives one VREFN nfet W 3, ~6 fF + wire): nfet W 1, pfet W 2; it crosses ~0.05 ns after
-* its complement.
-*---------------------------------------------------------------------------------------------------
-* SHB = NAND(P2S, H), SH = not SHB
-XH1 SHB  P2S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-up
-XH2 SHB  H   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-up
-XH3 SHB  H   NH1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down (series)
-XH4 NH1  P2S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down (series)
-XH5 SH   SHB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SH inverter
-XH6 SH   SHB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SH inverter
-* SNHB = NAND(P2S, not H), SNH = not SNHB
-XNH1 SNHB P2S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-up
-XNH2 SNHB HB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-up
-XNH3 SNHB HB  NNH1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down
-XNH4 NNH1 P2S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down
-XNH5 SNH  SNHB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SNH inverter
-XNH6 SNH  SNHB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SNH inverter
-* SLB = NAND(P2S, L), SL = not SLB
-XL1 SLB  P2S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-up
-XL2 SLB  L   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-up
-XL3 SLB  L   NL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down
-XL4 NL1  P2S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down
-XL5 SL   SLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SL inverter
-XL6 SL   SLB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SL inverter
-* SNLB = NAND(P2S, not L), SNL = not SNLB
-XNL1 SNLB P2S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-up
-XNL2 SNLB LB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-up
-XNL3 SNLB LB  NNL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down
-XNL4 NNL1 P2S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down
-XNL5 SNL  SNLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SNL inverter
-XNL6 SNL  SNLB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SNL inverter
+* Phase-2 DAC select gates (leaf cell midrac_dacsel: P2 delayed to P2S, NAND2 and inverter per line)
+XSEL P2 H HB L LB SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS midrac_dacsel
 
 * Wire loads (nets held in this cell)
-CWP2S P2S VSS 3f ; wire load estimate: delayed P2 to the four NAND gates
 CWH   H   VSS 3f ; wire load estimate: H to two NAND gates
 CWHB  HB  VSS 3f ; wire load estimate
 CWL   L   VSS 3f ; wire load estimate

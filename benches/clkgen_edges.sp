@@ -211,18 +211,32 @@ end
 * ---- 10-90 % edges of every line (P1I and P3 lines: all their pulses)
 let edg = 0*vector(200)
 let nedg = 0
-foreach line p1 p1b p1e p1eb p1c p1cb p2 p2b p1i p1ib p3 p3b
-  let kmax = 8
-  if '$line' eq 'p3'
-    let kmax = 2
-  end
-  if '$line' eq 'p3b'
-    let kmax = 2
-  end
+let edge_misses = 0
+* lines that pulse every period (8 whole pulses in the run), then P3/P3B (2 pulses); a failed
+* measure keeps its old value, so each starts from -1 and is counted as a miss if it stays there
+foreach line p1 p1b p1e p1eb p1c p1cb p2 p2b p1i p1ib
   let kk = 1
-  while kk <= kmax
+  while kk <= 8
+    let er = -1
+    let ef = -1
     meas tran er trig v($line) val=$&vlo rise=$&kk targ v($line) val=$&vhi rise=$&kk > /dev/null
     meas tran ef trig v($line) val=$&vhi fall=$&kk targ v($line) val=$&vlo fall=$&kk > /dev/null
+    let edge_misses = edge_misses + (er lt 0) + (ef lt 0)
+    let edg[nedg] = er
+    let nedg = nedg + 1
+    let edg[nedg] = ef
+    let nedg = nedg + 1
+    let kk = kk + 1
+  end
+end
+foreach line p3 p3b
+  let kk = 1
+  while kk <= 2
+    let er = -1
+    let ef = -1
+    meas tran er trig v($line) val=$&vlo rise=$&kk targ v($line) val=$&vhi rise=$&kk > /dev/null
+    meas tran ef trig v($line) val=$&vhi fall=$&kk targ v($line) val=$&vlo fall=$&kk > /dev/null
+    let edge_misses = edge_misses + (er lt 0) + (ef lt 0)
     let edg[nedg] = er
     let nedg = nedg + 1
     let edg[nedg] = ef
@@ -272,7 +286,7 @@ let idd_ua = -iavg*1e6
 print gap_min_ns gap_max_ns gap_fall_min_ns gap_rise_min_ns
 print lead_ns lead_max_ns p1e_to_p1_ns p1e_to_p1_max_ns
 print p1c_after_clk_min_ns p1c_after_clk_max_ns p2_fall_after_clk_ns
-print phase1_min_ns phase2_min_ns edge_max_ns comp_skew_max_ns
+print phase1_min_ns phase2_min_ns edge_max_ns edge_misses comp_skew_max_ns
 print first_l_moves_in_p1 first_l_moves order_ok p3_pulses p1i_pulses idd_ua
 .endc
 .end

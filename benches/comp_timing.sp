@@ -1,61 +1,84 @@
-midrac_subadc: comparator thresholds, strobe to select at 1 mV overdrive, kickback on the sample bus
-* The sub-ADC with ideal PWL phases (0.2 ns edges; strobe P1C falls 25.5 ns into each 50 ns cycle,
-* P1E would fall lead = 3.0 ns later, P1 0.4 ns after P1E, P2 rises gap = 0.5 ns after P1).
-* The bus BP/BN is driven as in phase 1: an ideal source through 1 kohm (a TG) into 820 fF a side
-* (C1 + C2 with their tops at VCMI, plus the bus wire). VREFP/VREFN through 50 ohm, IBH/IBL 10 uA each,
-* supply {vdd} through 1 ohm. Select lines loaded as by the MDAC's reference switch gates.
-* 1) Thresholds: bisection on a DC differential input, 12 steps of one cycle each (0.05 mV), for H in
-*    [0.1, 0.3] V and for L in [-0.3, -0.1] V; threshold_err_mv = worst |vth - (+-200 mV)|.
+midrac_subadc: comparator thresholds, strobe to select at 1 mV overdrive (R7), kickback on the sample bus
+* The sub-ADC clocked by the real clock generator (midrac_clkgen from CLK through 50 ohm, 1 ns edges,
+* 20 MHz; FIRST held low through a kit buf_2: cycles 2-5), so that the strobe (P1C's fall), P1E's and
+* P1's falls and P2's rise are the generator's own at the corner, measured in this deck.
+* The bus BP/BN is driven as in phase 1: the op-amp output as an ideal source through 1 kohm (S1i, ~1.1
+* kohm at ss_cold) into 820 fF a side (C1 + C2 with their tops at VCMI, plus the bus wire). VREFP/VREFN
+* through 50 ohm with the top's 10.9 pF decoupling, IBH/IBL 10 uA each, supply {vdd} through 1 ohm (the
+* clock generator on its own supply). Select lines loaded as by the MDAC's reference switch gates; the
+* phase lines carry the rest of the converter (the clock generator's design loads).
+* 1) Thresholds: bisection on a DC differential input, 12 one-cycle runs each (0.05 mV), H in [0.1, 0.3] V
+*    and L in [-0.3, -0.1] V; threshold_err_mv = worst |vth - (+-200 mV)| (limit 50 mV).
 * 2) Eight cycles: each comparator is taken 50 mV to one side, then to 1 mV past its threshold the other
-*    way (H rise, H fall, L fall, L rise). strobe_to_q_ns: P1C's fall to the later of the output and its
-*    complement crossing VDD/2 (worst of the four); sel_gate_ns: delay of the select gate (its P2S input
-*    to the select line, measured on the same gate as phase 2 opens); strobe_to_select_ns = the sum, the
-*    time from the strobe to the select line moving were P2 already high (limit: lead + gap - 0.5 ns =
-*    3.0 ns). sel_fall_lag_ns: P2's fall to the earliest select line's fall (the selects must open after
-*    the MDAC's TP->X switch, which is on P2).
-* 3) kickback_mv: worst deviation of BP, BN or BP-BN within 3 ns after the strobe, against the value just
-*    before it; kick_settle_mv: the same at P1E's fall (strobe + lead).
+*    way (H rise, H fall, L fall, L rise). Every cycle's decision and select lines are checked in phase 2
+*    (wrong_decisions). In the four flipping cycles: strobe_to_q_ns, P1C's fall to the later of the output
+*    and its complement crossing VDD/2; sel_gate_ns, the select gate's delay from its P2S input (the
+*    bottom device of the NAND, an upper bound on the delay from its decision input) to the select line;
+*    strobe_to_select_ns = the sum (worst of the four). lead_ns = P1C's fall to P1E's fall, gap_ns = P1's
+*    fall to P2's rise (smallest over the eight cycles). r7_margin_ns = lead + gap - 0.5 ns -
+*    strobe_to_select, cycle by cycle, the smallest (R7: must be >= 0). sel_fall_lag_ns: P2's fall to the
+*    earliest fall of a select line (the selects must open after the MDAC's TP->X switch, on P2).
+* 3) kickback_mv: worst deviation of BP, BN or BP-BN from the strobe to P1E's fall, against the value
+*    0.1 ns before the strobe (architecture: <= 5 mV); kick_settle_mv: the same at P1E's fall
+*    (<= 0.3 mV). supply_ua: mean sub-ADC supply current over the eight cycles.
+* Any crossing or level that cannot be measured stops the deck with exit code 1, printing no figure.
 
 *------------------------------------------------------------------ Include
-* midrac_comp is supplied by the configuration's cell list; the level above it is included here
+* midrac_comp, midrac_dacsel, the clock generator's gate cells and the kit buf_2 come from the
+* configuration's cell list; the levels above them are included here
 .include $ROOT/analog/midrac_subadc.spice
+.include $ROOT/analog/midrac_clkgen_drv.spice
+.include $ROOT/analog/midrac_clkgen.spice
 
 *------------------------------------------------------------------ Options
 .options reltol=1e-4 method=gear
 
 *------------------------------------------------------------------ Parameters
-.param e=0.1n per=50n
+.param vdd=1.8 tclk=50n tdel=5n
+* one bisection step: the first cycle's strobe (~tdel + 26 ns), the decision read in its phase 2
+.param tstep={tdel+42n}
+* eight cycles; the input moves in each phase 2, tdel + 38 ns into the cycle
+.param tsw={tdel+38n} tstop={tdel+8*tclk+10n}
 .param rbus=1k cbus=820f
+.csparam tclk={tclk}
+.csparam tdel={tdel}
+.csparam tstep={tstep}
+.csparam tstop={tstop}
 
 *------------------------------------------------------------------ Force
 VSUP vdds 0 {vdd}
 RSUP vdds vdd 1
-* phases: P2 falls at 4.5 ns, P1 and P1C rise at 5.5 ns, P1C falls at 25.5 ns (strobe),
-* P1 falls at 28.9 ns (P1E at 28.5 ns), P2 rises at 29.4 ns; period 50 ns
-VP2   p2   0 pulse({vdd} 0 {4.5n-e} {2*e} {2*e} 24.7n {per})
-VP2B  p2b  0 pulse(0 {vdd} {4.5n-e} {2*e} {2*e} 24.7n {per})
-VP1   p1   0 pulse(0 {vdd} {5.5n-e} {2*e} {2*e} 23.2n {per})
-VP1B  p1b  0 pulse({vdd} 0 {5.5n-e} {2*e} {2*e} 23.2n {per})
-VP1C  p1c  0 pulse(0 {vdd} {5.5n-e} {2*e} {2*e} 19.8n {per})
-VP1CB p1cb 0 pulse({vdd} 0 {5.5n-e} {2*e} {2*e} 19.8n {per})
+VSUPC vddcs 0 {vdd}
+RSUPC vddcs vddc 1
+VDDL vddl 0 {vdd}
+* CLK through 50 ohm, 1 ns edges, low at the operating point (P2 high: comparators reset)
+VCLK clks 0 pulse(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
+RCLK clks clk 50
+* FIRST low (cycles 2-5) from the logic's kit cell
+VFS firsts 0 0
+XFB firsts 0 0 vddl vddl first sky130_fd_sc_hd__buf_2
 * references and bias currents
 VRP vrps 0 1.2
 RRP vrps vrp 50
+CDP vrp 0 10.9p
 VRN vrns 0 0.4
 RRN vrns vrn 50
+CDN vrn 0 10.9p
 IBH 0 ibh 10u
 CBH ibh 0 1p
 IBL 0 ibl 10u
 CBL ibl 0 1p
 * differential input: DC (sel = 1, bisection) or the eight-cycle pattern (sel = 0):
-* vin = pa*vthh + (1-pa)*vthl + pc, stepping 35 ns into each cycle with 1 ns edges
+* vin = pa*vthh + (1-pa)*vthl + pc, moving tsw into each cycle with 1 ns edges
 VSEL  sel  0 dc 1
 VDCIN vdc  0 dc 0.2
 VTHH  nth  0 dc 0.2
 VTHL  ntl  0 dc -0.2
-VPA   pa   0 pwl(0 1 185n 1 186n 0)
-VPC   pc   0 pwl(0 -50m 35n -50m 36n 1m 85n 1m 86n 50m 135n 50m 136n -1m 185n -1m 186n 50m
-+ 235n 50m 236n -1m 285n -1m 286n -50m 335n -50m 336n 1m)
+VPA   pa   0 pwl(0 1 {tsw+3*tclk} 1 {tsw+3*tclk+1n} 0)
+VPC   pc   0 pwl(0 -50m {tsw} -50m {tsw+1n} 1m {tsw+tclk} 1m {tsw+tclk+1n} 50m
++ {tsw+2*tclk} 50m {tsw+2*tclk+1n} -1m {tsw+3*tclk} -1m {tsw+3*tclk+1n} 50m
++ {tsw+4*tclk} 50m {tsw+4*tclk+1n} -1m {tsw+5*tclk} -1m {tsw+5*tclk+1n} -50m
++ {tsw+6*tclk} -50m {tsw+6*tclk+1n} 1m)
 BVD   vd   0 v = v(sel)*v(vdc) + (1-v(sel))*(v(pa)*v(nth) + (1-v(pa))*v(ntl) + v(pc))
 BVP   vps  0 v = 0.8 + v(vd)/2
 BVN   vns  0 v = 0.8 - v(vd)/2
@@ -63,7 +86,8 @@ RBP   vps  bp {rbus}
 RBN   vns  bn {rbus}
 CBP   bp   0 {cbus}
 CBN   bn   0 {cbus}
-* loads: MDAC reference switch gates (VREFN nfet W 3 ~6 fF, VREFP lvt pfet W 8 ~28 fF) + wire; logic input
+* select-line loads: MDAC reference switch gates (VREFN nfet W 3 ~6 fF, VREFP lvt pfet W 8 ~28 fF) + wire;
+* H, L: the logic boundary's kit-cell input and wire
 CSH  sh   0 10f
 CSHB shb  0 35f
 CSNH snh  0 10f
@@ -74,172 +98,251 @@ CSNL snl  0 10f
 CSNLB snlb 0 35f
 CH   h    0 10f
 CL   l    0 10f
+* phase lines: the rest of the converter (MDAC, CMFB, op-amp reset and wires), the generator's design
+* loads of benches/clkgen_edges.sp; P1C/P1CB carry the comparators only, plus their wire
+CLP1   p1   0 250f
+CLP1B  p1b  0 250f
+CLP2   p2   0 250f
+CLP2B  p2b  0 250f
+CLP1E  p1e  0 120f
+CLP1EB p1eb 0 120f
+CLP1C  p1c  0 8f
+CLP1CB p1cb 0 8f
+CLP3   p3   0 150f
+CLP3B  p3b  0 150f
+CLP1I  p1i  0 100f
+CLP1IB p1ib 0 100f
+CLCKO  clko 0 10f
 
 *------------------------------------------------------------------ DUT
+XCLK clk first clko p1 p1b p1e p1eb p1c p1cb p2 p2b p3 p3b p1i p1ib vddc 0 midrac_clkgen
 XDUT bp bn vrp vrn ibh ibl p1 p1b p1c p1cb p2 p2b h l sh shb snh snhb sl slb snl snlb vdd 0 midrac_subadc
 
 *------------------------------------------------------------------ Measures
-* (in the control block: bisection on the last sample of each run; crossings and windows on the
-* eight-cycle run, linearized to 5 ps)
+* (in the control block: bisection on the last sample of each run; crossings, levels and windows on
+* the eight-cycle run, each checked)
 
 *------------------------------------------------------------------ Probe
-.save v(vdd) v(h) v(l) v(xdut.hb) v(xdut.lb) v(sh) v(snh) v(sl) v(snl) v(xdut.p2s) v(bp) v(bn) i(vsup)
+.save v(vdd) v(clk) v(p1) v(p1e) v(p1c) v(p2) v(h) v(l) v(xdut.hb) v(xdut.lb) v(sh) v(snh) v(sl) v(snl)
++ v(xdut.xsel.p2s) v(bp) v(bn) i(vsup)
 
 *------------------------------------------------------------------ control
 .control
 set num_threads=1
-* ---- 1) thresholds by bisection, one cycle a step, decision read in the next phase 2 (40 ns)
-set lo = 0.1
-set hi = 0.3
-repeat 12
-  let mid = ($lo + $hi)/2
-  alter vdcin dc = $&mid
-  tran 10p 40n
-  let dec = v(h)[length(v(h))-1] - v(vdd)[0]/2
-  if dec > 0
-    set hi = "$&mid"
+* (plain variables: the vectors of each run go with it)
+set nerr = 0
+* ---- 1) thresholds by bisection: one cycle a step, the decision read in its phase 2
+foreach cmp 1 2
+  if $cmp eq 1
+    set lo = 0.1
+    set hi = 0.3
+    set qn = h
   else
-    set lo = "$&mid"
+    set lo = -0.3
+    set hi = -0.1
+    set qn = l
   end
-  destroy all
-end
-let vth_h = ($lo + $hi)/2
-set vthh = "$&vth_h"
-set lo = -0.3
-set hi = -0.1
-repeat 12
-  let mid = ($lo + $hi)/2
-  alter vdcin dc = $&mid
-  tran 10p 40n
-  let dec = v(l)[length(v(l))-1] - v(vdd)[0]/2
-  if dec > 0
-    set hi = "$&mid"
+  set lo0 = $lo
+  set hi0 = $hi
+  repeat 12
+    let mid = ($lo + $hi)/2
+    alter vdcin dc = $&mid
+    tran 10p $&tstep
+    let np = length(time)
+    let vdl = v(vdd)[np-1]
+    let q = v($qn)
+    let dec = q[np-1] - vdl/2
+    * a decision still between the logic levels at the read is not one
+    if abs(dec) lt 0.3*vdl
+      echo "comp_timing: $qn undecided at the read, input $&mid V"
+      let ne = $nerr + 1
+      set nerr = "$&ne"
+    end
+    if dec gt 0
+      set hi = "$&mid"
+    else
+      set lo = "$&mid"
+    end
+    destroy all
+  end
+  * a threshold at either end of the bracket was not found
+  if ($lo eq $lo0) | ($hi eq $hi0)
+    echo "comp_timing: $qn threshold outside [$lo0, $hi0] V"
+    let ne = $nerr + 1
+    set nerr = "$&ne"
+  end
+  let vth = ($lo + $hi)/2
+  if $cmp eq 1
+    set vthh = "$&vth"
   else
-    set lo = "$&mid"
+    set vthl = "$&vth"
   end
-  destroy all
 end
-let vth_l = ($lo + $hi)/2
-set vthl = "$&vth_l"
 
 * ---- 2) eight cycles around the thresholds found
 alter vthh dc = $vthh
 alter vthl dc = $vthl
 alter vsel dc = 0
-tran 5p 410n 0 20p
-linearize
-let isup = -mean(i(vsup))
-let dt = 5p
-let vh = v(vdd)[0]/2
-let tq_max = 0
-let tg_max = 0
-let lagf_min = 1
-let kick = 0
-let kset = 0
+tran 5p $&tstop 0 20p
+let np = length(time)
+let vdl = v(vdd)[np-1]
+let vh = vdl/2
+let ns = 1e-9
+* expected decisions per cycle (cycles 1-4 around +Vref/4, 5-8 around -Vref/4)
+
+
+compose hexp values 0 1 1 0 0 0 0 0
+compose lexp values 1 1 1 1 1 0 0 1
+let leads = vector(8)
+let gaps = vector(8)
+let kicks = vector(8)
+let ksets = vector(8)
+let tqs = vector(4)
+let tgs = vector(4)
+let lags = vector(4)
+let margins = vector(4)
+let nwrong = 0
 let k = 1
-while k <= 8
-  let ts = (k - 1)*50n + 25.5n
-  let i0 = floor(ts/dt + 0.5)
-  * kickback: deviation of BP, BN and BP-BN from the value 0.1 ns before the strobe
-  let ib = i0 - 20
-  let iw = i0 + 600
-  let dbp = abs(v(bp)[i0,iw] - v(bp)[ib])
-  let dbn = abs(v(bn)[i0,iw] - v(bn)[ib])
-  let ddf = abs(v(bp)[i0,iw] - v(bn)[i0,iw] - (v(bp)[ib] - v(bn)[ib]))
-  let kk = vecmax(dbp)
-  if vecmax(dbn) > kk
-    let kk = vecmax(dbn)
+while k le 8
+  let kk = k - 1
+  * phase edges of this cycle, from CLK's fall at the pin
+  let tck = -1
+  meas tran tck when v(clk)=$&vh fall=$&k > /dev/null
+  if tck lt 0
+    echo "comp_timing: no CLK fall $&k"
+    quit 1
   end
-  if vecmax(ddf) > kk
-    let kk = vecmax(ddf)
+  let tdn = tck - 0.2*ns
+  let ts = -1
+  let te = -1
+  let t1 = -1
+  let t2 = -1
+  meas tran ts when v(p1c)=$&vh fall=1 td=$&tdn > /dev/null
+  meas tran te when v(p1e)=$&vh fall=1 td=$&tdn > /dev/null
+  meas tran t1 when v(p1)=$&vh fall=1 td=$&tdn > /dev/null
+  meas tran t2 when v(p2)=$&vh rise=1 td=$&tdn > /dev/null
+  if (ts lt tdn) | (te lt ts) | (t1 lt te) | (t2 lt t1)
+    echo "comp_timing: phase edges missing or out of order in cycle $&k"
+    quit 1
   end
-  if kk > kick
-    let kick = kk
+  let leads[kk] = te - ts
+  let gaps[kk] = t2 - t1
+  * kickback: BP, BN and BP-BN from the strobe to P1E's fall, against 0.1 ns before the strobe
+  let tb = ts - 0.1*ns
+  meas tran bp0 find v(bp) at=$&tb > /dev/null
+  meas tran bn0 find v(bn) at=$&tb > /dev/null
+  meas tran bpe find v(bp) at=$&te > /dev/null
+  meas tran bne find v(bn) at=$&te > /dev/null
+  let win = (time ge ts) * (time le te)
+  let dd = vector(3)
+  let dd[0] = vecmax(abs(v(bp) - bp0)*win)
+  let dd[1] = vecmax(abs(v(bn) - bn0)*win)
+  let dd[2] = vecmax(abs(v(bp) - v(bn) - (bp0 - bn0))*win)
+  let kicks[kk] = vecmax(dd)
+  let dd[0] = abs(bpe - bp0)
+  let dd[1] = abs(bne - bn0)
+  let dd[2] = abs(bpe - bne - (bp0 - bn0))
+  let ksets[kk] = vecmax(dd)
+  * decisions and select lines 3 ns into phase 2: H, L and SH = H, SNH = not H, SL = L, SNL = not L
+  let tr = t2 + 3*ns
+  meas tran lh find v(h) at=$&tr > /dev/null
+  meas tran ll find v(l) at=$&tr > /dev/null
+  meas tran lsh find v(sh) at=$&tr > /dev/null
+  meas tran lsnh find v(snh) at=$&tr > /dev/null
+  meas tran lsl find v(sl) at=$&tr > /dev/null
+  meas tran lsnl find v(snl) at=$&tr > /dev/null
+  let got = vector(6)
+  let got[0] = (lh gt vh) eq hexp[kk]
+  let got[1] = (ll gt vh) eq lexp[kk]
+  let got[2] = (lsh gt vh) eq hexp[kk]
+  let got[3] = (lsnh gt vh) eq (1 - hexp[kk])
+  let got[4] = (lsl gt vh) eq lexp[kk]
+  let got[5] = (lsnl gt vh) eq (1 - lexp[kk])
+  if vecmin(got) lt 1
+    echo "comp_timing: wrong decision or select in cycle $&k"
+    let nwrong = nwrong + 1
   end
-  let sp = abs(v(bp)[iw] - v(bp)[ib])
-  let sn = abs(v(bn)[iw] - v(bn)[ib])
-  let sd = abs(v(bp)[iw] - v(bn)[iw] - (v(bp)[ib] - v(bn)[ib]))
-  let ss = sp
-  if sn > ss
-    let ss = sn
-  end
-  if sd > ss
-    let ss = sd
-  end
-  if ss > kset
-    let kset = ss
-  end
-  * even cycles: the decision flips at 1 mV overdrive
-  if k = 2 | k = 4 | k = 6 | k = 8
-    if k < 5
-      let qa = v(h)
-      let qb = v(xdut.hb)
-      let sa = v(sh)
-      let sb = v(snh)
+  * the flipping cycles: strobe to output, select gate, and the selects' fall after P2's
+  if (k eq 2) | (k eq 4) | (k eq 6) | (k eq 8)
+    let m = k/2 - 1
+    if k lt 5
+      set qa = h
+      set qb = xdut.hb
     else
-      let qa = v(l)
-      let qb = v(xdut.lb)
-      let sa = v(sl)
-      let sb = v(snl)
+      set qa = l
+      set qb = xdut.lb
     end
-    * the later of the two outputs crossing VDD/2 after the strobe
-    let j = i0
-    while ((qa[j] - vh)*(qa[i0] - vh) > 0) & (j < i0 + 1400)
-      let j = j + 1
+    * the select line that this cycle's decision raises
+    if k eq 2
+      set sa = sh
     end
-    let ja = j
-    let j = i0
-    while ((qb[j] - vh)*(qb[i0] - vh) > 0) & (j < i0 + 1400)
-      let j = j + 1
+    if k eq 4
+      set sa = snh
     end
-    if j > ja
-      let ja = j
+    if k eq 6
+      set sa = snl
     end
-    let tq = (ja - i0)*dt
-    if tq > tq_max
-      let tq_max = tq
+    if k eq 8
+      set sa = sl
     end
-    * select gate: P2S rising to the rising select line, in this cycle's phase 2 (P2 rises at 29.4 ns)
-    let ip = floor(((k - 1)*50n + 29.4n)/dt + 0.5)
-    let j = ip
-    while (v(xdut.p2s)[j] < vh) & (j < ip + 400)
-      let j = j + 1
+    let tqa = -1
+    let tqb = -1
+    let tp2s = -1
+    let tsel = -1
+    meas tran tqa when v($qa)=$&vh cross=1 td=$&ts > /dev/null
+    meas tran tqb when v($qb)=$&vh cross=1 td=$&ts > /dev/null
+    meas tran tp2s when v(xdut.xsel.p2s)=$&vh rise=1 td=$&t1 > /dev/null
+    meas tran tsel when v($sa)=$&vh rise=1 td=$&t1 > /dev/null
+    * both outputs must have moved before P2 rises (else the decision was late or wrong)
+    if (tqa lt ts) | (tqb lt ts) | (tqa gt t2) | (tqb gt t2) | (tp2s lt t1) | (tsel lt tp2s)
+      echo "comp_timing: no decision crossing or select edge in cycle $&k"
+      quit 1
     end
-    let jp = j
-    let j = ip
-    while (sa[j] < vh) & (sb[j] < vh) & (j < ip + 400)
-      let j = j + 1
+    let tq = tqa
+    if tqb gt tq
+      let tq = tqb
     end
-    let tg = (j - jp)*dt
-    if tg > tg_max
-      let tg_max = tg
+    let tqs[m] = tq - ts
+    let tgs[m] = tsel - tp2s
+    let margins[m] = leads[kk] + gaps[kk] - 0.5*ns - tqs[m] - tgs[m]
+    * selects open after P2 falls (next CLK rise)
+    let tp2f = -1
+    let tsf = -1
+    meas tran tp2f when v(p2)=$&vh fall=1 td=$&t2 > /dev/null
+    let tdf = tp2f - 0.3*ns
+    meas tran tsf when v($sa)=$&vh fall=1 td=$&tdf > /dev/null
+    if (tp2f lt t2) | (tsf lt tdf)
+      echo "comp_timing: no P2 fall or select fall after cycle $&k"
+      quit 1
     end
-    * selects opening: P2 falls at 54.5 ns of the cycle; earliest select line below VDD/2
-    let ifl = floor(((k - 1)*50n + 54.5n)/dt + 0.5)
-    let j = ifl
-    while (sa[j] > vh | sb[j] > vh) & (j < ifl + 400)
-      let j = j + 1
-    end
-    let lagf = (j - ifl)*dt
-    if lagf < lagf_min
-      let lagf_min = lagf
-    end
+    let lags[m] = tsf - tp2f
   end
   let k = k + 1
 end
-let vth_h_mv = vth_h*1000
-let vth_l_mv = vth_l*1000
+meas tran isup avg i(vsup) from=$&tdel to=$&tstop > /dev/null
+if $nerr gt 0
+  echo "comp_timing: $nerr bisection steps undecided or thresholds out of range"
+  quit 1
+end
+let vth_h_mv = $vthh*1000
+let vth_l_mv = $vthl*1000
 let threshold_err_mv = abs(vth_h_mv - 200)
-if abs(vth_l_mv + 200) > threshold_err_mv
+if abs(vth_l_mv + 200) gt threshold_err_mv
   let threshold_err_mv = abs(vth_l_mv + 200)
 end
-let strobe_to_q_ns = tq_max*1e9
-let sel_gate_ns = tg_max*1e9
-let strobe_to_select_ns = strobe_to_q_ns + sel_gate_ns
-let sel_fall_lag_ns = lagf_min*1e9
-let kickback_mv = kick*1000
-let kick_settle_mv = kset*1000
-let supply_ua = isup*1e6
-print vth_h_mv vth_l_mv threshold_err_mv strobe_to_q_ns sel_gate_ns strobe_to_select_ns sel_fall_lag_ns kickback_mv kick_settle_mv supply_ua
+let wrong_decisions = nwrong
+let lead_ns = vecmin(leads)/ns
+let gap_ns = vecmin(gaps)/ns
+let strobe_to_q_ns = vecmax(tqs)/ns
+let sel_gate_ns = vecmax(tgs)/ns
+let strobe_to_select_ns = vecmax(tqs + tgs)/ns
+let r7_margin_ns = vecmin(margins)/ns
+let sel_fall_lag_ns = vecmin(lags)/ns
+let kickback_mv = vecmax(kicks)*1000
+let kick_settle_mv = vecmax(ksets)*1000
+let supply_ua = -isup*1e6
+print vth_h_mv vth_l_mv threshold_err_mv wrong_decisions
+print lead_ns gap_ns strobe_to_q_ns sel_gate_ns strobe_to_select_ns r7_margin_ns sel_fall_lag_ns
+print kickback_mv kick_settle_mv supply_ua
 .endc
 .end

@@ -17,7 +17,7 @@ midrac_mdac with an ideal op-amp fixture: residue of cycle 1 (P3) and cycle 2 (P
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 
 *------------------------------------------------------------------ Parameters
-.param e=0.1n
+.param vdd=1.8 e=0.1n
 * cycle 1: phase 1 (P3) from t = 0; cycle 2: phase 1 (P1I) from 55.5 ns
 .param tf1e=29.5n tf1=29.9n tr2=30.9n tf2=54.5n tr1=55.5n tf1e2=79.5n tf12=79.9n tr22=80.9n tf22=104.5n
 .param t_end1=54.3n t_end2=104.3n tstop=104.4n
@@ -305,6 +305,11 @@ tran 20p 104.4n
 linearize
 let k1 = 2715
 let k2 = 5215
+* the grid must hold t_end1 and t_end2 at those indices, else the residues read are not theirs
+if (length(time) ne 5221) | (abs(time[k1] - 54.3n) gt 1p) | (abs(time[k2] - 104.3n) gt 1p)
+  echo "mdac_ideal: the linearized grid does not hold the end of phase 2 at k1, k2"
+  quit 1
+end
 let vref = 0.8
 * mean VDD current of one MDAC (its local delay chains), over both cycles
 let supply_ua = -mean(i(vdd))/13*1e6
@@ -338,112 +343,112 @@ let err1 = 0
 let err2 = 0
 let e1 = abs(r1_1 - (2*0.8 - (1)*vref))
 let e2 = abs(r2_1 - (2*r1_1 - (1)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_2 - (2*0.4 - (1)*vref))
 let e2 = abs(r2_2 - (2*r1_2 - (0)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_3 - (2*0.201 - (1)*vref))
 let e2 = abs(r2_3 - (2*r1_3 - (-1)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_4 - (2*0.199 - (1)*vref))
 let e2 = abs(r2_4 - (2*r1_4 - (-1)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_5 - (2*0.201 - (0)*vref))
 let e2 = abs(r2_5 - (2*r1_5 - (1)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_6 - (2*0.199 - (0)*vref))
 let e2 = abs(r2_6 - (2*r1_6 - (1)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_7 - (2*0.0 - (0)*vref))
 let e2 = abs(r2_7 - (2*r1_7 - (0)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_8 - (2*-0.199 - (0)*vref))
 let e2 = abs(r2_8 - (2*r1_8 - (-1)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_9 - (2*-0.201 - (0)*vref))
 let e2 = abs(r2_9 - (2*r1_9 - (-1)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_10 - (2*-0.199 - (-1)*vref))
 let e2 = abs(r2_10 - (2*r1_10 - (1)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_11 - (2*-0.201 - (-1)*vref))
 let e2 = abs(r2_11 - (2*r1_11 - (1)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_12 - (2*-0.4 - (-1)*vref))
 let e2 = abs(r2_12 - (2*r1_12 - (0)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let e1 = abs(r1_13 - (2*-0.8 - (-1)*vref))
 let e2 = abs(r2_13 - (2*r1_13 - (-1)*vref))
-if e1 > err1
+if e1 gt err1
   let err1 = e1
 end
-if e2 > err2
+if e2 gt err2
   let err2 = e2
 end
 let max_err_c1_mv = err1*1000
 let max_err_c2_mv = err2*1000
 let max_err_mv = max_err_c1_mv
-if max_err_c2_mv > max_err_mv
+if max_err_c2_mv gt max_err_mv
   let max_err_mv = max_err_c2_mv
 end
 print max_err_c1_mv max_err_c2_mv max_err_mv supply_ua

@@ -20,8 +20,12 @@ Midrac op-amp + CMFB + bias: settling of a 0.8 V differential step from reset in
 * output CM outside 0.8 V +-30 mV; rst_od_mv, rst_g_mv = differential output and first-stage
 * output at the end of a reset; stage1_cm_v = first-stage output CM; idd_ma (op-amp and bias,
 * from the supply), idd_opamp_ma, idd_bias_ua, mean over one cycle.
-* Parameter iimb: a bench current into the op-amp's first-stage node GP (0 normally; 2 uA tests
-* that the CMFB holds the first stage's common mode).
+* A second transient adds iimb = 2 uA from the bench into each first-stage node (GP and GN): an
+* imbalance between the PMOS tail and the NMOS sinks, which the first stage's ~200 kohm alone would
+* turn into ~0.4 V of common-mode shift. The CMFB sets the first stage's common mode through the
+* inverting branch in midrac_opamp; stage1_cm_shift_mv and out_cm_shift_mv are the moves of the
+* first-stage and output common mode at the settling instant against the first run, and
+* out_cm_imb_v the output CM with the imbalance.
 
 *==== Include ===============================================================================
 * (models, temperature and the cells midrac_opamp, midrac_cmfb, midrac_bias come from signoff)
@@ -80,7 +84,8 @@ XDH ibh ibh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=
 XDL ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOP xp xn outp outn cmc p3 p3b vbp vbpc vbnc vddo 0 midrac_opamp
 XCMFB outp outn cmc vcmb vrefp vrefn p1 p1b p2 p2b vdd 0 midrac_cmfb
-IIMB 0 xop.gp {iimb}
+IIMBP 0 xop.gp {iimb}
+IIMBN 0 xop.gn {iimb}
 
 * P half (N half mirrored; D = 0: C1a -> VREFP, C1b -> VREFN on the P side)
 XS3P vinp bp p3 p3b vdd 0 tg
@@ -211,6 +216,21 @@ print cm_settle_us
 setplot tran1
 print settle_err_mv static_err_mv vod_final_v out_cm_v out_cm_start_v
 print rst_od_mv rst_g_mv stage1_cm_v idd_ma idd_opamp_ma idd_bias_ua
+* ---- the same with a 2 uA imbalance into each first-stage node
+alterparam iimb=2u
+reset
+tran 20p 1181n 0 50p
+let tset = 20*50e-9 + 30.7e-9 + 22e-9
+let vcm2 = (v(outp) + v(outn))/2
+let vgcm2 = (v(xop.gp) + v(xop.gn))/2
+let vcm_imb = 99
+let vgcm_imb = 99
+meas tran vcm_imb find vcm2 at=$&tset
+meas tran vgcm_imb find vgcm2 at=$&tset
+let stage1_cm_shift_mv = 1e3*abs(vgcm_imb - tran1.vgcm_set)
+let out_cm_shift_mv = 1e3*abs(vcm_imb - tran1.vcm_set)
+let out_cm_imb_v = vcm_imb
+print stage1_cm_shift_mv out_cm_shift_mv out_cm_imb_v
 .endc
 
 .end

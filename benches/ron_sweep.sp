@@ -2,9 +2,14 @@ Ron of every switch kind of midrac_mdac and midrac_comp, swept over the signal r
 * DC sweep of one variable s from 0 to 1: signal-path switches see V = 0.4 + 0.8 s (0.4-1.2 V), switches at
 * X, TP, YP and VCMI see V = 0.3 + 0.2 s (0.3-0.5 V); reference switches sit at their reference.
 * Each instance of the cell has one phase (or select) line high, every other switch off; one end of the
-* switch under test is forced to V, the other to V + 1 mV through an ammeter: Ron = 1 mV / I. Internal
-* nets (top plates, C1 bottoms, comparator plates) are forced by name, e.g. xt2.tpp. Run at ss_cold and
-* ss_hot (1.62 V): the TGs are worst cold at mid-rail, the NMOS-only switches at ~0.4 V worst hot.
+* switch under test is forced to V, the other to V + 1 mV through an ammeter: Ron = 1 mV / I. Both
+* halves of the differential cell are swept, the N side with the opposite signal (1.6 V - V on the bus
+* switches), so that every switch instance is measured. Internal nets (top plates, C1 bottoms,
+* comparator plates) are forced by name, e.g. xt2.tpp. Run at ss_cold and ss_hot (1.62 V): the TGs are
+* worst cold at mid-rail, the NMOS-only switches at ~0.4 V worst hot.
+* Every ammeter is checked over the whole sweep (41 points, current of one sign and >= 1 nA): a switch
+* that does not conduct, or a current that does not flow through the switch under test, stops the deck
+* with exit code 1 and no figure.
 * Figures, per switch kind: ron_<kind>_kohm, the worst Ron over the sweep, and tau_<kind>_ns, the time
 * constant it sets with the capacitance it drives (estimates in Parameters). Budgets (architecture.md):
 *  - sampling (phase 1 window: 22 ns phase less the 0.4 ns P1E lead = 21.6 ns): the worst step on the bus
@@ -16,27 +21,32 @@ Ron of every switch kind of midrac_mdac and midrac_comp, swept over the signal r
 *  - in-loop switches: pole >= 5 x crossover (R1): phase 2 beta*GBW ~0.45 x 190 MHz = 85 MHz (66 MHz at
 *    ss_hot) -> tau <= 1/(2 pi 425 MHz) = 0.37 ns (S2f, TP->X, YP->VCMI, references); phase-1 hold loop
 *    (beta ~0.8) ~170 MHz -> tau <= 0.19 ns (YP->X).
+*  - comparator sampling (input TG, CR swap in phase 1): settled at the strobe, up to 6 ns (the clock
+*    generator's largest lead, ss_hot 5.8 ns) before P1E: 15.6 ns, tau_comp_budget = 1.6 ns.
+* The CMFB's switches (midrac_cmfb, lvt TGs on its 33 fF refresh capacitors) are swept too
+* (ron_cmfb_kohm, tau_cmfb_ns) and held to the sampling budget in the summary.
 * Summary: tau_over_budget = worst tau / its budget over all of the above (must stay below 1), and
 * ron_settle_ok = 1 when it does, else 0.
 
 *------------------------------------------------------------------ Include
-* (midrac_mdac and midrac_comp are supplied by the configuration's cell list)
+* (midrac_mdac, midrac_comp and midrac_cmfb are supplied by the configuration's cell list)
 
 *------------------------------------------------------------------ Options
 .options reltol=1e-5 abstol=1e-15
 
 *------------------------------------------------------------------ Parameters
-.param dv=1m
+.param vdd=1.8 dv=1m
 * capacitances the switches drive (estimates until the core is drawn):
 *  cbus 1.1 pF: sample bus in phase 1 = C1 + C2 (800 fF) + two comparator inputs (CI 96 fF behind its
 *       floating top, ~45 fF each) + junctions of S3, S1i, S2f and the C1 bottom TGs (~130 fF) + wire 20 fF
 *  c12 808 fF: C1 + C2 seen by TP->VCMI (with the top-plate wire); cu1 206 fF: one C1 unit + bottom wire
 *  cfb 250 fF: S2f's phase-2 loop pole, C_BP + C2 in series with (C1 + C_X); cx 100 fF: X (op-amp input
 *  pair + wire); c3 404 fF: C3 with its wire; cci 100 fF: comparator CI + bottom wire (the larger of CI
-*  and CR); cgt 175 fF: comparator top (CI + CR + preamp gate + wire); rsrc 50 ohm: the input source
-.param cbus=1.1p c12=808f cu1=206f cfb=250f cx=100f c3=404f cci=100f cgt=175f rsrc=50
+*  and CR); cgt 175 fF: comparator top (CI + CR + preamp gate + wire); rsrc 50 ohm: the input source;
+*  ccr 35 fF: a CMFB refresh capacitor with its wire
+.param cbus=1.1p c12=808f cu1=206f cfb=250f cx=100f c3=404f cci=100f cgt=175f rsrc=50 ccr=35f
 * budgets (see the header)
-.param tsamp=21.6n nsamp={log(1.6/0.1m)} fc2=85e6 fc1=170e6
+.param tsamp=21.6n tlead=6n nsamp={log(1.6/0.1m)} fc2=85e6 fc1=170e6
 .csparam cbus={cbus}
 .csparam c12={c12}
 .csparam cu1={cu1}
@@ -46,7 +56,9 @@ Ron of every switch kind of midrac_mdac and midrac_comp, swept over the signal r
 .csparam cci={cci}
 .csparam cgt={cgt}
 .csparam rsrc={rsrc}
+.csparam ccr={ccr}
 .csparam tsamp={tsamp}
+.csparam tlead={tlead}
 .csparam nsamp={nsamp}
 .csparam fc2={fc2}
 .csparam fc1={fc1}
@@ -54,10 +66,13 @@ Ron of every switch kind of midrac_mdac and midrac_comp, swept over the signal r
 *------------------------------------------------------------------ Force
 VDD vdd 0 {vdd}
 VS  s   0 0
-BSIG sig 0 v = 0.4 + 0.8*v(s)
-BVX  vx  0 v = 0.3 + 0.2*v(s)
-BSIGD sigd 0 v = v(sig) + dv
-BVXD  vxd  0 v = v(vx) + dv
+* P side signal 0.4-1.2 V, N side the opposite; summing-node level 0.3-0.5 V
+BSIG  sig  0 v = 0.4 + 0.8*v(s)
+BSIGN sign 0 v = 1.2 - 0.8*v(s)
+BVX   vx   0 v = 0.3 + 0.2*v(s)
+BSIGD  sigd  0 v = v(sig) + dv
+BSIGND signd 0 v = v(sign) + dv
+BVXD   vxd   0 v = v(vx) + dv
 VRP vrp 0 1.2
 VRN vrn 0 0.4
 VRPD vrpd 0 {1.2 - 1m}
@@ -70,47 +85,70 @@ IB2 0 ib2 10u
 *------------------------------------------------------------------ DUT
 * port order: VINP VINN OUTP OUTN XP XN BP BN VREFP VREFN VCMI P1 P1B P1E P1EB P2 P2B P3 P3B P1I P1IB
 *             SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS
-* S3 (P3): VINP = V, BP = V + 1 mV; X reset (P3): VCMI = V_x, XP = V_x + 1 mV
-XT3  sig vout vout vout t3xp vcm t3bp vout vrp vrn t3cm 0 vdd 0 vdd 0 vdd vdd 0 0 vdd
+* S3 (P3): VIN = V, B = V + 1 mV; X reset (P3): VCMI = V_x, X = V_x + 1 mV
+XT3  sig sign vout vout t3xp t3xn t3bp t3bn vrp vrn t3cm 0 vdd 0 vdd 0 vdd vdd 0 0 vdd
 + 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 midrac_mdac
-VA3  sigd t3bp 0
-VAX3 vxd  t3xp 0
+VA3   sigd  t3bp 0
+VA3N  signd t3bn 0
+VAX3  vxd   t3xp 0
+VAX3N vxd   t3xn 0
 BX3  t3cm 0 v = v(vx)
-* S1i (P1I): OUTP = V, BP = V + 1 mV
-XT1I vout vout sig vout vcm vcm ti1bp vout vrp vrn vcm 0 vdd 0 vdd 0 vdd 0 vdd vdd 0
+* S1i (P1I): OUT = V, B = V + 1 mV
+XT1I vout vout sig sign vcm vcm ti1bp ti1bn vrp vrn vcm 0 vdd 0 vdd 0 vdd 0 vdd vdd 0
 + 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 midrac_mdac
-VA1I sigd ti1bp 0
-* S2f (P2): OUTP = V, BP = V + 1 mV; TP->X (P2): XP = V_x, TP = V_x + 1 mV; YP->VCMI (P2): VCMI = V_x,
+VA1I  sigd  ti1bp 0
+VA1IN signd ti1bn 0
+* S2f (P2): OUT = V, B = V + 1 mV; TP->X (P2): X = V_x, TP = V_x + 1 mV; YP->VCMI (P2): VCMI = V_x,
 * YP = V_x + 1 mV
-XT2  vout vout sig vout t2xp vcm t2bp vout vrp vrn t2cm 0 vdd 0 vdd vdd 0 0 vdd 0 vdd
+XT2  vout vout sig sign t2xp t2xn t2bp t2bn vrp vrn t2cm 0 vdd 0 vdd vdd 0 0 vdd 0 vdd
 + 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 midrac_mdac
-VA2  sigd t2bp 0
+VA2   sigd  t2bp 0
+VA2N  signd t2bn 0
 BX2  t2xp 0 v = v(vx)
+BX2N t2xn 0 v = v(vx)
 BC2  t2cm 0 v = v(vx)
-VA2T vxd xt2.tpp 0
-VA2Y vxd xt2.ypp 0
-* C1a/C1b bottom-plate TGs (P1): BP = V + 1 mV, B1A = B1B = V; YP->X (P1): XP = V_x, YP = V_x + 1 mV
-XT1  vout vout vout vout t1xp vcm t1bp vout vrp vrn vcm vdd 0 0 vdd 0 vdd 0 vdd 0 vdd
+VA2T  vxd xt2.tpp 0
+VA2TN vxd xt2.tpn 0
+VA2Y  vxd xt2.ypp 0
+VA2YN vxd xt2.ypn 0
+* C1a/C1b bottom-plate TGs (P1): B = V + 1 mV, B1A = B1B = V; YP->X (P1): X = V_x, YP = V_x + 1 mV
+XT1  vout vout vout vout t1xp t1xn t1bp t1bn vrp vrn vcm vdd 0 0 vdd 0 vdd 0 vdd 0 vdd
 + 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 midrac_mdac
 BB1  t1bp 0 v = v(sigd)
-VA1A sig xt1.b1ap 0
-VA1B sig xt1.b1bp 0
+BB1N t1bn 0 v = v(signd)
+VA1A  sig  xt1.b1ap 0
+VA1B  sig  xt1.b1bp 0
+VA1AN sign xt1.b1an 0
+VA1BN sign xt1.b1bn 0
 BX1  t1xp 0 v = v(vx)
-VA1Y vxd xt1.ypp 0
+BX1N t1xn 0 v = v(vx)
+VA1Y  vxd xt1.ypp 0
+VA1YN vxd xt1.ypn 0
 * TP->VCMI (P1E): VCMI = V_x, TP = V_x + 1 mV
 XT1E vout vout vout vout vcm vcm vout vout vrp vrn t1ecm 0 vdd vdd 0 0 vdd 0 vdd 0 vdd
 + 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 midrac_mdac
 BC1E t1ecm 0 v = v(vx)
-VA1E vxd xt1e.tpp 0
-* reference switches (SH, SL high): P side C1a -> VREFP (pfet), N side C1a -> VREFN (nfet)
+VA1E  vxd xt1e.tpp 0
+VA1EN vxd xt1e.tpn 0
+* reference switches, each at its reference 1 mV inside it. SH, SL high: P side C1a, C1b -> VREFP
+* (pfets), N side C1a, C1b -> VREFN (nfets); SNH, SNL high: the other four
 XTR  vout vout vout vout vcm vcm vout vout vrp vrn vcm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
 + vdd 0 0 vdd vdd 0 0 vdd vdd 0 midrac_mdac
-VARP vrpd xtr.b1ap 0
-VARN vrnd xtr.b1an 0
+VARP  vrpd xtr.b1ap 0
+VARPB vrpd xtr.b1bp 0
+VARN  vrnd xtr.b1an 0
+VARNB vrnd xtr.b1bn 0
+XTR2 vout vout vout vout vcm vcm vout vout vrp vrn vcm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd vdd 0 0 vdd vdd 0 vdd 0 midrac_mdac
+VAR2N  vrnd xtr2.b1ap 0
+VAR2NB vrnd xtr2.b1bp 0
+VAR2P  vrpd xtr2.b1an 0
+VAR2PB vrpd xtr2.b1bn 0
 * comparator (+Vref/4 pins), port order: INP INN VRA VRB VLO IB P1 P1B P1C P1CB P2 P2B Q QB VDD VSS
-* phase 1: input TG INP = V, CI bottom = V + 1 mV; CR bottoms on VRB (0.4 V) and VRA (1.2 V)
-XC1  sig vout vrp vrn vrn ib vdd 0 vdd 0 0 vdd c1q c1qb vdd 0 midrac_comp
-VAC1 sigd xc1.cip 0
+* phase 1: input TGs IN = V, CI bottom = V + 1 mV; CR bottoms on VRB (0.4 V) and VRA (1.2 V)
+XC1  sig sign vrp vrn vrn ib vdd 0 vdd 0 0 vdd c1q c1qb vdd 0 midrac_comp
+VAC1  sigd  xc1.cip 0
+VAC1N signd xc1.cin 0
 VAC1R vrnd xc1.crp 0
 VAC1S vrpd xc1.crn 0
 * phase 2: CI bottoms to VRB/VRA, CR bottoms to VRA/VRB, tops to VLO
@@ -120,62 +158,98 @@ VAC2N vrpd xc2.cin 0
 VAC2R vrpd xc2.crp 0
 VAC2S vrnd xc2.crn 0
 VAC2G vrnd xc2.gp 0
+VAC2H vrnd xc2.gn 0
+* CMFB, port order: OUTP OUTN CMC VCMB VREFP VREFN P1 P1B P2 P2B VDD VSS
+* phase 1: refresh caps across OUT (= V) and CMC (= V): bottoms and tops at V + 1 mV
+XCM1 sig sign sig vout vrp vrn vdd 0 0 vdd vdd 0 midrac_cmfb
+VAM1  sigd  xcm1.brp 0
+VAM1N signd xcm1.brn 0
+VAM1T sigd  xcm1.trp 0
+VAM1U sigd  xcm1.trn 0
+* phase 2: bottoms to VREFP/VREFN (at the reference), tops to VCMB (= V)
+XCM2 vout vout vout sig vrp vrn 0 vdd vdd 0 vdd 0 midrac_cmfb
+VAM2P vrpd xcm2.brp 0
+VAM2N vrnd xcm2.brn 0
+VAM2T sigd xcm2.trp 0
+VAM2U sigd xcm2.trn 0
 
 *------------------------------------------------------------------ Measures
-* (in the control block, on the DC sweep)
+* (in the control block, on the DC sweep, each ammeter checked)
 
 *------------------------------------------------------------------ Probe
-.save i(va3) i(vax3) i(va1i) i(va2) i(va2t) i(va2y) i(va1a) i(va1b) i(va1y) i(va1e) i(varp) i(varn)
-+ i(vac1) i(vac1r) i(vac1s) i(vac2p) i(vac2n) i(vac2r) i(vac2s) i(vac2g)
+.save i(va3) i(va3n) i(vax3) i(vax3n) i(va1i) i(va1in) i(va2) i(va2n) i(va2t) i(va2tn) i(va2y) i(va2yn)
++ i(va1a) i(va1b) i(va1an) i(va1bn) i(va1y) i(va1yn) i(va1e) i(va1en)
++ i(varp) i(varpb) i(varn) i(varnb) i(var2n) i(var2nb) i(var2p) i(var2pb)
++ i(vac1) i(vac1n) i(vac1r) i(vac1s) i(vac2p) i(vac2n) i(vac2r) i(vac2s) i(vac2g) i(vac2h)
++ i(vam1) i(vam1n) i(vam1t) i(vam1u) i(vam2p) i(vam2n) i(vam2t) i(vam2u)
 
 *------------------------------------------------------------------ control
 .control
 set num_threads=1
 dc vs 0 1 0.025
-* worst Ron over the sweep, kohm (a switch that does not conduct gives a huge value, failing the budget)
-let ron_s3_kohm   = vecmax(1m/abs(i(va3)))/1e3
-let ron_s1i_kohm  = vecmax(1m/abs(i(va1i)))/1e3
-let ron_s2f_kohm  = vecmax(1m/abs(i(va2)))/1e3
-let ron_c1b_kohm  = vecmax(1m/abs(i(va1a)))/1e3
-let rb = vecmax(1m/abs(i(va1b)))/1e3
-if rb gt ron_c1b_kohm
-  let ron_c1b_kohm = rb
+* ---- check every ammeter and take its worst Ron over the sweep, kohm
+set nbad = 0
+foreach am va3 va3n vax3 vax3n va1i va1in va2 va2n va2t va2tn va2y va2yn va1a va1b va1an va1bn va1y va1yn va1e va1en varp varpb varn varnb var2n var2nb var2p var2pb vac1 vac1n vac1r vac1s vac2p vac2n vac2r vac2s vac2g vac2h vam1 vam1n vam1t vam1u vam2p vam2n vam2t vam2u
+  let ia = i($am)
+  if length(ia) ne 41
+    echo "ron_sweep: $am has not the 41 sweep points"
+    let nb = $nbad + 1
+    set nbad = "$&nb"
+  else
+    * one sign over the whole sweep and >= 1 nA (Ron <= 1 Mohm): the current flows through the switch
+    if (vecmin(abs(ia)) lt 1n) | (vecmax(ia)*vecmin(ia) le 0)
+      echo "ron_sweep: $am does not conduct, or its current changes sign"
+      let nb = $nbad + 1
+      set nbad = "$&nb"
+    else
+      let r_$am = vecmax(1m/abs(ia))/1e3
+    end
+  end
 end
-let ron_tpcm_kohm = vecmax(1m/abs(i(va1e)))/1e3
-let ron_tpx_kohm  = vecmax(1m/abs(i(va2t)))/1e3
-let ron_ypx_kohm  = vecmax(1m/abs(i(va1y)))/1e3
-let ron_ypcm_kohm = vecmax(1m/abs(i(va2y)))/1e3
-let ron_xcm_kohm  = vecmax(1m/abs(i(vax3)))/1e3
-let rrp = 1m/abs(i(varp))
-let rrn = 1m/abs(i(varn))
-let ron_refp_kohm = rrp[0]/1e3
-let ron_refn_kohm = rrn[0]/1e3
-let ron_cin_kohm  = vecmax(1m/abs(i(vac1)))/1e3
+if $nbad gt 0
+  echo "ron_sweep: $nbad ammeters failed their check; no figure"
+  quit 1
+end
+* worst of the instances of a kind: the larger of a and b is (a + b + |a - b|)/2
+let ron_s3_kohm   = (r_va3 + r_va3n + abs(r_va3 - r_va3n))/2
+let ron_s1i_kohm  = (r_va1i + r_va1in + abs(r_va1i - r_va1in))/2
+let ron_s2f_kohm  = (r_va2 + r_va2n + abs(r_va2 - r_va2n))/2
+let ra = (r_va1a + r_va1b + abs(r_va1a - r_va1b))/2
+let rb = (r_va1an + r_va1bn + abs(r_va1an - r_va1bn))/2
+let ron_c1b_kohm  = (ra + rb + abs(ra - rb))/2
+let ron_tpcm_kohm = (r_va1e + r_va1en + abs(r_va1e - r_va1en))/2
+let ron_tpx_kohm  = (r_va2t + r_va2tn + abs(r_va2t - r_va2tn))/2
+let ron_ypx_kohm  = (r_va1y + r_va1yn + abs(r_va1y - r_va1yn))/2
+let ron_ypcm_kohm = (r_va2y + r_va2yn + abs(r_va2y - r_va2yn))/2
+let ron_xcm_kohm  = (r_vax3 + r_vax3n + abs(r_vax3 - r_vax3n))/2
+let ra = (r_varp + r_varpb + abs(r_varp - r_varpb))/2
+let rb = (r_var2p + r_var2pb + abs(r_var2p - r_var2pb))/2
+let ron_refp_kohm = (ra + rb + abs(ra - rb))/2
+let ra = (r_varn + r_varnb + abs(r_varn - r_varnb))/2
+let rb = (r_var2n + r_var2nb + abs(r_var2n - r_var2nb))/2
+let ron_refn_kohm = (ra + rb + abs(ra - rb))/2
+let ron_cin_kohm  = (r_vac1 + r_vac1n + abs(r_vac1 - r_vac1n))/2
 * comparator reference switches: CR in phase 1 (two), CI and CR in phase 2 (four), each at its reference
-let r1 = 1m/abs(i(vac1r))
-let r2 = 1m/abs(i(vac1s))
-let r3 = 1m/abs(i(vac2p))
-let r4 = 1m/abs(i(vac2n))
-let r5 = 1m/abs(i(vac2r))
-let r6 = 1m/abs(i(vac2s))
-let ron_cref_kohm = r1[0]/1e3
-if r2[0]/1e3 gt ron_cref_kohm
-  let ron_cref_kohm = r2[0]/1e3
-end
-if r3[0]/1e3 gt ron_cref_kohm
-  let ron_cref_kohm = r3[0]/1e3
-end
-if r4[0]/1e3 gt ron_cref_kohm
-  let ron_cref_kohm = r4[0]/1e3
-end
-if r5[0]/1e3 gt ron_cref_kohm
-  let ron_cref_kohm = r5[0]/1e3
-end
-if r6[0]/1e3 gt ron_cref_kohm
-  let ron_cref_kohm = r6[0]/1e3
-end
-let rt = 1m/abs(i(vac2g))
-let ron_ctop_kohm = rt[0]/1e3
+let rr = vector(6)
+let rr[0] = r_vac1r
+let rr[1] = r_vac1s
+let rr[2] = r_vac2p
+let rr[3] = r_vac2n
+let rr[4] = r_vac2r
+let rr[5] = r_vac2s
+let ron_cref_kohm = vecmax(rr)
+let ron_ctop_kohm = (r_vac2g + r_vac2h + abs(r_vac2g - r_vac2h))/2
+* CMFB switches: OUT and CMC sides in phase 1, references and VCMB in phase 2
+let rr = vector(8)
+let rr[0] = r_vam1
+let rr[1] = r_vam1n
+let rr[2] = r_vam1t
+let rr[3] = r_vam1u
+let rr[4] = r_vam2p
+let rr[5] = r_vam2n
+let rr[6] = r_vam2t
+let rr[7] = r_vam2u
+let ron_cmfb_kohm = vecmax(rr)
 * time constants, ns: each switch with the capacitance it drives
 let tau_s3_ns   = ron_s3_kohm*$&cbus*1e12
 let tau_s1i_ns  = ron_s1i_kohm*$&cbus*1e12
@@ -191,73 +265,44 @@ let tau_refn_ns = ron_refn_kohm*$&cu1*1e12
 let tau_cin_ns  = ron_cin_kohm*$&cci*1e12
 let tau_cref_ns = ron_cref_kohm*$&cci*1e12
 let tau_ctop_ns = ron_ctop_kohm*$&cgt*1e12
+* the CMFB's refresh capacitor through two switches in series (bottom and top)
+let tau_cmfb_ns = 2*ron_cmfb_kohm*$&ccr*1e12
 * sampling paths (Elmore sum along the slowest branch, C1a: source, bus switch, C1a's bottom TG, C1a,
 * TP->VCMI): cycle 1 through S3 from the 50 ohm source, cycles 2-5 through S1i from the op-amp output
 let tau_samp1_ns = ((ron_s3_kohm + $&rsrc/1e3)*$&cbus + ron_tpcm_kohm*$&c12 + ron_c1b_kohm*$&cu1)*1e12
 let tau_sampk_ns = (ron_s1i_kohm*$&cbus + ron_tpcm_kohm*$&c12 + ron_c1b_kohm*$&cu1)*1e12
 * C3 cleared in cycle 1 through YP->X and X->VCMI in series
 let tau_c3clr_ns = (ron_ypx_kohm + ron_xcm_kohm)*$&c3*1e12
-* comparator: input TG and CR swap in phase 1 (settled by the strobe, 4 ns before P1E: 17.6 ns);
-* CI, CR and the tops reset in phase 2 (21.6 ns, as the sampling path)
-let tau_comp_ns = tau_cin_ns
-if tau_cref_ns gt tau_comp_ns
-  let tau_comp_ns = tau_cref_ns
-end
+* comparator: input TG and CR swap in phase 1 (settled by the strobe); CI, CR and the tops reset in
+* phase 2 (21.6 ns, as the sampling path)
+let tau_comp_ns = (tau_cin_ns + tau_cref_ns + abs(tau_cin_ns - tau_cref_ns))/2
 * budgets, ns
 let tau_samp_budget_ns = $&tsamp/$&nsamp*1e9
-let tau_comp_budget_ns = ($&tsamp - 4n)/$&nsamp*1e9
+let tau_comp_budget_ns = ($&tsamp - $&tlead)/$&nsamp*1e9
 let tau_loop2_budget_ns = 1/(2*pi*5*$&fc2)*1e9
 let tau_loop1_budget_ns = 1/(2*pi*5*$&fc1)*1e9
 * worst ratio to budget
-let tau_over_budget = tau_samp1_ns/tau_samp_budget_ns
-let q = tau_sampk_ns/tau_samp_budget_ns
-if q gt tau_over_budget
-  let tau_over_budget = q
-end
-let q = tau_c3clr_ns/tau_samp_budget_ns
-if q gt tau_over_budget
-  let tau_over_budget = q
-end
-let q = tau_comp_ns/tau_comp_budget_ns
-if q gt tau_over_budget
-  let tau_over_budget = q
-end
-let q = tau_ctop_ns/tau_samp_budget_ns
-if q gt tau_over_budget
-  let tau_over_budget = q
-end
-let q = tau_s2f_ns/tau_loop2_budget_ns
-if q gt tau_over_budget
-  let tau_over_budget = q
-end
-let q = tau_tpx_ns/tau_loop2_budget_ns
-if q gt tau_over_budget
-  let tau_over_budget = q
-end
-let q = tau_ypcm_ns/tau_loop2_budget_ns
-if q gt tau_over_budget
-  let tau_over_budget = q
-end
-let q = tau_refp_ns/tau_loop2_budget_ns
-if q gt tau_over_budget
-  let tau_over_budget = q
-end
-let q = tau_refn_ns/tau_loop2_budget_ns
-if q gt tau_over_budget
-  let tau_over_budget = q
-end
-let q = tau_ypx_ns/tau_loop1_budget_ns
-if q gt tau_over_budget
-  let tau_over_budget = q
-end
-let ron_settle_ok = 0
-if tau_over_budget lt 1
-  let ron_settle_ok = 1
-end
+let q = vector(13)
+let q[0] = tau_samp1_ns/tau_samp_budget_ns
+let q[1] = tau_sampk_ns/tau_samp_budget_ns
+let q[2] = tau_c3clr_ns/tau_samp_budget_ns
+let q[3] = tau_comp_ns/tau_comp_budget_ns
+let q[4] = tau_ctop_ns/tau_samp_budget_ns
+let q[5] = tau_cref_ns/tau_samp_budget_ns
+let q[6] = tau_s2f_ns/tau_loop2_budget_ns
+let q[7] = tau_tpx_ns/tau_loop2_budget_ns
+let q[8] = tau_ypcm_ns/tau_loop2_budget_ns
+let q[9] = tau_refp_ns/tau_loop2_budget_ns
+let q[10] = tau_refn_ns/tau_loop2_budget_ns
+let q[11] = tau_ypx_ns/tau_loop1_budget_ns
+let q[12] = tau_cmfb_ns/tau_samp_budget_ns
+let tau_over_budget = vecmax(q)
+let ron_settle_ok = tau_over_budget lt 1
 print ron_s3_kohm ron_s1i_kohm ron_s2f_kohm ron_c1b_kohm ron_tpcm_kohm ron_tpx_kohm ron_ypx_kohm
 print ron_ypcm_kohm ron_xcm_kohm ron_refp_kohm ron_refn_kohm ron_cin_kohm ron_cref_kohm ron_ctop_kohm
+print ron_cmfb_kohm
 print tau_s3_ns tau_s1i_ns tau_c1b_ns tau_tpcm_ns tau_s2f_ns tau_tpx_ns tau_ypx_ns tau_ypcm_ns tau_xcm_ns
-print tau_refp_ns tau_refn_ns tau_cin_ns tau_cref_ns tau_ctop_ns
+print tau_refp_ns tau_refn_ns tau_cin_ns tau_cref_ns tau_ctop_ns tau_cmfb_ns
 print tau_samp1_ns tau_sampk_ns tau_c3clr_ns tau_comp_ns
 print tau_samp_budget_ns tau_comp_budget_ns tau_loop2_budget_ns tau_loop1_budget_ns
 print tau_over_budget ron_settle_ok

@@ -11,7 +11,11 @@ cycle-1 residue.
 
 A conversion counts when its sampling instant (a fall of P3) lies after RST_N's release
 and after `after`, and its DVALID pulse ends inside the record; its code is read at the
-middle of that pulse. The input is the differential pin voltage at the sampling instant.
+middle of that pulse. The input is the differential pin voltage READ_BEFORE ahead of P3's
+fall: the sampling switches' edges (P1E, then P3) kick the pins through the 50 ohm source by
+tens of mV for a fraction of a nanosecond, so a reading on the edge itself is not the input
+the capacitors hold. P1E falls ~0.2-0.5 ns before P3 over corners, so 1 ns before P3's fall
+both switches are still closed and no edge has begun.
 """
 
 import argparse
@@ -28,6 +32,7 @@ BITS = ["d5", "d4", "d3", "d2", "d1", "d0"]
 MIN_LATENCY_CYCLES = 3
 MAX_LATENCY_CYCLES = 8
 TCLK = 50e-9
+READ_BEFORE = 1e-9
 
 
 def conversions(tab, after=0.0, tclk=TCLK):
@@ -57,7 +62,7 @@ def conversions(tab, after=0.0, tclk=TCLK):
         mid = 0.5 * (r + f)
         v_mid = value_at(t, tab["vdd"], mid)
         code = decode_word([value_at(t, tab[b], mid) for b in BITS], v_mid)
-        vin = value_at(t, tab["vind"], s)
+        vin = value_at(t, tab["vind"], s - READ_BEFORE)
         res = None
         if p2_falls:
             e = next((x for x in p2_falls if x > s), None)

@@ -7,9 +7,12 @@ uniform step the estimate is the lower end of the window, less half a step, plus
 per 0 read: for a clean step this is the midpoint between the last 0 and the first 1,
 and a few flipped readings move it by a step each, not to the window's end.
 A window without a 0 at its low end and a 1 at its high end, a decision that falls as the
-input rises (swapped input or output polarity), or a reading that is not 0 or 1, is
-refused: the procedure never reports a threshold it did not see.
+input rises (swapped input or output polarity), a reading that is not 0 or 1, an input that
+is not a number, or an H_1 threshold not above the L_1 one (H and L swapped) is refused: the
+procedure never reports a threshold it did not see.
 """
+
+import math
 
 
 class ThresholdError(ValueError):
@@ -22,6 +25,8 @@ def locate(vins, bits):
         raise ThresholdError("need at least three steps, one decision each")
     if any(b not in (0, 1) for b in bits):
         raise ThresholdError(f"decisions must be 0 or 1: {bits}")
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in vins):
+        raise ThresholdError(f"inputs must be finite numbers: {vins}")
     steps = [b - a for a, b in zip(vins, vins[1:])]
     step = steps[0]
     if step <= 0 or any(abs(s - step) > 1e-3 * step for s in steps):
@@ -40,4 +45,7 @@ def locate(vins, bits):
 
 def thresholds(steps_h, steps_l):
     """(+Vref/4 threshold from H_1, -Vref/4 threshold from L_1), each from (vins, bits)."""
-    return locate(*steps_h), locate(*steps_l)
+    th_h, th_l = locate(*steps_h), locate(*steps_l)
+    if th_h <= th_l:
+        raise ThresholdError(f"H_1's threshold {th_h} V is not above L_1's {th_l} V: H and L swapped")
+    return th_h, th_l

@@ -1,39 +1,39 @@
 """Test-mode bench: the tester procedure's first-cycle thresholds against the transistors.
 
-Circuit (schematic, signoff's corner models): the first-cycle sampling path of Midrac on
-transistors, as in analog/midrac.spice without the cosimulated logic: bias, core (MDAC,
-op-amp, CMFB), sub-ADC, clock generator, reference decoupling and the top level's wire
-loads. FIRST comes from a kit sky130_fd_sc_hd__inv_2 whose input a stimulus source holds
-low, so FIRST is high and every phase 1 is a cycle-1 sample (P3): the input goes onto the
-MDAC and both comparators, which decide at P1C's fall. The test-mode output is not built
-yet: the decisions H_1 and L_1 are read at the sub-ADC's outputs H and L, each loaded by a
-kit buf_2 as the logic boundary loads them. Everything the outside world feeds goes
-through the plan's source impedances (benches/common/top_force.spice): supply 1 ohm,
-references 50 ohm, IREF 10 uA from 10 Mohm // 2 pF, clock and input 50 ohm with ~1 ns
-edges, input common mode 0.8 V.
+Circuit: benches/tester.sp (schematic, signoff's corner models and leaf cells), the first-cycle
+sampling path of the top cell on transistors without the cosimulated logic. FIRST is held high,
+so every phase 1 is a cycle-1 sample (P3): the input goes onto the MDAC and both comparators,
+which decide at P1C's fall. The test-mode output is not built yet: the decisions H_1 and L_1 are
+read at the sub-ADC's outputs H and L, each loaded by a kit buf_2 as the logic boundary loads
+them. The outside world feeds it through the plan's source impedances.
 
-One transient at the corner holds, one decision per clock period:
-  1. WARM samples that are not used (the first phase 1 after the operating point);
+One transient at the corner, one decision per clock period:
+  1. WARM samples that are not used (the first phases 1 after the operating point);
   2. the tester's staircase for H_1: +Vref/4 +-60 mV in uniform STEP, rising;
   3. the tester's staircase for L_1: -Vref/4 +-60 mV, rising;
   4. the transistor values: a bisection of each threshold over the same window, the two
      interleaved, BISECT decisions each, run by ngspice's control block between clock
      periods (stop at each read, alter the input source, resume).
-The input changes 10 ns after CLK falls (phase 2, the comparators hold their decisions) and
-has the rest of phase 2 and all of phase 1 to settle before the next sample.
+The input changes TREAD = 15 ns after CLK falls (phase 2: P3 and the comparators' input switches
+have opened and the decisions are held) and has the rest of phase 2 and all of phase 1 to
+settle before the next sample. At each read the deck also reports the differential input that
+the converter saw, which must equal the level the schedule asked for.
 
 The transistor value of a threshold is the midpoint of the tightest bracket that the
-bisection's own decisions give (the highest input read as 0 and the lowest read as 1,
-within the window): 120 mV / 2**BISECT = 0.47 mV wide, so it is the converter's threshold
-within 0.24 mV. It uses none of the staircase's decisions. The tester's value is
-midrac.tester.thresholds() on the staircase's decisions. The bench prints both, the errors
-and max_err_mv; it exits non-zero when ngspice fails, a read is missing or not a logic
-level, or either procedure cannot locate a threshold.
+bisection's own decisions give (the highest input read as 0 and the lowest read as 1, within
+the window): 120 mV / 2**BISECT = 0.47 mV wide, so it is the converter's threshold within
+0.24 mV. It uses none of the staircase's decisions. The tester's value is
+midrac.tester.thresholds() on the staircase's decisions. The bench prints both, the errors and
+max_err_mv; it prints no figure and exits non-zero when a file is missing, ngspice fails, a read
+is missing, garbled or not a logic level, the applied input is not the scheduled one, or either
+procedure cannot locate a threshold.
 
 Run from the project's root as a signoff command bench:  python3 -m midrac.tester_bench
+(needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD, as signoff sets them).
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -45,13 +45,18 @@ VREF = 0.8                 # differential reference, V
 HALF = 0.060               # half-width of each threshold's window beyond +-Vref/4, V
 STEP = 0.005               # the tester's staircase step, V
 BISECT = 8                 # decisions per threshold for the transistor value
-WARM = 2                   # samples not used at the start
+WARM = 4                   # samples not used at the start
 TCLK = 50e-9               # 20 MHz clock
 TDEL = 5e-9                # first rising CLK edge
-TREAD = 10e-9              # read and input change, after CLK's fall
+TREAD = 15e-9              # read and input change, after CLK's fall
+VIN_TOL = 0.5e-3           # applied input against the scheduled level, V
 
-LEVELS = ["midrac_core", "midrac_subadc", "midrac_clkgen_drv", "midrac_clkgen"]
-SAMPLE = re.compile(r"^tester_sample\s+(\d+)\s+(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+TEMPLATE = os.path.join("benches", "tester.sp")
+# ngspice's start-up settings, as signoff gives its own deck benches (it gives command benches none)
+SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+SAMPLE = re.compile(r"^tester_sample\b")
+FIELDS = re.compile(r"^tester_sample\s+(\d+)\s+(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+KINDS = ("warm", "stair_h", "stair_l", "bis_h", "bis_l")
 
 
 class BenchError(RuntimeError):
@@ -76,7 +81,6 @@ def read_time(k, tclk=TCLK, tdel=TDEL, tread=TREAD):
 
 def schedule(warm=WARM, n_bisect=BISECT, step=STEP):
     """[(kind, input V or None)] per sample in time order; None: set by the bisection."""
-    w = windows()
     stair_h = staircase(VREF / 4, step=step)
     stair_l = staircase(-VREF / 4, step=step)
     out = [("warm", stair_h[0])] * warm
@@ -84,93 +88,31 @@ def schedule(warm=WARM, n_bisect=BISECT, step=STEP):
     out += [("stair_l", v) for v in stair_l]
     for _ in range(n_bisect):
         out += [("bis_h", None), ("bis_l", None)]
-    assert w["h"][0] == stair_h[0] or abs(w["h"][0] - stair_h[0]) < 1e-12
     return out
 
 
-def deck(header, netlist, root, samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
-    """ngspice deck (text) for the sample schedule `samples` (from schedule())."""
+def control(samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
+    """The deck's control block (lines) for the sample schedule `samples`."""
     w = windows()
-    inc = "\n".join(f".include {os.path.join(root, 'analog', c + '.spice')}" for c in LEVELS)
     n = len(samples)
     tstop = read_time(n - 1, tclk, tdel, tread) + 1e-9
-    v0 = samples[0][1]
-    lines = [
-        "* tester: first-cycle thresholds of Midrac from the tester's staircase and a bisection",
-        "* written by midrac/tester_bench.py",
-        f".include {header}",
-        f".include {netlist}",
-        inc,
-        ".option method=gear klu tmax=0.5n",
-        f".param tclk={tclk} tdel={tdel}",
-        ".csparam vmid={vdd/2}",
-        "",
-        "*** Force, with the plan's source impedances (benches/common/top_force.spice)",
-        "VSUP vsup 0 {vdd}",
-        "RSUP vsup vdd 1",
-        "VRP vrefp_src 0 1.2",
-        "RRP vrefp_src vrefp 50",
-        "VRN vrefn_src 0 0.4",
-        "RRN vrefn_src vrefn 50",
-        "IIREF 0 iref 10u",
-        "RIREF iref 0 10meg",
-        "CIREF iref 0 2p",
-        "VCLK clk_src 0 pulse(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})",
-        "RCLK clk_src clk 50",
-        "* Input: a DC level the control block alters between samples; 0.4 ns RC: ~1 ns edges",
-        f"VD vd_raw 0 dc {v0:.6f}",
-        "RVD vd_raw vd_src 1k",
-        "CVD vd_src 0 0.4p",
-        "VCM cm_src 0 0.8",
-        "EVP vinp_src cm_src vd_src 0 0.5",
-        "EVN vinn_src cm_src vd_src 0 -0.5",
-        "RVP vinp_src vinp 50",
-        "RVN vinn_src vinn 50",
-        "* FIRST from a kit cell (A VGND VNB VPB VPWR Y), its input held low: every phase 1 is P3",
-        "VFN fn_src 0 0",
-        "XFST fn_src 0 0 vdd vdd first sky130_fd_sc_hd__inv_2",
-        "",
-        "*** The first-cycle path: analog/midrac.spice without the logic",
-        "XBIAS iref vbp vbpc vbnc vcmb vcmi ibh ibl vdd 0 midrac_bias",
-        "XCORE vinp vinn outp outn bp bn vrefp vrefn vcmi vbp vbpc vbnc vcmb",
-        "+ p1 p1b p1e p1eb p2 p2b p3 p3b p1i p1ib sh shb snh snhb sl slb snl snlb vdd 0 midrac_core",
-        "XSUB bp bn vrefp vrefn ibh ibl p1 p1b p1c p1cb p2 p2b h l sh shb snh snhb sl slb snl snlb",
-        "+ vdd 0 midrac_subadc",
-        "XCLK clk first clko p1 p1b p1e p1eb p1c p1cb p2 p2b p3 p3b p1i p1ib vdd 0 midrac_clkgen",
-        "XDCP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6",
-        "XDCN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6",
-        "* the logic boundary's loads: kit buf_2 inputs on CLKO, H and L",
-        "XBCLK clko 0 0 vdd vdd bclk sky130_fd_sc_hd__buf_2",
-        "XBH h 0 0 vdd vdd bh sky130_fd_sc_hd__buf_2",
-        "XBL l 0 0 vdd vdd bl sky130_fd_sc_hd__buf_2",
-        "* wire loads of analog/midrac.spice",
-        "CW_P1 p1 0 15f", "CW_P1B p1b 0 15f", "CW_P2 p2 0 15f", "CW_P2B p2b 0 15f",
-        "CW_P1E p1e 0 8f", "CW_P1EB p1eb 0 8f", "CW_P1C p1c 0 8f", "CW_P1CB p1cb 0 8f",
-        "CW_P3 p3 0 10f", "CW_P3B p3b 0 10f", "CW_P1I p1i 0 8f", "CW_P1IB p1ib 0 8f",
-        "CW_BP bp 0 10f", "CW_BN bn 0 10f", "CW_H h 0 5f", "CW_L l 0 5f",
-        "CW_FST first 0 5f", "CW_CKO clko 0 5f",
-        "",
-        ".save v(h) v(l) v(vd_src)",
-        "",
-        ".control",
-        "set num_threads=1",
-    ]
-    for k in range(n):
-        lines.append(f"stop when time = {read_time(k, tclk, tdel, tread):.4e}")
     lo_h, hi_h = w["h"]
     lo_l, hi_l = w["l"]
+    lines = [".control", "set num_threads=1"]
+    lines += [f"stop when time = {read_time(k, tclk, tdel, tread):.6e}" for k in range(n)]
     lines += [
         f"let loh = {lo_h:.6f}", f"let hih = {hi_h:.6f}", "let midh = (loh + hih) / 2",
         f"let lol = {lo_l:.6f}", f"let hil = {hi_l:.6f}", "let midl = (lol + hil) / 2",
-        f"let vin = {v0:.6f}",
-        f"tran 0.1n {tstop:.4e}",
+        f"let vin = {samples[0][1]:.6f}",
+        f"tran 0.1n {tstop:.6e}",
     ]
     for k, (kind, _) in enumerate(samples):
         lines += [
             f"* sample {k}: {kind}",
             "let hv = v(h)[length(v(h)) - 1]",
             "let lv = v(l)[length(v(l)) - 1]",
-            f"echo tester_sample {k} {kind} $&vin $&hv $&lv",
+            "let vdi = v(vinp)[length(v(vinp)) - 1] - v(vinn)[length(v(vinn)) - 1]",
+            f"echo tester_sample {k} {kind} $&vin $&vdi $&hv $&lv",
         ]
         if kind == "bis_h":
             lines += ["if hv gt vmid", "  let hih = midh", "else", "  let loh = midh", "end",
@@ -188,25 +130,66 @@ def deck(header, netlist, root, samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
                 lines.append(f"let vin = {nv:.6f}")
             lines += ["alter vd dc = $&vin", "resume"]
     lines += ["echo tester_end", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
+
+
+def deck(template, header, netlist, root, samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
+    """ngspice deck (text): the template (benches/tester.sp) with the corner's header and
+    netlist after its title line, $ROOT, $TCLK, $TDEL and $VIN0 filled in, and the control block."""
+    if re.search(r"^\s*\.(control|end)\b", template, re.M | re.I):
+        raise BenchError("the template must end before the control block")
+    text = (template.replace("$ROOT", root).replace("$TCLK", f"{tclk:.6e}")
+            .replace("$TDEL", f"{tdel:.6e}").replace("$VIN0", f"{samples[0][1]:.6f}"))
+    if "$" in re.sub(r"^\*.*$", "", text, flags=re.M):
+        raise BenchError("the template holds a placeholder that the script does not fill")
+    title, _, body = text.partition("\n")
+    head = [title, "* written by midrac/tester_bench.py from benches/tester.sp",
+            f".include {header}", f".include {netlist}"]
+    return "\n".join(head + [body.rstrip("\n")] + control(samples, tclk, tdel, tread))
 
 
 def parse(text, n):
-    """[(kind, vin V, h V, l V)] for samples 0..n-1 from ngspice's output; raises BenchError."""
+    """[(kind, vin V, applied V, h V, l V)] for samples 0..n-1 from ngspice's output.
+    Raises BenchError on a garbled or repeated sample line, a missing sample or a missing end."""
     got = {}
     for line in text.splitlines():
-        m = SAMPLE.match(line.strip())
-        if m:
-            try:
-                got[int(m.group(1))] = (m.group(2),) + tuple(float(m.group(i)) for i in (3, 4, 5))
-            except ValueError as e:
-                raise BenchError(f"unreadable sample line: {line.strip()}") from e
+        line = line.strip()
+        if not SAMPLE.match(line):
+            continue
+        m = FIELDS.match(line)
+        if not m or m.group(2) not in KINDS:
+            raise BenchError(f"garbled sample line: {line}")
+        try:
+            vals = tuple(float(m.group(i)) for i in (3, 4, 5, 6))
+        except ValueError as e:
+            raise BenchError(f"garbled sample line: {line}") from e
+        if not all(math.isfinite(v) for v in vals):
+            raise BenchError(f"garbled sample line: {line}")
+        k = int(m.group(1))
+        if k in got:
+            raise BenchError(f"sample {k} read twice")
+        got[k] = (m.group(2),) + vals
     if "tester_end" not in text:
         raise BenchError("the control block did not reach its end")
     missing = [k for k in range(n) if k not in got]
     if missing:
         raise BenchError(f"samples missing from the output: {missing[:5]}")
+    extra = sorted(k for k in got if k >= n)
+    if extra:
+        raise BenchError(f"samples beyond the schedule: {extra[:5]}")
     return [got[k] for k in range(n)]
+
+
+def check_inputs(records, samples, tol=VIN_TOL):
+    """Each read's applied input must be the level asked for, and the staircase's the scheduled
+    one; raises BenchError."""
+    for k, ((kind, want), (rkind, vin, applied, _, _)) in enumerate(zip(samples, records)):
+        if rkind != kind:
+            raise BenchError(f"sample {k} is {rkind}, scheduled {kind}")
+        if want is not None and abs(vin - want) > 1e-6:
+            raise BenchError(f"sample {k} asked for {vin} V, scheduled {want} V")
+        if abs(applied - vin) > tol:
+            raise BenchError(f"sample {k}: input {applied} V applied, {vin} V asked for")
 
 
 def logic(v, vdd):
@@ -220,7 +203,7 @@ def logic(v, vdd):
 
 def reads(records, kind, vdd):
     """(vins, bits) of the samples of `kind`; bits from H for *_h, from L for *_l."""
-    col = 2 if kind.endswith("_h") else 3
+    col = 3 if kind.endswith("_h") else 4
     sel = [r for r in records if r[0] == kind]
     return [r[1] for r in sel], [logic(r[col], vdd) for r in sel]
 
@@ -257,23 +240,47 @@ def figures(records, vdd):
     }
 
 
-def run(env=os.environ, root=None, step=STEP, n_bisect=BISECT):
+def read_text(path):
+    """A file's text; BenchError when it is missing."""
+    try:
+        with open(path) as f:
+            return f.read()
+    except OSError as e:
+        raise BenchError(f"cannot read {path}: {e}") from e
+
+
+def run(env=os.environ, root=None, step=STEP, n_bisect=BISECT, ngspice="ngspice"):
     """Write the deck into SIGNOFF_DIR, simulate, return the figures; raises on failure."""
-    root = root or os.getcwd()
+    root = os.path.abspath(root or os.getcwd())
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if not env.get(key):
+            raise BenchError(f"{key} is not set (run under signoff)")
     sdir = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
+    if not os.path.isdir(sdir):
+        raise BenchError(f"no run folder {sdir}")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(env[key]):
+            raise BenchError(f"{key}: no file {env[key]}")
+    template = read_text(os.path.join(root, TEMPLATE))
     samples = schedule(n_bisect=n_bisect, step=step)
     path = os.path.join(sdir, "tester.sp")
     with open(path, "w") as f:
-        f.write(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root, samples))
+        f.write(deck(template, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root, samples))
+    with open(os.path.join(sdir, ".spiceinit"), "w") as f:
+        f.write("\n".join(SPICEINIT) + "\n")
     log = os.path.join(sdir, "tester.log")
     with open(log, "w") as f:
-        p = subprocess.run(["ngspice", "-b", path], cwd=sdir, stdout=f, stderr=subprocess.STDOUT)
-    with open(log) as f:
-        text = f.read()
+        p = subprocess.run([ngspice, "-b", path], cwd=sdir, stdout=f, stderr=subprocess.STDOUT)
+    text = read_text(log)
     if p.returncode != 0:
         raise BenchError(f"ngspice exited with {p.returncode}; see {log}")
-    return figures(parse(text, len(samples)), vdd)
+    records = parse(text, len(samples))
+    check_inputs(records, samples)
+    return figures(records, vdd)
+
+
+NAMES = ["th_h_mv", "tr_h_mv", "err_h_mv", "th_l_mv", "tr_l_mv", "err_l_mv", "max_err_mv"]
 
 
 def main(argv=None):
@@ -283,12 +290,10 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         figs = run(step=1e-3 * args.step_mv, n_bisect=args.bisect)
-    except (BenchError, ThresholdError, KeyError, OSError) as e:
+    except (BenchError, ThresholdError, OSError, ValueError) as e:
         print(f"tester bench failed: {e}", file=sys.stderr)
-        print("max_err_mv = 1000")
         return 1
-    for name in ["th_h_mv", "tr_h_mv", "err_h_mv", "th_l_mv", "tr_l_mv", "err_l_mv",
-                 "max_err_mv"]:
+    for name in NAMES:
         print(f"{name} = {figs[name]:.3f}")
     return 0
 

@@ -112,3 +112,31 @@ def test_latency_window_follows_the_clock_period():
     assert len(convert.conversions(tab, tclk=50e-9)) == 2
     assert len(convert.conversions(tab, tclk=33.3e-9)) == 2   # 6.6 periods: still inside
     assert convert.conversions(tab, tclk=20e-9) == []         # 11 periods: outside 3-8
+
+
+def test_input_is_read_before_the_sampling_edge_kick():
+    # The switches' edges kick the pins by 40 mV for 0.4 ns around P3's fall: that kick
+    # is not the input the capacitors hold, and must not be read as it.
+    tab = record([0.3], [43])
+    s = 200e-9 + 30e-9                       # P3 starts to fall here (record())
+    t = tab["time"]
+    extra = [s - 1.5e-9, s - 0.3e-9, s - 0.1e-9, s + 0.3e-9, s + 0.5e-9]
+    new_t = sorted(set(t) | set(extra))
+    out = {"time": new_t}
+    for n in tab:
+        if n == "time":
+            continue
+        col = []
+        for x in new_t:
+            j = max(i for i, y in enumerate(t) if y <= x)
+            if j + 1 < len(t) and t[j + 1] > t[j]:
+                f = (x - t[j]) / (t[j + 1] - t[j])
+                col.append(tab[n][j] + f * (tab[n][j + 1] - tab[n][j]))
+            else:
+                col.append(tab[n][j])
+        out[n] = col
+    out["vind"] = [v - 0.04 if s - 0.1e-9 <= x <= s + 0.3e-9 else v
+                   for x, v in zip(new_t, out["vind"])]
+    (_, vin, code, _), = convert.conversions(out)
+    assert vin == pytest.approx(0.3, abs=1e-6)
+    assert code == 43

@@ -1,0 +1,393 @@
+* stability: loop gain of the op-amp's phase-2 and phase-1 loops, differential and common mode
+*
+* Circuit: the core (op-amp, CMFB, MDAC), the sub-ADC, the clock generator and the bias on
+* transistors, wired as in the top cell, fed through the plan's source impedances. The clock
+* runs (12 periods) so that the switched-capacitor CMFB and the MDAC reach their cycling state,
+* then CLK is held: low for the phase-2 run (S2f, TP->X, C1 on the references, C3 on VCMI,
+* CMFB refreshing) or high for the phase-1 run (C3 closes X..OUT, S1i puts C1 + C2 and both
+* comparators' sampling networks on OUT, CMFB connected). FIRST is high through every cycle
+* (each phase 1 is P3), and in the phase-1 run falls before the last phase 2, so that the held
+* phase 1 is a P1I. The input is -Vref/2 (D = -1, residue 0): the comparators' decisions are
+* then low, which is also the state they take in a DC operating point (midrac_comp).
+*
+* Loop break: the core is built here from its three leaf cells with the same nets and wire
+* loads as analog/midrac_core.spice, with the probe between each op-amp output pin (oap, oan)
+* and the core's output net (outp, outn). That one cut opens the differential loop (C2 in
+* phase 2, C3 in phase 1) and the common-mode loop (CMFB sense capacitors) with every switch
+* resistance and the comparator load on the network side.
+* Loop gain by double injection (Middlebrook), as benches/opamp_ac.sp: a voltage source vz
+* (+ on the network side x) and a current source iz into the pin side y,
+*     Tv = -v(y)/v(x)  (iz = 0),   Ti = i_d/i_l  (vz = 0),   T = (Tv Ti - 1)/(Tv + Ti + 2),
+* with i_l the current into the network and i_d = iz - i_l into the pin. Differential: the two
+* halves in antiphase, taken as P minus N; common mode: in phase, taken as P plus N.
+* PM = 180 deg + phase(T) at |T| = 1. pm_phi2_deg and pm_phi1_deg are the lower of DM and CM.
+*
+* Operating point (review R4). In a held phase X (with TP in phase 2, with C3's top YP in phase
+* 1), the CMFB control node CMC (with the refresh capacitors' tops in phase 1) and, in phase 1,
+* the comparators' top plates touch only capacitors and off switches. Each is tied here to a
+* source through a bench-only path: 1e15 ohm during the transient (no effect), and for the AC
+* runs 1 ohm in series with 1e13 H (a short at DC, >= 6e13 ohm from 1 Hz up) from a source set
+* to the node's value at the end of the transient of this deck at this corner. The deck prints
+* the largest difference between that AC operating point and the settled transient over the
+* pinned nodes, the outputs and the sample bus (op_vs_tran_phi2_mv, op_vs_tran_phi1_mv), and
+* prints no phase margin when it exceeds 10 mV.
+* Prints: pm_phi2_deg, pm_phi1_deg (and each loop's margin and crossover), a0_db, gbw_mhz,
+* a0_phi1_db, gbw_phi1_mhz, the op-amp's branch currents at the phase-2 AC operating point.
+
+*==== Include ===============================================================================
+* (signoff supplies the leaf cells and the models; the levels above them are included here)
+.include $ROOT/analog/midrac_subadc.spice
+.include $ROOT/analog/midrac_clkgen_drv.spice
+.include $ROOT/analog/midrac_clkgen.spice
+
+*==== Options ===============================================================================
+.option method=gear klu tmax=0.5n
+
+*==== Parameters ============================================================================
+.param vdd=1.8 tclk=50n tdel=5n
+* h1 = 1: phase-1 run (CLK held high after the clocks), 0: phase-2 run (held low)
+.param h1=0
+* CLK and FIRST levels at t = 0 (the AC runs' operating point): set to the held state
+.param clk0=0 fn0=0
+* the last CLK edge: the fall that starts the last phase 2 (the phase-2 run holds from there)
+.param tlast={tdel+11*tclk+tclk/2}
+* FIRST falls 1.3 ns after the CLK pin starts to fall (the logic's flop and kit cells)
+.param tfirst={tlast+1.3n}
+* held for 150 ns after the last edge
+.param tstop={tdel+12*tclk+150n}
+* bench-only operating-point paths: tran 1e15 ohm and 1 nH, AC 1 ohm and 1e13 H
+.param rpin=1e15 lpin=1n rpinc=1e15
+* pin levels (altered after the transient)
+.param vpx=0.4 vpc=0.8 vpg=0.4
+
+*==== Force =================================================================================
+* as benches/common/top_force.spice: supply through 1 ohm, references through 50 ohm, IREF
+* from 10 Mohm // 2 pF, CLK 0-vdd with 1 ns edges through 50 ohm
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 1
+VRP vrefp_src 0 1.2
+RRP vrefp_src vrefp 50
+VRN vrefn_src 0 0.4
+RRN vrefn_src vrefn 50
+IIREF 0 iref 10u
+RIREF iref 0 10meg
+CIREF iref 0 2p
+* 12 clock periods, then held (h1)
+VCLK clk_src 0 pwl(0 {clk0}
++ {tdel+0*tclk} 0 {tdel+0*tclk+1n} {vdd} {tdel+0*tclk+tclk/2} {vdd} {tdel+0*tclk+tclk/2+1n} 0
++ {tdel+1*tclk} 0 {tdel+1*tclk+1n} {vdd} {tdel+1*tclk+tclk/2} {vdd} {tdel+1*tclk+tclk/2+1n} 0
++ {tdel+2*tclk} 0 {tdel+2*tclk+1n} {vdd} {tdel+2*tclk+tclk/2} {vdd} {tdel+2*tclk+tclk/2+1n} 0
++ {tdel+3*tclk} 0 {tdel+3*tclk+1n} {vdd} {tdel+3*tclk+tclk/2} {vdd} {tdel+3*tclk+tclk/2+1n} 0
++ {tdel+4*tclk} 0 {tdel+4*tclk+1n} {vdd} {tdel+4*tclk+tclk/2} {vdd} {tdel+4*tclk+tclk/2+1n} 0
++ {tdel+5*tclk} 0 {tdel+5*tclk+1n} {vdd} {tdel+5*tclk+tclk/2} {vdd} {tdel+5*tclk+tclk/2+1n} 0
++ {tdel+6*tclk} 0 {tdel+6*tclk+1n} {vdd} {tdel+6*tclk+tclk/2} {vdd} {tdel+6*tclk+tclk/2+1n} 0
++ {tdel+7*tclk} 0 {tdel+7*tclk+1n} {vdd} {tdel+7*tclk+tclk/2} {vdd} {tdel+7*tclk+tclk/2+1n} 0
++ {tdel+8*tclk} 0 {tdel+8*tclk+1n} {vdd} {tdel+8*tclk+tclk/2} {vdd} {tdel+8*tclk+tclk/2+1n} 0
++ {tdel+9*tclk} 0 {tdel+9*tclk+1n} {vdd} {tdel+9*tclk+tclk/2} {vdd} {tdel+9*tclk+tclk/2+1n} 0
++ {tdel+10*tclk} 0 {tdel+10*tclk+1n} {vdd} {tdel+10*tclk+tclk/2} {vdd} {tdel+10*tclk+tclk/2+1n} 0
++ {tdel+11*tclk} 0 {tdel+11*tclk+1n} {vdd} {tlast} {vdd} {tlast+1n} 0
++ {tdel+12*tclk} 0 {tdel+12*tclk+1n} {h1*vdd})
+RCLK clk_src clk 50
+* FIRST, inverted, 0.2 ns edges (the cosimulation's dac_bridge), into the kit inverter
+VFN firstn_src 0 pwl(0 {fn0} 1n 0 {tfirst} 0 {tfirst+0.2n} {h1*vdd})
+XFIRST firstn_src 0 0 vdd vdd first sky130_fd_sc_hd__inv_2
+* input -0.4 V differential (CM 0.8 V) through 50 ohm a side
+VINP vinp_src 0 0.6
+VINN vinn_src 0 1.0
+RVP vinp_src vinp 50
+RVN vinn_src vinn 50
+
+*==== DUT ===================================================================================
+XBIAS iref vbp vbpc vbnc vcmb vcmi ibh ibl vdd 0 midrac_bias
+* the core, as analog/midrac_core.spice, with the op-amp's outputs on oap/oan and its supply
+* through VAO (current measurement)
+XMDAC vinp vinn outp outn xp xn bp bn vrefp vrefn vcmi p1 p1b p1e p1eb p2 p2b p3 p3b p1i p1ib
++ sh shb snh snhb sl slb snl snlb vdd 0 midrac_mdac
+XOA xp xn oap oan cmc p3 p3b vbp vbpc vbnc vddo 0 midrac_opamp
+XCM outp outn cmc vcmb vrefp vrefn p1 p1b p2 p2b vdd 0 midrac_cmfb
+VAO vdd vddo 0
+CW_CMC cmc 0 2f
+CW_OUTP outp 0 10f
+CW_OUTN outn 0 10f
+XSUB bp bn vrefp vrefn ibh ibl p1 p1b p1c p1cb p2 p2b h l sh shb snh snhb sl slb snl snlb
++ vdd 0 midrac_subadc
+XCLK clk first clko p1 p1b p1e p1eb p1c p1cb p2 p2b p3 p3b p1i p1ib vdd 0 midrac_clkgen
+* reference decoupling, as the top cell
+XDCP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+XDCN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+* the logic boundary's loads on CLKO, H, L: kit buf_2 inputs (midrac_logic_if)
+XBCLK clko 0 0 vdd vdd bclk sky130_fd_sc_hd__buf_2
+XBH   h    0 0 vdd vdd bh   sky130_fd_sc_hd__buf_2
+XBL   l    0 0 vdd vdd bl   sky130_fd_sc_hd__buf_2
+CBCLK bclk 0 5f
+CBH   bh   0 5f
+CBL   bl   0 5f
+* wire loads of the top cell's nets (the top cell's estimates)
+CW_P1   p1   0 15f
+CW_P1B  p1b  0 15f
+CW_P2   p2   0 15f
+CW_P2B  p2b  0 15f
+CW_P1E  p1e  0 8f
+CW_P1EB p1eb 0 8f
+CW_P1C  p1c  0 8f
+CW_P1CB p1cb 0 8f
+CW_P3   p3   0 10f
+CW_P3B  p3b  0 10f
+CW_P1I  p1i  0 8f
+CW_P1IB p1ib 0 8f
+CW_BP   bp   0 10f
+CW_BN   bn   0 10f
+CW_H    h    0 5f
+CW_L    l    0 5f
+CW_FST  first 0 5f
+CW_CKO  clko 0 5f
+
+* loop probe: vz (+ on the network side), iz into the op-amp pin; amplitudes altered per run
+VZP outp oap dc 0 ac 1
+VZN outn oan dc 0 ac -1
+IZP 0 oap dc 0 ac 0
+IZN 0 oan dc 0 ac 0
+
+* bench-only operating-point paths (R4): X (both phases), CMC (both phases), the comparators'
+* top plates (phase 1 only; in phase 2 they are reset to VLO)
+VPXP pxp 0 {vpx}
+LPXP pxp pxp1 {lpin}
+RPXP pxp1 xp {rpin}
+VPXN pxn 0 {vpx}
+LPXN pxn pxn1 {lpin}
+RPXN pxn1 xn {rpin}
+VPCM pcm 0 {vpc}
+LPCM pcm pcm1 {lpin}
+RPCM pcm1 cmc {rpin}
+VPHP php 0 {vpg}
+LPHP php php1 {lpin}
+RPHP php1 xsub.xch.gp {rpinc}
+VPHN phn 0 {vpg}
+LPHN phn phn1 {lpin}
+RPHN phn1 xsub.xch.gn {rpinc}
+VPLP plp 0 {vpg}
+LPLP plp plp1 {lpin}
+RPLP plp1 xsub.xcl.gp {rpinc}
+VPLN pln 0 {vpg}
+LPLN pln pln1 {lpin}
+RPLN pln1 xsub.xcl.gn {rpinc}
+
+* transient start: floating nodes preset near their cycling levels (released at t = 0); the
+* FIRST_L latch (holding when CLK is high at the AC operating point of phase 1) starts low
+.ic v(xp)=0.4 v(xn)=0.4 v(outp)=0.8 v(outn)=0.8 v(cmc)=0.78
+.nodeset v(xclk.ls)=0
+
+*==== Measures ==============================================================================
+* (in the control block: loop gains combine four AC runs per phase)
+.csparam tstop={tstop}
+
+*==== Probe =================================================================================
+.save v(xp) v(xn) v(cmc) v(outp) v(outn) v(bp) v(bn) v(oap) v(oan) i(vzp) i(vzn) v(vdd) v(p1i)
++ v(xsub.xch.gp) v(xsub.xch.gn) v(xsub.xcl.gp) v(xsub.xcl.gn) v(h) v(l) v(vcmi) v(vcmb) i(vao)
+
+*==== control ===============================================================================
+.control
+set num_threads=1
+let m = 1e6
+let bad = 0
+* ------------------------------------------------------------------------------------------
+* phase 2 then phase 1: one pass each
+let ph = 2
+while ph gt 0
+  if ph eq 1
+    alterparam h1=1
+    alterparam clk0=0
+    alterparam fn0=0
+    alterparam rpin=1e15
+    alterparam rpinc=1e15
+    alterparam lpin=1n
+    reset
+  end
+  * ---- settled transient at this corner
+  tran 0.1n $&tstop
+  set tp = $curplot
+  let nt = length(time) - 1
+  let t_xp = v(xp)[nt]
+  let t_xn = v(xn)[nt]
+  let t_cmc = v(cmc)[nt]
+  let t_outp = v(outp)[nt]
+  let t_outn = v(outn)[nt]
+  let t_bp = v(bp)[nt]
+  let t_bn = v(bn)[nt]
+  let t_hp = v(xsub.xch.gp)[nt]
+  let t_hn = v(xsub.xch.gn)[nt]
+  let t_lp = v(xsub.xcl.gp)[nt]
+  let t_ln = v(xsub.xcl.gn)[nt]
+  let t_hl = v(h)[nt] + v(l)[nt]
+  let t_p1i = v(p1i)[nt]
+  let t_ocm = (t_outp + t_outn)/2
+  let t_od = t_outp - t_outn
+  * drift over the last 50 ns of the hold (settledness of the transient)
+  meas tran t_drift_p find v(outp) at=$&tstop-50n > /dev/null
+  meas tran t_drift_n find v(outn) at=$&tstop-50n > /dev/null
+  let t_drift_mv = 1e3*max(abs(t_drift_p - t_outp), abs(t_drift_n - t_outn))
+  * ---- the AC operating point: pins on, CLK and FIRST at their held levels
+  alterparam rpin=1
+  alterparam lpin=1e13
+  if ph eq 1
+    alterparam rpinc=1
+    alterparam clk0=$&vdd_h
+    alterparam fn0=$&vdd_h
+  end
+  reset
+  alter vpxp dc = {$tp}.t_xp
+  alter vpxn dc = {$tp}.t_xn
+  alter vpcm dc = {$tp}.t_cmc
+  alter vphp dc = {$tp}.t_hp
+  alter vphn dc = {$tp}.t_hn
+  alter vplp dc = {$tp}.t_lp
+  alter vpln dc = {$tp}.t_ln
+  op
+  let dop = 1e3*abs(v(xp) - {$tp}.t_xp)
+  let dop = 1e3*max(dop, abs(v(xn) - {$tp}.t_xn))
+  let dop = max(dop, 1e3*abs(v(cmc) - {$tp}.t_cmc))
+  let dop = max(dop, 1e3*abs(v(outp) - {$tp}.t_outp))
+  let dop = max(dop, 1e3*abs(v(outn) - {$tp}.t_outn))
+  let dop = max(dop, 1e3*abs(v(bp) - {$tp}.t_bp))
+  let dop = max(dop, 1e3*abs(v(bn) - {$tp}.t_bn))
+  if ph eq 1
+    let dop = max(dop, 1e3*abs(v(xsub.xch.gp) - {$tp}.t_hp))
+    let dop = max(dop, 1e3*abs(v(xsub.xch.gn) - {$tp}.t_hn))
+    let dop = max(dop, 1e3*abs(v(xsub.xcl.gp) - {$tp}.t_lp))
+    let dop = max(dop, 1e3*abs(v(xsub.xcl.gn) - {$tp}.t_ln))
+  end
+  let op_hl = v(h) + v(l)
+  let op_p1i = v(p1i)
+  let op_od_mv = 1e3*(v(outp) - v(outn))
+  let op_ocm_mv = 1e3*(v(outp) + v(outn))/2
+  if ph eq 2
+    let op_vs_tran_phi2_mv = dop
+    let out_cm_phi2_mv = 1e3*{$tp}.t_ocm
+    let out_dm_phi2_mv = 1e3*{$tp}.t_od
+    let drift_phi2_mv = {$tp}.t_drift_mv
+    print op_vs_tran_phi2_mv out_cm_phi2_mv out_dm_phi2_mv drift_phi2_mv
+    * op-amp branch currents at the phase-2 AC operating point
+    let i_tail_ua = m*@m.xoa.xmpt.msky130_fd_pr__pfet_01v8[id]
+    let i_in_p_ua = m*@m.xoa.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
+    let i_in_n_ua = m*@m.xoa.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
+    let i_sink_p_ua = m*@m.xoa.xmn1.msky130_fd_pr__nfet_01v8[id]
+    let i_sink_n_ua = m*@m.xoa.xmn2.msky130_fd_pr__nfet_01v8[id]
+    let i_cmc_ua = m*@m.xoa.xmnc.msky130_fd_pr__nfet_01v8[id]
+    let i_cmd_ua = m*@m.xoa.xmnd.msky130_fd_pr__nfet_01v8[id]
+    let i_out_p_ua = m*@m.xoa.xmn6.msky130_fd_pr__nfet_01v8_lvt[id]
+    let i_out_n_ua = m*@m.xoa.xmn5.msky130_fd_pr__nfet_01v8_lvt[id]
+    let idd_opamp_ma = 1e3*i(vao)
+    print i_tail_ua i_in_p_ua i_in_n_ua i_sink_p_ua i_sink_n_ua i_cmc_ua i_cmd_ua i_out_p_ua i_out_n_ua
+    print idd_opamp_ma
+  else
+    let op_vs_tran_phi1_mv = dop
+    let out_cm_phi1_mv = 1e3*{$tp}.t_ocm
+    let out_dm_phi1_mv = 1e3*{$tp}.t_od
+    let drift_phi1_mv = {$tp}.t_drift_mv
+    let idd_opamp_phi1_ma = 1e3*i(vao)
+    print op_vs_tran_phi1_mv out_cm_phi1_mv out_dm_phi1_mv drift_phi1_mv idd_opamp_phi1_ma
+  end
+  * the held state must be the one meant: P1I high only in phase 1, both decisions low
+  if op_hl gt 0.5*vdd_h
+    echo stability: a decision is high at the AC operating point
+    let bad = 1
+  end
+  if abs(op_p1i - (2 - ph)*vdd_h) gt 0.5*vdd_h
+    echo stability: P1I is not in its held state at the AC operating point
+    let bad = 1
+  end
+  if dop gt 10
+    echo stability: the AC operating point differs from the settled transient by more than 10 mV
+    let bad = 1
+  end
+  * ---- four AC runs: DM voltage, DM current, CM voltage, CM current injection
+  ac dec 20 10 10g
+  set pdv = $curplot
+  alter vzp acmag = 0
+  alter vzn acmag = 0
+  alter izp acmag = 1
+  alter izn acmag = -1
+  ac dec 20 10 10g
+  set pdi = $curplot
+  alter vzp acmag = 1
+  alter vzn acmag = 1
+  alter izp acmag = 0
+  alter izn acmag = 0
+  ac dec 20 10 10g
+  set pcv = $curplot
+  alter vzp acmag = 0
+  alter vzn acmag = 0
+  alter izp acmag = 1
+  alter izn acmag = 1
+  ac dec 20 10 10g
+  * loop gains (in the last AC plot)
+  let tv = -({$pdv}.v(oap) - {$pdv}.v(oan))/({$pdv}.v(outp) - {$pdv}.v(outn))
+  let il = -({$pdi}.i(vzp) - {$pdi}.i(vzn))
+  let ti = (2 - il)/il
+  let tdm = (tv*ti - 1)/(tv + ti + 2)
+  let tv = -({$pcv}.v(oap) + {$pcv}.v(oan))/({$pcv}.v(outp) + {$pcv}.v(outn))
+  let il = -(i(vzp) + i(vzn))
+  let ti = (2 - il)/il
+  let tcm = (tv*ti - 1)/(tv + ti + 2)
+  let adm = -({$pdv}.v(oap) - {$pdv}.v(oan))/({$pdv}.v(xp) - {$pdv}.v(xn))
+  let tdm_db = db(tdm)
+  let tcm_db = db(tcm)
+  let tdm_ph = 180/pi*cph(tdm)
+  let tcm_ph = 180/pi*cph(tcm)
+  let adm_db = db(adm)
+  * each measure starts from a value that marks it as failed
+  let ugf_dm = -1
+  let ugf_cm = -1
+  let ph_dm = 1e9
+  let ph_cm = 1e9
+  let a0 = -1e9
+  let gbw = -1
+  meas ac ugf_dm when tdm_db=0 > /dev/null
+  meas ac ugf_cm when tcm_db=0 > /dev/null
+  meas ac a0 find adm_db at=1k > /dev/null
+  meas ac gbw when adm_db=0 > /dev/null
+  if ugf_dm gt 0
+    meas ac ph_dm find tdm_ph at=$&ugf_dm > /dev/null
+  end
+  if ugf_cm gt 0
+    meas ac ph_cm find tcm_ph at=$&ugf_cm > /dev/null
+  end
+  let ok = (ugf_dm gt 0) & (ugf_cm gt 0) & (ph_dm lt 1e8) & (ph_cm lt 1e8) & (a0 gt -1e8) & (gbw gt 0)
+  if ok eq 0
+    echo stability: a loop-gain measure failed in phase $&ph
+    let bad = 1
+  end
+  let pm_dm = 180 + ph_dm
+  let pm_cm = 180 + ph_cm
+  if ph eq 2
+    let pm_phi2_dm_deg = pm_dm
+    let pm_phi2_cm_deg = pm_cm
+    let ugf_phi2_dm_mhz = ugf_dm/1e6
+    let ugf_phi2_cm_mhz = ugf_cm/1e6
+    let a0_db = a0
+    let gbw_mhz = gbw/1e6
+    let pm_phi2 = min(pm_dm, pm_cm)
+  else
+    let pm_phi1_dm_deg = pm_dm
+    let pm_phi1_cm_deg = pm_cm
+    let ugf_phi1_dm_mhz = ugf_dm/1e6
+    let ugf_phi1_cm_mhz = ugf_cm/1e6
+    let a0_phi1_db = a0
+    let gbw_phi1_mhz = gbw/1e6
+    let pm_phi1 = min(pm_dm, pm_cm)
+  end
+  let ph = ph - 1
+end
+* ------------------------------------------------------------------------------------------
+if bad eq 0
+  let pm_phi2_deg = pm_phi2
+  let pm_phi1_deg = pm_phi1
+  print a0_db gbw_mhz a0_phi1_db gbw_phi1_mhz
+  print ugf_phi2_dm_mhz ugf_phi2_cm_mhz ugf_phi1_dm_mhz ugf_phi1_cm_mhz
+  print pm_phi2_dm_deg pm_phi2_cm_deg pm_phi1_dm_deg pm_phi1_cm_deg
+  print pm_phi2_deg pm_phi1_deg
+else
+  echo stability: no phase margin printed
+end
+.endc
+.end

@@ -1,0 +1,77 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, in which run (bench, corner, schematic unless said), the cause, the fix.
+
+## Clock generator (analog/midrac_clkgen*.spice, benches/clkgen_edges.sp)
+
+- **NMOS below the kit's minimum width.** The first gate cells used NMOS narrower than 0.42 um,
+  which the kit's device rules do not allow. Fix: every device at W >= 0.42 um, strengths set by
+  the PMOS/NMOS ratio and L instead.
+- **Non-overlap gap 0.34 ns at ff_cold** (clkgen_edges, against the plan's 0.5-1.5 ns). Cause: the
+  cross-coupled pair's feedback was a single short-L inverter, whose delay falls ~2.2x from ss to ff.
+  Fix: four inverters of L = 0.3-0.5 um in each feedback path; gap 0.58 ns at ff_cold, 1.25 ns at
+  ss_cold.
+- **P1C-to-P1E lead spread too wide over corners.** Cause: the delay line's detectors were
+  standard-threshold gates whose trip point moved with process and temperature. Fix: an RC delay line
+  with an odd number of inversions between its two sections (the sum of a rising and a falling
+  crossing hardly depends on the trip point) and lvt detector gates; lead 3.16-5.83 ns over corners.
+- **P1/P3/P1I fell too long after P1E** (the top plates must open first, but the bottom-plate
+  tail is sampling error while it lasts). Fix: a matched gate path with a long-L tail delay;
+  0.22-0.49 ns over corners.
+- **FIRST started at the wrong level.** ngspice's d_cosim holds its outputs at 0 until the logic
+  runs, so a FIRST driven straight from the logic started low (not the reset state). Fix: FIRST
+  crosses inverted and leaves through a kit sky130_fd_sc_hd__inv_2, so the operating point already
+  has FIRST = 1 (analog/midrac_logic_if.spice).
+
+## Op-amp, CMFB, bias (analog/midrac_opamp.spice, midrac_cmfb.spice, midrac_bias.spice)
+
+- **First-stage NMOS cascode starved** (opamp_ac, operating point): VBNC too low left the sinks
+  in triode. Fix: VBNC from its own diode branch in midrac_bias, sinks at Vds 0.19-0.29 V.
+- **No common-mode control of the first stage** (review case I2): a CMFB that acts on the
+  first-stage sinks or tail directly has the wrong sign through the second stage, and one that acts
+  on the second stage leaves the first stage's CM to device matching. Fix: the CMFB drives the
+  first stage through an inverting, statically biased branch (MNC, MND), one loop setting both
+  stages; opamp_settle with 2 uA of imbalance into each first-stage node: first-stage CM moves
+  0.13 mV, output CM 6 mV (tt).
+- **Mirror ratios off with nf > 1.** Multi-finger devices did not scale with the unit's current
+  (shared diffusions change ad/as per finger). Fix: every device is a unit cell (nf = 1) repeated
+  with m, so mirrors and pairs scale exactly.
+- **PMOS cascode in triode at ss_hot, 1.62 V**: too little of the ~0.53 V between tail and
+  first-stage output was left for it. Fix: lvt cascodes, L = 0.5 um, biased by VBPC for that
+  headroom.
+- **Output CM 18 mV low**: the CMFB branch's diode MND ran at Vds = Vgs while the sinks it copies
+  to sat at ~0.25 V (channel-length modulation). Fix: MND gets its own cascode MNDC.
+- **Open-loop AC deck's DC servo railed**, and its operating point was not found: the SC nodes
+  (X, CMC, C3) have no DC path. Fix: .nodeset starting guesses and 1e13 H bench-only paths from
+  the switched circuit's steady-state levels (benches/opamp_ac.sp).
+- **Control-block comparisons with `<`/`>`** were taken as redirections by ngspice. Fix: lt/gt.
+- **C2 ratio error**: a non-unit MIM for C2 put the gain off 2 by more than the 0.2 % budget
+  (capacitor perimeter does not scale with area). Fix: C1, C2, C3 all built of equal 200 fF units.
+- **VCMI spread** with a divider of unlike resistors across corners. Fix: a divider of like
+  res_high_po units (a ratio, no sheet-resistance corner) from an NMOS diode; +-5 % over corners.
+- **VBPC moved with temperature** more than the cascode headroom allowed. Fix: VBPC taken from the
+  same divider as VCMI (0.4 x V(VD)), tracking the diode.
+- **Op-amp reset too slow** (R6): the output-shorting TG at minimum size left residue of the last
+  conversion at the end of P3. Fix: reset TG Wn 12 / Wp 24 um.
+- **Common-mode phase margin 56 degrees** (opamp_ac, ff_cold). Fix: 64 fF on the CMFB control node
+  CMC, which moves the CM loop's crossover below the DM loop's; CM margin 64.6-67.6 degrees.
+- **Power read as the operating point's**: `v(vdd)[0]` in a control block is the value at t = 0.
+  Fix: the last value of the vector.
+
+## Whole converter (benches/convert.sp, midrac/convert.py)
+
+- **Inputs read 4.7 % large, codes off by one** (convert, tt): midrac.convert read the pin voltage
+  at P3's fall, where the switches' edges kick the pins through the 50 ohm source by ~35 mV for a
+  fraction of a nanosecond. The converter's codes were right; the reading was not. Fix: the input
+  is read 1 ns before P3's fall (pytest test_input_is_read_before_the_sampling_edge_kick);
+  max_err_lsb 1 -> 0 at tt.
+
+## Benches and sign-off set-up
+
+- **$ROOT not substituted inside listed cell files**: a level above a leaf cell, listed in the
+  configuration, could not include its children. Fix: only leaf cells (devices only) are listed;
+  decks .include the levels above them.
+- **P3 pulses miscounted** in clkgen_edges, so the R2 check read wrong. Fix: the count was
+  rewritten on threshold crossings of the P3 line.
+- **Figures not printed as `name = value`** by some decks (vectors printed as tables). Fix: `print`
+  of scalars only; measures written to /dev/null.
