@@ -90,6 +90,5 @@ XCBNC VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCCMB VCMB VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 *---- wire loads (no layout yet) -----------------------------------------------------------
-Cw_ibh IBH VSS 10f ; wire load estimate
-Cw_ibl IBL VSS 10f ; wire load estimate
+* (IBH, IBL are ports: their wire loads are in midrac)
 .ends midrac_bias

@@ -80,8 +80,7 @@ XF1C F1B F1C VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.5
 XF1D F1C P1D VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.3
 XN1 CDB P2D X1 VDD VSS midrac_clkgen_nor2 wn=0.42 wp=1.68 ; minimum: drives one inverter
 XN2 CD  P1D Y2 VDD VSS midrac_clkgen_nor2 wn=0.42 wp=1.68 ; series PMOS 4x the NMOS
-Cw_p1fb P1 VSS 3f ; wire load estimate
-Cw_p2fb P2 VSS 3f ; wire load estimate
+* (P1 and P2 are ports: the feedback routes' 3 fF each are in midrac's wire load of each line)
 
 * ---- Phase 1 family
 XX1B X1 X1B VDD VSS midrac_clkgen_inv wn=0.84 wp=1.68   ; drives two NANDs and the tail delay

@@ -65,7 +65,7 @@ XS2G TRN P2 VCMB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XS2H TRN P2B VCMB VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 *---- wire loads (no layout yet) -----------------------------------------------------------
-Cw_cmc CMC VSS 5f ; wire load estimate
+* (CMC is a port: its wire load is in midrac_core)
 Cw_trp TRP VSS 2f ; wire load estimate
 Cw_trn TRN VSS 2f ; wire load estimate
 Cw_brp BRP VSS 2f ; wire load estimate

@@ -25,7 +25,10 @@ XMDAC VINP VINN OUTP OUTN XP XN BP BN VREFP VREFN VCMI P1 P1B P1E P1EB P2 P2B P3
 + SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS midrac_mdac
 XOA XP XN OUTP OUTN CMC P3 P3B VBP VBPC VBNC VDD VSS midrac_opamp
 XCM OUTP OUTN CMC VCMB VREFP VREFN P1 P1B P2 P2B VDD VSS midrac_cmfb
-CW_CMC CMC VSS 2f ; wire load estimate: CMFB control to the op-amp's CMFB branch, ~20 um
-CW_OUTP OUTP VSS 10f ; wire load estimate: op-amp output to C3, S1i/S2f and the CMFB, ~100 um
-CW_OUTN OUTN VSS 10f ; wire load estimate
+* Wire loads of the nets held at this level (no layout yet)
+CW_CMC CMC VSS 7f ; wire load estimate: CMFB control node, its capacitors' tops and the route to the op-amp's MNC, ~40 um
+CW_XP XP VSS 5f ; wire load estimate: X from the MDAC's switches to the op-amp input pair
+CW_XN XN VSS 5f ; wire load estimate
+CW_OUTP OUTP VSS 38f ; wire load estimate: op-amp output stage (20 fF), C3 bottom plates' route (8 fF), route to S1i/S2f and the CMFB (~100 um, 10 fF)
+CW_OUTN OUTN VSS 38f ; wire load estimate
 .ends midrac_core

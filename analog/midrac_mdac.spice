@@ -8,7 +8,7 @@
 *   S3  VIN-BP  TG on P3 (cycle 1: input sampling)     S1i OUT-BP TG on P1I (cycles 2-5: residue sampling)
 *   S2f OUT-BP  TG on P2 (flip-around)
 *   TP->VCMI NMOS on P1E (top-plate sampling; P1E opens first: bottom-plate sampling)
-*   TP->X    NMOS on P2     YP->X NMOS on P1 (C3 holds the residue in phase 1)
+*   TP->X    NMOS on P2     YP->X NMOS on P1E (C3 holds the residue in phase 1, X let go at the sample)
 *   YP->VCMI NMOS on P2 (C3 samples OUT against VCMI)      X->VCMI NMOS on P3 (op-amp reset, R6)
 *   Phase-2 references: P side B1A->VREFP on SL, ->VREFN on SNL; B1B->VREFP on SH, ->VREFN on SNH.
 *                       N side B1A->VREFN on SL, ->VREFP on SNL; B1B->VREFN on SH, ->VREFP on SNH.
@@ -101,8 +101,11 @@ XS1BPN BN P1B B1BN   VDD sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51
 XTCNP  TPP P1E VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->VCMI
 * TP->X on P2: in the phase-2 loop with C_X ~100 fF: W 3 -> <= 0.7 kohm (ss_hot), pole > 2 GHz
 XTXNP  TPP P2  XP    VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->X
-* YP->X on P1: in the phase-1 hold loop with C_X: W 2 -> <= 1.05 kohm (ss_hot), pole ~1.5 GHz (>= 5 x 170 MHz)
-XYXNP  YPP P1  XP    VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; YP->X
+* YP->X on P1E: in the phase-1 hold loop with C_X: W 2 -> <= 1.05 kohm (ss_hot), pole ~1.5 GHz (>= 5 x 170 MHz).
+* It opens with the top plates (P1E), before S1i and the C1 bottom TGs (P1): on P1, their turn-off kick
+* (~15 mV at OUT) was still in the hold loop when X was let go, and X carried ~2 fC of it into phase 2,
+* ~5 mV of residue error (benches/residue.sp, tt); on P1E, X's charge is fixed before the kick.
+XYXNP  YPP P1E XP    VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; YP->X
 * YP->VCMI on P2: C3 (400 fF) samples OUT, a load of the phase-2 loop: W 3 -> <= 0.7 kohm at ss_hot,
 * tau 0.28 ns, pole >= 5 x 85 MHz (W 2: 1.05 kohm, 0.42 ns, at ss_hot)
 XYCNP  YPP P2  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; YP->VCMI
@@ -112,7 +115,7 @@ XXCNP  XP  P3  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 * N side
 XTCNN  TPN P1E VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->VCMI
 XTXNN  TPN P2  XN    VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TP->X
-XYXNN  YPN P1  XN    VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; YP->X
+XYXNN  YPN P1E XN    VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; YP->X
 XYCNN  YPN P2  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; YP->VCMI
 XXCNN  XN  P3  VCMI  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; X reset
 
@@ -151,18 +154,14 @@ XDB2P P2DB  P2DBN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 *---------------------------------------------------------------------------------------------------
 * Wiring and bottom-plate parasitics until the core is drawn (met3 bottom plate to substrate ~4 fF a unit)
 *---------------------------------------------------------------------------------------------------
-CWBP  BP   VSS 20f ; wire load estimate: bus to S3/S1i/S2f/C1 switches and both comparators, + 2 bottom plates
-CWBN  BN   VSS 20f ; wire load estimate
 CWTP  TPP  VSS 8f  ; wire load estimate: top-plate route over the array to the X and VCMI switches
 CWTN  TPN  VSS 8f  ; wire load estimate
-CWXP  XP   VSS 5f  ; wire load estimate: X route to the op-amp input pair
-CWXN  XN   VSS 5f  ; wire load estimate
 CWYP  YPP  VSS 4f  ; wire load estimate
 CWYN  YPN  VSS 4f  ; wire load estimate
 CWAP  B1AP VSS 6f  ; wire load estimate: C1a bottom plate + route to its three switches
 CWAN  B1AN VSS 6f  ; wire load estimate
 CWBBP B1BP VSS 6f  ; wire load estimate: C1b bottom plate + route
 CWBBN B1BN VSS 6f  ; wire load estimate
-CWOP  OUTP VSS 8f  ; wire load estimate: C3 bottom plates (2 units) on the op-amp output
-CWON  OUTN VSS 8f  ; wire load estimate
+* (BP, BN, XP, XN, OUTP, OUTN are ports: their wire loads are in the levels that hold them,
+* midrac_core for X and OUT, midrac for the sample bus)
 .ends midrac_mdac

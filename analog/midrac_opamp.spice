@@ -104,6 +104,5 @@ Cw_gp GP VSS 10f ; wire load estimate
 Cw_kn KN VSS 5f ; wire load estimate
 Cw_kp KP VSS 5f ; wire load estimate
 Cw_vbn1 VBN1 VSS 10f ; wire load estimate
-Cw_outp OUTP VSS 20f ; wire load estimate
-Cw_outn OUTN VSS 20f ; wire load estimate
+* (OUTP, OUTN are held by midrac_core, which carries their wire load)
 .ends midrac_opamp

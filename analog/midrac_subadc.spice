@@ -27,9 +27,7 @@ XCL BP BN VREFN VREFP VREFN IBL P1 P1B P1C P1CB P2 P2B L  LB VDD VSS midrac_comp
 * Phase-2 DAC select gates (leaf cell midrac_dacsel: P2 delayed to P2S, NAND2 and inverter per line)
 XSEL P2 H HB L LB SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS midrac_dacsel
 
-* Wire loads (nets held in this cell)
-CWH   H   VSS 3f ; wire load estimate: H to two NAND gates
+* Wire loads (nets held in this cell; H and L are ports, their wire loads are in midrac)
 CWHB  HB  VSS 3f ; wire load estimate
-CWL   L   VSS 3f ; wire load estimate
 CWLB  LB  VSS 3f ; wire load estimate
 .ends midrac_subadc

@@ -1,7 +1,10 @@
 midrac_clkgen edges: order, non-overlap, lead, phase widths, edges, FIRST_L in phase 1, supply current
 
 * ==== Include ====
-* midrac_clkgen and the kit cell sky130_fd_sc_hd__buf_2 come from the configuration's cell list.
+* The gate cells (midrac_clkgen_inv, _invlvt, _nand2, _nor2) and the kit cell sky130_fd_sc_hd__buf_2
+* come from the configuration's cell list; the levels above them are included here.
+.include $ROOT/analog/midrac_clkgen_drv.spice
+.include $ROOT/analog/midrac_clkgen.spice
 
 * ==== Options ====
 .option method=gear

@@ -8,6 +8,7 @@
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice
 .include $ROOT/analog/midrac_logic_if.spice
+.include $ROOT/analog/midrac_analog.spice
 .include $ROOT/analog/midrac.spice
 
 *** Options
@@ -49,7 +50,7 @@ VD vd_src 0 pwl(0 -0.7800
 .csparam tpow={tpow}
 
 *** Probe: only what is read
-.save v(vinp) v(vinn) v(xdut.p3) v(rst_n) v(dvalid) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
+.save v(vinp) v(vinn) v(xdut.xana.p3) v(rst_n) v(dvalid) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
 + v(vsup) vsup#branch
 
 .control
@@ -59,7 +60,7 @@ meas tran isup avg i(vsup) from=$&tpow to=$&tstop > /dev/null
 let power_mw = -isup * v(vsup)[length(v(vsup))-1] * 1e3
 print power_mw
 let vind = v(vinp) - v(vinn)
-let p3 = v(xdut.p3)
+let p3 = v(xdut.xana.p3)
 let rst_n = v(rst_n)
 let dvalid = v(dvalid)
 let d5 = v(d5)

@@ -16,8 +16,11 @@
 *   c6 +0.78 V   full scale, to precede c7
 *   c7 -0.201 V  just below -Vref/4, after +full scale
 *   c8 -0.199 V  just above -Vref/4
-* midrac.residue (post) reads residue.dat and prints each residue, its D and its error, and
-* max_err_mv over the 40 phases 2 of c1..c8 (all five cycles of each conversion).
+* midrac.residue (post: python3 -m midrac.residue --expect 40 --after 255e-9, tafter below)
+* reads residue.dat and prints each residue, its D and its error, and max_err_mv over the 40
+* phases 2 of c1..c8 (all five cycles of each conversion); beside it max_held_err_mv, the held
+* residue at the next sampling edge against the same ideal (the step after phase 2 ends).
+* Simulated: 2.26 us, ~75 s at tt on one core.
 
 *==== Include ===============================================================================
 * (signoff supplies the leaf cells and the models; the levels above them are included here)
@@ -25,6 +28,7 @@
 .include $ROOT/analog/midrac_subadc.spice
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice
+.include $ROOT/analog/midrac_analog.spice
 
 *==== Options ===============================================================================
 .option method=gear klu tmax=0.5n
@@ -73,58 +77,42 @@ RVP vinp_src vinp 50
 RVN vinn_src vinn 50
 
 *==== DUT ===================================================================================
-* the top cell's analog part (analog/midrac.spice), nets by the same names
-XBIAS iref vbp vbpc vbnc vcmb vcmi ibh ibl vdd 0 midrac_bias
-XCORE vinp vinn outp outn bp bn vrefp vrefn vcmi vbp vbpc vbnc vcmb
-+ p1 p1b p1e p1eb p2 p2b p3 p3b p1i p1ib sh shb snh snhb sl slb snl snlb vdd 0 midrac_core
-XSUB bp bn vrefp vrefn ibh ibl p1 p1b p1c p1cb p2 p2b h l sh shb snh snhb sl slb snl snlb
-+ vdd 0 midrac_subadc
-XCLK clk first clko p1 p1b p1e p1eb p1c p1cb p2 p2b p3 p3b p1i p1ib vdd 0 midrac_clkgen
-* reference decoupling, as the top cell
-XDCP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-XDCN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-* the logic boundary's loads on CLKO, H, L: kit buf_2 inputs (midrac_logic_if)
+* the top cell's analog part (analog/midrac_analog.spice: bias, core, sub-ADC, clock generator,
+* reference decoupling and their wire loads); the logic's side of the boundary as the top cell
+* has it: kit buf_2 inputs on CLKO, H, L (midrac_logic_if) and the top cell's wire loads
+XANA vinp vinn vrefp vrefn iref clk first clko h l vdd 0 midrac_analog
 XBCLK clko 0 0 vdd vdd bclk sky130_fd_sc_hd__buf_2
 XBH   h    0 0 vdd vdd bh   sky130_fd_sc_hd__buf_2
 XBL   l    0 0 vdd vdd bl   sky130_fd_sc_hd__buf_2
 CBCLK bclk 0 5f
 CBH   bh   0 5f
 CBL   bl   0 5f
-* wire loads of the top cell's nets (the top cell's estimates)
-CW_P1   p1   0 15f
-CW_P1B  p1b  0 15f
-CW_P2   p2   0 15f
-CW_P2B  p2b  0 15f
-CW_P1E  p1e  0 8f
-CW_P1EB p1eb 0 8f
-CW_P1C  p1c  0 8f
-CW_P1CB p1cb 0 8f
-CW_P3   p3   0 10f
-CW_P3B  p3b  0 10f
-CW_P1I  p1i  0 8f
-CW_P1IB p1ib 0 8f
-CW_BP   bp   0 10f
-CW_BN   bn   0 10f
-CW_H    h    0 5f
-CW_L    l    0 5f
+CW_H    h     0 8f ; the top cell's wire load estimates (analog/midrac.spice)
+CW_L    l     0 8f
 CW_FST  first 0 5f
-CW_CKO  clko 0 5f
+CW_CKO  clko  0 5f
+
+* transient start: the nodes that only capacitors and off switches touch at the operating point
+* (CLK low: the phase-2 state), X and the CMFB control node CMC, preset near their cycling
+* levels with the outputs (released at t = 0); left to gmin, X sat at ~80 mV, both outputs at
+* ground, and the output common mode took ~1 us to recover
+.ic v(xana.xcore.xp)=0.4 v(xana.xcore.xn)=0.4 v(xana.outp)=0.8 v(xana.outn)=0.8 v(xana.xcore.cmc)=0.78
 
 *==== Measures ==============================================================================
 * (midrac.residue, post: every residue and max_err_mv)
 .csparam tstop={tstop}
 
 *==== Probe =================================================================================
-.save v(outp) v(outn) v(vinp) v(vinn) v(p1e) v(p2) v(p3) v(h) v(l) v(vdd)
+.save v(xana.outp) v(xana.outn) v(vinp) v(vinn) v(xana.p1e) v(xana.p2) v(xana.p3) v(h) v(l) v(vdd)
 
 .control
 set num_threads=1
 tran 0.1n $&tstop
-let outd = v(outp) - v(outn)
+let outd = v(xana.outp) - v(xana.outn)
 let vind = v(vinp) - v(vinn)
-let p1e = v(p1e)
-let p2 = v(p2)
-let p3 = v(p3)
+let p1e = v(xana.p1e)
+let p2 = v(xana.p2)
+let p3 = v(xana.p3)
 let h = v(h)
 let l = v(l)
 let vdd = v(vdd)

@@ -24,13 +24,17 @@
 *
 * Operating point (review R4). In a held phase X (with TP in phase 2, with C3's top YP in phase
 * 1), the CMFB control node CMC (with the refresh capacitors' tops in phase 1) and, in phase 1,
-* the comparators' top plates touch only capacitors and off switches. Each is tied here to a
-* source through a bench-only path: 1e15 ohm during the transient (no effect), and for the AC
-* runs 1 ohm in series with 1e13 H (a short at DC, >= 6e13 ohm from 1 Hz up) from a source set
-* to the node's value at the end of the transient of this deck at this corner. The deck prints
-* the largest difference between that AC operating point and the settled transient over the
-* pinned nodes, the outputs and the sample bus (op_vs_tran_phi2_mv, op_vs_tran_phi1_mv), and
-* prints no phase margin when it exceeds 10 mV.
+* the comparators' top plates touch only capacitors and off switches. Each is tied to a source
+* through a bench-only path: 1e15 ohm during the transient (no effect), and for the AC runs
+* 1 ohm in series with 1e13 H (a short at DC, >= 6e13 ohm from 1 Hz up). The sources take the
+* node's level at the end of the transient of this deck at this corner (X and CMC through DC
+* loops that return the outputs to their transient levels, see the paths below). The deck
+* prints the largest difference between that AC operating point and the settled transient over
+* X, CMC, the outputs, the sample bus and (phase 1) the comparator tops (op_vs_tran_phi2_mv,
+* op_vs_tran_phi1_mv; X and CMC alone in uV), checks that the transient has settled (drift of
+* the outputs over its last 50 ns below 1 mV), that the decisions and P1I are in the held state,
+* and prints no phase margin for a phase where any of these fails or the AC difference exceeds
+* 10 mV.
 * Prints: pm_phi2_deg, pm_phi1_deg (and each loop's margin and crossover), a0_db, gbw_mhz,
 * a0_phi1_db, gbw_phi1_mhz, the op-amp's branch currents at the phase-2 AC operating point.
 
@@ -106,9 +110,15 @@ XMDAC vinp vinn outp outn xp xn bp bn vrefp vrefn vcmi p1 p1b p1e p1eb p2 p2b p3
 XOA xp xn oap oan cmc p3 p3b vbp vbpc vbnc vddo 0 midrac_opamp
 XCM outp outn cmc vcmb vrefp vrefn p1 p1b p2 p2b vdd 0 midrac_cmfb
 VAO vdd vddo 0
-CW_CMC cmc 0 2f
-CW_OUTP outp 0 10f
-CW_OUTN outn 0 10f
+* midrac_core's wire load estimates: CMC, X, and OUT split at the probe (the op-amp output
+* stage's 20 fF on its pins, the 18 fF of route and C3 bottom plates on the network side)
+CW_CMC cmc 0 7f
+CW_XP xp 0 5f
+CW_XN xn 0 5f
+CW_OAP oap 0 20f
+CW_OAN oan 0 20f
+CW_OUTP outp 0 18f
+CW_OUTN outn 0 18f
 XSUB bp bn vrefp vrefn ibh ibl p1 p1b p1c p1cb p2 p2b h l sh shb snh snhb sl slb snl snlb
 + vdd 0 midrac_subadc
 XCLK clk first clko p1 p1b p1e p1eb p1c p1cb p2 p2b p3 p3b p1i p1ib vdd 0 midrac_clkgen
@@ -122,10 +132,10 @@ XBL   l    0 0 vdd vdd bl   sky130_fd_sc_hd__buf_2
 CBCLK bclk 0 5f
 CBH   bh   0 5f
 CBL   bl   0 5f
-* wire loads of the top cell's nets (the top cell's estimates)
-CW_P1   p1   0 15f
+* wire loads of the top cell's nets (the estimates of analog/midrac_analog.spice and midrac.spice)
+CW_P1   p1   0 18f
 CW_P1B  p1b  0 15f
-CW_P2   p2   0 15f
+CW_P2   p2   0 18f
 CW_P2B  p2b  0 15f
 CW_P1E  p1e  0 8f
 CW_P1EB p1eb 0 8f
@@ -135,10 +145,20 @@ CW_P3   p3   0 10f
 CW_P3B  p3b  0 10f
 CW_P1I  p1i  0 8f
 CW_P1IB p1ib 0 8f
-CW_BP   bp   0 10f
-CW_BN   bn   0 10f
-CW_H    h    0 5f
-CW_L    l    0 5f
+CW_BP   bp   0 30f
+CW_BN   bn   0 30f
+CW_IBH  ibh  0 10f
+CW_IBL  ibl  0 10f
+CW_SH   sh   0 5f
+CW_SHB  shb  0 5f
+CW_SNH  snh  0 5f
+CW_SNHB snhb 0 5f
+CW_SL   sl   0 5f
+CW_SLB  slb  0 5f
+CW_SNL  snl  0 5f
+CW_SNLB snlb 0 5f
+CW_H    h    0 8f
+CW_L    l    0 8f
 CW_FST  first 0 5f
 CW_CKO  clko 0 5f
 
@@ -149,14 +169,23 @@ IZP 0 oap dc 0 ac 0
 IZN 0 oan dc 0 ac 0
 
 * bench-only operating-point paths (R4): X (both phases), CMC (both phases), the comparators'
-* top plates (phase 1 only; in phase 2 they are reset to VLO)
-VPXP pxp 0 {vpx}
+* top plates (phase 1 only; in phase 2 they are reset to VLO). X and CMC are set by the loops
+* that set them in the transient, closed here at DC only: X = its transient level plus half the
+* output's departure from its transient level (a unity DC loop on the differential output),
+* CMC = its transient level plus the output common mode's departure (the CMFB's own sense).
+* Absolute levels would leave the outputs at the op-amp's open-loop DC gain times the transient's
+* microvolts of residual error at X (~0.2 V at ff_cold).
+VRXP rxp 0 {vpx}
+EXP pxp rxp outp outn 0.5
 LPXP pxp pxp1 {lpin}
 RPXP pxp1 xp {rpin}
-VPXN pxn 0 {vpx}
+VRXN rxn 0 {vpx}
+EXN pxn rxn outp outn -0.5
 LPXN pxn pxn1 {lpin}
 RPXN pxn1 xn {rpin}
-VPCM pcm 0 {vpc}
+VRCM rcm 0 {vpc}
+ECM1 pcm0 rcm outp 0 0.5
+ECM2 pcm pcm0 outn 0 0.5
 LPCM pcm pcm1 {lpin}
 RPCM pcm1 cmc {rpin}
 VPHP php 0 {vpg}
@@ -180,6 +209,7 @@ RPLN pln1 xsub.xcl.gn {rpinc}
 *==== Measures ==============================================================================
 * (in the control block: loop gains combine four AC runs per phase)
 .csparam tstop={tstop}
+.csparam vdd_h={vdd}
 
 *==== Probe =================================================================================
 .save v(xp) v(xn) v(cmc) v(outp) v(outn) v(bp) v(bn) v(oap) v(oan) i(vzp) i(vzn) v(vdd) v(p1i)
@@ -188,13 +218,14 @@ RPLN pln1 xsub.xcl.gn {rpinc}
 *==== control ===============================================================================
 .control
 set num_threads=1
-let m = 1e6
-let bad = 0
 * ------------------------------------------------------------------------------------------
 * phase 2 then phase 1: one pass each
-let ph = 2
-while ph gt 0
-  if ph eq 1
+let m = 1e6
+let tdrift = tstop - 50e-9
+set ph = 2
+while $ph gt 0
+  set okph = 1
+  if $ph eq 1
     alterparam h1=1
     alterparam clk0=0
     alterparam fn0=0
@@ -218,54 +249,58 @@ while ph gt 0
   let t_hn = v(xsub.xch.gn)[nt]
   let t_lp = v(xsub.xcl.gp)[nt]
   let t_ln = v(xsub.xcl.gn)[nt]
-  let t_hl = v(h)[nt] + v(l)[nt]
-  let t_p1i = v(p1i)[nt]
+  * settledness: output change over the last 50 ns of the hold
+  let t_dp = -1
+  let t_dn = -1
+  meas tran t_dp find v(outp) at=$&tdrift > /dev/null
+  meas tran t_dn find v(outn) at=$&tdrift > /dev/null
+  let drift_mv = 1e3*max(abs(t_dp - t_outp), abs(t_dn - t_outn))
   let t_ocm = (t_outp + t_outn)/2
   let t_od = t_outp - t_outn
-  * drift over the last 50 ns of the hold (settledness of the transient)
-  meas tran t_drift_p find v(outp) at=$&tstop-50n > /dev/null
-  meas tran t_drift_n find v(outn) at=$&tstop-50n > /dev/null
-  let t_drift_mv = 1e3*max(abs(t_drift_p - t_outp), abs(t_drift_n - t_outn))
+  let out_cm_mv = 1e3*t_ocm
+  let out_dm_mv = 1e3*t_od
   * ---- the AC operating point: pins on, CLK and FIRST at their held levels
   alterparam rpin=1
   alterparam lpin=1e13
-  if ph eq 1
+  if $ph eq 1
     alterparam rpinc=1
     alterparam clk0=$&vdd_h
     alterparam fn0=$&vdd_h
   end
   reset
-  alter vpxp dc = {$tp}.t_xp
-  alter vpxn dc = {$tp}.t_xn
-  alter vpcm dc = {$tp}.t_cmc
+  alter vrxp dc = {$tp}.t_xp - {$tp}.t_od/2
+  alter vrxn dc = {$tp}.t_xn + {$tp}.t_od/2
+  alter vrcm dc = {$tp}.t_cmc - {$tp}.t_ocm
   alter vphp dc = {$tp}.t_hp
   alter vphn dc = {$tp}.t_hn
   alter vplp dc = {$tp}.t_lp
   alter vpln dc = {$tp}.t_ln
   op
-  let dop = 1e3*abs(v(xp) - {$tp}.t_xp)
-  let dop = 1e3*max(dop, abs(v(xn) - {$tp}.t_xn))
-  let dop = max(dop, 1e3*abs(v(cmc) - {$tp}.t_cmc))
-  let dop = max(dop, 1e3*abs(v(outp) - {$tp}.t_outp))
-  let dop = max(dop, 1e3*abs(v(outn) - {$tp}.t_outn))
-  let dop = max(dop, 1e3*abs(v(bp) - {$tp}.t_bp))
-  let dop = max(dop, 1e3*abs(v(bn) - {$tp}.t_bn))
-  if ph eq 1
-    let dop = max(dop, 1e3*abs(v(xsub.xch.gp) - {$tp}.t_hp))
-    let dop = max(dop, 1e3*abs(v(xsub.xch.gn) - {$tp}.t_hn))
-    let dop = max(dop, 1e3*abs(v(xsub.xcl.gp) - {$tp}.t_lp))
-    let dop = max(dop, 1e3*abs(v(xsub.xcl.gn) - {$tp}.t_ln))
+  set pop = $curplot
+  let dop = abs(v(xp) - {$tp}.t_xp)
+  let dop = max(dop, abs(v(xn) - {$tp}.t_xn))
+  let dop = max(dop, abs(v(cmc) - {$tp}.t_cmc))
+  let dop_float_uv = 1e6*dop
+  let dop = max(dop, abs(v(outp) - {$tp}.t_outp))
+  let dop = max(dop, abs(v(outn) - {$tp}.t_outn))
+  let dop = max(dop, abs(v(bp) - {$tp}.t_bp))
+  let dop = max(dop, abs(v(bn) - {$tp}.t_bn))
+  if $ph eq 1
+    let dop = max(dop, abs(v(xsub.xch.gp) - {$tp}.t_hp))
+    let dop = max(dop, abs(v(xsub.xch.gn) - {$tp}.t_hn))
+    let dop = max(dop, abs(v(xsub.xcl.gp) - {$tp}.t_lp))
+    let dop = max(dop, abs(v(xsub.xcl.gn) - {$tp}.t_ln))
   end
-  let op_hl = v(h) + v(l)
-  let op_p1i = v(p1i)
-  let op_od_mv = 1e3*(v(outp) - v(outn))
-  let op_ocm_mv = 1e3*(v(outp) + v(outn))/2
-  if ph eq 2
-    let op_vs_tran_phi2_mv = dop
-    let out_cm_phi2_mv = 1e3*{$tp}.t_ocm
-    let out_dm_phi2_mv = 1e3*{$tp}.t_od
-    let drift_phi2_mv = {$tp}.t_drift_mv
-    print op_vs_tran_phi2_mv out_cm_phi2_mv out_dm_phi2_mv drift_phi2_mv
+  let dop_mv = 1e3*dop
+  let drift_now_mv = {$tp}.drift_mv
+  let idd_opamp_ma = 1e3*i(vao)
+  if $ph eq 2
+    let op_vs_tran_phi2_mv = dop_mv
+    let out_cm_phi2_mv = {$tp}.out_cm_mv
+    let out_dm_phi2_mv = {$tp}.out_dm_mv
+    let drift_phi2_mv = {$tp}.drift_mv
+    let op_vs_tran_x_cmc_phi2_uv = dop_float_uv
+    print op_vs_tran_phi2_mv op_vs_tran_x_cmc_phi2_uv out_cm_phi2_mv out_dm_phi2_mv drift_phi2_mv
     * op-amp branch currents at the phase-2 AC operating point
     let i_tail_ua = m*@m.xoa.xmpt.msky130_fd_pr__pfet_01v8[id]
     let i_in_p_ua = m*@m.xoa.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -276,29 +311,33 @@ while ph gt 0
     let i_cmd_ua = m*@m.xoa.xmnd.msky130_fd_pr__nfet_01v8[id]
     let i_out_p_ua = m*@m.xoa.xmn6.msky130_fd_pr__nfet_01v8_lvt[id]
     let i_out_n_ua = m*@m.xoa.xmn5.msky130_fd_pr__nfet_01v8_lvt[id]
-    let idd_opamp_ma = 1e3*i(vao)
     print i_tail_ua i_in_p_ua i_in_n_ua i_sink_p_ua i_sink_n_ua i_cmc_ua i_cmd_ua i_out_p_ua i_out_n_ua
     print idd_opamp_ma
   else
-    let op_vs_tran_phi1_mv = dop
-    let out_cm_phi1_mv = 1e3*{$tp}.t_ocm
-    let out_dm_phi1_mv = 1e3*{$tp}.t_od
-    let drift_phi1_mv = {$tp}.t_drift_mv
-    let idd_opamp_phi1_ma = 1e3*i(vao)
-    print op_vs_tran_phi1_mv out_cm_phi1_mv out_dm_phi1_mv drift_phi1_mv idd_opamp_phi1_ma
+    let op_vs_tran_phi1_mv = dop_mv
+    let out_cm_phi1_mv = {$tp}.out_cm_mv
+    let out_dm_phi1_mv = {$tp}.out_dm_mv
+    let drift_phi1_mv = {$tp}.drift_mv
+    let idd_opamp_phi1_ma = idd_opamp_ma
+    let op_vs_tran_x_cmc_phi1_uv = dop_float_uv
+    print op_vs_tran_phi1_mv op_vs_tran_x_cmc_phi1_uv out_cm_phi1_mv out_dm_phi1_mv drift_phi1_mv idd_opamp_phi1_ma
   end
   * the held state must be the one meant: P1I high only in phase 1, both decisions low
-  if op_hl gt 0.5*vdd_h
-    echo stability: a decision is high at the AC operating point
-    let bad = 1
+  if v(h) + v(l) gt 0.5*vdd_h
+    echo stability: a decision is high at the phase-$ph AC operating point
+    set okph = 0
   end
-  if abs(op_p1i - (2 - ph)*vdd_h) gt 0.5*vdd_h
-    echo stability: P1I is not in its held state at the AC operating point
-    let bad = 1
+  if abs(v(p1i) - (2 - $ph)*vdd_h) gt 0.5*vdd_h
+    echo stability: P1I is not in its held state at the phase-$ph AC operating point
+    set okph = 0
   end
-  if dop gt 10
-    echo stability: the AC operating point differs from the settled transient by more than 10 mV
-    let bad = 1
+  if dop_mv gt 10
+    echo stability: phase-$ph AC operating point differs from the settled transient by more than 10 mV
+    set okph = 0
+  end
+  if drift_now_mv gt 1
+    echo stability: phase-$ph transient not settled (outputs move more than 1 mV in the last 50 ns)
+    set okph = 0
   end
   * ---- four AC runs: DM voltage, DM current, CM voltage, CM current injection
   ac dec 20 10 10g
@@ -352,42 +391,48 @@ while ph gt 0
   if ugf_cm gt 0
     meas ac ph_cm find tcm_ph at=$&ugf_cm > /dev/null
   end
-  let ok = (ugf_dm gt 0) & (ugf_cm gt 0) & (ph_dm lt 1e8) & (ph_cm lt 1e8) & (a0 gt -1e8) & (gbw gt 0)
-  if ok eq 0
-    echo stability: a loop-gain measure failed in phase $&ph
-    let bad = 1
+  if (ugf_dm le 0) | (ugf_cm le 0) | (ph_dm gt 1e8) | (ph_cm gt 1e8) | (a0 lt -1e8) | (gbw le 0)
+    echo stability: a loop-gain measure failed in phase $ph
+    set okph = 0
   end
   let pm_dm = 180 + ph_dm
   let pm_cm = 180 + ph_cm
-  if ph eq 2
+  let ugf_dm_mhz = ugf_dm/1e6
+  let ugf_cm_mhz = ugf_cm/1e6
+  let gbw_mhz = gbw/1e6
+  let a0_db = a0
+  if $ph eq 2
     let pm_phi2_dm_deg = pm_dm
     let pm_phi2_cm_deg = pm_cm
-    let ugf_phi2_dm_mhz = ugf_dm/1e6
-    let ugf_phi2_cm_mhz = ugf_cm/1e6
-    let a0_db = a0
-    let gbw_mhz = gbw/1e6
-    let pm_phi2 = min(pm_dm, pm_cm)
+    let ugf_phi2_dm_mhz = ugf_dm_mhz
+    let ugf_phi2_cm_mhz = ugf_cm_mhz
+    let pm_phi2_deg = min(pm_dm, pm_cm)
+    if $okph eq 1
+      print a0_db gbw_mhz ugf_phi2_dm_mhz ugf_phi2_cm_mhz pm_phi2_dm_deg pm_phi2_cm_deg
+      print pm_phi2_deg
+    else
+      echo stability: no phase-2 margin printed
+    end
   else
+    let a0_phi1_db = a0
+    let gbw_phi1_mhz = gbw_mhz
     let pm_phi1_dm_deg = pm_dm
     let pm_phi1_cm_deg = pm_cm
-    let ugf_phi1_dm_mhz = ugf_dm/1e6
-    let ugf_phi1_cm_mhz = ugf_cm/1e6
-    let a0_phi1_db = a0
-    let gbw_phi1_mhz = gbw/1e6
-    let pm_phi1 = min(pm_dm, pm_cm)
+    let ugf_phi1_dm_mhz = ugf_dm_mhz
+    let ugf_phi1_cm_mhz = ugf_cm_mhz
+    let pm_phi1_deg = min(pm_dm, pm_cm)
+    if $okph eq 1
+      print a0_phi1_db gbw_phi1_mhz ugf_phi1_dm_mhz ugf_phi1_cm_mhz pm_phi1_dm_deg pm_phi1_cm_deg
+      print pm_phi1_deg
+    else
+      echo stability: no phase-1 margin printed
+    end
   end
-  let ph = ph - 1
-end
-* ------------------------------------------------------------------------------------------
-if bad eq 0
-  let pm_phi2_deg = pm_phi2
-  let pm_phi1_deg = pm_phi1
-  print a0_db gbw_mhz a0_phi1_db gbw_phi1_mhz
-  print ugf_phi2_dm_mhz ugf_phi2_cm_mhz ugf_phi1_dm_mhz ugf_phi1_cm_mhz
-  print pm_phi2_dm_deg pm_phi2_cm_deg pm_phi1_dm_deg pm_phi1_cm_deg
-  print pm_phi2_deg pm_phi1_deg
-else
-  echo stability: no phase margin printed
+  if $ph eq 2
+    set ph = 1
+  else
+    set ph = 0
+  end
 end
 .endc
 .end

@@ -11,6 +11,7 @@
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice
 .include $ROOT/analog/midrac_logic_if.spice
+.include $ROOT/analog/midrac_analog.spice
 .include $ROOT/analog/midrac.spice
 
 *** Options
@@ -39,13 +40,13 @@ VD vd_src 0 pwl(0 0
 .csparam tstop={tstop}
 
 *** Probe: only what is read
-.save v(vinp) v(vinn) v(xdut.p3) v(rst_n) v(dvalid) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
+.save v(vinp) v(vinn) v(xdut.xana.p3) v(rst_n) v(dvalid) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
 
 .control
 set num_threads=1
 tran 0.1n $&tstop
 let vind = v(vinp) - v(vinn)
-let p3 = v(xdut.p3)
+let p3 = v(xdut.xana.p3)
 let rst_n = v(rst_n)
 let dvalid = v(dvalid)
 let d5 = v(d5)

@@ -12,6 +12,12 @@ The residue deck writes `residue.dat` (wrdata, one time column) with these colum
 For each phase 2 that ends after `after`: its input is the pin input at the last P1E fall
 before it when that phase 1 was P3, else the held residue (outd) at that fall; the residue
 is outd at the fall of P2; the error is residue - (2 Vin - D Vref) with Vref = 0.8 V.
+Both are read EDGE_GUARD (0.5 ns) before the edge's mid-supply crossing: the edge itself
+starts ~0.2 ns earlier and couples into the outputs and the pins (~0.5 mV at the crossing),
+which is a step of the next phase, not part of the settled value.
+The row's figure is the largest |error| (max_err_mv). Beside it, max_held_err_mv: where the
+next phase 1 samples the residue (a P1I), the held value it samples against the same ideal,
+so that the step between the end of phase 2 and the sampling edge is not left out.
 """
 
 import argparse
@@ -23,6 +29,7 @@ from .edges import crossings, value_at, last_before
 from .waves import read_table, TableError
 
 NAMES = ["outd", "vind", "p1e", "p2", "p3", "h", "l", "vdd"]
+EDGE_GUARD = 0.5e-9
 
 
 def residues(tab, after=0.0, vref=VREF):
@@ -45,10 +52,10 @@ def residues(tab, after=0.0, vref=VREF):
         cycle = 1 if first else (cycle + 1 if cycle is not None else None)
         if cycle is None or r < after:
             continue
-        vin = value_at(t, tab["vind"] if first else tab["outd"], s)
+        vin = value_at(t, tab["vind"] if first else tab["outd"], s - EDGE_GUARD)
         mid = 0.5 * (r + f)
         d = logic_level(value_at(t, tab["h"], mid), vdd) + logic_level(value_at(t, tab["l"], mid), vdd) - 1
-        res = value_at(t, tab["outd"], f)
+        res = value_at(t, tab["outd"], f - EDGE_GUARD)
         out.append((f, cycle, vin, d, res, res - (2 * vin - d * vref)))
     return out
 
@@ -66,9 +73,22 @@ def report(rows, expect):
         lines.append(f"d_{tag} = {d}")
         lines.append(f"err_{tag}_mv = {1e3 * err:.3f}")
     worst = max(abs(r[5]) for r in rows)
+    held = held_errors(rows)
     lines.append(f"residues = {len(rows)}")
+    if held:
+        lines.append(f"max_held_err_mv = {1e3 * max(abs(h) for h in held):.3f}")
     lines.append(f"max_err_mv = {1e3 * worst:.3f}")
     return lines
+
+
+def held_errors(rows, vref=VREF):
+    """For each residue that the next cycle samples (cycle k followed by k + 1): the held value
+    (that cycle's input) minus the ideal 2 Vin - D Vref of the residue's own cycle."""
+    out = []
+    for a, b in zip(rows, rows[1:]):
+        if b[1] == a[1] + 1:
+            out.append(b[2] - (2 * a[2] - a[3] * vref))
+    return out
 
 
 def main(argv=None):

@@ -1,0 +1,56 @@
+* midrac_analog: the analog part of Midrac (SKY130): bias, core, sub-ADC, clock generator and
+* reference decoupling, with the wire loads of the nets they share. The top cell midrac adds the
+* cosimulated logic behind kit cells; benches that run the analog part without the logic (residue,
+* tester) instantiate this cell and drive FIRST themselves, so that the wiring and its loads are
+* the top cell's own.
+*
+* Ports (in order)
+*   VINP VINN    in   input, CM 0.8 V, +-0.4 V each (1.6 Vpp differential)
+*   VREFP VREFN  in   references 1.2 V / 0.4 V (Vref = 0.8 V differential), decoupled here
+*   IREF         in   10 uA pushed into the pin, sunk to VSS by midrac_bias
+*   CLK          in   20 MHz, 50 %, 0-VDD
+*   FIRST        in   from the logic: next phase 1 is cycle 1's (P3)
+*   CLKO         out  buffered clock for the logic
+*   H L          out  decisions of the comparators at +Vref/4 and -Vref/4, held through phase 2
+*   VDD VSS      supply 1.62-1.98 V, ground
+*
+.subckt midrac_analog VINP VINN VREFP VREFN IREF CLK FIRST CLKO H L VDD VSS
+XBIAS IREF VBP VBPC VBNC VCMB VCMI IBH IBL VDD VSS midrac_bias
+XCORE VINP VINN OUTP OUTN BP BN VREFP VREFN VCMI VBP VBPC VBNC VCMB
++ P1 P1B P1E P1EB P2 P2B P3 P3B P1I P1IB SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS midrac_core
+XSUB BP BN VREFP VREFN IBH IBL P1 P1B P1C P1CB P2 P2B H L SH SHB SNH SNHB SL SLB SNL SNLB
++ VDD VSS midrac_subadc
+XCLK CLK FIRST CLKO P1 P1B P1E P1EB P1C P1CB P2 P2B P3 P3B P1I P1IB VDD VSS midrac_clkgen
+
+* Reference decoupling: phase 2 draws ~0.3 pC from each reference into C1's halves; 10.9 pF on
+* each (6 x 30 um x 30 um MIM) holds the first step to ~30 mV, recovered through the 50 ohm
+* source (tau ~0.5 ns) within the first ~10 ns of a 23 ns phase.
+XDCP VREFP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 ; VREFP decoupling, 10.9 pF
+XDCN VREFN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 ; VREFN decoupling, 10.9 pF
+
+* Wire loads of the nets held at this level (no layout yet)
+CW_P1   P1   VSS 18f ; wire load estimate: phase line to the MDAC, CMFB and both comparators, ~150 um, and the clock generator's feedback route
+CW_P1B  P1B  VSS 15f ; wire load estimate
+CW_P2   P2   VSS 18f ; wire load estimate: as P1
+CW_P2B  P2B  VSS 15f ; wire load estimate
+CW_P1E  P1E  VSS 8f  ; wire load estimate: MDAC only
+CW_P1EB P1EB VSS 8f  ; wire load estimate
+CW_P1C  P1C  VSS 8f  ; wire load estimate: both comparators
+CW_P1CB P1CB VSS 8f  ; wire load estimate
+CW_P3   P3   VSS 10f ; wire load estimate: MDAC and op-amp reset
+CW_P3B  P3B  VSS 10f ; wire load estimate
+CW_P1I  P1I  VSS 8f  ; wire load estimate
+CW_P1IB P1IB VSS 8f  ; wire load estimate
+CW_BP   BP   VSS 30f ; wire load estimate: sample bus over the MDAC's S3/S1i/S2f/C1 switches and two bottom plates (20 fF) and on to both comparators (~100 um, 10 fF)
+CW_BN   BN   VSS 30f ; wire load estimate
+CW_IBH  IBH  VSS 10f ; wire load estimate: comparator bias current from the bias cell
+CW_IBL  IBL  VSS 10f ; wire load estimate
+CW_SH    SH    VSS 5f  ; wire load estimate: select lines from the sub-ADC to the MDAC reference switches, ~50 um
+CW_SHB   SHB   VSS 5f  ; wire load estimate
+CW_SNH   SNH   VSS 5f  ; wire load estimate
+CW_SNHB  SNHB  VSS 5f  ; wire load estimate
+CW_SL    SL    VSS 5f  ; wire load estimate
+CW_SLB   SLB   VSS 5f  ; wire load estimate
+CW_SNL   SNL   VSS 5f  ; wire load estimate
+CW_SNLB  SNLB  VSS 5f  ; wire load estimate
+.ends midrac_analog
