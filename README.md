@@ -35,6 +35,20 @@ Each phase 2 then forms the residue, which C3 holds through the next phase 1 whi
 and compared again. The blocks are one subcircuit a file in analog/, each size with its reason
 beside the device.
 
+## Pins
+
+| pin | dir | level | note |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62-1.98 V | |
+| VINP, VINN | in | CM 0.8 V, +-0.4 V each | sampled in cycle 1's phase 1 (P3), 1.1 pF a side |
+| VREFP, VREFN | in | 1.2 V, 0.4 V | decoupled on chip (10.9 pF each) |
+| IREF | in | 10 uA into the pin | |
+| CLK | in | 20 MHz, 50 %, 0-VDD | phase 1 = CLK high |
+| RST_N | in | 0-VDD, active low | hold low until supply and bias settle; release while CLK is high, >= 2 ns after its rising edge and >= 5 ns before its falling edge, so that converters sharing CLK and RST_N (I and Q) leave reset on the same edge |
+| TEST | in | 0-VDD | test mode select; the test-mode output is not built yet (signoff/pending: test_mode) |
+| DOUT[5:0] | out | 0-VDD | code, offset binary 0..62, 31 = mid-scale; ideal code = clamp(round(Vin / 25 mV) + 31, 0, 62) |
+| DVALID | out | 0-VDD | high for one clock period with each new code, 4-5 clock periods after the sample |
+
 ## Results
 
 Schematic (no block is drawn yet), every analog block on transistors, the logic cosimulated

@@ -58,6 +58,20 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
 - **Power read as the operating point's**: `v(vdd)[0]` in a control block is the value at t = 0.
   Fix: the last value of the vector.
 
+## MDAC and sub-ADC (analog/midrac_mdac.spice, midrac_comp.spice, midrac_dacsel.spice, midrac_cmfb.spice)
+
+- **Residue error 5.6 mV at tt in cycles 2-5** (residue, tt; 1.3 mV in cycle 1), against the 6 mV
+  row. Cause: the hold switch YP->X opened on P1, with S1i and the C1 bottom-plate TGs; their
+  turn-off kicked the op-amp output by ~15 mV while X was still in the hold loop, and X carried
+  ~2 fC of it into phase 2 (~5 mV at the output). Fix: YP->X gated by P1E, so X's charge is fixed
+  with the top plates, before the kick: 0.376 mV at tt.
+- **CMFB switches too slow at the slow corners** (ron_sweep, ss_cold): minimum-size lvt TGs
+  (0.42 / 0.42 um) reached 85 kohm near mid-rail, a 5.9 ns refresh time constant against the
+  2.2 ns sampling budget (review R1's failing case for the CMFB). Fix: Wn 1 / Wp 2.4 um,
+  14.8 kohm and 1.04 ns at ss_cold; the output CM moves 5 mV with their larger channel charge.
+- **The sub-ADC mixed devices and instances** (its select gates beside the two comparators), so
+  it could be neither a leaf nor a level. Fix: the gates in their own leaf cell, midrac_dacsel.
+
 ## Whole converter (benches/convert.sp, midrac/convert.py)
 
 - **Inputs read 4.7 % large, codes off by one** (convert, tt): midrac.convert read the pin voltage
@@ -67,6 +81,37 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   max_err_lsb 1 -> 0 at tt.
 
 ## Benches and sign-off set-up
+
+- **Wire loads counted two or three times**: OUT carried estimates in the op-amp, the MDAC and the
+  core; the sample bus, H, L, IBH, IBL, CMC, P1 and P2 in both a block and its parent. Fix: each
+  net's estimate once, in the level that holds the net (a port's net is its parent's), with the
+  totals kept; the select lines, which had none, got 5 fF each.
+- **Benches without the logic copied the top cell's wiring** (residue, tester), and the copies
+  drifted from it. Fix: the top's analog part is its own level, midrac_analog, which the top cell
+  and those benches instantiate.
+- **Residue deck started from a broken operating point**: left to gmin, X sat at ~80 mV and both
+  outputs at 0 V, and the output CM took ~1 us to recover, into the counted conversions. Fix:
+  .ic presets of X, CMC and the outputs near their cycling levels.
+- **Residue read on the edges**: read at the sampling and end-of-phase-2 edges, the edges' own
+  steps added ~0.5 mV. Fix: midrac.residue reads 0.5 ns before each edge (pytest covers it).
+- **Stability deck's operating point pinned at absolute levels** (R4): the outputs then sat at
+  open-loop gain times the transient's microvolt error, 0.2 V off at ff_cold (the deck's own
+  10 mV check caught it and printed no margin). Fix: X and CMC returned through DC loops on the
+  output's differential and common mode.
+- **A 1e13 H path made ngspice's transient diverge** (tens of MV on a test node). Fix: the paths
+  are 1e15 ohm and 1 nH during the transient, switched to 1 ohm and 1e13 H only for the AC runs.
+- **comp_timing assumed its clock**: ideal phases with a set lead and gap could not show R7 on
+  the real clock generator, and a missed crossing printed a window-limited number. Fix: the sub-ADC
+  clocked by midrac_clkgen, every crossing and decision checked.
+- **ron_sweep swept only the P half** of each cell and two of the eight reference switches, and
+  did not check that current flowed through the switch under test. Fix: both halves, every switch,
+  each ammeter checked for sign, size and length.
+- **clkgen_edges compared line names with `'$line' eq 'p3'`**, which ngspice reads as vector
+  names: P3 and P3B were measured for 8 pulses they do not have, and the failed measures kept
+  stale values. Fix: separate loops for the lines with 8 pulses and with 2, and each measure
+  starts from -1 and is counted (edge_misses, a row) if it stays there.
+- **Tester bench's first cut printed max_err_mv = 1000 on a failure**, a number instead of a
+  failure. Fix: it prints no figure and exits 1.
 
 - **$ROOT not substituted inside listed cell files**: a level above a leaf cell, listed in the
   configuration, could not include its children. Fix: only leaf cells (devices only) are listed;
