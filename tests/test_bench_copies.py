@@ -27,14 +27,14 @@ def instances(text, names):
     return out
 
 
-def core_as_in_stability():
-    cell = open(os.path.join(ROOT, "analog", "midrac_core.spice")).read()
+def core_as_in_stability(root=ROOT):
+    cell = open(os.path.join(root, "analog", "midrac_core.spice")).read()
     body = cell[cell.index(".subckt midrac_core"):]
     return instances(body, {"XMDAC", "XOA", "XCM"})
 
 
-def stability_copy():
-    deck = open(os.path.join(ROOT, "benches", "stability.sp")).read()
+def stability_copy(root=ROOT):
+    deck = open(os.path.join(root, "benches", "stability.sp")).read()
     return instances(deck, {"XMDAC", "XOA", "XCM"})
 
 
@@ -65,7 +65,8 @@ def test_a_miswired_copy_is_caught():
     assert bad != cell
 
 
-def test_missing_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(os.path, "join", lambda *a: str(tmp_path / "none.spice"))
+def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        stability_copy()
+        stability_copy(str(tmp_path))
+    with pytest.raises(OSError):
+        core_as_in_stability(str(tmp_path))
