@@ -111,8 +111,9 @@ VA2T  vxd xt2.tpp 0
 VA2TN vxd xt2.tpn 0
 VA2Y  vxd xt2.ypp 0
 VA2YN vxd xt2.ypn 0
-* C1a/C1b bottom-plate TGs (P1): B = V + 1 mV, B1A = B1B = V; YP->X (P1): X = V_x, YP = V_x + 1 mV
-XT1  vout vout vout vout t1xp t1xn t1bp t1bn vrp vrn vcm vdd 0 0 vdd 0 vdd 0 vdd 0 vdd
+* C1a/C1b bottom-plate TGs (P1): B = V + 1 mV, B1A = B1B = V; YP->X (P1E, high here with P1; the
+* top plates then sit at VCMI, which touches neither measurement): X = V_x, YP = V_x + 1 mV
+XT1  vout vout vout vout t1xp t1xn t1bp t1bn vrp vrn vcm vdd 0 vdd 0 0 vdd 0 vdd 0 vdd
 + 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 midrac_mdac
 BB1  t1bp 0 v = v(sigd)
 BB1N t1bn 0 v = v(signd)

@@ -269,12 +269,15 @@ def run(env=os.environ, root=None, step=STEP, n_bisect=BISECT, ngspice="ngspice"
         f.write(deck(template, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root, samples))
     with open(os.path.join(sdir, ".spiceinit"), "w") as f:
         f.write("\n".join(SPICEINIT) + "\n")
+    # ngspice's messages (stderr, unbuffered) go to their own file: written into the same file as
+    # the echoed samples (stdout, buffered), one landed inside a sample line at ff_cold
     log = os.path.join(sdir, "tester.log")
-    with open(log, "w") as f:
-        p = subprocess.run([ngspice, "-b", path], cwd=sdir, stdout=f, stderr=subprocess.STDOUT)
+    err = os.path.join(sdir, "tester.err")
+    with open(log, "w") as f, open(err, "w") as g:
+        p = subprocess.run([ngspice, "-b", path], cwd=sdir, stdout=f, stderr=g)
     text = read_text(log)
     if p.returncode != 0:
-        raise BenchError(f"ngspice exited with {p.returncode}; see {log}")
+        raise BenchError(f"ngspice exited with {p.returncode}; see {log} and {err}")
     records = parse(text, len(samples))
     check_inputs(records, samples)
     return figures(records, vdd)

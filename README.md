@@ -55,7 +55,32 @@ Schematic (no block is drawn yet), every analog block on transistors, the logic 
 (Icarus through ngspice's d_cosim). Each figure names its bench and corner; the corners are tt
 (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C).
 
-RESULTS_TABLE
+Figures from `signoff run signoff/midrac.toml` in CI (a clean clone, all four corners), schematic
+netlists; min and max are over the corners (or the 20 mismatch samples), typ is tt.
+
+| figure | specification | min | typ | max | unit | bench |
+|---|---|---|---|---|---|---|
+| resolution | 6 bit | | 63 levels | | | design |
+| worst code error, 16 DC inputs at 4 MS/s (logic cosimulated) | within +-1 | 0 | 0 | 0 | LSB | convert, 4 corners |
+| supply power while converting at 4 MS/s | < 4.2 at tt | 1.55 (ss_cold) | 1.83 | 2.10 (ff_cold) | mW | convert, 4 corners (row at tt) |
+| worst code error after a 0-to-vdd supply ramp in 1 us | within +-1 | 0 | 0 | 0 | LSB | startup, 4 corners |
+| worst code error, 4 inputs 0.25 LSB from major transitions, mismatch | within +-1 | 0 | | 1 | LSB | mismatch, tt, 20 fixed seeds |
+| worst code error at 6 MS/s (30 MHz clock), 8 DC inputs | stretch: within +-1 | 0 | 0 | 0 | LSB | convert_6msps, 4 corners |
+| MDAC residue error at the end of phase 2 | <= 6 | 0.167 (ss_cold) | 0.376 | 0.55 (ss_hot) | mV | residue, 4 corners |
+| phase margin, phase-2 loop (lower of DM and CM) | >= 55 | 69.8 (ff_cold) | 72.1 | 74.0 (ss_hot) | deg | stability, 4 corners |
+| phase margin, phase-1 hold loop (lower of DM and CM) | >= 55 | 62.2 (ff_cold) | 67.7 | 69.2 (ss_hot) | deg | stability, 4 corners |
+| tester's first-cycle thresholds against the transistors | <= 10 | | 2.27 | 2.74 | mV | tester, 4 corners |
+| comparator threshold error against +-Vref/4 | <= 50 (plan) | 0.024 (ss_cold) | 0.122 | 0.219 (ff_cold) | mV | comp_timing, 4 corners |
+| op-amp DC gain at the ends of the output swing | >= 65 (plan) | 69.4 (ss_hot) | 73.2 | 79.6 (ss_cold) | dB | opamp_ac, 4 corners |
+| op-amp GBW (phase-2 load) | ~190 (plan) | 162 (ss_hot) | 208 | 279 (ff_cold) | MHz | stability, 4 corners |
+| non-overlap between phases at the switch gates | 0.5-1.5 (plan) | 0.58 (ff_cold) | 0.83 | 1.32 (ss_cold) | ns | clkgen_edges, 4 corners |
+| output common mode, 2 uA of first-stage imbalance a side | 0.8 +-0.03 (plan) | 0.782 (ss_hot) | 0.785 | 0.800 (ss_cold) | V | opamp_settle, 4 corners |
+| real-number model SNDR, model residue agreement | >= 34 dB, <= 3 mV | | | | | not built (signoff/pending) |
+| logic: self-check failures, unknown outputs after reset, I/Q pair mismatches | 0 | | 0, 0, 0 | | | logic (Icarus) |
+| logic flow slack, derate, route | >= 0 ns, >= 5 %, 0 | | | | | not built (signoff/pending) |
+
+Noise is not in the table: ngspice's devices are silent in transient, and no .noise estimate has
+been made yet.
 
 What is not met or not built yet is listed, with its reason and best figure, in
 [signoff/pending](signoff/pending); the review findings and their runs are in
