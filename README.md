@@ -55,8 +55,8 @@ Schematic (no block is drawn yet), every analog block on transistors, the logic 
 (Icarus through ngspice's d_cosim). Each figure names its bench and corner; the corners are tt
 (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C).
 
-Figures from `signoff run signoff/midrac.toml` in CI (a clean clone, all four corners), schematic
-netlists; min and max are over the corners (or the 20 mismatch samples), typ is tt.
+Figures from `signoff run signoff/midrac.toml` in CI (a clean clone of commit 6d4b88b, all four
+corners; SIGNOFF OPEN, every failing row on signoff/pending), schematic netlists; min and max are over the corners (or the 20 mismatch samples), typ is tt.
 
 | figure | specification | min | typ | max | unit | bench |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ netlists; min and max are over the corners (or the 20 mismatch samples), typ is 
 | MDAC residue error at the end of phase 2 | <= 6 | 0.167 (ss_cold) | 0.376 | 0.55 (ss_hot) | mV | residue, 4 corners |
 | phase margin, phase-2 loop (lower of DM and CM) | >= 55 | 69.8 (ff_cold) | 72.1 | 74.0 (ss_hot) | deg | stability, 4 corners |
 | phase margin, phase-1 hold loop (lower of DM and CM) | >= 55 | 62.2 (ff_cold) | 67.7 | 69.2 (ss_hot) | deg | stability, 4 corners |
-| tester's first-cycle thresholds against the transistors | <= 10 | | 2.27 | 2.74 | mV | tester, 4 corners |
+| tester's first-cycle thresholds against the transistors | <= 10 | 2.27 (tt) | 2.27 | 2.74 (ss_hot, ss_cold, ff_cold) | mV | tester, 4 corners |
 | comparator threshold error against +-Vref/4 | <= 50 (plan) | 0.024 (ss_cold) | 0.122 | 0.219 (ff_cold) | mV | comp_timing, 4 corners |
 | op-amp DC gain at the ends of the output swing | >= 65 (plan) | 69.4 (ss_hot) | 73.2 | 79.6 (ss_cold) | dB | opamp_ac, 4 corners |
 | op-amp GBW (phase-2 load) | ~190 (plan) | 162 (ss_hot) | 208 | 279 (ff_cold) | MHz | stability, 4 corners |

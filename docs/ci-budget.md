@@ -18,9 +18,10 @@ review assumed ~50.
 
 ## The CI run
 
-Measured on a clean clone with an empty HOME on this 8-core machine (`time .ci/run`, commit
-7fde0ef): **18 min 21 s wall, 130 min user CPU (~7,800 core-s)**; pytest and the logic build take
-seconds, the rest is `signoff run`.
+Measured on a clean clone with an empty HOME on this 8-core machine (`time .ci/run`): commit
+7fde0ef, 18 min 21 s wall, 130 min user CPU; commit 6d4b88b (all four tester runs in), **19 min
+36 s wall, 131.5 min user CPU (~7,900 core-s)**, ending SIGNOFF OPEN. pytest and the logic build
+take seconds, the rest is `signoff run`. Per-run wall times below are from the 7fde0ef run.
 
 | bench | corners / samples | simulated per run | wall per run in CI | core-s |
 |---|---|---|---|---|
@@ -29,7 +30,7 @@ seconds, the rest is `signoff run`.
 | startup (whole converter) | 4 | 4.065 us | 278-291 s | 1,150 |
 | comp_timing (sub-ADC + clock generator) | 4 | ~0.6 us | 211-224 s | 860 |
 | convert_6msps (whole converter) | 4 | 1.648 us | 153-198 s | 690 |
-| tester (command: first-cycle path, one ngspice session) | 4 | 3.5 us | ~120-130 s (outside CI: tt, ss_cold) | ~500 |
+| tester (command: first-cycle path, one ngspice session) | 4 | 3.5 us | ~120-130 s (timed outside CI) | ~500 |
 | residue (analog part, no logic) | 4 | 2.265 us | 81-105 s | 380 |
 | stability (transient, then 8 AC runs) | 4 | 0.755 us | 67-108 s | 320 |
 | opamp_settle, clkgen_edges, opamp_ac, ron_sweep, logic | 4, 4, 4, 2, 1 | short | 2-28 s | 200 |
@@ -42,7 +43,7 @@ mismatch 20 x 1.2 / 20 x 1.465; model 4 (not built).
 
 ## Headroom
 
-The run packs into ~7,800 core-s, 54 % of the 14,400 core-s budget, and 18.3 of the 30 minutes.
+The run packs into ~7,900 core-s, 55 % of the 14,400 core-s budget, and 19.6 of the 30 minutes.
 The parts still to come (the model bench, the drawn core's extracted runs, the logic's flow and
 the planted faults, each of which reruns its row at every corner) must fit in the rest: a fault
 aimed at the residue bench costs ~380 core-s, one aimed at convert ~1,540. A 2-core machine would

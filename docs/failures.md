@@ -58,6 +58,14 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
 - **Power read as the operating point's**: `v(vdd)[0]` in a control block is the value at t = 0.
   Fix: the last value of the vector.
 
+- **Op-amp gain 57.3 dB at the ends of the swing at ff, 85 C, 1.62 V** (opamp_ac at that
+  crossing of the specification's ranges, outside CI; 69.4 dB at worst over the four sign-off
+  corners; plan: 65 dB). Cause: the first stage's headroom: with the input pair's source set by
+  VCMI and the first-stage output by the second stage's Vgs, the PMOS cascodes are left
+  Vsd 0.10 V against their Vdsat 0.19 V (triode), while the tail has 0.69 V to spare. Fix: open
+  (signoff/pending: crossing_corners); at that crossing convert still gives 0 LSB and residue
+  3.55 mV against 6 mV.
+
 ## MDAC and sub-ADC (analog/midrac_mdac.spice, midrac_comp.spice, midrac_dacsel.spice, midrac_cmfb.spice)
 
 - **Residue error 5.6 mV at tt in cycles 2-5** (residue, tt; 1.3 mV in cycle 1), against the 6 mV
