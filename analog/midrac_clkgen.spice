@@ -44,8 +44,8 @@ Cw_c C VSS 5f ; wire load estimate
 XO1 C  CO1  VDD VSS midrac_clkgen_inv wn=0.5 wp=1.2
 XO2 CO1 CLKO VDD VSS midrac_clkgen_inv wn=1 wp=2.5    ; ~10 fF kit-cell input and wire, ~0.1 ns edge
 
-* ---- Delay line, 4.1 ns at tt (DA to CDB; 3.0 ns ff_cold, 5.5 ns ss_hot): it sets the lead
-* P1C -> P1E (3-6 ns) and P2's fall after CLK rises (~4.5 ns). Two RC sections with an odd number
+* ---- Delay line, 4.1 ns at tt (DA to CDB; 3.0 ns ff_cold, 5.5 ns ss_hot): it sets the time from
+* P1C's fall to P1E's fall (3-6 ns) and P2's fall after CLK rises (~4.5 ns). Two RC sections with an odd number
 * of inversions between them, so that each clock edge sees one rising and one falling RC crossing
 * and the sum tau*(ln(1/x) + ln(1/(1-x))) hardly moves with the detector's trip x (1.39 tau at
 * x = 0.5, 1.43 tau at 0.4). tau = 23 kohm x 105 fF = 2.4 ns; the kit's corners move R and C

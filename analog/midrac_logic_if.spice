@@ -51,13 +51,13 @@ AVL [DCLK DRST DTST DH DL] [DFIRSTN DD5 DD4 DD3 DD2 DD1 DD0 DDV] midrac_logic_if
 * ---- outputs: dac_bridges into kit cells that drive the pins
 AOUT [DFIRSTN DD5 DD4 DD3 DD2 DD1 DD0 DDV] [OFIRSTN OD5 OD4 OD3 OD2 OD1 OD0 ODV] midrac_logic_if_out
 .model midrac_logic_if_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
-XOFIRST OFIRSTN VSS VSS VDD VDD FIRST sky130_fd_sc_hd__inv_2
-XOD5    OD5    VSS VSS VDD VDD DOUT5  sky130_fd_sc_hd__buf_2
-XOD4    OD4    VSS VSS VDD VDD DOUT4  sky130_fd_sc_hd__buf_2
-XOD3    OD3    VSS VSS VDD VDD DOUT3  sky130_fd_sc_hd__buf_2
-XOD2    OD2    VSS VSS VDD VDD DOUT2  sky130_fd_sc_hd__buf_2
-XOD1    OD1    VSS VSS VDD VDD DOUT1  sky130_fd_sc_hd__buf_2
-XOD0    OD0    VSS VSS VDD VDD DOUT0  sky130_fd_sc_hd__buf_2
-XODV    ODV    VSS VSS VDD VDD DVALID sky130_fd_sc_hd__buf_2
+XOFIRST OFIRSTN VSS VSS VDD VDD FIRST sky130_fd_sc_hd__inv_2 ; inverts FIRST back (reset state at the operating point); drives one clkgen input
+XOD5    OD5    VSS VSS VDD VDD DOUT5  sky130_fd_sc_hd__buf_2 ; buf_2: the kit buffer that drives the 50 fF pin load
+XOD4    OD4    VSS VSS VDD VDD DOUT4  sky130_fd_sc_hd__buf_2 ; buf_2: the kit buffer that drives the 50 fF pin load
+XOD3    OD3    VSS VSS VDD VDD DOUT3  sky130_fd_sc_hd__buf_2 ; buf_2: the kit buffer that drives the 50 fF pin load
+XOD2    OD2    VSS VSS VDD VDD DOUT2  sky130_fd_sc_hd__buf_2 ; buf_2: the kit buffer that drives the 50 fF pin load
+XOD1    OD1    VSS VSS VDD VDD DOUT1  sky130_fd_sc_hd__buf_2 ; buf_2: the kit buffer that drives the 50 fF pin load
+XOD0    OD0    VSS VSS VDD VDD DOUT0  sky130_fd_sc_hd__buf_2 ; buf_2: the kit buffer that drives the 50 fF pin load
+XODV    ODV    VSS VSS VDD VDD DVALID sky130_fd_sc_hd__buf_2 ; buf_2: the kit buffer that drives the 50 fF pin load
 
 .ends midrac_logic_if

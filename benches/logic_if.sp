@@ -110,7 +110,9 @@ let dout_at_op = 0
 foreach bit d5 d4 d3 d2 d1 d0 dvalid
   let dout_at_op = dout_at_op + (v($bit)[0] gt vh)
 end
-print dvalid_count first_rises code1 code2 code3 code4 code5
+* codes against the five conversions' ideal codes (Parameters)
+let code_errors = (code1 ne 43) + (code2 ne 0) + (code3 ne 62) + (code4 ne 23) + (code5 ne 31)
+print dvalid_count first_rises code1 code2 code3 code4 code5 code_errors
 print first_after_clk_ns dvalid_after_clk_ns dout_midlevel first_at_op dout_at_op idd_ua
 .endc
 .end

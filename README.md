@@ -40,7 +40,7 @@ beside the device.
 | pin | dir | level | note |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V | |
-| VINP, VINN | in | CM 0.8 V, +-0.4 V each | sampled in cycle 1's phase 1 (P3), 1.1 pF a side |
+| VINP, VINN | in | CM 0.8 V, +-0.4 V each | sampled in cycle 1's phase 1 (P3), ~1.1 pF a side (estimate: C1 + C2, comparator inputs, switch junctions) |
 | VREFP, VREFN | in | 1.2 V, 0.4 V | decoupled on chip (10.9 pF each) |
 | IREF | in | 10 uA into the pin | |
 | CLK | in | 20 MHz, 50 %, 0-VDD | phase 1 = CLK high |
@@ -73,6 +73,8 @@ corners; SIGNOFF OPEN, every failing row on signoff/pending), schematic netlists
 | comparator threshold error against +-Vref/4 | <= 50 (plan) | 0.024 (ss_cold) | 0.122 | 0.219 (ff_cold) | mV | comp_timing, 4 corners |
 | op-amp DC gain at the ends of the output swing | >= 65 (plan) | 69.4 (ss_hot) | 73.2 | 79.6 (ss_cold) | dB | opamp_ac, 4 corners |
 | op-amp GBW (phase-2 load) | ~190 (plan) | 162 (ss_hot) | 208 | 279 (ff_cold) | MHz | stability, 4 corners |
+| comparator bias current over 0.3-1.2 V | 10 +-10 % (plan) | 9.56 (ss_cold) | 9.92 | 10.0 (ff_cold) | uA | bias_op, 4 corners |
+| MDAC's own residue error (ideal op-amp fixture) | <= 2.6 (plan budget) | 0.038 (ss_hot) | 0.161 | 0.286 (ff_cold) | mV | mdac_ideal, 4 corners |
 | non-overlap between phases at the switch gates | 0.5-1.5 (plan) | 0.58 (ff_cold) | 0.83 | 1.32 (ss_cold) | ns | clkgen_edges, 4 corners |
 | output common mode, 2 uA of first-stage imbalance a side | 0.8 +-0.03 (plan) | 0.782 (ss_hot) | 0.785 | 0.800 (ss_cold) | V | opamp_settle, 4 corners |
 | real-number model SNDR, model residue agreement | >= 34 dB, <= 3 mV | | | | | not built (signoff/pending) |

@@ -118,13 +118,19 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   names: P3 and P3B were measured for 8 pulses they do not have, and the failed measures kept
   stale values. Fix: separate loops for the lines with 8 pulses and with 2, and each measure
   starts from -1 and is counted (edge_misses, a row) if it stays there.
+- **clkgen_edges stopped with "unknown subckt midrac_clkgen"** after the clock generator was split
+  into gate cells and levels: the deck still expected the whole generator from the cell list.
+  Fix: the deck includes the levels midrac_clkgen_drv and midrac_clkgen above the listed gate cells.
+- **Every deck with the sub-ADC stopped with "unknown subckt midrac_dacsel"** (mismatch, 20 of 20
+  samples) once the select gates became a leaf cell: the configuration's cell list lacked it.
+  Fix: midrac_dacsel in [library] cells and in the tester bench's cell list.
 - **Tester bench failed at ff_cold in CI with a "garbled sample line"**: ngspice's stop message
   (stderr, unbuffered) landed inside an echoed sample line (stdout, buffered) of the same log.
   The bench was right to refuse it. Fix: stderr goes to its own file, tester.err.
 - **ron_sweep measured YP->X off** after the hold switch moved to P1E: its instance drove P1 high
   and P1E low, so the deck refused the ammeter (no figure, row not measured in CI). Fix: that
   instance drives P1E high too.
-- **Tester bench's first cut printed max_err_mv = 1000 on a failure**, a number instead of a
+- **An earlier tester bench printed max_err_mv = 1000 on a failure**, a number instead of a
   failure. Fix: it prints no figure and exits 1.
 
 - **$ROOT not substituted inside listed cell files**: a level above a leaf cell, listed in the

@@ -11,7 +11,7 @@ signoff/pending where the specification holds it.
 |---|---|---|---|---|
 | R1 | signal TGs off near mid-rail at the slow corners | benches/ron_sweep.sp: Ron of every switch kind over 0.4-1.2 V, and the time constant each sets against its budget (signoff row r1_switch_settling, tau_over_budget < 1) | tau_over_budget 0.836 at ss_cold (worst: the cycles-2-5 sampling path, 1.86 ns of 2.23), 0.734 at ss_hot (YP->VCMI in the phase-2 loop); every switch conducts over its range; the CMFB switches failed first (5.9 ns) and were widened (docs/failures.md) | ss_cold, ss_hot (1.62 V) |
 | R2 | FIRST moving at the end of phase 1 glitches P3 and P1I | benches/clkgen_edges.sp: edge order P1C < P1E < P1 < P2 at every edge, FIRST_L edges inside phase 1 (signoff rows r2_edge_order, r2_first_quiet, clk_gap_min, clk_gap_max) | order_ok = 1, first_l_moves_in_p1 = 0 at all four; gap_min 0.83 / 1.21 / 1.25 / 0.58 ns | tt / ss_hot / ss_cold / ff_cold |
-| R3 | static RST_N leaves the cosimulated logic unknown | every cosimulated deck (convert, convert_6msps, startup, mismatch) holds RST_N low from t = 0 and counts only conversions sampled after its release; FIRST starts in its reset state through an inverting kit cell; the decoder refuses a DOUT level between the logic thresholds (tests/test_codes.py, tests/test_convert.py::test_dout_between_thresholds_fails); Icarus reset test (logic.unknown_outputs, locked row logic_reset) | convert from reset: 16 of 16 codes exact; unknown_outputs = 0 | tt |
+| R3 | static RST_N leaves the cosimulated logic unknown | every cosimulated deck (convert, convert_6msps, startup, mismatch) holds RST_N low from t = 0 and counts only conversions sampled after its release; FIRST starts in its reset state through an inverting kit cell; the decoder refuses a DOUT level between the logic thresholds (tests/test_codes.py, tests/test_convert.py::test_dout_between_thresholds_fails); Icarus reset test (logic.unknown_outputs, locked row logic_reset); benches/logic_if.sp: FIRST high and DOUT low at the operating point, no DOUT sample between the thresholds, five codes from reset (signoff rows logic_if_reset_state, logic_if_dout_reset, logic_if_levels, logic_if_codes) | convert from reset: 16 of 16 codes exact at every corner; unknown_outputs = 0 (Icarus); logic_if: FIRST = 1 and DOUT = 0 at the operating point, no mid-level sample, 5 of 5 codes right | tt, ss_hot, ss_cold, ff_cold (Icarus: no corner) |
 | R4 | the stability deck's operating point undefined, its load incomplete | benches/stability.sp: core + sub-ADC + bias + clock generator held in phase; floating nodes set from a settled transient of the same deck through >= 1 Tohm; prints branch currents and the AC-point-to-transient difference (signoff rows r4_op_point_phi2, r4_op_point_phi1, <= 10 mV) | AC point within 0.02 mV of the settled transient at every corner (worst ff_cold); branch currents printed (tt: tail 222 uA, input pair 111 uA each, output stage 284 uA each); loop_pm 69.8-74.0 deg, hold_pm 62.2-69.2 deg. At ff_cold ngspice reached the AC operating point only by its transient fallback; the 10 mV comparison is what shows that point is the settled one | tt, ss_hot, ss_cold, ff_cold |
 | R5 | residue budget closed only at typical | benches/residue.sp at +-full scale, +-Vref/4 +-1 mV and mid-scale, cycle 1 and later cycles (locked row residue); op-amp gain across the swing: benches/opamp_ac.sp (a0_lo_db, a0_hi_db) | max_err_mv 0.376 / 0.55 / 0.167 / 0.255 (tt / ss_hot / ss_cold / ff_cold) against 6 mV, over 40 phases 2 of eight conversions; op-amp gain at the ends of the swing 69.4 dB at worst (ss_hot), loop crossover 86.6 MHz at ss_hot against 66 MHz | tt, ss_hot, ss_cold, ff_cold |
 | R6 | cycle 1's phase 2 starts from the last conversion's residue | benches/residue.sp: full-scale conversions of opposite signs back to back, op-amp reset in P3 | cycle-1 residue of a full-scale conversion after one of the opposite sign: -0.360 mV (+FS after -FS) and +0.376 mV (-FS after +FS) at tt; inside max_err_mv at every corner | tt, ss_hot, ss_cold, ff_cold |
