@@ -55,7 +55,7 @@ Schematic (no block is drawn yet), every analog block on transistors, the logic 
 (Icarus through ngspice's d_cosim). Each figure names its bench and corner; the corners are tt
 (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C).
 
-Figures from `signoff run signoff/midrac.toml` in CI (a clean clone of commit 6d4b88b, all four
+Figures from `signoff run signoff/midrac.toml` in CI (a clean clone of commit 1ec072c, all four
 corners; SIGNOFF OPEN, every failing row on signoff/pending), schematic netlists; min and max are over the corners (or the 20 mismatch samples), typ is tt.
 
 | figure | specification | min | typ | max | unit | bench |

@@ -18,10 +18,12 @@ review assumed ~50.
 
 ## The CI run
 
-Measured on a clean clone with an empty HOME on this 8-core machine (`time .ci/run`): commit
-7fde0ef, 18 min 21 s wall, 130 min user CPU; commit 6d4b88b (all four tester runs in), **19 min
-36 s wall, 131.5 min user CPU (~7,900 core-s)**, ending SIGNOFF OPEN. pytest and the logic build
-take seconds, the rest is `signoff run`. Per-run wall times below are from the 7fde0ef run.
+Measured on a clean clone with an empty HOME on this 8-core machine (`time .ci/run`), ending
+SIGNOFF OPEN each time: commit 7fde0ef, 18 min 21 s wall, 130 min user CPU; commit 6d4b88b, 19 min
+36 s, 131.5 min (other simulations shared the machine during both); commit 1ec072c, with the block
+benches bias_op, mdac_ideal and logic_if added and the machine otherwise idle, **15 min 35 s wall,
+113.5 min user CPU (~6,800 core-s)**. pytest and the logic build take seconds, the rest is
+`signoff run`. Per-run wall times below are from the 7fde0ef run.
 
 | bench | corners / samples | simulated per run | wall per run in CI | core-s |
 |---|---|---|---|---|
@@ -34,6 +36,7 @@ take seconds, the rest is `signoff run`. Per-run wall times below are from the 7
 | residue (analog part, no logic) | 4 | 2.265 us | 81-105 s | 380 |
 | stability (transient, then 8 AC runs) | 4 | 0.755 us | 67-108 s | 320 |
 | opamp_settle, clkgen_edges, opamp_ac, ron_sweep, logic | 4, 4, 4, 2, 1 | short | 2-28 s | 200 |
+| bias_op, mdac_ideal, logic_if (from 1ec072c; timed outside CI) | 4 each | short | seconds to ~1 min | < 300 |
 
 Planned against measured simulated time per corner (architecture's budget): convert 5 us planned,
 4.465 us run; convert_6msps 2 / 1.648; startup 3.5 / 4.065 (the supply ramp of 1 us, reset
@@ -43,7 +46,7 @@ mismatch 20 x 1.2 / 20 x 1.465; model 4 (not built).
 
 ## Headroom
 
-The run packs into ~7,900 core-s, 55 % of the 14,400 core-s budget, and 19.6 of the 30 minutes.
+The last run took ~6,800 core-s, 47 % of the 14,400 core-s budget, and 15.6 of the 30 minutes (19.6 minutes when the machine was shared).
 The parts still to come (the model bench, the drawn core's extracted runs, the logic's flow and
 the planted faults, each of which reruns its row at every corner) must fit in the rest: a fault
 aimed at the residue bench costs ~380 core-s, one aimed at convert ~1,540. A 2-core machine would

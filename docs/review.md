@@ -16,7 +16,7 @@ signoff/pending where the specification holds it.
 | R5 | residue budget closed only at typical | benches/residue.sp at +-full scale, +-Vref/4 +-1 mV and mid-scale, cycle 1 and later cycles (locked row residue); op-amp gain across the swing: benches/opamp_ac.sp (a0_lo_db, a0_hi_db) | max_err_mv 0.376 / 0.55 / 0.167 / 0.255 (tt / ss_hot / ss_cold / ff_cold) against 6 mV, over 40 phases 2 of eight conversions; op-amp gain at the ends of the swing 69.4 dB at worst (ss_hot), loop crossover 86.6 MHz at ss_hot against 66 MHz | tt, ss_hot, ss_cold, ff_cold |
 | R6 | cycle 1's phase 2 starts from the last conversion's residue | benches/residue.sp: full-scale conversions of opposite signs back to back, op-amp reset in P3 | cycle-1 residue of a full-scale conversion after one of the opposite sign: -0.360 mV (+FS after -FS) and +0.376 mV (-FS after +FS) at tt; inside max_err_mv at every corner | tt, ss_hot, ss_cold, ff_cold |
 | R7 | the decision reaches the DAC after phase 2 begins | benches/comp_timing.sp at every corner: strobe to select at 1 mV overdrive against lead + gap - 0.5 ns, both measured on the real clock generator (signoff row r7_strobe_to_select, r7_margin_ns >= 0) | r7_margin_ns 4.17 at ss_cold (strobe to select 2.32 ns against lead 5.67 + gap 1.30 - 0.5 ns); 3.75 / 5.13 / 2.64 ns at tt / ss_hot / ff_cold | all four (R7 names ss_cold) |
-| R8 | CI time does not close as planned | docs/ci-budget.md: core-seconds per simulated microsecond measured on the convert deck, the planned and the measured CI time | 65-90 core-s per simulated us on the convert deck; CI 19 min 36 s on 8 cores (~7,900 core-s of 14,400), commit 6d4b88b | tt |
+| R8 | CI time does not close as planned | docs/ci-budget.md: core-seconds per simulated microsecond measured on the convert deck, the planned and the measured CI time | 65-90 core-s per simulated us on the convert deck; CI 15 min 35 s on 8 cores (~6,800 core-s of 14,400), commit 1ec072c | tt |
 | R9 | a single interstage gain cannot agree within 3 mV | the model bench (Vres = Gs Vin - Gd D Vref + Vo, fitted per corner at D = -1, 0, +1, agreement on inputs not used in the fit) | open: the model is not built (signoff/pending: model, midrac:spec:model_residue) | - |
 | I1 | I and Q converters can leave reset one clock apart | RST_N release window in rtl/midrac_seq.sv (CLK high, 2 ns after its rise to 5 ns before its fall); tb/midrac_pair_tb.sv: two instances, clocks 0.5 ns apart either way, every release time in the window (signoff row i1_pair_release) | held for the plan, fixed: pair_mismatches = 0 inside the window; outside_window_mismatches = 12 for a release between the two instances' edges, which is why the window is stated | Icarus (no corner) |
 | I2 | a passive CMFB cannot set the common mode of both stages | benches/opamp_settle.sp: 2 uA of tail-sink imbalance into each first-stage node (signoff rows i2_cmfb_stage1 <= 10 mV, i2_cmfb_out_cm_min/max 0.8 V +-30 mV) | held for the plan, fixed by an inverting, statically biased branch (MNC, MND) from CMC to the first-stage sinks, one loop for both stages: first-stage CM moves 0.10-0.17 mV, output CM 0.782-0.800 V over the four corners (0.138 mV, 0.785 V at tt); the branch's pole is inside the stability deck's common-mode loops (phase margins above) | tt, ss_hot, ss_cold, ff_cold |
