@@ -12,6 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: logic
 
 include mk/logic.mk
+include mk/layout.mk
 
 convert: logic
 	signoff sim signoff/midrac.toml convert --corner tt
