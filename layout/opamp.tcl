@@ -1,0 +1,509 @@
+# Midrac op-amp layout
+
+namespace eval opamp {
+    # Offset-critical sizes: input pair XMP1/XMP2 and sinks XMN1/XMN2 (unit W, L, units per side)
+    variable pair_w 5
+    variable pair_l 0.5
+    variable pair_m 10
+    variable sink_w 1.6
+    variable sink_l 0.5
+    variable sink_m 10
+    # Units of the VBP reference: tail XMPT, CMFB branch XMPM; diode XMND in sink units
+    variable tail_m 21
+    variable branch_m 4
+    variable diode_m 3
+
+    # Fixed sizes: second stage, loads, cascodes
+    variable stage_m 34
+    variable load_m 26
+    variable pcas_m 30
+    variable ncas_m 2
+
+    # Vertical wire slots (met3) at 1.6 um from the axis; pairs mirror each other
+    variable slot
+    array set slot {VBPC 0 GN -1 GP 1 KN -2 KP 2 DN -3 DP 3 OUTN -4 OUTP 4
+        S -5 VBNC 5 KD -6 RST -7 VBP 7 RSTB -8 VBN1 9}
+
+    variable cells
+    variable land
+}
+
+# Convert um to Magic internal units
+proc opamp::u {x} {
+    return [expr {round($x * 200)}]
+}
+
+# Paint one rectangle (um)
+proc opamp::rect {layer x0 y0 x1 y1} {
+    box [u [expr {min($x0,$x1)}]] [u [expr {min($y0,$y1)}]] \
+        [u [expr {max($x0,$x1)}]] [u [expr {max($y0,$y1)}]]
+    paint $layer
+}
+
+# Draw a via with its metal pads, centred at x y
+proc opamp::via {type x y {width 0.26} {height 0.26}} {
+    set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
+    set enclosure {via1 0.06 via2 0.06 via3 0.07}
+    set dx [expr {$width / 2 + [dict get $enclosure $type]}]
+    set dy [expr {$height / 2 + [dict get $enclosure $type]}]
+    foreach layer [dict get $pads $type] {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+    rect $type [expr {$x - $width / 2}] [expr {$y - $height / 2}] \
+        [expr {$x + $width / 2}] [expr {$y + $height / 2}]
+}
+
+# Generate one transistor unit (nf 1, gate contact on top) and measure it
+proc opamp::unit {model w l} {
+    variable cells
+    set key $model/$w/$l
+    if {[info exists cells($key)]} {
+        return $cells($key)
+    }
+    set before [cellname list children midrac_opamp]
+    box 0 0 0 0
+    set name unit[array size cells]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 \
+        guard 0 topc 1 botc 0 full_metal 1
+    set cell [lindex [lmap c [cellname list children midrac_opamp] {
+        if {$c in $before} continue; set c}] 0]
+    select cell $name
+    delete
+
+    # Measure diffusion and gate pad in the unit's own coordinates
+    load $cell
+    select top cell
+    set diffusion [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
+    select area $diffusion
+    lassign [select bbox] x0 y0 x1 y1
+    box -2000 [expr {$y1 + 1}] 2000 20000
+    select area metal1
+    lassign [select bbox] px0 py0 px1 py1
+    load midrac_opamp
+    set scale 0.005
+    set cells($key) [dict create cell $cell y0 [expr {$y0 * $scale}] y1 [expr {$y1 * $scale}] \
+        half [expr {$x1 * $scale}] padlo [expr {($py0 - $y1) * $scale}] \
+        padhi [expr {($py1 - $y1) * $scale}] padhalf [expr {$px1 * $scale}]]
+    return $cells($key)
+}
+
+# Record a landing for a vertical wire: met2 track or met1 strap
+proc opamp::landing {net kind x0 x1 y0 y1} {
+    variable land
+    lappend land($net) [list $kind $x0 $x1 $y0 $y1]
+}
+
+# Spread the self-matched letters over n slots, mirror-symmetric; fill the rest with ABBA
+proc opamp::pattern {n others pair} {
+    set slots [lrepeat $n ""]
+    foreach {letter count} $others {
+        if {$count % 2} {
+            lset slots [expr {($n - 1) / 2}] $letter
+        }
+        for {set j 0} {$j < $count / 2} {incr j} {
+            set p [expr {round(($j + 0.5) * $n / $count - 0.5)}]
+            set step 1
+            while {[lindex $slots $p] ne ""} {
+                set p [expr {$p + $step}]
+                set step [expr {$step > 0 ? -$step - 1 : -$step + 1}]
+            }
+            lset slots $p $letter
+            lset slots [expr {$n - 1 - $p}] $letter
+        }
+    }
+    lassign [split $pair ""] a b
+    set quad [list $a $b $b $a]
+    set k 0
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex $slots $i] eq ""} {
+            lset slots $i [lindex $quad [expr {$k % 4}]]
+            incr k
+        }
+    }
+    return [join $slots ""]
+}
+
+# Draw one row of unit transistors
+#   letters: letter -> {drain source gate side}; "d" is a dummy tied to the tap net
+#   tracks: {net low high} met2 over the diffusion, um above its bottom edge
+#   tap: {net side}; side is top or bottom; spine true extends it to the supply spines
+proc opamp::row {model w l pitch xc ystart pattern letters tracks tap {spine 1}} {
+    variable spine_x
+    set unit [unit $model $w $l]
+    dict with unit {}
+    lassign $tap tapnet tapside
+    set n [string length $pattern]
+    set sides {}
+    foreach ch [split $pattern ""] {
+        if {$ch ne "d"} {
+            lappend sides [lindex [dict get $letters $ch] 3]
+        }
+    }
+    set bottomgates [expr {"b" in $sides}]
+    set topgates [expr {"t" in $sides}]
+    set strap 0.2
+
+    # Place the diffusion bottom edge above what lies below it
+    set below 0
+    if {$bottomgates} {
+        set below [expr {$padhi + $strap}]
+    }
+    if {$tapside eq "bottom"} {
+        set below [expr {$below + ($bottomgates ? 0.3 : 0.4) + 0.6}]
+    }
+    set yb [expr {$ystart + $below}]
+    set yt [expr {$yb + $w}]
+    set ytop [expr {$yt + ($topgates ? $padhi + $strap : 0)}]
+    if {$tapside eq "top"} {
+        set taplo [expr {$ytop + ($topgates ? 0.3 : 0.4)}]
+        set ytop [expr {$taplo + 0.6}]
+    } else {
+        set taplo $ystart
+    }
+
+    # Place fingers; the right half is mirrored so that both halves match
+    set strip [expr {$half - 0.145}]
+    set gates {}
+    set nets {}
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$xc + ($i - ($n - 1) / 2.0) * $pitch}]
+        set ch [string index $pattern $i]
+        if {$ch eq "d"} {
+            set side [expr {$tapside eq "top" ? "b" : "t"}]
+            lassign [list $tapnet $tapnet $tapnet] drain source gate
+        } else {
+            lassign [dict get $letters $ch] drain source gate side
+        }
+        if {$side eq "t"} {
+            box [u $x] [u [expr {$yb - $y0}]] [u $x] [u [expr {$yb - $y0}]]
+            getcell $cell child 0 0
+        } else {
+            box [u $x] [u [expr {$yb + $y1}]] [u $x] [u [expr {$yb + $y1}]]
+            getcell $cell v child 0 0
+        }
+        if {$x > $xc} {
+            lassign [list $drain $source] source drain
+        }
+        if {$ch eq "d"} {
+            # Short the dummy's gate, source and drain on met1
+            set padedge [expr {$side eq "t" ? $yt + $padhi : $yb - $padhi}]
+            rect metal1 [expr {$x - $half + 0.03}] $padedge [expr {$x + $half - 0.03}] \
+                [expr {$side eq "t" ? $yb : $yt}]
+            lappend nets [list $x $tapnet]
+        } else {
+            lappend nets [list [expr {$x - $strip}] $source] [list [expr {$x + $strip}] $drain]
+            dict lappend gates $side/$gate $x
+        }
+    }
+    set xfirst [expr {$xc - ($n - 1) / 2.0 * $pitch - $half}]
+    set xlast [expr {$xc + ($n - 1) / 2.0 * $pitch + $half}]
+
+    # Draw gate straps on met1
+    dict for {key xs} $gates {
+        lassign [split $key /] side gate
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - $padhalf}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + $padhalf}]
+        if {$side eq "t"} {
+            set s0 [expr {$yt + $padlo}]
+            set s1 [expr {$yt + $padhi + $strap}]
+        } else {
+            set s0 [expr {$yb - $padhi - $strap}]
+            set s1 [expr {$yb - $padlo}]
+        }
+        rect metal1 $x0 $s0 $x1 $s1
+        landing $gate strap $x0 $x1 $s0 $s1
+    }
+
+    # Draw the tap strip with its contacts
+    set tx0 [expr {$xfirst - 0.3}]
+    set tx1 [expr {$xlast + 0.3}]
+    set taphi [expr {$taplo + 0.6}]
+    set tapdiff [expr {[string match p* $model] ? "nsubdiff" : "psubdiff"}]
+    set tapcont [expr {[string match p* $model] ? "nsubdiffcont" : "psubdiffcont"}]
+    rect $tapdiff $tx0 $taplo $tx1 $taphi
+    rect $tapcont [expr {$tx0 + 0.2}] [expr {$taplo + 0.2}] [expr {$tx1 - 0.2}] [expr {$taphi - 0.2}]
+    rect locali [expr {$tx0 + 0.1}] [expr {$taplo + 0.1}] [expr {$tx1 - 0.1}] [expr {$taphi - 0.1}]
+    rect viali [expr {$tx0 + 0.2}] [expr {$taplo + 0.2}] [expr {$tx1 - 0.2}] [expr {$taphi - 0.2}]
+    if {$spine} {
+        rect metal1 [lindex $spine_x 0] $taplo [lindex $spine_x 1] $taphi
+    } else {
+        rect metal1 $tx0 $taplo $tx1 $taphi
+        landing $tapnet strap $tx0 $tx1 $taplo $taphi
+    }
+    if {[string match p* $model]} {
+        rect nwell [expr {$tx0 - 0.3}] [expr {min($taplo, $ystart) - 0.3}] \
+            [expr {$tx1 + 0.3}] [expr {max($taphi, $ytop) + 0.3}]
+    }
+
+    # Run strips of the tap net straight to the tap when no gate is in the way
+    set reach [expr {$tapside eq "top" ? !$topgates : !$bottomgates}]
+    set trackednets [lmap t $tracks {lindex $t 0}]
+    foreach item $nets {
+        lassign $item x net
+        if {$net eq $tapnet && $reach && $net ni $trackednets} {
+            if {$tapside eq "top"} {
+                rect metal1 [expr {$x - 0.115}] $yt [expr {$x + 0.115}] $taplo
+            } else {
+                rect metal1 [expr {$x - 0.115}] $taphi [expr {$x + 0.115}] $yb
+            }
+        }
+    }
+
+    # Draw met2 tracks and drop via1 on every strip of their net
+    foreach track $tracks {
+        lassign $track net low high
+        set xs [lmap item $nets {
+            if {[lindex $item 1] ne $net} continue
+            lindex $item 0
+        }]
+        set t0 [expr {$yb + $low}]
+        set t1 [expr {$yb + $high}]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        if {$net eq $tapnet && $spine} {
+            set x0 [lindex $spine_x 0]
+            set x1 [lindex $spine_x 1]
+            foreach x $spine_x {
+                via via1 [expr {$x + ($x < $xc ? 1.0 : -1.0)}] [expr {($t0 + $t1) / 2}] \
+                    0.26 [expr {$t1 - $t0 - 0.12}]
+            }
+        }
+        rect metal2 $x0 $t0 $x1 $t1
+        landing $net track $x0 $x1 $t0 $t1
+        foreach x [lsort -unique -real $xs] {
+            # Widen the 0.23 um strip around the via, which needs 0.03 um more met1 along one axis
+            set cut [expr {max($t1 - $t0 - 0.12, 0.26) / 2}]
+            set ym [expr {($t0 + $t1) / 2}]
+            rect metal1 [expr {$x - 0.13}] [expr {$ym - $cut - 0.06}] [expr {$x + 0.13}] [expr {$ym + $cut + 0.06}]
+            rect via1 [expr {$x - 0.13}] [expr {$ym - $cut}] [expr {$x + 0.13}] [expr {$ym + $cut}]
+        }
+    }
+    puts [format "midrac_opamp: row %s %s at y %.2f, %d fingers" $model $pattern $yb $n]
+    return [list $ytop $yb $xfirst $xlast]
+}
+
+# Draw one vertical met3 wire and its landings; extend met2 tracks and straps to reach it
+proc opamp::vertical {net x {ymin ""} {ymax ""}} {
+    variable land
+    set ys {}
+    foreach item $land($net) {
+        lassign $item kind x0 x1 y0 y1
+        set yc [expr {($y0 + $y1) / 2}]
+        set height [expr {min($y1 - $y0 - 0.12, 1.0)}]
+        if {$kind eq "track"} {
+            if {$x < $x0 + 0.4 || $x > $x1 - 0.4} {
+                rect metal2 [expr {min($x0, $x - 0.4)}] $y0 [expr {max($x1, $x + 0.4)}] $y1
+            }
+            via via2 $x $yc 0.4 $height
+        } elseif {$kind eq "strap"} {
+            if {$x >= $x0 + 0.3 && $x <= $x1 - 0.3} {
+                via via1 $x $yc 0.26 0.26
+            } else {
+                set xe [expr {$x < $x0 ? $x0 + 0.3 : $x1 - 0.3}]
+                via via1 $xe $yc 0.26 0.26
+                rect metal2 [expr {min($xe, $x) - 0.2}] [expr {$yc - 0.2}] \
+                    [expr {max($xe, $x) + 0.2}] [expr {$yc + 0.2}]
+            }
+            via via2 $x $yc 0.4 0.4
+        } else {
+            via via3 $x $yc 0.4 0.4
+        }
+        lappend ys $y0 $y1
+    }
+    if {$ymin ne ""} {lappend ys $ymin}
+    if {$ymax ne ""} {lappend ys $ymax}
+    rect metal3 [expr {$x - 0.3}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.3}] [tcl::mathfunc::max {*}$ys]
+}
+
+# Label a port on a metal rectangle at the cell's edge
+proc opamp::pin {name side layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+    set ::pin(midrac_opamp,$name) [list $x0 $y0 $x1 $y1 $layer]
+}
+
+proc draw_midrac_opamp {} {
+    namespace eval opamp {
+        puts "midrac_opamp: drawing"
+        array unset land
+        array unset cells
+        load midrac_opamp
+        box -2000000 -2000000 2000000 2000000
+        select area
+        delete
+        erase *
+        snap internal
+
+        # Cell outline: MIMs beside the second stage set the width
+        set stage_pitch 1.25
+        set stage_n [expr {2 * $stage_m + 2}]
+        set mim_half 8.93
+        set width [expr {2 * ($stage_n * $stage_pitch / 2 + 1.5 + 2 * $mim_half + 1.5)}]
+        set xc [expr {$width / 2}]
+        variable spine_x [list 1.0 [expr {$width - 1.0}]]
+        foreach {name k} [array get slot] {
+            set vx($name) [expr {$xc + 1.6 * $k}]
+        }
+
+        # Draw the VSS strap
+        rect metal1 0 0 $width 2.4
+        foreach x [list 1.0 [expr {$width - 3.0}]] {
+            rect metal1 $x 0 [expr {$x + 2.0}] 2.4
+        }
+        set y 3.4
+
+        # Reset switches, NMOS half: XMRON as 3 x 4 um, XMRGN as 1 x 4 um
+        set r [row nfet_01v8_lvt 4 0.15 1.05 $xc $y dOOOGd \
+            {O {OUTP OUTN RST t} G {GP GN RST t}} \
+            {{OUTP 0.2 0.7} {OUTN 1.1 1.6} {GP 2.0 2.5} {GN 2.9 3.4}} {VSS bottom}]
+        set y [expr {[lindex $r 0] + 1.0}]
+
+        # Second stage XMN5/XMN6
+        set ystage $y
+        set pattern d[pattern [expr {2 * $stage_m}] {} AB]d
+        set r [row nfet_01v8_lvt 5 0.35 $stage_pitch $xc $y $pattern \
+            {A {OUTN VSS GN t} B {OUTP VSS GP b}} \
+            {{VSS 0.2 1.4} {OUTN 1.8 3.0} {OUTP 3.4 4.6}} {VSS bottom}]
+        set stage_yb [lindex $r 1]
+        set stage_x0 [lindex $r 2]
+        set stage_x1 [lindex $r 3]
+        set y [expr {[lindex $r 0] + 1.0}]
+
+        # Sinks XMN1/XMN2 with the diode XMND and the CMFB input XMNC (sink units)
+        set core [pattern [expr {2 * $sink_m + $diode_m}] [list D $diode_m] AB]
+        set r [row nfet_01v8 $sink_w $sink_l 1.4 $xc $y dd${core}Cd \
+            {A {KN VSS VBN1 t} B {KP VSS VBN1 t} D {KD VSS VBN1 t} C {VBN1 VSS CMC t}} \
+            [list {KN 0.05 0.45} [list KP [expr {$sink_w / 2 - 0.2}] [expr {$sink_w / 2 + 0.2}]] \
+                [list KD [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]] \
+                [list VBN1 [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]]] {VSS bottom}]
+        set n [expr {[string length $core] + 4}]
+        set vx(CMC) [expr {$xc + ($n - 2 - ($n - 1) / 2.0) * 1.4}]
+        set y [expr {[lindex $r 0] + 1.0}]
+
+        # Cascode of the diode, XMNDC
+        set r [row nfet_01v8 3 0.25 1.15 [expr {$xc - 4.0}] $y dXd \
+            {X {VBN1 KD VBNC t}} {{KD 0.3 1.1} {VBN1 1.9 2.7}} {VSS bottom}]
+        set y [expr {[lindex $r 0] + 1.0}]
+
+        # NMOS cascodes XMN3/XMN4
+        set r [row nfet_01v8 5 0.25 1.15 $xc $y d[pattern [expr {2 * $ncas_m}] {} AB]d \
+            {A {GN KN VBNC t} B {GP KP VBNC t}} \
+            {{GN 0.2 0.9} {KN 1.4 2.1} {KP 2.6 3.3} {GP 3.8 4.5}} {VSS bottom}]
+        set y [expr {[lindex $r 0] + 2.0}]
+        set vss_top $y
+
+        # PMOS cascodes XMP3/XMP4, each in its own well tied to its source
+        set pcas_n [expr {$pcas_m + 2}]
+        set offset [expr {($pcas_n * 1.4) / 2 + 2.0}]
+        set ones [string repeat A $pcas_m]
+        set r [row pfet_01v8_lvt 5 0.5 1.4 [expr {$xc - $offset}] $y d${ones}d \
+            {A {GN DN VBPC t}} {{GN 1.5 3.5}} {DN bottom} 0]
+        set r [row pfet_01v8_lvt 5 0.5 1.4 [expr {$xc + $offset}] $y d${ones}d \
+            {A {GP DP VBPC t}} {{GP 1.5 3.5}} {DP bottom} 0]
+        set y [expr {[lindex $r 0] + 2.5}]
+
+        # Input pair XMP1/XMP2, ABBA
+        set vdd_bottom $y
+        set r [row pfet_01v8_lvt $pair_w $pair_l [expr {$pair_l + 0.9}] $xc $y \
+            d[pattern [expr {2 * $pair_m}] {} AB]d \
+            {A {DN S INP t} B {DP S INN b}} \
+            [list {VDD 0.2 0.7} [list DN 1.0 [expr {$pair_w / 2 - 0.2}]] \
+                [list S [expr {$pair_w / 2}] [expr {$pair_w / 2 + 0.8}]] \
+                [list DP [expr {$pair_w / 2 + 1.0}] [expr {$pair_w - 0.2}]]] {VDD bottom}]
+        set y [expr {[lindex $r 0] + 1.0}]
+
+        # Reset switches, PMOS half: XMROP as 6 x 4 um, XMRGP as 1 x 4 um
+        set r [row pfet_01v8_lvt 4 0.35 1.25 $xc $y dOOOGOOOd \
+            {O {OUTP OUTN RSTB t} G {GP GN RSTB t}} \
+            {{OUTP 0.2 0.7} {OUTN 1.1 1.6} {GP 2.0 2.5} {GN 2.9 3.4}} {VDD bottom}]
+        set y [expr {[lindex $r 0] + 1.0}]
+
+        # Current sources on VBP: loads XMP5/XMP6, tail XMPT, CMFB branch XMPM
+        set total [expr {2 * $load_m + $tail_m + $branch_m}]
+        set r [row pfet_01v8 5 0.5 1.4 $xc $y \
+            d[pattern $total [list T $tail_m M $branch_m] AB]d \
+            {A {OUTN VDD VBP b} B {OUTP VDD VBP b} T {S VDD VBP b} M {VBN1 VDD VBP b}} \
+            {{OUTN 0.3 1.3} {S 1.6 2.4} {VBN1 2.7 3.5} {OUTP 3.8 4.8}} {VDD top}]
+        set vdd_top [lindex $r 0]
+        set height [expr {$vdd_top + 2.9}]
+
+        # Merge the VDD wells of the top three rows
+        rect nwell [expr {$xc - $total * 0.7 - 1.5}] [expr {$vdd_bottom - 0.3}] \
+            [expr {$xc + $total * 0.7 + 1.5}] [expr {$vdd_top + 0.3}]
+
+        # Draw the VDD strap and the supply spines
+        rect metal1 0 [expr {$height - 2.4}] $width $height
+        foreach x [list 1.0 [expr {$width - 3.0}]] {
+            rect metal1 $x 0 [expr {$x + 2.0}] $vss_top
+            rect metal1 $x $vdd_bottom [expr {$x + 2.0}] $height
+        }
+
+        # Compensation MIMs beside the second stage; XCCN mirrored so both top plates face the axis
+        set mim_y [expr {$ystage + 8.2}]
+        foreach {name side net out} {XCCN -1 KN OUTN XCCP 1 KP OUTP} {
+            set mx [expr {$xc + $side * ($stage_n * $stage_pitch / 2 + 1.5 + $mim_half)}]
+            set mim [mimcell]
+            box [u $mx] [u $mim_y] [u $mx] [u $mim_y]
+            getcell $mim [expr {$side < 0 ? "h" : "0"}] child 0 0
+            # Bottom plate to the output track; top plate met4 over to the wire of K
+            set bx [expr {$mx + $side * 7.9}]
+            via via2 $bx [expr {$stage_yb + ($out eq "OUTN" ? 2.4 : 4.0)}] 0.4 1.0
+            rect metal2 $bx [expr {$stage_yb + ($out eq "OUTN" ? 1.8 : 3.4)}] \
+                $xc [expr {$stage_yb + ($out eq "OUTN" ? 3.0 : 4.6)}]
+            rect metal4 [expr {$mx - $side * 6.0}] [expr {$mim_y - 0.5}] $vx($net) [expr {$mim_y + 0.5}]
+            landing $net via3 $vx($net) $vx($net) [expr {$mim_y - 0.3}] [expr {$mim_y + 0.3}]
+        }
+
+        # Run the vertical wires; pins on the top and bottom edges
+        foreach net {GN GP KN KP DN DP OUTN OUTP S KD VBN1} {
+            vertical $net $vx($net)
+        }
+        foreach net {RST RSTB VBP VBPC VBNC} {
+            vertical $net $vx($net) 0
+            pin $net bottom metal3 [expr {$vx($net) - 0.3}] 0 [expr {$vx($net) + 0.3}] 0.6
+        }
+        vertical CMC $vx(CMC) "" $height
+        pin CMC top metal3 [expr {$vx(CMC) - 0.3}] [expr {$height - 0.6}] \
+            [expr {$vx(CMC) + 0.3}] $height
+
+        # Inputs from the left edge to the pair's gate straps
+        foreach net {INP INN} {
+            lassign [lindex $land($net) 0] kind x0 x1 y0 y1
+            set yc [expr {($y0 + $y1) / 2}]
+            rect metal2 0 [expr {$yc - 0.3}] [expr {$x0 + 0.6}] [expr {$yc + 0.3}]
+            via via1 [expr {$x0 + 0.3}] $yc
+            pin $net left metal2 0 [expr {$yc - 0.3}] 0.6 [expr {$yc + 0.3}]
+        }
+
+        # Outputs on the right edge from the second-stage tracks
+        foreach {net low high} {OUTN 1.8 3.0 OUTP 3.4 4.6} {
+            rect metal2 $xc [expr {$stage_yb + $low}] $width [expr {$stage_yb + $high}]
+            pin $net right metal2 [expr {$width - 0.6}] [expr {$stage_yb + $low}] \
+                $width [expr {$stage_yb + $high}]
+        }
+
+        # Supply straps
+        pin VSS bottom metal1 0 0 $width 2.4
+        pin VDD top metal1 0 [expr {$height - 2.4}] $width $height
+
+        puts [format "midrac_opamp: %.2f x %.2f um" $width $height]
+        select top cell
+        save midrac_opamp
+    }
+}
+
+# Generate the compensation MIM once (16 x 16 um)
+proc opamp::mimcell {} {
+    variable cells
+    if {![info exists cells(mim)]} {
+        set before [cellname list children midrac_opamp]
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mimunit w 16 l 16
+        set cells(mim) [lindex [lmap c [cellname list children midrac_opamp] {
+            if {$c in $before} continue; set c}] 0]
+        select cell mimunit
+        delete
+    }
+    return $cells(mim)
+}
