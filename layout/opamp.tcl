@@ -21,8 +21,9 @@ namespace eval opamp {
 
     # Vertical wire slots (met3) at 1.6 um from the axis; pairs mirror each other
     variable slot
-    array set slot {VBPC 0 GN -1 GP 1 KN -2 KP 2 DN -3 DP 3 OUTN -4 OUTP 4
+    array set slot {VBPC 0 GN -1 GP 1 KN -2 KP 2 DN -3 DP 3
         S -5 VBNC 5 KD -6 RST -7 VBP 7 RSTB -8 VBN1 9}
+    # OUTN and OUTP are placed beside the input pair once it is drawn
 
     variable cells
     variable land
@@ -189,9 +190,9 @@ proc opamp::row {model w l pitch xc ystart pattern letters tracks tap {spine 1}}
             set padedge [expr {$side eq "t" ? $yt + $padhi : $yb - $padhi}]
             rect metal1 [expr {$x - $half + 0.03}] $padedge [expr {$x + $half - 0.03}] \
                 [expr {$side eq "t" ? $yb : $yt}]
-            lappend nets [list $x $tapnet]
+            lappend nets [list $x $tapnet 1]
         } else {
-            lappend nets [list [expr {$x - $strip}] $source] [list [expr {$x + $strip}] $drain]
+            lappend nets [list [expr {$x - $strip}] $source 0] [list [expr {$x + $strip}] $drain 0]
             dict lappend gates $side/$gate $x
         }
     }
@@ -235,12 +236,13 @@ proc opamp::row {model w l pitch xc ystart pattern letters tracks tap {spine 1}}
             [expr {$tx1 + 0.3}] [expr {max($taphi, $ytop) + 0.3}]
     }
 
-    # Run strips of the tap net straight to the tap when no gate is in the way
+    # Run strips of the tap net straight to the tap when no gate is in the way; dummies sit
+    # beyond the gate straps, so they always can
     set reach [expr {$tapside eq "top" ? !$topgates : !$bottomgates}]
     set trackednets [lmap t $tracks {lindex $t 0}]
     foreach item $nets {
-        lassign $item x net
-        if {$net eq $tapnet && $reach && $net ni $trackednets} {
+        lassign $item x net dummy
+        if {$net eq $tapnet && ($reach || $dummy) && $net ni $trackednets} {
             if {$tapside eq "top"} {
                 rect metal1 [expr {$x - 0.115}] $yt [expr {$x + 0.115}] $taplo
             } else {
@@ -320,7 +322,7 @@ proc opamp::pin {name side layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make
-    set ::pin(midrac_opamp,$name) [list $x0 $y0 $x1 $y1 $layer]
+    set ::pin(midrac_opamp,$name) [concat [lmap v [list $x0 $y0 $x1 $y1] {format %.3f $v}] $layer]
 }
 
 proc draw_midrac_opamp {} {
@@ -372,13 +374,14 @@ proc draw_midrac_opamp {} {
 
         # Sinks XMN1/XMN2 with the diode XMND and the CMFB input XMNC (sink units)
         set core [pattern [expr {2 * $sink_m + $diode_m}] [list D $diode_m] AB]
-        set r [row nfet_01v8 $sink_w $sink_l 1.4 $xc $y dd${core}Cd \
+        set sink_pitch [expr {$sink_l + 0.9}]
+        set r [row nfet_01v8 $sink_w $sink_l $sink_pitch $xc $y dd${core}Cd \
             {A {KN VSS VBN1 t} B {KP VSS VBN1 t} D {KD VSS VBN1 t} C {VBN1 VSS CMC t}} \
             [list {KN 0.05 0.45} [list KP [expr {$sink_w / 2 - 0.2}] [expr {$sink_w / 2 + 0.2}]] \
                 [list KD [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]] \
                 [list VBN1 [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]]] {VSS bottom}]
         set n [expr {[string length $core] + 4}]
-        set vx(CMC) [expr {$xc + ($n - 2 - ($n - 1) / 2.0) * 1.4}]
+        set vx(CMC) [expr {$xc + ($n - 2 - ($n - 1) / 2.0) * $sink_pitch}]
         set y [expr {[lindex $r 0] + 1.0}]
 
         # Cascode of the diode, XMNDC
@@ -403,28 +406,34 @@ proc draw_midrac_opamp {} {
             {A {GP DP VBPC t}} {{GP 1.5 3.5}} {DP bottom} 0]
         set y [expr {[lindex $r 0] + 2.5}]
 
-        # Input pair XMP1/XMP2, ABBA
+        # Reset switches, PMOS half, below the pair so that GN and GP stop short of it
         set vdd_bottom $y
-        set r [row pfet_01v8_lvt $pair_w $pair_l [expr {$pair_l + 0.9}] $xc $y \
-            d[pattern [expr {2 * $pair_m}] {} AB]d \
-            {A {DN S INP t} B {DP S INN b}} \
-            [list {VDD 0.2 0.7} [list DN 1.0 [expr {$pair_w / 2 - 0.2}]] \
-                [list S [expr {$pair_w / 2}] [expr {$pair_w / 2 + 0.8}]] \
-                [list DP [expr {$pair_w / 2 + 1.0}] [expr {$pair_w - 0.2}]]] {VDD bottom}]
-        set y [expr {[lindex $r 0] + 1.0}]
-
-        # Reset switches, PMOS half: XMROP as 6 x 4 um, XMRGP as 1 x 4 um
         set r [row pfet_01v8_lvt 4 0.35 1.25 $xc $y dOOOGOOOd \
             {O {OUTP OUTN RSTB t} G {GP GN RSTB t}} \
             {{OUTP 0.2 0.7} {OUTN 1.1 1.6} {GP 2.0 2.5} {GN 2.9 3.4}} {VDD bottom}]
         set y [expr {[lindex $r 0] + 1.0}]
+
+        # Input pair XMP1/XMP2, ABBA
+        set r [row pfet_01v8_lvt $pair_w $pair_l [expr {$pair_l + 0.9}] $xc $y \
+            d[pattern [expr {2 * $pair_m}] {} AB]d \
+            {A {DN S INP t} B {DP S INN b}} \
+            [list [list DN 0.3 [expr {$pair_w / 3 - 0.2}]] \
+                [list S [expr {$pair_w / 3 + 0.2}] [expr {2 * $pair_w / 3 - 0.2}]] \
+                [list DP [expr {2 * $pair_w / 3 + 0.2}] [expr {$pair_w - 0.3}]]] {VDD bottom}]
+        set pair_yb [lindex $r 1]
+        set pair_x0 [lindex $r 2]
+
+        # Pass the outputs to the right of the pair, away from the input wires
+        set vx(OUTN) [expr {max($xc + 16.0, [lindex $r 3] + 1.5, $vx(CMC) + 1.6)}]
+        set vx(OUTP) [expr {$vx(OUTN) + 1.6}]
+        set y [expr {[lindex $r 0] + 1.5}]
 
         # Current sources on VBP: loads XMP5/XMP6, tail XMPT, CMFB branch XMPM
         set total [expr {2 * $load_m + $tail_m + $branch_m}]
         set r [row pfet_01v8 5 0.5 1.4 $xc $y \
             d[pattern $total [list T $tail_m M $branch_m] AB]d \
             {A {OUTN VDD VBP b} B {OUTP VDD VBP b} T {S VDD VBP b} M {VBN1 VDD VBP b}} \
-            {{OUTN 0.3 1.3} {S 1.6 2.4} {VBN1 2.7 3.5} {OUTP 3.8 4.8}} {VDD top}]
+            {{S 0.3 1.1} {VBN1 1.4 2.2} {OUTN 2.5 3.5} {OUTP 3.8 4.8}} {VDD top}]
         set vdd_top [lindex $r 0]
         set height [expr {$vdd_top + 2.9}]
 
@@ -467,13 +476,19 @@ proc draw_midrac_opamp {} {
         pin CMC top metal3 [expr {$vx(CMC) - 0.3}] [expr {$height - 0.6}] \
             [expr {$vx(CMC) + 0.3}] $height
 
-        # Inputs from the left edge to the pair's gate straps
-        foreach net {INP INN} {
+        # Inputs from the left edge at the pair's mid-height, far from the output tracks of
+        # the row above, then up (INP) and down (INN) beside the end dummy to the gate straps
+        set jog [expr {$pair_x0 - 0.9}]
+        foreach {net offset} {INP 0.45 INN -0.45} {
             lassign [lindex $land($net) 0] kind x0 x1 y0 y1
-            set yc [expr {($y0 + $y1) / 2}]
-            rect metal2 0 [expr {$yc - 0.3}] [expr {$x0 + 0.6}] [expr {$yc + 0.3}]
-            via via1 [expr {$x0 + 0.3}] $yc
-            pin $net left metal2 0 [expr {$yc - 0.3}] 0.6 [expr {$yc + 0.3}]
+            set ys [expr {($y0 + $y1) / 2}]
+            set yw [expr {$pair_yb + $pair_w / 2 + $offset}]
+            set dy [expr {$offset > 0 ? 0.3 : -0.3}]
+            rect metal2 0 [expr {$yw - 0.3}] [expr {$jog + 0.3}] [expr {$yw + 0.3}]
+            rect metal2 [expr {$jog - 0.3}] [expr {$yw - $dy}] [expr {$jog + 0.3}] [expr {$ys + $dy}]
+            rect metal2 [expr {$jog - 0.3}] [expr {$ys - 0.3}] [expr {$x0 + 0.6}] [expr {$ys + 0.3}]
+            via via1 [expr {$x0 + 0.3}] $ys
+            pin $net left metal2 0 [expr {$yw - 0.3}] 0.6 [expr {$yw + 0.3}]
         }
 
         # Outputs on the right edge from the second-stage tracks
