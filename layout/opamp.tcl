@@ -242,7 +242,7 @@ proc opamp::row {model w l pitch xc ystart pattern letters tracks tap {spine 1}}
     set trackednets [lmap t $tracks {lindex $t 0}]
     foreach item $nets {
         lassign $item x net dummy
-        if {$net eq $tapnet && ($reach || $dummy) && $net ni $trackednets} {
+        if {$net eq $tapnet && ($reach || $dummy)} {
             if {$tapside eq "top"} {
                 rect metal1 [expr {$x - 0.115}] $yt [expr {$x + 0.115}] $taplo
             } else {
@@ -361,12 +361,14 @@ proc draw_midrac_opamp {} {
             {{OUTP 0.2 0.7} {OUTN 1.1 1.6} {GP 2.0 2.5} {GN 2.9 3.4}} {VSS bottom}]
         set y [expr {[lindex $r 0] + 1.0}]
 
-        # Second stage XMN5/XMN6
+        # Second stage XMN5/XMN6; the VSS track between the outputs shields one from the other
+        set outn_track {0.3 0.9}
+        set outp_track {4.1 4.7}
         set ystage $y
         set pattern d[pattern [expr {2 * $stage_m}] {} AB]d
         set r [row nfet_01v8_lvt 5 0.35 $stage_pitch $xc $y $pattern \
             {A {OUTN VSS GN t} B {OUTP VSS GP b}} \
-            {{VSS 0.2 1.4} {OUTN 1.8 3.0} {OUTP 3.4 4.6}} {VSS bottom}]
+            [list [list OUTN {*}$outn_track] {VSS 1.4 3.6} [list OUTP {*}$outp_track]] {VSS bottom}]
         set stage_yb [lindex $r 1]
         set stage_x0 [lindex $r 2]
         set stage_x1 [lindex $r 3]
@@ -433,7 +435,7 @@ proc draw_midrac_opamp {} {
         set r [row pfet_01v8 5 0.5 1.4 $xc $y \
             d[pattern $total [list T $tail_m M $branch_m] AB]d \
             {A {OUTN VDD VBP b} B {OUTP VDD VBP b} T {S VDD VBP b} M {VBN1 VDD VBP b}} \
-            {{S 0.3 1.1} {VBN1 1.4 2.2} {OUTN 2.5 3.5} {OUTP 3.8 4.8}} {VDD top}]
+            {{S 0.2 0.8} {VBN1 1.1 1.7} {OUTN 2.0 2.6} {VDD 2.95 3.45} {OUTP 3.8 4.4}} {VDD top}]
         set vdd_top [lindex $r 0]
         set height [expr {$vdd_top + 2.9}]
 
@@ -457,9 +459,9 @@ proc draw_midrac_opamp {} {
             getcell $mim [expr {$side < 0 ? "h" : "0"}] child 0 0
             # Bottom plate to the output track; top plate met4 over to the wire of K
             set bx [expr {$mx + $side * 7.9}]
-            via via2 $bx [expr {$stage_yb + ($out eq "OUTN" ? 2.4 : 4.0)}] 0.4 1.0
-            rect metal2 $bx [expr {$stage_yb + ($out eq "OUTN" ? 1.8 : 3.4)}] \
-                $xc [expr {$stage_yb + ($out eq "OUTN" ? 3.0 : 4.6)}]
+            lassign [expr {$out eq "OUTN" ? $outn_track : $outp_track}] low high
+            via via2 $bx [expr {$stage_yb + ($low + $high) / 2}] 0.4 0.4
+            rect metal2 $bx [expr {$stage_yb + $low}] $xc [expr {$stage_yb + $high}]
             rect metal4 [expr {$mx - $side * 6.0}] [expr {$mim_y - 0.5}] $vx($net) [expr {$mim_y + 0.5}]
             landing $net via3 $vx($net) $vx($net) [expr {$mim_y - 0.3}] [expr {$mim_y + 0.3}]
         }
@@ -492,7 +494,8 @@ proc draw_midrac_opamp {} {
         }
 
         # Outputs on the right edge from the second-stage tracks
-        foreach {net low high} {OUTN 1.8 3.0 OUTP 3.4 4.6} {
+        foreach {net track} [list OUTN $outn_track OUTP $outp_track] {
+            lassign $track low high
             rect metal2 $xc [expr {$stage_yb + $low}] $width [expr {$stage_yb + $high}]
             pin $net right metal2 [expr {$width - 0.6}] [expr {$stage_yb + $low}] \
                 $width [expr {$stage_yb + $high}]
