@@ -1,29 +1,28 @@
 # Midrac op-amp layout
 
 namespace eval opamp {
-    # Offset-critical sizes: input pair XMP1/XMP2 and sinks XMN1/XMN2 (unit W, L, units per side)
+    # Input pair XMP1/XMP2 and sinks XMN1/XMN2: unit W and L (um), units per side
     variable pair_w 5
     variable pair_l 0.5
     variable pair_m 10
     variable sink_w 1.6
     variable sink_l 0.5
     variable sink_m 10
-    # Units of the VBP reference: tail XMPT, CMFB branch XMPM; diode XMND in sink units
+    # Tail XMPT and CMFB branch XMPM in units of the VBP reference; XMND and XMNC use the sink unit
     variable tail_m 21
     variable branch_m 4
     variable diode_m 3
 
-    # Fixed sizes: second stage, loads, cascodes
+    # Second stage, loads and cascodes: units per side
     variable stage_m 34
     variable load_m 26
     variable pcas_m 30
     variable ncas_m 2
 
-    # Vertical wire slots (met3) at 1.6 um from the axis; pairs mirror each other
+    # Vertical met3 wires in slots 1.6 um apart about the axis; OUTN and OUTP go beside the pair
     variable slot
     array set slot {VBPC 0 GN -1 GP 1 KN -2 KP 2 DN -3 DP 3
         S -5 VBNC 5 KD -6 RST -7 VBP 7 RSTB -8 VBN1 9}
-    # OUTN and OUTP are placed beside the input pair once it is drawn
 
     variable cells
     variable land
@@ -128,10 +127,11 @@ proc opamp::pattern {n others pair} {
 #   letters: letter -> {drain source gate side}; "d" is a dummy tied to the tap net
 #   tracks: {net low high} met2 over the diffusion, um above its bottom edge
 #   tap: {net side}; side is top or bottom; spine true extends it to the supply spines
-proc opamp::row {model w l pitch xc ystart pattern letters tracks tap {spine 1}} {
+proc opamp::row {model w l xc ystart pattern letters tracks tap {spine 1}} {
     variable spine_x
     set unit [unit $model $w $l]
     dict with unit {}
+    set pitch [expr {$l + 0.9}]    ;# two 0.29 um diffusion ends and 0.32 um between units
     lassign $tap tapnet tapside
     set n [string length $pattern]
     set sides {}
@@ -142,7 +142,7 @@ proc opamp::row {model w l pitch xc ystart pattern letters tracks tap {spine 1}}
     }
     set bottomgates [expr {"b" in $sides}]
     set topgates [expr {"t" in $sides}]
-    set strap 0.2
+    set strap 0.2    ;# widens the gate pads for a via
 
     # Place the diffusion bottom edge above what lies below it
     set below 0
@@ -150,6 +150,7 @@ proc opamp::row {model w l pitch xc ystart pattern letters tracks tap {spine 1}}
         set below [expr {$padhi + $strap}]
     }
     if {$tapside eq "bottom"} {
+        # Keep the tap 0.4 um from the diffusion, past the 0.13 um poly end
         set below [expr {$below + ($bottomgates ? 0.3 : 0.4) + 0.6}]
     }
     set yb [expr {$ystart + $below}]
@@ -163,7 +164,7 @@ proc opamp::row {model w l pitch xc ystart pattern letters tracks tap {spine 1}}
     }
 
     # Place fingers; the right half is mirrored so that both halves match
-    set strip [expr {$half - 0.145}]
+    set strip [expr {$half - 0.145}]    ;# centre of the generator's 0.23 um S/D strip
     set gates {}
     set nets {}
     for {set i 0} {$i < $n} {incr i} {
@@ -239,7 +240,6 @@ proc opamp::row {model w l pitch xc ystart pattern letters tracks tap {spine 1}}
     # Run strips of the tap net straight to the tap when no gate is in the way; dummies sit
     # beyond the gate straps, so they always can
     set reach [expr {$tapside eq "top" ? !$topgates : !$bottomgates}]
-    set trackednets [lmap t $tracks {lindex $t 0}]
     foreach item $nets {
         lassign $item x net dummy
         if {$net eq $tapnet && ($reach || $dummy)} {
@@ -318,7 +318,7 @@ proc opamp::vertical {net x {ymin ""} {ymax ""}} {
 }
 
 # Label a port on a metal rectangle at the cell's edge
-proc opamp::pin {name side layer x0 y0 x1 y1} {
+proc opamp::pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make
@@ -337,11 +337,12 @@ proc draw_midrac_opamp {} {
         erase *
         snap internal
 
-        # Cell outline: MIMs beside the second stage set the width
-        set stage_pitch 1.25
-        set stage_n [expr {2 * $stage_m + 2}]
-        set mim_half 8.93
-        set width [expr {2 * ($stage_n * $stage_pitch / 2 + 1.5 + 2 * $mim_half + 1.5)}]
+        # Size the cell: the second stage and its MIMs, or the VBP sources, set the width
+        set mim_half 8.93    ;# half width of the MIM's met3 plate
+        set total [expr {2 * $load_m + $tail_m + $branch_m}]
+        set stage_half [expr {(2 * $stage_m + 2) * 1.25 / 2}]
+        set source_half [expr {($total + 2) * 1.4 / 2}]
+        set width [expr {2 * max($stage_half + 1.5 + 2 * $mim_half + 1.5, $source_half + 4.5)}]
         set xc [expr {$width / 2}]
         variable spine_x [list 1.0 [expr {$width - 1.0}]]
         foreach {name k} [array get slot] {
@@ -355,68 +356,68 @@ proc draw_midrac_opamp {} {
         }
         set y 3.4
 
-        # Reset switches, NMOS half: XMRON as 3 x 4 um, XMRGN as 1 x 4 um
-        set r [row nfet_01v8_lvt 4 0.15 1.05 $xc $y dOOOGd \
+        # Draw the NMOS reset switches: XMRON as 3 x 4 um, XMRGN as 1 x 4 um
+        set r [row nfet_01v8_lvt 4 0.15 $xc $y dOOOGd \
             {O {OUTP OUTN RST t} G {GP GN RST t}} \
             {{OUTP 0.2 0.7} {OUTN 1.1 1.6} {GP 2.0 2.5} {GN 2.9 3.4}} {VSS bottom}]
         set y [expr {[lindex $r 0] + 1.0}]
 
-        # Second stage XMN5/XMN6; the VSS track between the outputs shields one from the other
+        # Draw the second stage XMN5/XMN6
+        # Run VSS between the output tracks: it shields them from each other over the whole row.
         set outn_track {0.3 0.9}
         set outp_track {4.1 4.7}
         set ystage $y
         set pattern d[pattern [expr {2 * $stage_m}] {} AB]d
-        set r [row nfet_01v8_lvt 5 0.35 $stage_pitch $xc $y $pattern \
+        set r [row nfet_01v8_lvt 5 0.35 $xc $y $pattern \
             {A {OUTN VSS GN t} B {OUTP VSS GP b}} \
             [list [list OUTN {*}$outn_track] {VSS 1.4 3.6} [list OUTP {*}$outp_track]] {VSS bottom}]
         set stage_yb [lindex $r 1]
-        set stage_x0 [lindex $r 2]
-        set stage_x1 [lindex $r 3]
         set y [expr {[lindex $r 0] + 1.0}]
 
-        # Sinks XMN1/XMN2 with the diode XMND and the CMFB input XMNC (sink units)
+        # Draw the sinks XMN1/XMN2 with the diode XMND and the CMFB input XMNC
+        # Put XMNC at the row's end with one extra dummy on the left, so the sinks stay centred.
         set core [pattern [expr {2 * $sink_m + $diode_m}] [list D $diode_m] AB]
-        set sink_pitch [expr {$sink_l + 0.9}]
-        set r [row nfet_01v8 $sink_w $sink_l $sink_pitch $xc $y dd${core}Cd \
+        set r [row nfet_01v8 $sink_w $sink_l $xc $y dd${core}Cd \
             {A {KN VSS VBN1 t} B {KP VSS VBN1 t} D {KD VSS VBN1 t} C {VBN1 VSS CMC t}} \
             [list {KN 0.05 0.45} [list KP [expr {$sink_w / 2 - 0.2}] [expr {$sink_w / 2 + 0.2}]] \
                 [list KD [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]] \
                 [list VBN1 [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]]] {VSS bottom}]
         set n [expr {[string length $core] + 4}]
-        set vx(CMC) [expr {$xc + ($n - 2 - ($n - 1) / 2.0) * $sink_pitch}]
+        set vx(CMC) [expr {$xc + ($n - 2 - ($n - 1) / 2.0) * ($sink_l + 0.9)}]
         set y [expr {[lindex $r 0] + 1.0}]
 
-        # Cascode of the diode, XMNDC
-        set r [row nfet_01v8 3 0.25 1.15 [expr {$xc - 4.0}] $y dXd \
+        # Draw the diode's cascode XMNDC
+        set r [row nfet_01v8 3 0.25 $xc $y dXd \
             {X {VBN1 KD VBNC t}} {{KD 0.3 1.1} {VBN1 1.9 2.7}} {VSS bottom}]
         set y [expr {[lindex $r 0] + 1.0}]
 
-        # NMOS cascodes XMN3/XMN4
-        set r [row nfet_01v8 5 0.25 1.15 $xc $y d[pattern [expr {2 * $ncas_m}] {} AB]d \
+        # Draw the NMOS cascodes XMN3/XMN4
+        set r [row nfet_01v8 5 0.25 $xc $y d[pattern [expr {2 * $ncas_m}] {} AB]d \
             {A {GN KN VBNC t} B {GP KP VBNC t}} \
             {{GN 0.2 0.9} {KN 1.4 2.1} {KP 2.6 3.3} {GP 3.8 4.5}} {VSS bottom}]
         set y [expr {[lindex $r 0] + 2.0}]
         set vss_top $y
 
-        # PMOS cascodes XMP3/XMP4, each in its own well tied to its source
+        # Draw the PMOS cascodes XMP3/XMP4, each in its own well tied to its source
         set pcas_n [expr {$pcas_m + 2}]
-        set offset [expr {($pcas_n * 1.4) / 2 + 2.0}]
+        set offset [expr {$pcas_n * 1.4 / 2 + 2.0}]    ;# wells 3 um apart
         set ones [string repeat A $pcas_m]
-        set r [row pfet_01v8_lvt 5 0.5 1.4 [expr {$xc - $offset}] $y d${ones}d \
+        set r [row pfet_01v8_lvt 5 0.5 [expr {$xc - $offset}] $y d${ones}d \
             {A {GN DN VBPC t}} {{GN 1.5 3.5}} {DN bottom} 0]
-        set r [row pfet_01v8_lvt 5 0.5 1.4 [expr {$xc + $offset}] $y d${ones}d \
+        set r [row pfet_01v8_lvt 5 0.5 [expr {$xc + $offset}] $y d${ones}d \
             {A {GP DP VBPC t}} {{GP 1.5 3.5}} {DP bottom} 0]
-        set y [expr {[lindex $r 0] + 2.5}]
+        set y [expr {[lindex $r 0] + 2.5}]    ;# 1.27 um between wells on different nets
 
-        # Reset switches, PMOS half, below the pair so that GN and GP stop short of it
+        # Draw the PMOS reset switches: XMROP as 6 x 4 um, XMRGP as 1 x 4 um
+        # Keep them below the input pair, so that the GN and GP wires stop short of it.
         set vdd_bottom $y
-        set r [row pfet_01v8_lvt 4 0.35 1.25 $xc $y dOOOGOOOd \
+        set r [row pfet_01v8_lvt 4 0.35 $xc $y dOOOGOOOd \
             {O {OUTP OUTN RSTB t} G {GP GN RSTB t}} \
             {{OUTP 0.2 0.7} {OUTN 1.1 1.6} {GP 2.0 2.5} {GN 2.9 3.4}} {VDD bottom}]
         set y [expr {[lindex $r 0] + 1.0}]
 
-        # Input pair XMP1/XMP2, ABBA
-        set r [row pfet_01v8_lvt $pair_w $pair_l [expr {$pair_l + 0.9}] $xc $y \
+        # Draw the input pair XMP1/XMP2
+        set r [row pfet_01v8_lvt $pair_w $pair_l $xc $y \
             d[pattern [expr {2 * $pair_m}] {} AB]d \
             {A {DN S INP t} B {DP S INN b}} \
             [list [list DN 0.3 [expr {$pair_w / 3 - 0.2}]] \
@@ -425,14 +426,13 @@ proc draw_midrac_opamp {} {
         set pair_yb [lindex $r 1]
         set pair_x0 [lindex $r 2]
 
-        # Pass the outputs to the right of the pair, away from the input wires
+        # Pass the outputs right of the pair, clear of the input wires
         set vx(OUTN) [expr {max($xc + 16.0, [lindex $r 3] + 1.5, $vx(CMC) + 1.6)}]
         set vx(OUTP) [expr {$vx(OUTN) + 1.6}]
         set y [expr {[lindex $r 0] + 1.5}]
 
-        # Current sources on VBP: loads XMP5/XMP6, tail XMPT, CMFB branch XMPM
-        set total [expr {2 * $load_m + $tail_m + $branch_m}]
-        set r [row pfet_01v8 5 0.5 1.4 $xc $y \
+        # Draw the VBP sources: loads XMP5/XMP6, tail XMPT, CMFB branch XMPM
+        set r [row pfet_01v8 5 0.5 $xc $y \
             d[pattern $total [list T $tail_m M $branch_m] AB]d \
             {A {OUTN VDD VBP b} B {OUTP VDD VBP b} T {S VDD VBP b} M {VBN1 VDD VBP b}} \
             {{S 0.2 0.8} {VBN1 1.1 1.7} {OUTN 2.0 2.6} {VDD 2.95 3.45} {OUTP 3.8 4.4}} {VDD top}]
@@ -450,15 +450,16 @@ proc draw_midrac_opamp {} {
             rect metal1 $x $vdd_bottom [expr {$x + 2.0}] $height
         }
 
-        # Compensation MIMs beside the second stage; XCCN mirrored so both top plates face the axis
+        # Place the MIMs beside the second stage
+        # Mirror XCCN, so that both top plates face the axis and the bottom-plate contacts the edges.
         set mim_y [expr {$ystage + 8.2}]
         foreach {name side net out} {XCCN -1 KN OUTN XCCP 1 KP OUTP} {
-            set mx [expr {$xc + $side * ($stage_n * $stage_pitch / 2 + 1.5 + $mim_half)}]
+            set mx [expr {$xc + $side * ($stage_half + 1.5 + $mim_half)}]
             set mim [mimcell]
             box [u $mx] [u $mim_y] [u $mx] [u $mim_y]
             getcell $mim [expr {$side < 0 ? "h" : "0"}] child 0 0
-            # Bottom plate to the output track; top plate met4 over to the wire of K
-            set bx [expr {$mx + $side * 7.9}]
+            # Join bottom plate to output, top plate to K
+            set bx [expr {$mx + $side * 7.9}]    ;# between capm (7.27) and the plate's via3 (8.51)
             lassign [expr {$out eq "OUTN" ? $outn_track : $outp_track}] low high
             via via2 $bx [expr {$stage_yb + ($low + $high) / 2}] 0.4 0.4
             rect metal2 $bx [expr {$stage_yb + $low}] $xc [expr {$stage_yb + $high}]
@@ -466,20 +467,21 @@ proc draw_midrac_opamp {} {
             landing $net via3 $vx($net) $vx($net) [expr {$mim_y - 0.3}] [expr {$mim_y + 0.3}]
         }
 
-        # Run the vertical wires; pins on the top and bottom edges
+        # Run the vertical wires
         foreach net {GN GP KN KP DN DP OUTN OUTP S KD VBN1} {
             vertical $net $vx($net)
         }
         foreach net {RST RSTB VBP VBPC VBNC} {
             vertical $net $vx($net) 0
-            pin $net bottom metal3 [expr {$vx($net) - 0.3}] 0 [expr {$vx($net) + 0.3}] 0.6
+            pin $net metal3 [expr {$vx($net) - 0.3}] 0 [expr {$vx($net) + 0.3}] 0.6
         }
         vertical CMC $vx(CMC) "" $height
-        pin CMC top metal3 [expr {$vx(CMC) - 0.3}] [expr {$height - 0.6}] \
+        pin CMC metal3 [expr {$vx(CMC) - 0.3}] [expr {$height - 0.6}] \
             [expr {$vx(CMC) + 0.3}] $height
 
-        # Inputs from the left edge at the pair's mid-height, far from the output tracks of
-        # the row above, then up (INP) and down (INN) beside the end dummy to the gate straps
+        # Bring the inputs in from the left edge
+        # Enter at the pair's mid-height, away from the output tracks of the row above, and turn
+        # up (INP) or down (INN) beside the end dummy to the gate straps.
         set jog [expr {$pair_x0 - 0.9}]
         foreach {net offset} {INP 0.45 INN -0.45} {
             lassign [lindex $land($net) 0] kind x0 x1 y0 y1
@@ -490,20 +492,20 @@ proc draw_midrac_opamp {} {
             rect metal2 [expr {$jog - 0.3}] [expr {$yw - $dy}] [expr {$jog + 0.3}] [expr {$ys + $dy}]
             rect metal2 [expr {$jog - 0.3}] [expr {$ys - 0.3}] [expr {$x0 + 0.6}] [expr {$ys + 0.3}]
             via via1 [expr {$x0 + 0.3}] $ys
-            pin $net left metal2 0 [expr {$yw - 0.3}] 0.6 [expr {$yw + 0.3}]
+            pin $net metal2 0 [expr {$yw - 0.3}] 0.6 [expr {$yw + 0.3}]
         }
 
-        # Outputs on the right edge from the second-stage tracks
+        # Extend the second-stage output tracks to the right edge
         foreach {net track} [list OUTN $outn_track OUTP $outp_track] {
             lassign $track low high
             rect metal2 $xc [expr {$stage_yb + $low}] $width [expr {$stage_yb + $high}]
-            pin $net right metal2 [expr {$width - 0.6}] [expr {$stage_yb + $low}] \
+            pin $net metal2 [expr {$width - 0.6}] [expr {$stage_yb + $low}] \
                 $width [expr {$stage_yb + $high}]
         }
 
-        # Supply straps
-        pin VSS bottom metal1 0 0 $width 2.4
-        pin VDD top metal1 0 [expr {$height - 2.4}] $width $height
+        # Label the supply straps
+        pin VSS metal1 0 0 $width 2.4
+        pin VDD metal1 0 [expr {$height - 2.4}] $width $height
 
         puts [format "midrac_opamp: %.2f x %.2f um" $width $height]
         select top cell
