@@ -19,10 +19,11 @@ namespace eval opamp {
     variable pcas_m 30
     variable ncas_m 2
 
-    # Vertical met3 wires in slots 1.6 um apart about the axis; OUTN and OUTP go beside the pair
+    # Vertical met3 wires in slots 1.6 um apart about the axis; CMC, VBN1, OUTN and OUTP are
+    # placed once the rows they serve are drawn
     variable slot
     array set slot {VBPC 0 GN -1 GP 1 KN -2 KP 2 DN -3 DP 3
-        S -5 VBNC 5 KD -6 RST -7 VBP 7 RSTB -8 VBN1 9}
+        S -5 VBNC 5 KD -6 RST -7 VBP 7 RSTB -8}
 
     variable cells
     variable land
@@ -98,7 +99,11 @@ proc opamp::pattern {n others pair} {
     set slots [lrepeat $n ""]
     foreach {letter count} $others {
         if {$count % 2} {
-            lset slots [expr {($n - 1) / 2}] $letter
+            set p [expr {($n - 1) / 2}]
+            while {[lindex $slots $p] ne ""} {
+                incr p
+            }
+            lset slots $p $letter
         }
         for {set j 0} {$j < $count / 2} {incr j} {
             set p [expr {round(($j + 0.5) * $n / $count - 0.5)}]
@@ -383,7 +388,9 @@ proc draw_midrac_opamp {} {
                 [list KD [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]] \
                 [list VBN1 [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]]] {VSS bottom}]
         set n [expr {[string length $core] + 4}]
+        # Drop CMC onto XMNC and VBN1 one unit further in, clear of the KD track at that level
         set vx(CMC) [expr {$xc + ($n - 2 - ($n - 1) / 2.0) * ($sink_l + 0.9)}]
+        set vx(VBN1) [expr {$vx(CMC) - $sink_l - 0.9}]
         set y [expr {[lindex $r 0] + 1.0}]
 
         # Draw the diode's cascode XMNDC
