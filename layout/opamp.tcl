@@ -516,7 +516,7 @@ proc draw_midrac_opamp {} {
 
         puts [format "midrac_opamp: %.2f x %.2f um" $width $height]
         select top cell
-        save midrac_opamp
+        writeall force midrac_opamp {*}[cellname list children midrac_opamp]
     }
 }
 
