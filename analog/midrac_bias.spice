@@ -7,7 +7,7 @@
 *              the diode's ~0.68 V
 *   VBP   out  PMOS current-source gate: 10 uA in the unit W/L = 5/0.5 at Vsd ~0.25 V
 *              (op-amp tail, loads and CMFB branch; IBH, IBL, VCMI branch here)
-*   VBPC  out  op-amp first-stage PMOS cascode gate, 0.4 x V(VD) ~0.27 V
+*   VBPC  out  op-amp first-stage PMOS cascode gate, 0.5 x V(VD) ~0.33 V
 *   VBNC  out  op-amp first-stage NMOS cascode gate, ~1.1 V
 *   VCMB  out  CMFB control bias level: Vgs of a replica of the op-amp's MNC at its current
 *   VCMI  out  op-amp input common mode, 0.6 x V(VD) ~0.40 V (+-5 % over corners), 4 pF MIM
@@ -51,21 +51,21 @@ XMPLC IBL VBPCC LS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd
 XMPV VS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPVC VD VBPCC VS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMNV VD VD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
-* divider: 10 units of ~28 kohm (w = 0.35, l = 27), 2.4 uA: VCMI at 6/10, VBPC at 4/10 of V(VD);
+* divider: 10 units of ~28 kohm (w = 0.35, l = 27), 2.4 uA: VCMI at 6/10, VBPC at 5/10 of V(VD);
 * source resistance 67 kohm at either tap
 XRV1 VD RV1 VSS sky130_fd_pr__res_high_po w=0.35 l=27
 XRV2 RV1 RV2 VSS sky130_fd_pr__res_high_po w=0.35 l=27
 XRV3 RV2 RV3 VSS sky130_fd_pr__res_high_po w=0.35 l=27
 XRV4 RV3 VCMI VSS sky130_fd_pr__res_high_po w=0.35 l=27
-XRV5 VCMI RV5 VSS sky130_fd_pr__res_high_po w=0.35 l=27
-XRV6 RV5 VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=27
-XRV7 VBPC RV7 VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV5 VCMI VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV6 VBPC RV6 VSS sky130_fd_pr__res_high_po w=0.35 l=27
+XRV7 RV6 RV7 VSS sky130_fd_pr__res_high_po w=0.35 l=27
 XRV8 RV7 RV8 VSS sky130_fd_pr__res_high_po w=0.35 l=27
 XRV9 RV8 RV9 VSS sky130_fd_pr__res_high_po w=0.35 l=27
 XRV10 RV9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27
-* VBPC = 0.4 x V(VD), the tap two units below VCMI (no current of its own): 0.26-0.28 V over
-* the corners, which centres the op-amp's first-stage PMOS pair and cascode in saturation at the
-* critical corner, ss_hot (0.27 V wanted there)
+* VBPC = 0.5 x V(VD), the tap one unit below VCMI (no current of its own): 0.31-0.34 V over
+* the corners, which keeps the op-amp's first-stage PMOS cascode saturated at ff, 85 C, 1.62 V,
+* where the lvt Vsg is lowest (the 0.4 tap left it at Vsd 0.10 V, A0 57 dB, opamp_ac)
 * 4 pF decoupling (45 x 45 um): holds VCMI against the MDAC's top-plate charge dumps
 * (tau = 270 ns; a 2 fC dump moves it 0.5 mV); bottom plate on VSS
 XCV VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
@@ -75,10 +75,10 @@ XCV VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XMPN VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMNB VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-*---- VCMB: replica of the op-amp's MNC (W/L = 1.6/0.5) at one reference unit (11 uA at Vsd ~1 V),
+*---- VCMB: replica of the op-amp's MNC (W/L = 3.2/1) at one reference unit (11 uA at Vsd ~1 V),
 * the current MNC carries at balance with the op-amp's 21-unit tail: output CM 0.795-0.803 V
 XMPC VCMB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMNCB VCMB VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMNCB VCMB VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 *---- decoupling of the bias lines (MIM, bottom plate on the supply it refers to) ----------
 * VBP: 2 pF keeps the gate line of the op-amp's PMOS sources quiet against the outputs'

@@ -22,7 +22,7 @@
 *   VBNC  in   first-stage NMOS cascode gate (midrac_bias; ~1.1 V)
 *   VDD   supply 1.62-1.98 V
 *   VSS   ground
-* Current (tt): tail 0.22 mA, second stage 2 x 0.28 mA, CMFB branch 44 uA: 0.83 mA
+* Current (tt): tail 0.22 mA, second stage 2 x 0.28 mA, CMFB branch 66 uA: 0.85 mA
 * (0.79-0.87 mA over the corners, for a fixed IREF).
 * Devices are unit cells (nf = 1) repeated with m/mult, so that mirrors and pairs scale exactly;
 * junction areas per unit: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
@@ -36,11 +36,12 @@ XMPT S VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.
 * input pair, lvt for headroom (a 1.8 V pfet's Vsg ~1.25 V at ss_cold would put S above VDD);
 * body on VDD: the body effect lifts S by ~0.1 V, room the cascode needs at tt/ff where the
 * lvt Vt is low, and it costs the tail only at ss_cold, where Vt is high anyway;
-* L = 0.5: the PMOS side's ro sets the first-stage gain (L = 0.35 lost 7 dB);
-* W = 10 x 5 um: gm 1.0 mS at 0.1 mA (0.85 mS at ss_hot), Cgg 0.1 pF (part of X's load)
-XMP1 DN INP S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10
-XMP2 DP INN S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10
-* PMOS cascodes, lvt (their gate VBPC ~0.27 V; a 1.8 V pfet would need a negative gate);
+* W/L = 36 x 5 / 1: L = 1 raises Vsg and with it S, room that the PMOS cascode needs at ff,
+* 85 C, 1.62 V (A0 at the swing ends 57 -> 66 dB, opamp_ac); 180 um2 a side for offset
+* (phase-2 output offset sigma 3.1 -> 1.2 mV, opamp_ac op point with mismatch, tt, 40 seeds)
+XMP1 DN INP S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
+XMP2 DP INN S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
+* PMOS cascodes, lvt (their gate VBPC ~0.33 V; a 1.8 V pfet would need a negative gate);
 * body on own source (no body effect); W = 30 x 5 um (0.7 uA/um) for Vdsat 0.13-0.14 V in
 * the ~0.53 V that S - GN leaves for input and cascode at ss_hot; L = 0.5 for ro
 XMP3 GN VBPC DN DN sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=30 m=30
@@ -48,25 +49,24 @@ XMP4 GP VBPC DP DP sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd
 * NMOS cascodes: gm 1.1-1.6 mS keeps the Ahuja node KN/KP low-impedance (pole > 2 GHz)
 XMN3 GN VBNC KN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
 XMN4 GP VBNC KP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
-* sinks: 0.1 mA each, 10 units of MND/MNC's 1.6/0.5 (ratio 10:3 to MND); Vdsat 0.12-0.18 V
-* with Vds 0.19-0.29 V set by VBNC; L = 1 would halve their share of the offset (~2 mV of
-* ~4 mV, 1 sigma) but moved the VBN1 pole down to 52 deg of CM margin (ff_cold, phase 1)
-XMN1 KN VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=10 m=10
-XMN2 KP VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=10 m=10
+* sinks: 0.11 mA each, 10 units of MND/MNC's 3.2/1 (ratio 10:5 to MND); Vdsat 0.12-0.18 V
+* with Vds 0.19-0.29 V set by VBNC; L = 1 (not 0.5, same W/L) quarters their share of the
+* offset; the VBN1 pole that the larger gates load is kept by a stronger MND (below)
+XMN1 KN VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=10 m=10
+XMN2 KP VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=10 m=10
 
 *---- CMFB inverting branch ---------------------------------------------------------------
-* fixed 4 units of the PMOS reference (44 uA at tt) split between MNC (12 uA, gate CMC) and
-* the diode MND (32 uA, sets VBN1 for the sinks). CM gain into each first-stage node:
-* gm(MNC) x 10/3 ~0.42 mS, 0.4 x the input pair's gm, so the CM loop crosses below the DM
-* loop (CM 57-98 MHz against DM 84-150 MHz); the VBN1 pole gm(MND)/C(VBN1) ~0.33 mS / 0.12 pF
-* ~440 MHz stays above it. MNC = the unit 1.6/0.5 at ~1.5 uA/um, the level VCMB replicates.
-XMPM VBN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
-XMNC VBN1 CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
-* MND's drain is held by its own cascode MNDC (gate VBNC, W 3 um = 0.3 x the sinks' cascode,
-* the same density) at the sinks' drain level, so the 10:3 ratio holds without channel-length
+* fixed 6 units of the PMOS reference (66 uA at tt) split between MNC (11 uA, gate CMC) and
+* the diode MND (55 uA, 5 units, sets VBN1 for the sinks). CM gain into each first-stage node:
+* gm(MNC) x 10/5; the VBN1 pole gm(MND)/C(VBN1) stays above the CM crossover (CM margin
+* 64-73 deg, opamp_ac, four corners). MNC = the unit 3.2/1, the level VCMB replicates.
+XMPM VBN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=6 m=6
+XMNC VBN1 CMC VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=1 m=1
+* MND's drain is held by its own cascode MNDC (gate VBNC, W 5 um = 0.5 x the sinks' cascode,
+* the same density) at the sinks' drain level, so the 10:5 ratio holds without channel-length
 * error (an uncascoded MND, at Vds = Vgs, left the output CM 18 mV low)
-XMNDC VBN1 VBNC KD VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMND KD VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=3 m=3
+XMNDC VBN1 VBNC KD VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMND KD VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=5 m=5
 
 *---- second stage ------------------------------------------------------------------------
 * NMOS common source, lvt, W/L = 34 x 5 / 0.35 at 1.7 uA/um: Vgs 0.56 V (0.62 V ss_cold) is
