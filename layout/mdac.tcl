@@ -23,9 +23,9 @@ proc mdac::rect {layer x0 y0 x1 y1} {
 }
 
 # Draw a via with its two metal pads, centred at x y
-proc mdac::via {type x y {size 0.4}} {
+proc mdac::via {type x y {size 0.4} {margin 0.1}} {
     set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
-    set half [expr {$size / 2 + 0.1}]
+    set half [expr {$size / 2 + $margin}]
     foreach layer [dict get $pads $type] {
         rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
@@ -51,7 +51,7 @@ proc mdac::unit {name x y} {
 }
 
 # Label a port on the current box
-proc mdac::port {name layer x0 y0 x1 y1} {
+proc mdac::pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name FreeSans 0.5 0 0 0 c $layer
     port make
@@ -122,7 +122,7 @@ proc mdac::array {x0 y0} {
     rect metal4 [expr {$x + $top_x0}] $yd0 [expr {$x + $plate_x - 0.02}] $yd3
 
     # Bottom-plate tracks: unit i of a row on track i, so that no stub crosses a track
-    set left [expr {$x0 - 1.0}]
+    set left [expr {$x0 - 1.8}]
     set tracks {}
     for {set i 0} {$i < 6} {incr i} {
         set x [lindex $cols [expr {$i + 1}]]
@@ -166,4 +166,291 @@ proc mdac::array {x0 y0} {
     }
     return [list tracks $tracks top_tracks $top_tracks right $right left $left \
         bbox [list $x0 $y0 [expr {$x7 + $plate_x}] [expr {$yd3 + $plate_y}]]]
+}
+
+# Half width of a generated MOS: strip pitch L + 0.29, widened to 0.48 between fingers at L 0.15
+proc mdac::half_width {l nf} {
+    set pitch [expr {$nf == 1 ? $l + 0.29 : max($l + 0.29, 0.48)}]
+    return [expr {$nf * $pitch / 2 + 0.57}]
+}
+
+# Place one MOS with its S/D bars run to buses on side dir (-1 left, +1 right), the gate to the other.
+# Nets: gate, the upper bar, the lower bar (the strip next to the ring); "ring" ties to the body ring.
+proc mdac::mos {name type l w nf cx cy dir gate up down} {
+    variable busx
+    variable taps
+    set half_x [half_width $l $nf]
+    set pitch [expr {($half_x - 0.57) * 2 / $nf}]
+    set pmos [string match *pfet* $type]
+    set gy [expr {$w / 2 + ($pmos ? 0.32 : 0.275)}]
+    set ring [expr {$dir < 0 ? "viagl" : "viagr"}]
+    box [u [expr {$cx - $half_x}]] [u $cy] [u [expr {$cx - $half_x}]] [u $cy]
+    magic::gencell sky130::$type $name w $w l $l nf $nf $ring 100
+    # Name the device cell after its instance: generated names can repeat within one run
+    cellname rename [instance list celldef $name] midrac_mdac_$name
+    select cell $name
+    set bb [box values]
+    move by [expr {[u $cx] - ([lindex $bb 0] + [lindex $bb 2]) / 2}] \
+        [expr {[u $cy] - ([lindex $bb 1] + [lindex $bb 3]) / 2}]
+    select clear
+
+    # Gate: bars over the top and bottom contacts, joined beyond the last strip
+    set first [expr {$cx - $nf * $pitch / 2}]
+    set last [expr {$cx + $nf * $pitch / 2}]
+    set gx [expr {$dir < 0 ? $last + 0.55 : $first - 0.55}]
+    foreach s {1 -1} {
+        set y [expr {$cy + $s * $gy}]
+        rect metal1 $first [expr {$y - 0.115}] $last [expr {$y + 0.115}]
+        rect metal1 [expr {$dir < 0 ? $last : $gx}] [expr {$y - 0.115}] [expr {$dir < 0 ? $gx : $first}] [expr {$y + 0.115}]
+        via via1 $gx $y 0.26 0.06
+    }
+    rect metal2 [expr {$gx - 0.19}] [expr {$cy - $gy}] [expr {$gx + 0.19}] [expr {$cy + $gy}]
+    bar $gx $cy $gate
+
+    # Source and drain strips: vias, then one bar per bus net
+    set near [expr {$dir < 0 ? 0 : $nf % 2}]
+    set dy [expr {$w < 1.0 ? 0 : 0.3}]
+    set nets [expr {$near == 0 ? [list $down $up] : [list $up $down]}]
+    foreach parity {0 1} net $nets {
+        set strips {}
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            lappend strips [expr {$first + $k * $pitch}]
+        }
+        if {$net eq "ring"} {
+            # Tie the near strip to the ring's met1, join the others on met2
+            set y [expr {$cy - $dy}]
+            set xr [expr {$cx + $dir * $half_x}]
+            set xs [expr {$dir < 0 ? [lindex $strips 0] : [lindex $strips end]}]
+            rect metal1 $xs [expr {$y - 0.1}] $xr [expr {$y + 0.1}]
+            if {[llength $strips] > 1} {
+                foreach x $strips { strip_via $x $y }
+                rect metal2 [expr {[lindex $strips 0] - 0.2}] [expr {$y - 0.19}] \
+                    [expr {[lindex $strips end] + 0.2}] [expr {$y + 0.19}]
+            }
+            continue
+        }
+        set y [expr {$cy + ($parity == $near ? -$dy : $dy)}]
+        foreach x $strips { strip_via $x $y }
+        set xfar [expr {$dir < 0 ? [lindex $strips end] : [lindex $strips 0]}]
+        bar [expr {$xfar - $dir * 0.2}] $y $net
+    }
+    return [list [expr {$cx - $half_x}] [expr {$cx + $half_x}]]
+}
+
+# Via1 on a source/drain strip, no wider than the strip's pitch allows
+proc mdac::strip_via {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Run a met2 bar at y from x to the bus of net, with a via to the bus
+proc mdac::bar {x y net} {
+    variable busx
+    variable taps
+    set xb [dict get $busx $net]
+    rect metal2 $x [expr {$y - 0.19}] $xb [expr {$y + 0.19}]
+    via via2 $xb $y 0.32 0.07
+    dict lappend taps $net $y
+}
+
+# Draw a met3 bus at x over y0..y1
+proc mdac::bus {net y0 y1} {
+    variable busx
+    set x [dict get $busx $net]
+    rect metal3 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
+}
+
+# Run a met4 link at y over the buses of nets, with a via3 on each
+proc mdac::link {y x0 x1 nets} {
+    variable busx
+    variable taps
+    rect metal4 $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
+    foreach net $nets {
+        via via3 [dict get $busx $net] $y
+        dict lappend taps $net $y
+    }
+}
+
+# Stack a column of rows downwards from y, gap apart; each row is {height devices...}
+proc mdac::rows {y gap rows} {
+    foreach row $rows {
+        set h [lindex $row 0]
+        set cy [expr {$y - $h / 2}]
+        foreach d [lrange $row 1 end] {
+            lassign $d name type l w nf x dir gate up down
+            set half_x [half_width $l $nf]
+            mos $name $type $l $w $nf [expr {$x - $dir * $half_x}] $cy $dir $gate $up $down
+        }
+        set y [expr {$y - $h - $gap}]
+    }
+    return $y
+}
+
+proc draw_midrac_mdac {} {
+    namespace upvar mdac busx busx taps taps
+    load midrac_mdac
+    snap internal
+    box -1000 -1000 100000 100000
+    select area
+    delete
+    set taps {}
+    set width 181.0
+    set height 89.9
+
+    # Bus columns (um): pfet gates, pfet column, signals, nfet column, nfet gates, array, top-plate side
+    set busx {}
+    set x 1.5
+    foreach net {P3B P1IB P2DB@p P1B SLB SHB SNLB SNHB P2@p P2DN@p P2B@p P2DBN@p} {
+        dict set busx $net $x
+        set x [expr {$x + 1.0}]
+    }
+    set pright 23.5
+    set x 25.0
+    foreach net {VINP BP OUTP B1AP B1BP VREFP VREFN P2DN P2D P2DBN P2DB B1BN B1AN OUTN BN VINN} {
+        dict set busx $net $x
+        set x [expr {$x + 1.0}]
+    }
+    set nleft 41.5
+    set x 47.0
+    foreach net {P3 P1I P2D@n P1 SNL SNH SL SH P2@n P2DN@n P2B@n P2DBN@n} {
+        dict set busx $net $x
+        set x [expr {$x + 1.0}]
+    }
+    set x 166.0
+    foreach net {TPP YPP YPN TPN VCMI XP XN} {
+        dict set busx $net $x
+        set x [expr {$x + 1.0}]
+    }
+    set rleft 173.5
+    foreach net {P1E P2@r P3@r} {
+        dict set busx $net $x
+        set x [expr {$x + 1.0}]
+    }
+    dict set busx P1E 177.0
+    dict set busx P2@r 178.0
+    dict set busx P3@r 179.0
+
+    # Capacitor array
+    set info [mdac::array 60.5 7.0]
+
+    # Bottom-plate switches: TG pairs side by side, P side above the delay chain, N side below.
+    # Rows 0.48 um apart: the pfet wells merge and the tap rings keep their 0.27 um spacing;
+    # finger widths keep each nfet 0.5 um lower than its pfet.
+    set p sky130_fd_pr__pfet_01v8_lvt
+    set n sky130_fd_pr__nfet_01v8_lvt
+    set ps sky130_fd_pr__pfet_01v8
+    set ns sky130_fd_pr__nfet_01v8
+    foreach s {P N} {
+        set B [expr {$s eq "P" ? "BP" : "BN"}]
+        set O [expr {$s eq "P" ? "OUTP" : "OUTN"}]
+        set V [expr {$s eq "P" ? "VINP" : "VINN"}]
+        set A1 B1A$s
+        set B1 B1B$s
+        # C1a/C1b reference switches: pfet to VREFP, nfet to VREFN, selects swapped on the N side
+        set ra [expr {$s eq "P" ? {SLB SNL} : {SNLB SL}}]
+        set rb [expr {$s eq "P" ? {SHB SNH} : {SNHB SH}}]
+        set r [list \
+            [list 4.08 [list XS3P$s $p 0.35 2.42 12 $pright 1 P3B $V $B] [list XS3N$s $n 0.15 2.0 6 $nleft -1 P3 $V $B]] \
+            [list 4.06 [list XS1IP$s $p 0.35 2.4 10 $pright 1 P1IB $O $B] [list XS1IN$s $n 0.15 2.0 5 $nleft -1 P1I $O $B]] \
+            [list 4.035 [list XS1AP$s $p 0.35 2.375 8 $pright 1 P1B $B $A1] [list XS1AN$s $n 0.15 2.0 4 $nleft -1 P1 $B $A1]] \
+            [list 4.035 [list XS1BP$s $p 0.35 2.375 8 $pright 1 P1B $B $B1] [list XS1BN$s $n 0.15 2.0 4 $nleft -1 P1 $B $B1]] \
+            [list 3.66 [list XRAP$s $p 0.35 2.0 4 $pright 1 [lindex $ra 0] $A1 VREFP] [list XRAN$s $ns 0.15 1.5 2 $nleft -1 [lindex $ra 1] $A1 VREFN]] \
+            [list 3.66 [list XRBP$s $p 0.35 2.0 4 $pright 1 [lindex $rb 0] $B1 VREFP] [list XRBN$s $ns 0.15 1.5 2 $nleft -1 [lindex $rb 1] $B1 VREFN]] \
+            [list 4.06 [list XS2P$s $p 0.35 2.4 10 $pright 1 P2DB@p $O $B] [list XS2N$s $n 0.15 2.0 5 $nleft -1 P2D@n $O $B]]]
+        set rows_$s $r
+    }
+    set delay [list \
+        [list 2.5 [list XDA1P $ps 0.5 0.84 1 $pright 1 P2@p P2DN ring] [list XDA1N $ns 0.5 0.42 1 $nleft -1 P2@n P2DN ring]] \
+        [list 3.66 [list XDA2P $ps 0.15 2.0 1 $pright 1 P2DN@p P2D ring] [list XDA2N $ns 0.15 1.0 1 $nleft -1 P2DN@n P2D ring]] \
+        [list 5.02 [list XDB1P $ps 0.5 3.36 1 $pright 1 P2B@p P2DBN ring] [list XDB1N $ns 0.5 1.68 1 $nleft -1 P2B@n P2DBN ring]] \
+        [list 5.66 [list XDB2P $ps 0.15 4.0 2 $pright 1 P2DBN@p P2DB ring] [list XDB2N $ns 0.15 2.0 2 $nleft -1 P2DBN@n P2DB ring]]]
+    set y [mdac::rows 86.5 0.48 $rows_P]
+    set y [mdac::rows $y 0.48 $delay]
+    set y [mdac::rows $y 0.48 [lreverse $rows_N]]
+
+    # Top-plate switches (lvt nfets), P side above N side
+    set y 57.0
+    foreach s {P N} {
+        set X X$s
+        set T TP$s
+        set Y YP$s
+        set r [list \
+            [list 3.6 [list XTXN$s $n 0.15 1.5 2 $rleft -1 P2@r $T $X]] \
+            [list 3.6 [list XTCN$s $n 0.15 1.5 2 $rleft -1 P1E $T VCMI]] \
+            [list 3.1 [list XYXN$s $n 0.15 1.0 2 $rleft -1 P1E $Y $X]] \
+            [list 3.6 [list XYCN$s $n 0.15 1.5 2 $rleft -1 P2@r $Y VCMI]] \
+            [list 3.1 [list XXCN$s $n 0.15 1.0 1 $rleft -1 P3@r $X VCMI]]]
+        if {$s eq "N"} { set r [lreverse $r] }
+        set y [mdac::rows $y 0 $r]
+        set y [expr {$y - 1.0}]
+    }
+
+    # Tap-ring ties: pfet rings to VDD, nfet rings to VSS
+    mdac::rect metal1 [expr {$pright - 0.115}] 5.0 [expr {$pright + 0.115}] $height
+    mdac::rect metal1 [expr {$nleft - 0.115}] 0 [expr {$nleft + 0.115}] 86.0
+    mdac::rect metal1 [expr {$rleft - 0.115}] 0 [expr {$rleft + 0.115}] 57.0
+
+    # Bottom-plate tracks up to met4 beside the array, over to their buses
+    set x0 59.0
+    foreach {net y} [dict get $info tracks] {
+        mdac::via via3 $x0 $y
+        mdac::link $y [dict get $busx $net] $x0 [list $net]
+    }
+    foreach {net y} [dict get $info top_tracks] {
+        mdac::link $y [expr {[dict get $info right] - 0.5}] [dict get $busx $net] [list $net]
+    }
+
+    # Delay-chain links between the gate and signal buses
+    set y 36.0
+    foreach nets {{P2DN@p P2DN P2DN@n} {P2DBN@p P2DBN P2DBN@n} {P2D P2D@n} {P2DB@p P2DB} {P2@p P2@n} {P2B@p P2B@n}} {
+        set xs [lmap net $nets {dict get $busx $net}]
+        mdac::link $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $nets
+        set y [expr {$y + 1.2}]
+    }
+
+    # Links around the array: OUTP and P3 above it, OUTN and P2 below, X to the right edge
+    set edge [expr {$width - 0.5}]
+    foreach {net y} {OUTP 84.8 OUTN 4.0 XP 44.0 XN 30.0} {
+        mdac::link $y [dict get $busx $net] $edge [list $net]
+        mdac::via via3 $edge $y
+        mdac::pin $net metal3 [expr {$width - 1.0}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
+    }
+    mdac::link 86.0 [dict get $busx P3] [dict get $busx P3@r] {P3 P3@r}
+    mdac::link 5.2 [dict get $busx P2@n] [dict get $busx P2@r] {P2@n P2@r}
+
+    # Buses, run to their pins at the top or bottom edge
+    set pins {VINP top BP top VREFP top P3B top P1IB top P1B top SLB top SHB top SNLB top SNHB top
+              P3 top P1I top P1 top SNL top SNH top SL top SH top VCMI top P1E top
+              VINN bottom BN bottom VREFN bottom P2@n bottom P2B@n bottom}
+    foreach {net ys} $taps {
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        if {[dict exists $pins $net]} {
+            set x [dict get $busx $net]
+            set name [lindex [split $net @] 0]
+            if {[dict get $pins $net] eq "top"} {
+                set y1 $height
+                mdac::pin $name metal3 [expr {$x - 0.3}] [expr {$height - 1.0}] [expr {$x + 0.3}] $height
+            } else {
+                set y0 0
+                mdac::pin $name metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
+            }
+        }
+        mdac::bus $net [expr {$y0 - 0.2}] [expr {$y1 + 0.2}]
+    }
+    # P1EB drives nothing here (the early-phase switches are NMOS only)
+    mdac::pin P1EB metal3 175.2 [expr {$height - 1.0}] 175.8 $height
+
+    # Dummy ring to VSS through the bottom dummy row
+    mdac::rect metal3 90.0 1.0 100.0 7.2
+    mdac::rect via2 90.2 1.2 99.8 1.9
+    mdac::rect via1 90.2 1.2 99.8 1.9
+    mdac::rect metal2 90.0 1.0 100.0 2.1
+
+    # Supply straps
+    mdac::pin VSS metal1 0 0 $width 2.4
+    mdac::pin VDD metal1 0 [expr {$height - 2.4}] $width $height
+    save midrac_mdac
+    return $info
 }
