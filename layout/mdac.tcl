@@ -22,15 +22,22 @@ proc mdac::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Paint a rectangle of half sizes hx hy centred at x y, snapped as a whole so that it keeps its size
+proc mdac::centred {layer x y hx hy} {
+    set cx [u $x]
+    set cy [u $y]
+    box [expr {$cx - [u $hx]}] [expr {$cy - [u $hy]}] [expr {$cx + [u $hx]}] [expr {$cy + [u $hy]}]
+    paint $layer
+}
+
 # Draw a via with its two metal pads, centred at x y
 proc mdac::via {type x y {size 0.4} {margin 0.1}} {
     set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
     set half [expr {$size / 2 + $margin}]
     foreach layer [dict get $pads $type] {
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        centred $layer $x $y $half $half
     }
-    set half [expr {$size / 2}]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    centred $type $x $y [expr {$size / 2}] [expr {$size / 2}]
 }
 
 # Place one generated device with its origin at x y (um)
@@ -239,9 +246,9 @@ proc mdac::mos {name type l w nf cx cy dir gate up down} {
 
 # Via1 on a source/drain strip, no wider than the strip's pitch allows
 proc mdac::strip_via {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    centred metal1 $x $y 0.13 0.19
+    centred metal2 $x $y 0.13 0.13
+    centred via1 $x $y 0.13 0.13
 }
 
 # Run a met2 bar at y from x to the bus of net, with a via to the bus
