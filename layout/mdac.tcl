@@ -1,6 +1,8 @@
 # Midrac MDAC layout
 
-namespace eval mdac {
+namespace eval draw {
+    # Cell being drawn: names its device cells and its ::pin entries
+    variable cell midrac_mdac
     # Unit MIM (cap_mim_m3_1, 9.85 um square): met3 plate half sizes, top-plate met4 span
     variable plate_x 5.855
     variable plate_y 5.125
@@ -11,19 +13,19 @@ namespace eval mdac {
 }
 
 # Convert um to Magic internal units
-proc mdac::u {x} {
+proc draw::u {x} {
     return [expr {round($x * 200)}]
 }
 
 # Paint one rectangle (um)
-proc mdac::rect {layer x0 y0 x1 y1} {
+proc draw::rect {layer x0 y0 x1 y1} {
     box [u [expr {min($x0,$x1)}]] [u [expr {min($y0,$y1)}]] \
         [u [expr {max($x0,$x1)}]] [u [expr {max($y0,$y1)}]]
     paint $layer
 }
 
 # Paint a rectangle of half sizes hx hy centred at x y, snapped as a whole so that it keeps its size
-proc mdac::centred {layer x y hx hy} {
+proc draw::centred {layer x y hx hy} {
     set cx [u $x]
     set cy [u $y]
     box [expr {$cx - [u $hx]}] [expr {$cy - [u $hy]}] [expr {$cx + [u $hx]}] [expr {$cy + [u $hy]}]
@@ -31,7 +33,7 @@ proc mdac::centred {layer x y hx hy} {
 }
 
 # Draw a via with its two metal pads, centred at x y
-proc mdac::via {type x y {size 0.4} {margin 0.1}} {
+proc draw::via {type x y {size 0.4} {margin 0.1}} {
     set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
     set half [expr {$size / 2 + $margin}]
     foreach layer [dict get $pads $type] {
@@ -41,32 +43,33 @@ proc mdac::via {type x y {size 0.4} {margin 0.1}} {
 }
 
 # Place one generated device with its origin at x y (um)
-proc mdac::device {type name x y args} {
+proc draw::device {type name x y args} {
     box 0 0 0 0
     magic::gencell sky130::$type $name {*}$args
     select cell $name
     return [box values]
 }
 
-# Place one unit MIM centred at x y
-proc mdac::unit {name x y} {
-    variable plate_x
-    variable plate_y
-    box [u [expr {$x - $plate_x}]] [u [expr {$y - $plate_y}]] \
-        [u [expr {$x - $plate_x}]] [u [expr {$y - $plate_y}]]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 9.85 l 9.85
+# Place one square MIM (met3 plate centred at x y), its cell named after the instance
+proc draw::unit {name x y {w 9.85}} {
+    variable cell
+    box [u [expr {$x - $w / 2 - 0.93}]] [u [expr {$y - $w / 2 - 0.2}]] \
+        [u [expr {$x - $w / 2 - 0.93}]] [u [expr {$y - $w / 2 - 0.2}]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    cellname rename [instance list celldef $name] ${cell}_$name
 }
 
 # Label a port on the current box
-proc mdac::pin {name layer x0 y0 x1 y1} {
+proc draw::pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
+    variable cell
     label $name FreeSans 0.5 0 0 0 c $layer
     port make
-    set ::pin(midrac_mdac,$name) [list $x0 $y0 $x1 $y1 $layer]
+    set ::pin($cell,$name) [list $x0 $y0 $x1 $y1 $layer]
 }
 
 # Draw the capacitor array: 2 x 6 units in a dummy ring, returns track ends
-proc mdac::array {x0 y0} {
+proc draw::array {x0 y0} {
     variable plate_x
     variable plate_y
     variable top_x0
@@ -176,14 +179,14 @@ proc mdac::array {x0 y0} {
 }
 
 # Half width of a generated MOS: strip pitch L + 0.29, widened to 0.48 between fingers at L 0.15
-proc mdac::half_width {l nf} {
+proc draw::half_width {l nf} {
     set pitch [expr {$nf == 1 ? $l + 0.29 : max($l + 0.29, 0.48)}]
     return [expr {$nf * $pitch / 2 + 0.57}]
 }
 
 # Place one MOS with its S/D bars run to buses on side dir (-1 left, +1 right), the gate to the other.
 # Nets: gate, the upper bar, the lower bar (the strip next to the ring); "ring" ties to the body ring.
-proc mdac::mos {name type l w nf cx cy dir gate up down} {
+proc draw::mos {name type l w nf cx cy dir gate up down} {
     variable busx
     variable taps
     set half_x [half_width $l $nf]
@@ -194,7 +197,8 @@ proc mdac::mos {name type l w nf cx cy dir gate up down} {
     box [u [expr {$cx - $half_x}]] [u $cy] [u [expr {$cx - $half_x}]] [u $cy]
     magic::gencell sky130::$type $name w $w l $l nf $nf $ring 100
     # Name the device cell after its instance: generated names can repeat within one run
-    cellname rename [instance list celldef $name] midrac_mdac_$name
+    variable cell
+    cellname rename [instance list celldef $name] ${cell}_$name
     select cell $name
     set bb [box values]
     move by [expr {[u $cx] - ([lindex $bb 0] + [lindex $bb 2]) / 2}] \
@@ -245,14 +249,14 @@ proc mdac::mos {name type l w nf cx cy dir gate up down} {
 }
 
 # Via1 on a source/drain strip, no wider than the strip's pitch allows
-proc mdac::strip_via {x y} {
+proc draw::strip_via {x y} {
     centred metal1 $x $y 0.13 0.19
     centred metal2 $x $y 0.13 0.13
     centred via1 $x $y 0.13 0.13
 }
 
 # Run a met2 bar at y from x to the bus of net, with a via to the bus
-proc mdac::bar {x y net} {
+proc draw::bar {x y net} {
     variable busx
     variable taps
     set xb [dict get $busx $net]
@@ -262,14 +266,14 @@ proc mdac::bar {x y net} {
 }
 
 # Draw a met3 bus at x over y0..y1
-proc mdac::bus {net y0 y1} {
+proc draw::bus {net y0 y1} {
     variable busx
     set x [dict get $busx $net]
     rect metal3 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
 }
 
 # Run a met4 link at y over the buses of nets, with a via3 on each
-proc mdac::link {y x0 x1 nets} {
+proc draw::link {y x0 x1 nets} {
     variable busx
     variable taps
     rect metal4 $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
@@ -280,7 +284,7 @@ proc mdac::link {y x0 x1 nets} {
 }
 
 # Stack a column of rows downwards from y, gap apart; each row is {height devices...}
-proc mdac::rows {y gap rows} {
+proc draw::rows {y gap rows} {
     foreach row $rows {
         set h [lindex $row 0]
         set cy [expr {$y - $h / 2}]
@@ -295,7 +299,8 @@ proc mdac::rows {y gap rows} {
 }
 
 proc draw_midrac_mdac {} {
-    namespace upvar mdac busx busx taps taps
+    namespace upvar draw busx busx taps taps
+    set draw::cell midrac_mdac
     load midrac_mdac
     snap internal
     box -1000 -1000 100000 100000
@@ -339,7 +344,7 @@ proc draw_midrac_mdac {} {
     dict set busx P3@r 179.0
 
     # Capacitor array
-    set info [mdac::array 60.5 7.0]
+    set info [draw::array 60.5 7.0]
 
     # Bottom-plate switches: TG pairs side by side, P side above the delay chain, N side below.
     # Rows 0.48 um apart: the pfet wells merge and the tap rings keep their 0.27 um spacing;
@@ -372,9 +377,9 @@ proc draw_midrac_mdac {} {
         [list 3.66 [list XDA2P $ps 0.15 2.0 1 $pright 1 P2DN@p P2D ring] [list XDA2N $ns 0.15 1.0 1 $nleft -1 P2DN@n P2D ring]] \
         [list 5.02 [list XDB1P $ps 0.5 3.36 1 $pright 1 P2B@p P2DBN ring] [list XDB1N $ns 0.5 1.68 1 $nleft -1 P2B@n P2DBN ring]] \
         [list 5.66 [list XDB2P $ps 0.15 4.0 2 $pright 1 P2DBN@p P2DB ring] [list XDB2N $ns 0.15 2.0 2 $nleft -1 P2DBN@n P2DB ring]]]
-    set y [mdac::rows 86.5 0.48 $rows_P]
-    set y [mdac::rows $y 0.48 $delay]
-    set y [mdac::rows $y 0.48 [lreverse $rows_N]]
+    set y [draw::rows 86.5 0.48 $rows_P]
+    set y [draw::rows $y 0.48 $delay]
+    set y [draw::rows $y 0.48 [lreverse $rows_N]]
 
     # Top-plate switches (lvt nfets), P side above N side
     set y 57.0
@@ -389,42 +394,42 @@ proc draw_midrac_mdac {} {
             [list 3.6 [list XYCN$s $n 0.15 1.5 2 $rleft -1 P2@r $Y VCMI]] \
             [list 3.1 [list XXCN$s $n 0.15 1.0 1 $rleft -1 P3@r $X VCMI]]]
         if {$s eq "N"} { set r [lreverse $r] }
-        set y [mdac::rows $y 0 $r]
+        set y [draw::rows $y 0 $r]
         set y [expr {$y - 1.0}]
     }
 
     # Tap-ring ties: pfet rings to VDD, nfet rings to VSS
-    mdac::rect metal1 [expr {$pright - 0.115}] 5.0 [expr {$pright + 0.115}] $height
-    mdac::rect metal1 [expr {$nleft - 0.115}] 0 [expr {$nleft + 0.115}] 86.0
-    mdac::rect metal1 [expr {$rleft - 0.115}] 0 [expr {$rleft + 0.115}] 57.0
+    draw::rect metal1 [expr {$pright - 0.115}] 5.0 [expr {$pright + 0.115}] $height
+    draw::rect metal1 [expr {$nleft - 0.115}] 0 [expr {$nleft + 0.115}] 86.0
+    draw::rect metal1 [expr {$rleft - 0.115}] 0 [expr {$rleft + 0.115}] 57.0
 
     # Bottom-plate tracks up to met4 beside the array, over to their buses
     set x0 59.0
     foreach {net y} [dict get $info tracks] {
-        mdac::via via3 $x0 $y
-        mdac::link $y [dict get $busx $net] $x0 [list $net]
+        draw::via via3 $x0 $y
+        draw::link $y [dict get $busx $net] $x0 [list $net]
     }
     foreach {net y} [dict get $info top_tracks] {
-        mdac::link $y [expr {[dict get $info right] - 0.5}] [dict get $busx $net] [list $net]
+        draw::link $y [expr {[dict get $info right] - 0.5}] [dict get $busx $net] [list $net]
     }
 
     # Delay-chain links between the gate and signal buses
     set y 36.0
     foreach nets {{P2DN@p P2DN P2DN@n} {P2DBN@p P2DBN P2DBN@n} {P2D P2D@n} {P2DB@p P2DB} {P2@p P2@n} {P2B@p P2B@n}} {
         set xs [lmap net $nets {dict get $busx $net}]
-        mdac::link $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $nets
+        draw::link $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $nets
         set y [expr {$y + 1.2}]
     }
 
     # Links around the array: OUTP and P3 above it, OUTN and P2 below, X to the right edge
     set edge [expr {$width - 0.5}]
     foreach {net y} {OUTP 84.8 OUTN 4.0 XP 44.0 XN 30.0} {
-        mdac::link $y [dict get $busx $net] $edge [list $net]
-        mdac::via via3 $edge $y
-        mdac::pin $net metal3 [expr {$width - 1.0}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
+        draw::link $y [dict get $busx $net] $edge [list $net]
+        draw::via via3 $edge $y
+        draw::pin $net metal3 [expr {$width - 1.0}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
     }
-    mdac::link 86.0 [dict get $busx P3] [dict get $busx P3@r] {P3 P3@r}
-    mdac::link 5.2 [dict get $busx P2@n] [dict get $busx P2@r] {P2@n P2@r}
+    draw::link 86.0 [dict get $busx P3] [dict get $busx P3@r] {P3 P3@r}
+    draw::link 5.2 [dict get $busx P2@n] [dict get $busx P2@r] {P2@n P2@r}
 
     # Buses, run to their pins at the top or bottom edge
     set pins {VINP top BP top VREFP top P3B top P1IB top P1B top SLB top SHB top SNLB top SNHB top
@@ -438,26 +443,26 @@ proc draw_midrac_mdac {} {
             set name [lindex [split $net @] 0]
             if {[dict get $pins $net] eq "top"} {
                 set y1 $height
-                mdac::pin $name metal3 [expr {$x - 0.3}] [expr {$height - 1.0}] [expr {$x + 0.3}] $height
+                draw::pin $name metal3 [expr {$x - 0.3}] [expr {$height - 1.0}] [expr {$x + 0.3}] $height
             } else {
                 set y0 0
-                mdac::pin $name metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
+                draw::pin $name metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
             }
         }
-        mdac::bus $net [expr {$y0 - 0.2}] [expr {$y1 + 0.2}]
+        draw::bus $net [expr {$y0 - 0.2}] [expr {$y1 + 0.2}]
     }
     # P1EB drives nothing here (the early-phase switches are NMOS only)
-    mdac::pin P1EB metal3 175.2 [expr {$height - 1.0}] 175.8 $height
+    draw::pin P1EB metal3 175.2 [expr {$height - 1.0}] 175.8 $height
 
     # Dummy ring to VSS through the bottom dummy row
-    mdac::rect metal3 90.0 1.0 100.0 7.2
-    mdac::rect via2 90.2 1.2 99.8 1.9
-    mdac::rect via1 90.2 1.2 99.8 1.9
-    mdac::rect metal2 90.0 1.0 100.0 2.1
+    draw::rect metal3 90.0 1.1 100.0 7.2
+    draw::rect metal2 90.0 1.1 100.0 2.1
+    draw::rect via2 90.2 1.3 99.8 1.9
+    draw::rect via1 90.2 1.3 99.8 1.9
 
     # Supply straps
-    mdac::pin VSS metal1 0 0 $width 2.4
-    mdac::pin VDD metal1 0 [expr {$height - 2.4}] $width $height
-    save midrac_mdac
+    draw::pin VSS metal1 0 0 $width 2.4
+    draw::pin VDD metal1 0 [expr {$height - 2.4}] $width $height
+    writeall force midrac_mdac {*}[cellname list children midrac_mdac]
     return $info
 }

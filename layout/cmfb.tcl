@@ -1,0 +1,104 @@
+# Midrac CMFB layout
+
+# Drawing helpers shared with the MDAC
+source [file join [file dirname [file normalize [info script]]] mdac.tcl]
+
+proc draw_midrac_cmfb {} {
+    namespace upvar draw busx busx taps taps
+    set draw::cell midrac_cmfb
+    load midrac_cmfb
+    snap internal
+    box -1000 -1000 100000 100000
+    select area
+    delete
+    set taps {}
+    set width 34.5
+    set height 44.4
+
+    # Bus columns (um): pfet gates, pfet column, signals, nfet column, nfet gates, capacitors
+    set busx {P1B@p 2.0 P2B@p 3.0 P1@n 21.7 P2@n 22.7}
+    set pright 7.0
+    set x 8.5
+    foreach net {OUTP OUTN BRP TRP CMC VREFP VCMB VREFN BRN TRN} {
+        dict set busx $net $x
+        set x [expr {$x + 1.0}]
+    }
+    set nleft 19.0
+
+    # Transmission gates (lvt, Wn 1 / Wp 2.4 in two fingers), one pair a row
+    set p sky130_fd_pr__pfet_01v8_lvt
+    set n sky130_fd_pr__nfet_01v8_lvt
+    set rows {}
+    foreach {pname nname phase a b} {
+        XS1B XS1A 1 BRP OUTP  XS1D XS1C 1 TRP CMC   XS2B XS2A 2 BRP VREFP  XS2D XS2C 2 TRP VCMB
+        XS2F XS2E 2 BRN VREFN XS2H XS2G 2 TRN VCMB  XS1F XS1E 1 BRN OUTN   XS1H XS1G 1 TRN CMC} {
+        lappend rows [list 2.86 \
+            [list $pname $p 0.35 1.2 2 $pright 1 P${phase}B@p $a $b] \
+            [list $nname $n 0.15 1.0 1 $nleft -1 P${phase}@n $a $b]]
+    }
+    draw::rows 41.0 0.48 $rows
+
+    # Tap-ring ties: pfet rings to VDD, nfet rings to VSS
+    draw::rect metal1 [expr {$pright - 0.115}] 10.0 [expr {$pright + 0.115}] $height
+    draw::rect metal1 [expr {$nleft - 0.115}] 0 [expr {$nleft + 0.115}] 41.0
+
+    # Capacitors stacked over the right edge, capm centres on one line; 2.4 um gaps hold a
+    # top-plate track and a bottom-plate via kept 1.34 um from the next capm
+    set xc 29.0
+    set y 4.0
+    foreach {name w top bottom} {XCPC 5.5 CMC VSS  XCSN 5.5 CMC OUTN  XCSP 5.5 CMC OUTP
+                                 XCRN 3.9 TRN BRN  XCRP 3.9 TRP BRP} {
+        set half [expr {$w / 2 + 0.2}]
+        set yc [expr {$y + $half}]
+        draw::unit $name [expr {$xc + 0.73}] $yc $w
+        set edge [expr {$yc + $half}]
+
+        # Top plate up into the gap above, then left to its bus
+        set ty [expr {$edge + 0.6}]
+        draw::rect metal4 [expr {$xc - 0.5}] [expr {$yc + $w / 2 - 0.4}] [expr {$xc + 0.5}] [expr {$ty + 0.3}]
+        draw::link $ty [dict get $busx $top] [expr {$xc + 0.5}] [list $top]
+
+        # Bottom plate down into the gap below, then left on met4
+        if {$bottom eq "VSS"} {
+            draw::rect metal3 [expr {$xc - 2.0}] 1.1 [expr {$xc + 2.0}] $y
+            draw::rect metal2 [expr {$xc - 2.0}] 1.1 [expr {$xc + 2.0}] 2.1
+            draw::rect via2 [expr {$xc - 1.8}] 1.3 [expr {$xc + 1.8}] 1.9
+            draw::rect via1 [expr {$xc - 1.8}] 1.3 [expr {$xc + 1.8}] 1.9
+        } else {
+            set by [expr {$y - 0.6}]
+            draw::rect metal3 [expr {$xc - 0.3}] $by [expr {$xc + 0.3}] $y
+            draw::via via3 $xc $by
+            set left [expr {$bottom in {OUTP OUTN} ? 0.5 : [dict get $busx $bottom]}]
+            draw::link $by $left $xc [list $bottom]
+            if {$left == 0.5} {
+                draw::via via3 0.5 $by
+                draw::pin $bottom metal3 0 [expr {$by - 0.3}] 1.0 [expr {$by + 0.3}]
+            }
+        }
+        set y [expr {$edge + 2.4}]
+    }
+
+    # Buses, run to their pins at the top or bottom edge
+    set pins {P1B@p top P2B@p top VREFP top VCMB top VREFN top P1@n top P2@n top CMC bottom}
+    foreach {net ys} $taps {
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        if {[dict exists $pins $net]} {
+            set x [dict get $busx $net]
+            set name [lindex [split $net @] 0]
+            if {[dict get $pins $net] eq "top"} {
+                set y1 $height
+                draw::pin $name metal3 [expr {$x - 0.3}] [expr {$height - 1.0}] [expr {$x + 0.3}] $height
+            } else {
+                set y0 0
+                draw::pin $name metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
+            }
+        }
+        draw::bus $net [expr {$y0 - 0.2}] [expr {$y1 + 0.2}]
+    }
+
+    # Supply straps
+    draw::pin VSS metal1 0 0 $width 2.4
+    draw::pin VDD metal1 0 [expr {$height - 2.4}] $width $height
+    writeall force midrac_cmfb {*}[cellname list children midrac_cmfb]
+}
