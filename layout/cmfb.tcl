@@ -79,23 +79,7 @@ proc draw_midrac_cmfb {} {
     }
 
     # Buses, run to their pins at the top or bottom edge
-    set pins {P1B@p top P2B@p top VREFP top VCMB top VREFN top P1@n top P2@n top CMC bottom}
-    foreach {net ys} $taps {
-        set y0 [tcl::mathfunc::min {*}$ys]
-        set y1 [tcl::mathfunc::max {*}$ys]
-        if {[dict exists $pins $net]} {
-            set x [dict get $busx $net]
-            set name [lindex [split $net @] 0]
-            if {[dict get $pins $net] eq "top"} {
-                set y1 $height
-                draw::pin $name metal3 [expr {$x - 0.3}] [expr {$height - 1.0}] [expr {$x + 0.3}] $height
-            } else {
-                set y0 0
-                draw::pin $name metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
-            }
-        }
-        draw::bus $net [expr {$y0 - 0.2}] [expr {$y1 + 0.2}]
-    }
+    draw::buses $height {P1B@p top P2B@p top VREFP top VCMB top VREFN top P1@n top P2@n top CMC bottom}
 
     # Supply straps
     draw::pin VSS metal1 0 0 $width 2.4

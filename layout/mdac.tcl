@@ -9,6 +9,7 @@ namespace eval draw {
     variable top_x0 -5.46
     variable top_x1 4.0
     variable top_y 4.73
+    # Column pitch: a plate's met3 stays 1.34 um from the next unit's capm
     variable pitch_x 13.0
 }
 
@@ -42,14 +43,6 @@ proc draw::via {type x y {size 0.4} {margin 0.1}} {
     centred $type $x $y [expr {$size / 2}] [expr {$size / 2}]
 }
 
-# Place one generated device with its origin at x y (um)
-proc draw::device {type name x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    select cell $name
-    return [box values]
-}
-
 # Place one square MIM (met3 plate centred at x y), its cell named after the instance
 proc draw::unit {name x y {w 9.85}} {
     variable cell
@@ -59,7 +52,7 @@ proc draw::unit {name x y {w 9.85}} {
     cellname rename [instance list celldef $name] ${cell}_$name
 }
 
-# Label a port on the current box
+# Draw a pin, label it as a port and record it in ::pin
 proc draw::pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     variable cell
@@ -98,14 +91,14 @@ proc draw::array {x0 y0} {
     set bottom_net {C1AP B1AP C1BP B1BP C2AP BP C2BP BP C3AP OUTP C3BP OUTP
                     C1AN B1AN C1BN B1BN C2AN BN C2BN BN C3AN OUTN C3BN OUTN}
 
-    # Units
+    # Place the active units
     for {set i 0} {$i < 6} {incr i} {
         set x [lindex $cols [expr {$i + 1}]]
         unit X[lindex $row_a $i] $x $ya
         unit X[lindex $row_b $i] $x $yb
     }
 
-    # Dummies: top plate met4 tied to the bottom plate's via strip
+    # Place the dummies, each top plate tied to its bottom plate's via strip
     set dummies {}
     for {set c 0} {$c < 8} {incr c} {
         lappend dummies [list $c 0] [list $c 3]
@@ -131,7 +124,7 @@ proc draw::array {x0 y0} {
     set x [lindex $cols 0]
     rect metal4 [expr {$x + $top_x0}] $yd0 [expr {$x + $plate_x - 0.02}] $yd3
 
-    # Bottom-plate tracks: unit i of a row on track i, so that no stub crosses a track
+    # Run the bottom-plate tracks: unit i of a row on track i, so that no stub crosses a track
     set left [expr {$x0 - 1.8}]
     set tracks {}
     for {set i 0} {$i < 6} {incr i} {
@@ -146,7 +139,7 @@ proc draw::array {x0 y0} {
         lappend tracks [dict get $bottom_net [lindex $row_b $i]] $tb
     }
 
-    # Top-plate tracks between rows A and B (met4), with met3 jumpers under the nearer tracks
+    # Run the top-plate tracks between rows A and B (met4), with met3 jumpers under the nearer ones
     set level {TPP 1 YPP 2 YPN 3 TPN 4}
     set right [expr {[lindex $cols 7] + $plate_x + 1.0}]
     set top_tracks {}
@@ -272,6 +265,28 @@ proc draw::bus {net y0 y1} {
     rect metal3 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
 }
 
+# Draw every bus over its taps; a bus in pins runs on to a pin at the top or bottom edge
+proc draw::buses {height pins} {
+    variable busx
+    variable taps
+    foreach {net ys} $taps {
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        if {[dict exists $pins $net]} {
+            set x [dict get $busx $net]
+            set name [lindex [split $net @] 0]
+            if {[dict get $pins $net] eq "top"} {
+                set y1 $height
+                pin $name metal3 [expr {$x - 0.3}] [expr {$height - 1.0}] [expr {$x + 0.3}] $height
+            } else {
+                set y0 0
+                pin $name metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
+            }
+        }
+        bus $net [expr {$y0 - 0.2}] [expr {$y1 + 0.2}]
+    }
+}
+
 # Run a met4 link at y over the buses of nets, with a via3 on each
 proc draw::link {y x0 x1 nets} {
     variable busx
@@ -335,10 +350,6 @@ proc draw_midrac_mdac {} {
         set x [expr {$x + 1.0}]
     }
     set rleft 173.5
-    foreach net {P1E P2@r P3@r} {
-        dict set busx $net $x
-        set x [expr {$x + 1.0}]
-    }
     dict set busx P1E 177.0
     dict set busx P2@r 178.0
     dict set busx P3@r 179.0
@@ -347,8 +358,7 @@ proc draw_midrac_mdac {} {
     set info [draw::array 60.5 7.0]
 
     # Bottom-plate switches: TG pairs side by side, P side above the delay chain, N side below.
-    # Rows 0.48 um apart: the pfet wells merge and the tap rings keep their 0.27 um spacing;
-    # finger widths keep each nfet 0.5 um lower than its pfet.
+    # Rows 0.48 um apart: the pfet wells merge and the tap rings keep their 0.27 um spacing.
     set p sky130_fd_pr__pfet_01v8_lvt
     set n sky130_fd_pr__nfet_01v8_lvt
     set ps sky130_fd_pr__pfet_01v8
@@ -432,25 +442,9 @@ proc draw_midrac_mdac {} {
     draw::link 5.2 [dict get $busx P2@n] [dict get $busx P2@r] {P2@n P2@r}
 
     # Buses, run to their pins at the top or bottom edge
-    set pins {VINP top BP top VREFP top P3B top P1IB top P1B top SLB top SHB top SNLB top SNHB top
-              P3 top P1I top P1 top SNL top SNH top SL top SH top VCMI top P1E top
-              VINN bottom BN bottom VREFN bottom P2@n bottom P2B@n bottom}
-    foreach {net ys} $taps {
-        set y0 [tcl::mathfunc::min {*}$ys]
-        set y1 [tcl::mathfunc::max {*}$ys]
-        if {[dict exists $pins $net]} {
-            set x [dict get $busx $net]
-            set name [lindex [split $net @] 0]
-            if {[dict get $pins $net] eq "top"} {
-                set y1 $height
-                draw::pin $name metal3 [expr {$x - 0.3}] [expr {$height - 1.0}] [expr {$x + 0.3}] $height
-            } else {
-                set y0 0
-                draw::pin $name metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
-            }
-        }
-        draw::bus $net [expr {$y0 - 0.2}] [expr {$y1 + 0.2}]
-    }
+    draw::buses $height {VINP top BP top VREFP top P3B top P1IB top P1B top SLB top SHB top
+        SNLB top SNHB top P3 top P1I top P1 top SNL top SNH top SL top SH top VCMI top P1E top
+        VINN bottom BN bottom VREFN bottom P2@n bottom P2B@n bottom}
     # P1EB drives nothing here (the early-phase switches are NMOS only)
     draw::pin P1EB metal3 175.2 [expr {$height - 1.0}] 175.8 $height
 
