@@ -12,18 +12,18 @@ proc draw_midrac_cmfb {} {
     select area
     delete
     set taps {}
-    set width 34.5
+    set width 35.5
     set height 44.4
 
     # Bus columns (um): pfet gates, pfet column, signals, nfet column, nfet gates, capacitors
-    set busx {P1B@p 2.0 P2B@p 3.0 P1@n 21.7 P2@n 22.7}
-    set pright 7.0
-    set x 8.5
+    set busx {P1B@p 3.0 P2B@p 4.0 P1@n 22.7 P2@n 23.7}
+    set pright 8.0
+    set x 9.5
     foreach net {OUTP OUTN BRP TRP CMC VREFP VCMB VREFN BRN TRN} {
         dict set busx $net $x
         set x [expr {$x + 1.0}]
     }
-    set nleft 19.0
+    set nleft 20.0
 
     # Transmission gates (lvt, Wn 1 / Wp 2.4 in two fingers), one pair a row
     set p sky130_fd_pr__pfet_01v8_lvt
@@ -44,7 +44,7 @@ proc draw_midrac_cmfb {} {
 
     # Capacitors stacked over the right edge, capm centres on one line; 2.4 um gaps hold a
     # top-plate track and a bottom-plate via kept 1.34 um from the next capm
-    set xc 29.0
+    set xc 30.0
     set y 4.0
     foreach {name w top bottom} {XCPC 5.5 CMC VSS  XCSN 5.5 CMC OUTN  XCSP 5.5 CMC OUTP
                                  XCRN 3.9 TRN BRN  XCRP 3.9 TRP BRP} {
@@ -68,11 +68,12 @@ proc draw_midrac_cmfb {} {
             set by [expr {$y - 0.6}]
             draw::rect metal3 [expr {$xc - 0.3}] $by [expr {$xc + 0.3}] $y
             draw::via via3 $xc $by
-            set left [expr {$bottom in {OUTP OUTN} ? 0.5 : [dict get $busx $bottom]}]
+            # OUTP and OUTN run on to pins 1.8 um long, their vias 1 um off the outline
+            set left [expr {$bottom in {OUTP OUTN} ? 1.5 : [dict get $busx $bottom]}]
             draw::link $by $left $xc [list $bottom]
-            if {$left == 0.5} {
-                draw::via via3 0.5 $by
-                draw::pin $bottom metal3 0 [expr {$by - 0.3}] 1.0 [expr {$by + 0.3}]
+            if {$left == 1.5} {
+                draw::via via3 1.5 $by
+                draw::pin $bottom metal3 0 [expr {$by - 0.3}] 1.8 [expr {$by + 0.3}]
             }
         }
         set y [expr {$edge + 2.4}]

@@ -322,7 +322,7 @@ proc draw_midrac_mdac {} {
     select area
     delete
     set taps {}
-    set width 181.0
+    set width 182.0
     set height 89.9
 
     # Bus columns (um): pfet gates, pfet column, signals, nfet column, nfet gates, array, top-plate side
@@ -431,12 +431,13 @@ proc draw_midrac_mdac {} {
         set y [expr {$y + 1.2}]
     }
 
-    # Links around the array: OUTP and P3 above it, OUTN and P2 below, X to the right edge
-    set edge [expr {$width - 0.5}]
+    # Links around the array: OUTP and P3 above it, OUTN and P2 below, X to the right edge.
+    # Each pin runs 1.8 um in, so that its via stays 1 um off the outline.
+    set edge [expr {$width - 1.5}]
     foreach {net y} {OUTP 84.8 OUTN 4.0 XP 44.0 XN 30.0} {
         draw::link $y [dict get $busx $net] $edge [list $net]
         draw::via via3 $edge $y
-        draw::pin $net metal3 [expr {$width - 1.0}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
+        draw::pin $net metal3 [expr {$width - 1.8}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
     }
     draw::link 86.0 [dict get $busx P3] [dict get $busx P3@r] {P3 P3@r}
     draw::link 5.2 [dict get $busx P2@n] [dict get $busx P2@r] {P2@n P2@r}
