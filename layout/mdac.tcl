@@ -283,7 +283,7 @@ proc draw::buses {height pins} {
                 pin $name metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
             }
         }
-        bus $net [expr {$y0 - 0.2}] [expr {$y1 + 0.2}]
+        bus $net [expr {max($y0 - 0.2, 0)}] [expr {min($y1 + 0.2, $height)}]
     }
 }
 
