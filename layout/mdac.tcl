@@ -71,9 +71,10 @@ proc draw::array {x0 y0} {
     variable pitch_x
 
     # Rows: bottom dummies, B, A, top dummies. Channels: six tracks or four tracks and a via row,
-    # each kept 1.2 um off the plates (met3 1.34 um from an unrelated capm)
+    # each kept 1.2 um off the plates (met3 1.34 um from an unrelated capm); the top-plate tracks
+    # 1.8 um apart to cut their coupling
     set gap_side 9.0
-    set gap_mid 8.4
+    set gap_mid 10.2
     set yd0 [expr {$y0 + $plate_y}]
     set yb [expr {$yd0 + 2 * $plate_y + $gap_side}]
     set ya [expr {$yb + 2 * $plate_y + $gap_mid}]
@@ -144,7 +145,7 @@ proc draw::array {x0 y0} {
     set right [expr {[lindex $cols 7] + $plate_x + 1.0}]
     set top_tracks {}
     foreach net {TPP YPP YPN TPN} {
-        set ty [expr {$ya - $plate_y - 2.4 - 1.2 * ([dict get $level $net] - 1)}]
+        set ty [expr {$ya - $plate_y - 2.4 - 1.8 * ([dict get $level $net] - 1)}]
         rect metal4 [expr {[lindex $cols 1] - 3.5}] [expr {$ty - 0.3}] $right [expr {$ty + 0.3}]
         lappend top_tracks $net $ty
     }
