@@ -42,7 +42,7 @@ proc draw_midrac_cmfb {} {
     draw::rect metal1 [expr {$pright - 0.115}] 10.0 [expr {$pright + 0.115}] $height
     draw::rect metal1 [expr {$nleft - 0.115}] 0 [expr {$nleft + 0.115}] 41.0
 
-    # Capacitors stacked over the right edge, capm centres on one line; 2.4 um gaps hold a
+    # Stack the capacitors along the right edge, capm centres on one line; 2.4 um gaps hold a
     # top-plate track and a bottom-plate via kept 1.34 um from the next capm
     set xc 30.0
     set y 4.0
