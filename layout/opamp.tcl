@@ -3,15 +3,17 @@
 namespace eval opamp {
     # Input pair XMP1/XMP2 and sinks XMN1/XMN2: unit W and L (um), units per side
     variable pair_w 5
-    variable pair_l 0.5
-    variable pair_m 10
-    variable sink_w 1.6
-    variable sink_l 0.5
+    variable pair_l 1
+    variable pair_m 36
+    variable sink_w 3.2
+    variable sink_l 1
     variable sink_m 10
-    # Tail XMPT and CMFB branch XMPM in units of the VBP reference; XMND and XMNC use the sink unit
+    # Tail XMPT and CMFB branch XMPM in units of the VBP reference; XMND and XMNC use the sink
+    # unit; XMNDC's width at L 0.25
     variable tail_m 21
-    variable branch_m 4
-    variable diode_m 3
+    variable branch_m 6
+    variable diode_m 5
+    variable diode_cascode_w 5
 
     # Second stage, loads and cascodes: units per side
     variable stage_m 34
@@ -394,7 +396,7 @@ proc draw_midrac_opamp {} {
         set y [expr {[lindex $r 0] + 1.0}]
 
         # Draw the diode's cascode XMNDC
-        set r [row nfet_01v8 3 0.25 $xc $y dXd \
+        set r [row nfet_01v8 $diode_cascode_w 0.25 $xc $y dXd \
             {X {VBN1 KD VBNC t}} {{KD 0.3 1.1} {VBN1 1.9 2.7}} {VSS bottom}]
         set y [expr {[lindex $r 0] + 1.0}]
 
@@ -423,14 +425,17 @@ proc draw_midrac_opamp {} {
             {{OUTP 0.2 0.7} {OUTN 1.1 1.6} {GP 2.0 2.5} {GN 2.9 3.4}} {VDD bottom}]
         set y [expr {[lindex $r 0] + 1.0}]
 
-        # Draw the input pair XMP1/XMP2
-        set r [row pfet_01v8_lvt $pair_w $pair_l $xc $y \
-            d[pattern [expr {2 * $pair_m}] {} AB]d \
-            {A {DN S INP t} B {DP S INN b}} \
-            [list [list DN 0.3 [expr {$pair_w / 3 - 0.2}]] \
-                [list S [expr {$pair_w / 3 + 0.2}] [expr {2 * $pair_w / 3 - 0.2}]] \
-                [list DP [expr {2 * $pair_w / 3 + 0.2}] [expr {$pair_w - 0.3}]]] {VDD bottom}]
+        # Draw the input pair XMP1/XMP2 in two rows, ABBA over BAAB
+        # Give both rows INP on top and INN below: each input then has one strap beside a VDD tap
+        # and one beside the other input's strap.
+        set tracks [list [list DN 0.3 [expr {$pair_w / 3 - 0.2}]] \
+            [list S [expr {$pair_w / 3 + 0.2}] [expr {2 * $pair_w / 3 - 0.2}]] \
+            [list DP [expr {2 * $pair_w / 3 + 0.2}] [expr {$pair_w - 0.3}]]]
+        set r [row pfet_01v8_lvt $pair_w $pair_l $xc $y d[pattern $pair_m {} AB]d \
+            {A {DN S INP t} B {DP S INN b}} $tracks {VDD bottom}]
         set pair_yb [lindex $r 1]
+        set r [row pfet_01v8_lvt $pair_w $pair_l $xc [expr {[lindex $r 0] + 0.8}] d[pattern $pair_m {} BA]d \
+            {A {DN S INP t} B {DP S INN b}} [string map {DN DP DP DN} $tracks] {VDD top}]
         set pair_x0 [lindex $r 2]
 
         # Pass the outputs right of the pair, clear of the input wires
@@ -487,19 +492,23 @@ proc draw_midrac_opamp {} {
             [expr {$vx(CMC) + 0.3}] $height
 
         # Bring the inputs in from the left edge
-        # Enter at the pair's mid-height, away from the output tracks of the row above, and turn
-        # up (INP) or down (INN) beside the end dummy to the gate straps.
-        set jog [expr {$pair_x0 - 0.9}]
-        foreach {net offset} {INP 0.45 INN -0.45} {
-            lassign [lindex $land($net) 0] kind x0 x1 y0 y1
-            set ys [expr {($y0 + $y1) / 2}]
+        # Enter at the lower row's mid-height and rise on met3 beside the end dummies to both straps.
+        foreach {net offset jog} [list INP 0.45 [expr {$pair_x0 - 0.9}] INN -0.45 [expr {$pair_x0 - 2.0}]] {
             set yw [expr {$pair_yb + $pair_w / 2 + $offset}]
-            set dy [expr {$offset > 0 ? 0.3 : -0.3}]
             rect metal2 0 [expr {$yw - 0.3}] [expr {$jog + 0.3}] [expr {$yw + 0.3}]
-            rect metal2 [expr {$jog - 0.3}] [expr {$yw - $dy}] [expr {$jog + 0.3}] [expr {$ys + $dy}]
-            rect metal2 [expr {$jog - 0.3}] [expr {$ys - 0.3}] [expr {$x0 + 0.6}] [expr {$ys + 0.3}]
-            via via1 [expr {$x0 + 0.3}] $ys
+            via via2 $jog $yw 0.4 0.4
             pin $net metal2 0 [expr {$yw - 0.3}] 0.6 [expr {$yw + 0.3}]
+            set ys [list $yw]
+            foreach item $land($net) {
+                lassign $item kind x0 x1 y0 y1
+                set yc [expr {($y0 + $y1) / 2}]
+                rect metal2 $jog [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]
+                via via1 [expr {$x0 + 0.3}] $yc
+                via via2 $jog $yc 0.4 0.4
+                lappend ys $yc
+            }
+            rect metal3 [expr {$jog - 0.3}] [tcl::mathfunc::min {*}$ys] [expr {$jog + 0.3}] \
+                [tcl::mathfunc::max {*}$ys]
         }
 
         # Extend the second-stage output tracks to the right edge
