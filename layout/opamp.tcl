@@ -366,13 +366,14 @@ proc draw_midrac_opamp {} {
         # Draw the NMOS reset switches: XMRON as 3 x 4 um, XMRGN as 1 x 4 um
         set r [row nfet_01v8_lvt 4 0.15 $xc $y dOOOGd \
             {O {OUTP OUTN RST t} G {GP GN RST t}} \
-            {{OUTP 0.2 0.7} {OUTN 1.1 1.6} {GP 2.0 2.5} {GN 2.9 3.4}} {VSS bottom}]
+            {{OUTP 0.2 0.7} {GP 1.1 1.6} {GN 2.0 2.5} {OUTN 2.9 3.4}} {VSS bottom}]
         set y [expr {[lindex $r 0] + 1.0}]
 
         # Draw the second stage XMN5/XMN6
-        # Run VSS between the output tracks: it shields them from each other over the whole row.
-        set outn_track {0.3 0.9}
-        set outp_track {4.1 4.7}
+        # Run VSS between the output tracks, and each output beside its own gate strap (GN on top),
+        # so that no output couples to the other half's gate.
+        set outn_track {4.1 4.7}
+        set outp_track {0.3 0.9}
         set ystage $y
         set pattern d[pattern [expr {2 * $stage_m}] {} AB]d
         set r [row nfet_01v8_lvt 5 0.35 $xc $y $pattern \
@@ -422,7 +423,7 @@ proc draw_midrac_opamp {} {
         set vdd_bottom $y
         set r [row pfet_01v8_lvt 4 0.35 $xc $y dOOOGOOOd \
             {O {OUTP OUTN RSTB t} G {GP GN RSTB t}} \
-            {{OUTP 0.2 0.7} {OUTN 1.1 1.6} {GP 2.0 2.5} {GN 2.9 3.4}} {VDD bottom}]
+            {{OUTP 0.2 0.7} {GP 1.1 1.6} {GN 2.0 2.5} {OUTN 2.9 3.4}} {VDD bottom}]
         set y [expr {[lindex $r 0] + 1.0}]
 
         # Draw the input pair XMP1/XMP2 in two rows, ABBA over BAAB
