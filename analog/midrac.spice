@@ -20,7 +20,8 @@
 *
 .subckt midrac VINP VINN VREFP VREFN IREF CLK RST_N TEST DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID
 + VDD VSS
-XANA VINP VINN VREFP VREFN IREF CLK FIRST CLKO H L VDD VSS midrac_analog
+* the op-amp's output pins joined to the core's output nets
+XANA VINP VINN VREFP VREFN IREF CLK FIRST CLKO H L OUTP OUTN OUTP OUTN VDD VSS midrac_analog
 XLOG CLKO RST_N TEST H L FIRST DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID VDD VSS midrac_logic_if
 
 * Wire loads of the nets held at this level: the analog part to the logic boundary (no layout yet)

@@ -12,11 +12,13 @@
 *   FIRST        in   from the logic: next phase 1 is cycle 1's (P3)
 *   CLKO         out  buffered clock for the logic
 *   H L          out  decisions of the comparators at +Vref/4 and -Vref/4, held through phase 2
+*   OUTP OUTN    i/o  the core's output nets (residue); OAP OAN out: the op-amp's output pins.
+*                     The level above joins each pair (the stability bench cuts the loop there)
 *   VDD VSS      supply 1.62-1.98 V, ground
 *
-.subckt midrac_analog VINP VINN VREFP VREFN IREF CLK FIRST CLKO H L VDD VSS
+.subckt midrac_analog VINP VINN VREFP VREFN IREF CLK FIRST CLKO H L OUTP OUTN OAP OAN VDD VSS
 XBIAS IREF VBP VBPC VBNC VCMB VCMI IBH IBL VDD VSS midrac_bias
-XCORE VINP VINN OUTP OUTN BP BN VREFP VREFN VCMI VBP VBPC VBNC VCMB
+XCORE VINP VINN OUTP OUTN OAP OAN BP BN VREFP VREFN VCMI VBP VBPC VBNC VCMB
 + P1 P1B P1E P1EB P2 P2B P3 P3B P1I P1IB SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS midrac_core
 XSUB BP BN VREFP VREFN IBH IBL P1 P1B P1C P1CB P2 P2B H L SH SHB SNH SNHB SL SLB SNL SNLB
 + VDD VSS midrac_subadc

@@ -80,9 +80,9 @@ XMP5 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=
 XMP6 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=26 m=26
 
 *---- Ahuja compensation ------------------------------------------------------------------
-* Cc = 16 x 16 um (0.52 pF): GBW 200 MHz at tt, 159 MHz at ss_hot with the phase-2 load, so
-* that the loop crosses at >= 66 MHz there (84 MHz); bottom plate (substrate parasitic) on the
-* output, which is driven, not on the cascode node
+* Cc = 16 x 16 um (0.52 pF): GBW 270 MHz at tt, 216 MHz at ss_hot with the phase-2 load, so
+* that the loop crosses at >= 66 MHz there (76 MHz, opamp_ac); bottom plate (substrate
+* parasitic) on the output, which is driven, not on the cascode node
 XCCN KN OUTN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCCP KP OUTP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 

@@ -35,7 +35,7 @@ VD vd_src 0 pwl(0 0.00625
 .csparam tstop={tstop}
 
 *** Probe: only what is read
-.save v(vinp) v(vinn) v(xdut.xana.p3) v(xdut.xana.p2) v(xdut.xana.outp) v(xdut.xana.outn) v(rst_n) v(dvalid)
+.save v(vinp) v(vinn) v(xdut.xana.p3) v(xdut.xana.p2) v(xdut.outp) v(xdut.outn) v(rst_n) v(dvalid)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
 
 .control
@@ -44,7 +44,7 @@ tran 0.1n $&tstop
 let vind = v(vinp) - v(vinn)
 let p3 = v(xdut.xana.p3)
 let p2 = v(xdut.xana.p2)
-let outd = v(xdut.xana.outp) - v(xdut.xana.outn)
+let outd = v(xdut.outp) - v(xdut.outn)
 let rst_n = v(rst_n)
 let dvalid = v(dvalid)
 let d5 = v(d5)

@@ -80,7 +80,7 @@ RVN vinn_src vinn 50
 * the top cell's analog part (analog/midrac_analog.spice: bias, core, sub-ADC, clock generator,
 * reference decoupling and their wire loads); the logic's side of the boundary as the top cell
 * has it: kit buf_2 inputs on CLKO, H, L (midrac_logic_if) and the top cell's wire loads
-XANA vinp vinn vrefp vrefn iref clk first clko h l vdd 0 midrac_analog
+XANA vinp vinn vrefp vrefn iref clk first clko h l outp outn outp outn vdd 0 midrac_analog
 XBCLK clko 0 0 vdd vdd bclk sky130_fd_sc_hd__buf_2
 XBH   h    0 0 vdd vdd bh   sky130_fd_sc_hd__buf_2
 XBL   l    0 0 vdd vdd bl   sky130_fd_sc_hd__buf_2
@@ -96,19 +96,19 @@ CW_CKO  clko  0 5f
 * (CLK low: the phase-2 state), X and the CMFB control node CMC, preset near their cycling
 * levels with the outputs (released at t = 0); left to gmin, X sat at ~80 mV, both outputs at
 * ground, and the output common mode took ~1 us to recover
-.ic v(xana.xcore.xp)=0.4 v(xana.xcore.xn)=0.4 v(xana.outp)=0.8 v(xana.outn)=0.8 v(xana.xcore.cmc)=0.78
+.ic v(xana.xcore.xp)=0.4 v(xana.xcore.xn)=0.4 v(outp)=0.8 v(outn)=0.8 v(xana.xcore.cmc)=0.78
 
 *==== Measures ==============================================================================
 * (midrac.residue, post: every residue and max_err_mv)
 .csparam tstop={tstop}
 
 *==== Probe =================================================================================
-.save v(xana.outp) v(xana.outn) v(vinp) v(vinn) v(xana.p1e) v(xana.p2) v(xana.p3) v(h) v(l) v(vdd)
+.save v(outp) v(outn) v(vinp) v(vinn) v(xana.p1e) v(xana.p2) v(xana.p3) v(h) v(l) v(vdd)
 
 .control
 set num_threads=1
 tran 0.1n $&tstop
-let outd = v(xana.outp) - v(xana.outn)
+let outd = v(outp) - v(outn)
 let vind = v(vinp) - v(vinn)
 let p1e = v(xana.p1e)
 let p2 = v(xana.p2)

@@ -10,11 +10,13 @@
 * phase 1 is a P1I. The input is -Vref/2 (D = -1, residue 0): the comparators' decisions are
 * then low, which is also the state they take in a DC operating point (midrac_comp).
 *
-* Loop break: the core is built here from its three leaf cells with the same nets and wire
-* loads as analog/midrac_core.spice, with the probe between each op-amp output pin (oap, oan)
-* and the core's output net (outp, outn). That one cut opens the differential loop (C2 in
-* phase 2, C3 in phase 1) and the common-mode loop (CMFB sense capacitors) with every switch
-* resistance and the comparator load on the network side.
+* Loop break: the analog part (analog/midrac_analog.spice, whose core is the drawn and extracted
+* midrac_core once it has a layout) brings the op-amp's output pins (oap, oan) out apart from the
+* core's output nets (outp, outn); the top cell joins them, and this bench puts the probe between
+* them. That one cut opens the differential loop (C2 in phase 2, C3 in phase 1) and the
+* common-mode loop (CMFB sense capacitors) with every switch resistance and the comparator load
+* on the network side. Nodes inside the core are read at the core's own level (xana.xcore.xp,
+* .cmc), which the extracted netlist keeps; branch currents print in benches/opamp_ac.sp only.
 * Loop gain by double injection (Middlebrook), as benches/opamp_ac.sp: a voltage source vz
 * (+ on the network side x) and a current source iz into the pin side y,
 *     Tv = -v(y)/v(x)  (iz = 0),   Ti = i_d/i_l  (vz = 0),   T = (Tv Ti - 1)/(Tv + Ti + 2),
@@ -36,13 +38,15 @@
 * and prints no phase margin for a phase where any of these fails or the AC difference exceeds
 * 10 mV.
 * Prints: pm_phi2_deg, pm_phi1_deg (and each loop's margin and crossover), a0_db, gbw_mhz,
-* a0_phi1_db, gbw_phi1_mhz, the op-amp's branch currents at the phase-2 AC operating point.
+* a0_phi1_db, gbw_phi1_mhz.
 
 *==== Include ===============================================================================
 * (signoff supplies the leaf cells and the models; the levels above them are included here)
 .include $ROOT/analog/midrac_subadc.spice
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice
+.include $ROOT/analog/midrac_core.spice
+.include $ROOT/analog/midrac_analog.spice
 
 *==== Options ===============================================================================
 .option method=gear klu tmax=0.5n
@@ -102,29 +106,9 @@ RVP vinp_src vinp 50
 RVN vinn_src vinn 50
 
 *==== DUT ===================================================================================
-XBIAS iref vbp vbpc vbnc vcmb vcmi ibh ibl vdd 0 midrac_bias
-* the core, as analog/midrac_core.spice, with the op-amp's outputs on oap/oan and its supply
-* through VAO (current measurement)
-XMDAC vinp vinn outp outn xp xn bp bn vrefp vrefn vcmi p1 p1b p1e p1eb p2 p2b p3 p3b p1i p1ib
-+ sh shb snh snhb sl slb snl snlb vdd 0 midrac_mdac
-XOA xp xn oap oan cmc p3 p3b vbp vbpc vbnc vddo 0 midrac_opamp
-XCM outp outn cmc vcmb vrefp vrefn p1 p1b p2 p2b vdd 0 midrac_cmfb
-VAO vdd vddo 0
-* midrac_core's wire load estimates: CMC, X, and OUT split at the probe (the op-amp output
-* stage's 20 fF on its pins, the 18 fF of route and C3 bottom plates on the network side)
-CW_CMC cmc 0 7f
-CW_XP xp 0 5f
-CW_XN xn 0 5f
-CW_OAP oap 0 20f
-CW_OAN oan 0 20f
-CW_OUTP outp 0 18f
-CW_OUTN outn 0 18f
-XSUB bp bn vrefp vrefn ibh ibl p1 p1b p1c p1cb p2 p2b h l sh shb snh snhb sl slb snl snlb
-+ vdd 0 midrac_subadc
-XCLK clk first clko p1 p1b p1e p1eb p1c p1cb p2 p2b p3 p3b p1i p1ib vdd 0 midrac_clkgen
-* reference decoupling, as the top cell
-XDCP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-XDCN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+* the analog part as the top cell holds it, with the op-amp's pins (oap, oan) apart from the
+* core's output nets (outp, outn)
+XANA vinp vinn vrefp vrefn iref clk first clko h l outp outn oap oan vdd 0 midrac_analog
 * the logic boundary's loads on CLKO, H, L: kit buf_2 inputs (midrac_logic_if)
 XBCLK clko 0 0 vdd vdd bclk sky130_fd_sc_hd__buf_2
 XBH   h    0 0 vdd vdd bh   sky130_fd_sc_hd__buf_2
@@ -132,31 +116,7 @@ XBL   l    0 0 vdd vdd bl   sky130_fd_sc_hd__buf_2
 CBCLK bclk 0 5f
 CBH   bh   0 5f
 CBL   bl   0 5f
-* wire loads of the top cell's nets (the estimates of analog/midrac_analog.spice and midrac.spice)
-CW_P1   p1   0 18f
-CW_P1B  p1b  0 15f
-CW_P2   p2   0 18f
-CW_P2B  p2b  0 15f
-CW_P1E  p1e  0 8f
-CW_P1EB p1eb 0 8f
-CW_P1C  p1c  0 8f
-CW_P1CB p1cb 0 8f
-CW_P3   p3   0 10f
-CW_P3B  p3b  0 10f
-CW_P1I  p1i  0 8f
-CW_P1IB p1ib 0 8f
-CW_BP   bp   0 30f
-CW_BN   bn   0 30f
-CW_IBH  ibh  0 10f
-CW_IBL  ibl  0 10f
-CW_SH   sh   0 5f
-CW_SHB  shb  0 5f
-CW_SNH  snh  0 5f
-CW_SNHB snhb 0 5f
-CW_SL   sl   0 5f
-CW_SLB  slb  0 5f
-CW_SNL  snl  0 5f
-CW_SNLB snlb 0 5f
+* wire loads of the top cell's own nets (analog/midrac.spice)
 CW_H    h    0 8f
 CW_L    l    0 8f
 CW_FST  first 0 5f
@@ -178,32 +138,32 @@ IZN 0 oan dc 0 ac 0
 VRXP rxp 0 {vpx}
 EXP pxp rxp outp outn 0.5
 LPXP pxp pxp1 {lpin}
-RPXP pxp1 xp {rpin}
+RPXP pxp1 xana.xcore.xp {rpin}
 VRXN rxn 0 {vpx}
 EXN pxn rxn outp outn -0.5
 LPXN pxn pxn1 {lpin}
-RPXN pxn1 xn {rpin}
+RPXN pxn1 xana.xcore.xn {rpin}
 VRCM rcm 0 {vpc}
 ECM1 pcm0 rcm outp 0 0.5
 ECM2 pcm pcm0 outn 0 0.5
 LPCM pcm pcm1 {lpin}
-RPCM pcm1 cmc {rpin}
+RPCM pcm1 xana.xcore.cmc {rpin}
 VPHP php 0 {vpg}
 LPHP php php1 {lpin}
-RPHP php1 xsub.xch.gp {rpinc}
+RPHP php1 xana.xsub.xch.gp {rpinc}
 VPHN phn 0 {vpg}
 LPHN phn phn1 {lpin}
-RPHN phn1 xsub.xch.gn {rpinc}
+RPHN phn1 xana.xsub.xch.gn {rpinc}
 VPLP plp 0 {vpg}
 LPLP plp plp1 {lpin}
-RPLP plp1 xsub.xcl.gp {rpinc}
+RPLP plp1 xana.xsub.xcl.gp {rpinc}
 VPLN pln 0 {vpg}
 LPLN pln pln1 {lpin}
-RPLN pln1 xsub.xcl.gn {rpinc}
+RPLN pln1 xana.xsub.xcl.gn {rpinc}
 
 * transient start: floating nodes preset near their cycling levels (released at t = 0); the
 * FIRST_L latch (holding when CLK is high at the AC operating point of phase 1) starts low
-.ic v(xp)=0.4 v(xn)=0.4 v(outp)=0.8 v(outn)=0.8 v(cmc)=0.78
+.ic v(xana.xcore.xp)=0.4 v(xana.xcore.xn)=0.4 v(outp)=0.8 v(outn)=0.8 v(xana.xcore.cmc)=0.78
 .nodeset v(xclk.ls)=0
 
 *==== Measures ==============================================================================
@@ -212,8 +172,8 @@ RPLN pln1 xsub.xcl.gn {rpinc}
 .csparam vdd_h={vdd}
 
 *==== Probe =================================================================================
-.save v(xp) v(xn) v(cmc) v(outp) v(outn) v(bp) v(bn) v(oap) v(oan) i(vzp) i(vzn) v(vdd) v(p1i)
-+ v(xsub.xch.gp) v(xsub.xch.gn) v(xsub.xcl.gp) v(xsub.xcl.gn) v(h) v(l) v(vcmi) v(vcmb) i(vao)
+.save v(xana.xcore.xp) v(xana.xcore.xn) v(xana.xcore.cmc) v(outp) v(outn) v(xana.bp) v(xana.bn) v(oap) v(oan) i(vzp) i(vzn) v(vdd) v(xana.p1i)
++ v(xana.xsub.xch.gp) v(xana.xsub.xch.gn) v(xana.xsub.xcl.gp) v(xana.xsub.xcl.gn) v(h) v(l) v(xana.vcmi) v(xana.vcmb)
 
 *==== control ===============================================================================
 .control
@@ -238,17 +198,17 @@ while $ph gt 0
   tran 0.1n $&tstop
   set tp = $curplot
   let nt = length(time) - 1
-  let t_xp = v(xp)[nt]
-  let t_xn = v(xn)[nt]
-  let t_cmc = v(cmc)[nt]
+  let t_xp = v(xana.xcore.xp)[nt]
+  let t_xn = v(xana.xcore.xn)[nt]
+  let t_cmc = v(xana.xcore.cmc)[nt]
   let t_outp = v(outp)[nt]
   let t_outn = v(outn)[nt]
-  let t_bp = v(bp)[nt]
-  let t_bn = v(bn)[nt]
-  let t_hp = v(xsub.xch.gp)[nt]
-  let t_hn = v(xsub.xch.gn)[nt]
-  let t_lp = v(xsub.xcl.gp)[nt]
-  let t_ln = v(xsub.xcl.gn)[nt]
+  let t_bp = v(xana.bp)[nt]
+  let t_bn = v(xana.bn)[nt]
+  let t_hp = v(xana.xsub.xch.gp)[nt]
+  let t_hn = v(xana.xsub.xch.gn)[nt]
+  let t_lp = v(xana.xsub.xcl.gp)[nt]
+  let t_ln = v(xana.xsub.xcl.gn)[nt]
   * settledness: output change over the last 50 ns of the hold
   let t_dp = -1
   let t_dn = -1
@@ -277,23 +237,22 @@ while $ph gt 0
   alter vpln dc = {$tp}.t_ln
   op
   set pop = $curplot
-  let dop = abs(v(xp) - {$tp}.t_xp)
-  let dop = max(dop, abs(v(xn) - {$tp}.t_xn))
-  let dop = max(dop, abs(v(cmc) - {$tp}.t_cmc))
+  let dop = abs(v(xana.xcore.xp) - {$tp}.t_xp)
+  let dop = max(dop, abs(v(xana.xcore.xn) - {$tp}.t_xn))
+  let dop = max(dop, abs(v(xana.xcore.cmc) - {$tp}.t_cmc))
   let dop_float_uv = 1e6*dop
   let dop = max(dop, abs(v(outp) - {$tp}.t_outp))
   let dop = max(dop, abs(v(outn) - {$tp}.t_outn))
-  let dop = max(dop, abs(v(bp) - {$tp}.t_bp))
-  let dop = max(dop, abs(v(bn) - {$tp}.t_bn))
+  let dop = max(dop, abs(v(xana.bp) - {$tp}.t_bp))
+  let dop = max(dop, abs(v(xana.bn) - {$tp}.t_bn))
   if $ph eq 1
-    let dop = max(dop, abs(v(xsub.xch.gp) - {$tp}.t_hp))
-    let dop = max(dop, abs(v(xsub.xch.gn) - {$tp}.t_hn))
-    let dop = max(dop, abs(v(xsub.xcl.gp) - {$tp}.t_lp))
-    let dop = max(dop, abs(v(xsub.xcl.gn) - {$tp}.t_ln))
+    let dop = max(dop, abs(v(xana.xsub.xch.gp) - {$tp}.t_hp))
+    let dop = max(dop, abs(v(xana.xsub.xch.gn) - {$tp}.t_hn))
+    let dop = max(dop, abs(v(xana.xsub.xcl.gp) - {$tp}.t_lp))
+    let dop = max(dop, abs(v(xana.xsub.xcl.gn) - {$tp}.t_ln))
   end
   let dop_mv = 1e3*dop
   let drift_now_mv = {$tp}.drift_mv
-  let idd_opamp_ma = 1e3*i(vao)
   if $ph eq 2
     let op_vs_tran_phi2_mv = dop_mv
     let out_cm_phi2_mv = {$tp}.out_cm_mv
@@ -301,33 +260,20 @@ while $ph gt 0
     let drift_phi2_mv = {$tp}.drift_mv
     let op_vs_tran_x_cmc_phi2_uv = dop_float_uv
     print op_vs_tran_phi2_mv op_vs_tran_x_cmc_phi2_uv out_cm_phi2_mv out_dm_phi2_mv drift_phi2_mv
-    * op-amp branch currents at the phase-2 AC operating point
-    let i_tail_ua = m*@m.xoa.xmpt.msky130_fd_pr__pfet_01v8[id]
-    let i_in_p_ua = m*@m.xoa.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
-    let i_in_n_ua = m*@m.xoa.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
-    let i_sink_p_ua = m*@m.xoa.xmn1.msky130_fd_pr__nfet_01v8[id]
-    let i_sink_n_ua = m*@m.xoa.xmn2.msky130_fd_pr__nfet_01v8[id]
-    let i_cmc_ua = m*@m.xoa.xmnc.msky130_fd_pr__nfet_01v8[id]
-    let i_cmd_ua = m*@m.xoa.xmnd.msky130_fd_pr__nfet_01v8[id]
-    let i_out_p_ua = m*@m.xoa.xmn6.msky130_fd_pr__nfet_01v8_lvt[id]
-    let i_out_n_ua = m*@m.xoa.xmn5.msky130_fd_pr__nfet_01v8_lvt[id]
-    print i_tail_ua i_in_p_ua i_in_n_ua i_sink_p_ua i_sink_n_ua i_cmc_ua i_cmd_ua i_out_p_ua i_out_n_ua
-    print idd_opamp_ma
   else
     let op_vs_tran_phi1_mv = dop_mv
     let out_cm_phi1_mv = {$tp}.out_cm_mv
     let out_dm_phi1_mv = {$tp}.out_dm_mv
     let drift_phi1_mv = {$tp}.drift_mv
-    let idd_opamp_phi1_ma = idd_opamp_ma
     let op_vs_tran_x_cmc_phi1_uv = dop_float_uv
-    print op_vs_tran_phi1_mv op_vs_tran_x_cmc_phi1_uv out_cm_phi1_mv out_dm_phi1_mv drift_phi1_mv idd_opamp_phi1_ma
+    print op_vs_tran_phi1_mv op_vs_tran_x_cmc_phi1_uv out_cm_phi1_mv out_dm_phi1_mv drift_phi1_mv
   end
   * the held state must be the one meant: P1I high only in phase 1, both decisions low
   if v(h) + v(l) gt 0.5*vdd_h
     echo stability: a decision is high at the phase-$ph AC operating point
     set okph = 0
   end
-  if abs(v(p1i) - (2 - $ph)*vdd_h) gt 0.5*vdd_h
+  if abs(v(xana.p1i) - (2 - $ph)*vdd_h) gt 0.5*vdd_h
     echo stability: P1I is not in its held state at the phase-$ph AC operating point
     set okph = 0
   end
@@ -368,7 +314,7 @@ while $ph gt 0
   let il = -(i(vzp) + i(vzn))
   let ti = (2 - il)/il
   let tcm = (tv*ti - 1)/(tv + ti + 2)
-  let adm = -({$pdv}.v(oap) - {$pdv}.v(oan))/({$pdv}.v(xp) - {$pdv}.v(xn))
+  let adm = -({$pdv}.v(oap) - {$pdv}.v(oan))/({$pdv}.v(xana.xcore.xp) - {$pdv}.v(xana.xcore.xn))
   let tdm_db = db(tdm)
   let tcm_db = db(tcm)
   let tdm_ph = 180/pi*cph(tdm)

@@ -62,7 +62,7 @@ XFIRST firstn_src 0 0 vdd vdd first sky130_fd_sc_hd__inv_2
 * the top cell's analog part (analog/midrac_analog.spice: bias, core, sub-ADC, clock generator,
 * reference decoupling and their wire loads); the logic's side of the boundary as the top cell
 * has it: kit buf_2 inputs on CLKO, H, L (midrac_logic_if) and the top cell's wire loads
-XANA vinp vinn vrefp vrefn iref clk first clko h l vdd 0 midrac_analog
+XANA vinp vinn vrefp vrefn iref clk first clko h l outp outn outp outn vdd 0 midrac_analog
 XBCLK clko 0 0 vdd vdd bclk sky130_fd_sc_hd__buf_2
 XBH   h    0 0 vdd vdd bh   sky130_fd_sc_hd__buf_2
 XBL   l    0 0 vdd vdd bl   sky130_fd_sc_hd__buf_2

@@ -33,6 +33,8 @@ MIN_LATENCY_CYCLES = 3
 MAX_LATENCY_CYCLES = 8
 TCLK = 50e-9
 READ_BEFORE = 1e-9
+VREF = 0.8                      # differential reference, V
+THRESHOLD = VREF / 4            # first-cycle comparator thresholds, +-V
 
 
 def conversions(tab, after=0.0, tclk=TCLK):
@@ -72,6 +74,15 @@ def conversions(tab, after=0.0, tclk=TCLK):
     return out
 
 
+def input_offset(vin, residue):
+    """Input-referred offset, V, of a cycle-1 residue against 2 Vin - D Vref (gain of 2),
+    with D the ideal first decision; a residue of None gives None."""
+    if residue is None:
+        return None
+    d = 1 if vin > THRESHOLD else (-1 if vin < -THRESHOLD else 0)
+    return (residue - (2 * vin - d * VREF)) / 2
+
+
 def report(convs, expect):
     """Lines 'name = value' for each conversion and the worst error; raises if too few."""
     if len(convs) < expect:
@@ -87,6 +98,7 @@ def report(convs, expect):
         lines.append(f"err_{k:02d}_lsb = {c - i}")
         if res is not None:
             lines.append(f"res1_{k:02d}_mv = {1e3 * res:.3f}")
+            lines.append(f"offset_{k:02d}_mv = {1e3 * input_offset(v, res):.3f}")
     lines.append(f"conversions = {len(convs)}")
     lines.append(f"max_err_lsb = {worst}")
     return lines

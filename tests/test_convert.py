@@ -140,3 +140,17 @@ def test_input_is_read_before_the_sampling_edge_kick():
     (_, vin, code, _), = convert.conversions(out)
     assert vin == pytest.approx(0.3, abs=1e-6)
     assert code == 43
+
+
+def test_input_offset_known_answers():
+    # Residue 2 mV above 2 Vin - D Vref is a 1 mV input-referred offset, in each region
+    assert convert.input_offset(0.00625, 0.0145) == pytest.approx(1e-3)
+    assert convert.input_offset(-0.39375, -0.7875 + 0.8 - 0.002) == pytest.approx(-1e-3)
+    assert convert.input_offset(0.5, 1.0 - 0.8) == pytest.approx(0.0)
+    assert convert.input_offset(0.1, None) is None
+
+
+def test_input_offset_sign_follows_the_residue():
+    low = convert.input_offset(0.00625, 0.0125 - 0.004)
+    high = convert.input_offset(0.00625, 0.0125 + 0.004)
+    assert low == pytest.approx(-2e-3) and high == pytest.approx(2e-3)
