@@ -158,13 +158,13 @@ proc opamp::row {model w l xc ystart pattern letters tracks tap {spine 1}} {
     }
     if {$tapside eq "bottom"} {
         # Keep the tap 0.4 um from the diffusion, past the 0.13 um poly end
-        set below [expr {$below + ($bottomgates ? 0.3 : 0.4) + 0.6}]
+        set below [expr {$below + ($bottomgates ? 0.8 : 0.4) + 0.6}]
     }
     set yb [expr {$ystart + $below}]
     set yt [expr {$yb + $w}]
     set ytop [expr {$yt + ($topgates ? $padhi + $strap : 0)}]
     if {$tapside eq "top"} {
-        set taplo [expr {$ytop + ($topgates ? 0.3 : 0.4)}]
+        set taplo [expr {$ytop + ($topgates ? 0.8 : 0.4)}]
         set ytop [expr {$taplo + 0.6}]
     } else {
         set taplo $ystart
@@ -435,7 +435,7 @@ proc draw_midrac_opamp {} {
         set r [row pfet_01v8_lvt $pair_w $pair_l $xc $y d[pattern $pair_m {} AB]d \
             {A {DN S INP t} B {DP S INN b}} $tracks {VDD bottom}]
         set pair_yb [lindex $r 1]
-        set r [row pfet_01v8_lvt $pair_w $pair_l $xc [expr {[lindex $r 0] + 0.8}] d[pattern $pair_m {} BA]d \
+        set r [row pfet_01v8_lvt $pair_w $pair_l $xc [expr {[lindex $r 0] + 2.0}] d[pattern $pair_m {} BA]d \
             {A {DN S INP t} B {DP S INN b}} [string map {DN DP DP DN} $tracks] {VDD top}]
         set pair_x0 [lindex $r 2]
 
