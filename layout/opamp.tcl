@@ -90,7 +90,7 @@ proc opamp::unit {model w l} {
     return $cells($key)
 }
 
-# Record a landing for a vertical wire: met2 track or met1 strap
+# Record a landing for a vertical wire: met2 track, met1 strap or met4 plate
 proc opamp::landing {net kind x0 x1 y0 y1} {
     variable land
     lappend land($net) [list $kind $x0 $x1 $y0 $y1]
@@ -335,6 +335,8 @@ proc opamp::pin {name layer x0 y0 x1 y1} {
 proc draw_midrac_opamp {} {
     namespace eval opamp {
         puts "midrac_opamp: drawing"
+
+        # Start from an empty cell
         array unset land
         array unset cells
         load midrac_opamp
@@ -435,6 +437,7 @@ proc draw_midrac_opamp {} {
         set r [row pfet_01v8_lvt $pair_w $pair_l $xc $y d[pattern $pair_m {} AB]d \
             {A {DN S INP t} B {DP S INN b}} $tracks {VDD bottom}]
         set pair_yb [lindex $r 1]
+        # Swap the DN and DP tracks in the upper row, so that both drains see the same neighbours.
         set r [row pfet_01v8_lvt $pair_w $pair_l $xc [expr {[lindex $r 0] + 2.0}] d[pattern $pair_m {} BA]d \
             {A {DN S INP t} B {DP S INN b}} [string map {DN DP DP DN} $tracks] {VDD top}]
         set pair_x0 [lindex $r 2]
