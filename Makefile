@@ -1,4 +1,5 @@
-# Midrac: build the cosimulated logic, convert at typical, run the tests and the sign-off.
+# Midrac: build the cosimulated logic and the drawn core, convert at typical, run the tests and the
+# sign-off.
 #   make convert   the whole converter on transistors at the typical corner: codes and errors
 #   make test      pytest, then `signoff run` on each configuration in signoff/
 SHELL := bash
@@ -14,7 +15,7 @@ all: logic
 include mk/logic.mk
 include mk/layout.mk
 
-convert: logic
+convert: logic layout
 	signoff sim signoff/midrac.toml convert --corner tt
 
 test: pytest signoff
@@ -22,7 +23,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c || rc=$$?; \
 	done; exit $$rc

@@ -30,29 +30,30 @@ XCLK CLK FIRST CLKO P1 P1B P1E P1EB P1C P1CB P2 P2B P3 P3B P1I P1IB VDD VSS midr
 XDCP VREFP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 ; VREFP decoupling, 10.9 pF
 XDCN VREFN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 ; VREFN decoupling, 10.9 pF
 
-* Wire loads of the nets held at this level (no layout yet)
-CW_P1   P1   VSS 18f ; wire load estimate: phase line to the MDAC, CMFB and both comparators, ~150 um, and the clock generator's feedback route
-CW_P1B  P1B  VSS 15f ; wire load estimate
-CW_P2   P2   VSS 18f ; wire load estimate: as P1
-CW_P2B  P2B  VSS 15f ; wire load estimate
-CW_P1E  P1E  VSS 8f  ; wire load estimate: MDAC only
-CW_P1EB P1EB VSS 8f  ; wire load estimate
+* Wire loads of the nets held at this level, outside the drawn core (the core's own wiring is in
+* its extraction)
+CW_P1   P1   VSS 10f ; wire load estimate: phase line from the clock generator to the core's edge and to both comparators, ~100 um
+CW_P1B  P1B  VSS 8f  ; wire load estimate
+CW_P2   P2   VSS 10f ; wire load estimate: as P1
+CW_P2B  P2B  VSS 8f  ; wire load estimate
+CW_P1E  P1E  VSS 3f  ; wire load estimate: clock generator to the core's edge, ~30 um
+CW_P1EB P1EB VSS 3f  ; wire load estimate
 CW_P1C  P1C  VSS 8f  ; wire load estimate: both comparators
 CW_P1CB P1CB VSS 8f  ; wire load estimate
-CW_P3   P3   VSS 10f ; wire load estimate: MDAC and op-amp reset
-CW_P3B  P3B  VSS 10f ; wire load estimate
-CW_P1I  P1I  VSS 8f  ; wire load estimate
-CW_P1IB P1IB VSS 8f  ; wire load estimate
-CW_BP   BP   VSS 30f ; wire load estimate: sample bus over the MDAC's S3/S1i/S2f/C1 switches and two bottom plates (20 fF) and on to both comparators (~100 um, 10 fF)
-CW_BN   BN   VSS 30f ; wire load estimate
+CW_P3   P3   VSS 3f  ; wire load estimate: clock generator to the core's edge
+CW_P3B  P3B  VSS 3f  ; wire load estimate
+CW_P1I  P1I  VSS 3f  ; wire load estimate
+CW_P1IB P1IB VSS 3f  ; wire load estimate
+CW_BP   BP   VSS 10f ; wire load estimate: sample bus from the core's edge to both comparators, ~100 um
+CW_BN   BN   VSS 10f ; wire load estimate
 CW_IBH  IBH  VSS 10f ; wire load estimate: comparator bias current from the bias cell
 CW_IBL  IBL  VSS 10f ; wire load estimate
-CW_SH    SH    VSS 5f  ; wire load estimate: select lines from the sub-ADC to the MDAC reference switches, ~50 um
-CW_SHB   SHB   VSS 5f  ; wire load estimate
-CW_SNH   SNH   VSS 5f  ; wire load estimate
-CW_SNHB  SNHB  VSS 5f  ; wire load estimate
-CW_SL    SL    VSS 5f  ; wire load estimate
-CW_SLB   SLB   VSS 5f  ; wire load estimate
-CW_SNL   SNL   VSS 5f  ; wire load estimate
-CW_SNLB  SNLB  VSS 5f  ; wire load estimate
+CW_SH    SH    VSS 3f  ; wire load estimate: select lines from the sub-ADC to the core's edge, ~30 um
+CW_SHB   SHB   VSS 3f  ; wire load estimate
+CW_SNH   SNH   VSS 3f  ; wire load estimate
+CW_SNHB  SNHB  VSS 3f  ; wire load estimate
+CW_SL    SL    VSS 3f  ; wire load estimate
+CW_SLB   SLB   VSS 3f  ; wire load estimate
+CW_SNL   SNL   VSS 3f  ; wire load estimate
+CW_SNLB  SNLB  VSS 3f  ; wire load estimate
 .ends midrac_analog

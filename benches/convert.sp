@@ -2,8 +2,8 @@
 * Sequencer and corrector cosimulated (d_cosim, Icarus). Prints power_mw here and, through
 * midrac.convert (post), each input, code and error, and max_err_lsb.
 
-*** Include: the levels above the leaf cells (signoff supplies the leaf cells and the models)
-.include $ROOT/analog/midrac_core.spice
+*** Include: the levels above the leaf cells (signoff supplies the leaf cells, the drawn core
+* as extracted from its layout, and the models)
 .include $ROOT/analog/midrac_subadc.spice
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice

@@ -1,19 +1,21 @@
 * core_residue: residue of the drawn core alone at the end of phase 2
 
 *==== Include ===============================================================================
-* (signoff supplies midrac_core, extracted from its layout, midrac_bias and the models)
+* (signoff supplies midrac_core, extracted from its layout, and the models); the bias cell is
+* not drawn, so its schematic feeds the core here
+.include $ROOT/analog/midrac_bias.spice
 
 *==== Options ===============================================================================
 .option method=gear klu tmax=0.5n
 
 *==== Parameters ============================================================================
-* every period is a cycle 1: P1 = P3 samples the input, P2 amplifies; six warm-up periods at
-* mid-scale, then one input a period
+* every period is a cycle 1: P1 = P3 samples the input, P2 amplifies; ten warm-up periods at
+* mid-scale (the CMFB settles from the operating point), then one input a period
 .param vdd=1.8 tclk=50n tdel=5n tedge=0.2n
 * phase 1 high for 23 ns; P1E falls 0.4 ns before P1; P2 rises 0.8 ns after P1 ends and ends
 * 0.8 ns before the next phase 1 (the clock generator's order and gaps)
 .param tp1=23n tp1e=22.6n tp2d={tp1+2*tedge+0.8n} tp2={tclk-tp1-4*tedge-1.6n}
-.param nwarm=6 nconv=7
+.param nwarm=10 nconv=7
 .param tstop={tdel+(nwarm+nconv)*tclk}
 
 *==== Force =================================================================================
@@ -43,10 +45,11 @@ VP1IB p1ib 0 {vdd}
 * decisions for each period (1 = high), changed in mid phase 1; D = H + L - 1
 * inputs: mid-scale warm-up, +FS, -FS, +Vref/4 +1 mV, +Vref/4 -1 mV, 0, -Vref/4 +1 mV, -Vref/4 -1 mV
 .param tk={tdel+10n}
-VH hdec 0 pwl(0 0 {tk+6*tclk} 0 {tk+6*tclk+tedge} 1 {tk+7*tclk} 1 {tk+7*tclk+tedge} 0
-+ {tk+8*tclk} 0 {tk+8*tclk+tedge} 1 {tk+9*tclk} 1 {tk+9*tclk+tedge} 0)
-VL ldec 0 pwl(0 1 {tk+7*tclk} 1 {tk+7*tclk+tedge} 0 {tk+8*tclk} 0 {tk+8*tclk+tedge} 1
-+ {tk+12*tclk} 1 {tk+12*tclk+tedge} 0)
+VH hdec 0 pwl(0 0 {tk+(nwarm+0)*tclk} 0 {tk+(nwarm+0)*tclk+tedge} 1 {tk+(nwarm+1)*tclk} 1
++ {tk+(nwarm+1)*tclk+tedge} 0 {tk+(nwarm+2)*tclk} 0 {tk+(nwarm+2)*tclk+tedge} 1 {tk+(nwarm+3)*tclk} 1
++ {tk+(nwarm+3)*tclk+tedge} 0)
+VL ldec 0 pwl(0 1 {tk+(nwarm+1)*tclk} 1 {tk+(nwarm+1)*tclk+tedge} 0 {tk+(nwarm+2)*tclk} 0
++ {tk+(nwarm+2)*tclk+tedge} 1 {tk+(nwarm+6)*tclk} 1 {tk+(nwarm+6)*tclk+tedge} 0)
 * DAC selects: P2 gated by each decision, so that they take P2's edges
 BSH   sh   0 v = v(p2)*v(hdec)
 BSHB  shb  0 v = {vdd} - v(p2)*v(hdec)
@@ -60,13 +63,13 @@ BSNLB snlb 0 v = {vdd} - v(p2)*(1 - v(ldec))
 * input: CM 0.8 V, changed 10 ns before each phase 1 (S3 open), 1 ns edges, through 50 ohm
 .param ti={tdel-10n}
 VD vd_src 0 pwl(0 0
-+ {ti+6*tclk} 0 {ti+6*tclk+1n} 0.78
-+ {ti+7*tclk} 0.78 {ti+7*tclk+1n} -0.78
-+ {ti+8*tclk} -0.78 {ti+8*tclk+1n} 0.201
-+ {ti+9*tclk} 0.201 {ti+9*tclk+1n} 0.199
-+ {ti+10*tclk} 0.199 {ti+10*tclk+1n} 0
-+ {ti+11*tclk} 0 {ti+11*tclk+1n} -0.199
-+ {ti+12*tclk} -0.199 {ti+12*tclk+1n} -0.201)
++ {ti+(nwarm+0)*tclk} 0 {ti+(nwarm+0)*tclk+1n} 0.78
++ {ti+(nwarm+1)*tclk} 0.78 {ti+(nwarm+1)*tclk+1n} -0.78
++ {ti+(nwarm+2)*tclk} -0.78 {ti+(nwarm+2)*tclk+1n} 0.201
++ {ti+(nwarm+3)*tclk} 0.201 {ti+(nwarm+3)*tclk+1n} 0.199
++ {ti+(nwarm+4)*tclk} 0.199 {ti+(nwarm+4)*tclk+1n} 0
++ {ti+(nwarm+5)*tclk} 0 {ti+(nwarm+5)*tclk+1n} -0.199
++ {ti+(nwarm+6)*tclk} -0.199 {ti+(nwarm+6)*tclk+1n} -0.201)
 VCM cm_src 0 0.8
 EVP vinp_src cm_src vd_src 0 0.5
 EVN vinn_src cm_src vd_src 0 -0.5
@@ -84,8 +87,8 @@ CBN bn 0 30f
 RIBH ibh 0 20k
 RIBL ibl 0 20k
 
-* start near the cycling levels
-.ic v(outp)=0.8 v(outn)=0.8
+* start near the cycling levels (CMC near VCMB, X at VCMI)
+.ic v(outp)=0.8 v(outn)=0.8 v(xcore.cmc)=0.75 v(xcore.xp)=0.4 v(xcore.xn)=0.4
 
 *==== Measures ==============================================================================
 .csparam tdel={tdel}

@@ -4,8 +4,8 @@
 * the cycle-1 residue res1_k_mv, an analog figure that differs from sample to sample even where the
 * codes agree.
 
-*** Include: the levels above the leaf cells (signoff supplies the leaf cells and the models)
-.include $ROOT/analog/midrac_core.spice
+*** Include: the levels above the leaf cells (signoff supplies the leaf cells, the drawn core
+* as extracted from its layout, and the models)
 .include $ROOT/analog/midrac_subadc.spice
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice

@@ -23,8 +23,8 @@
 * Simulated: 2.26 us, ~75 s at tt on one core.
 
 *==== Include ===============================================================================
-* (signoff supplies the leaf cells and the models; the levels above them are included here)
-.include $ROOT/analog/midrac_core.spice
+* (signoff supplies the leaf cells, the drawn core as extracted from its layout, and the models;
+* the levels above them are included here)
 .include $ROOT/analog/midrac_subadc.spice
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice

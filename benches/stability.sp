@@ -37,15 +37,15 @@
 * the outputs over its last 50 ns below 1 mV), that the decisions and P1I are in the held state,
 * and prints no phase margin for a phase where any of these fails or the AC difference exceeds
 * 10 mV.
-* Prints: pm_phi2_deg, pm_phi1_deg (and each loop's margin and crossover), a0_db, gbw_mhz,
-* a0_phi1_db, gbw_phi1_mhz.
+* Prints: pm_phi2_deg, pm_phi1_deg (and each loop's margin and crossover), a0_db, a0_phi1_db
+* (the op-amp's GBW prints in benches/opamp_ac.sp).
 
 *==== Include ===============================================================================
-* (signoff supplies the leaf cells and the models; the levels above them are included here)
+* (signoff supplies the leaf cells, the drawn core as extracted from its layout, and the models;
+* the levels above them are included here)
 .include $ROOT/analog/midrac_subadc.spice
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice
-.include $ROOT/analog/midrac_core.spice
 .include $ROOT/analog/midrac_analog.spice
 
 *==== Options ===============================================================================
@@ -164,7 +164,7 @@ RPLN pln1 xana.xsub.xcl.gn {rpinc}
 * transient start: floating nodes preset near their cycling levels (released at t = 0); the
 * FIRST_L latch (holding when CLK is high at the AC operating point of phase 1) starts low
 .ic v(xana.xcore.xp)=0.4 v(xana.xcore.xn)=0.4 v(outp)=0.8 v(outn)=0.8 v(xana.xcore.cmc)=0.78
-.nodeset v(xclk.ls)=0
+.nodeset v(xana.xclk.ls)=0
 
 *==== Measures ==============================================================================
 * (in the control block: loop gains combine four AC runs per phase)
@@ -326,18 +326,16 @@ while $ph gt 0
   let ph_dm = 1e9
   let ph_cm = 1e9
   let a0 = -1e9
-  let gbw = -1
   meas ac ugf_dm when tdm_db=0 > /dev/null
   meas ac ugf_cm when tcm_db=0 > /dev/null
   meas ac a0 find adm_db at=1k > /dev/null
-  meas ac gbw when adm_db=0 > /dev/null
   if ugf_dm gt 0
     meas ac ph_dm find tdm_ph at=$&ugf_dm > /dev/null
   end
   if ugf_cm gt 0
     meas ac ph_cm find tcm_ph at=$&ugf_cm > /dev/null
   end
-  if (ugf_dm le 0) | (ugf_cm le 0) | (ph_dm gt 1e8) | (ph_cm gt 1e8) | (a0 lt -1e8) | (gbw le 0)
+  if (ugf_dm le 0) | (ugf_cm le 0) | (ph_dm gt 1e8) | (ph_cm gt 1e8) | (a0 lt -1e8)
     echo stability: a loop-gain measure failed in phase $ph
     set okph = 0
   end
@@ -345,7 +343,6 @@ while $ph gt 0
   let pm_cm = 180 + ph_cm
   let ugf_dm_mhz = ugf_dm/1e6
   let ugf_cm_mhz = ugf_cm/1e6
-  let gbw_mhz = gbw/1e6
   let a0_db = a0
   if $ph eq 2
     let pm_phi2_dm_deg = pm_dm
@@ -354,21 +351,20 @@ while $ph gt 0
     let ugf_phi2_cm_mhz = ugf_cm_mhz
     let pm_phi2_deg = min(pm_dm, pm_cm)
     if $okph eq 1
-      print a0_db gbw_mhz ugf_phi2_dm_mhz ugf_phi2_cm_mhz pm_phi2_dm_deg pm_phi2_cm_deg
+      print a0_db ugf_phi2_dm_mhz ugf_phi2_cm_mhz pm_phi2_dm_deg pm_phi2_cm_deg
       print pm_phi2_deg
     else
       echo stability: no phase-2 margin printed
     end
   else
     let a0_phi1_db = a0
-    let gbw_phi1_mhz = gbw_mhz
     let pm_phi1_dm_deg = pm_dm
     let pm_phi1_cm_deg = pm_cm
     let ugf_phi1_dm_mhz = ugf_dm_mhz
     let ugf_phi1_cm_mhz = ugf_cm_mhz
     let pm_phi1_deg = min(pm_dm, pm_cm)
     if $okph eq 1
-      print a0_phi1_db gbw_phi1_mhz ugf_phi1_dm_mhz ugf_phi1_cm_mhz pm_phi1_dm_deg pm_phi1_cm_deg
+      print a0_phi1_db ugf_phi1_dm_mhz ugf_phi1_cm_mhz pm_phi1_dm_deg pm_phi1_cm_deg
       print pm_phi1_deg
     else
       echo stability: no phase-1 margin printed

@@ -5,8 +5,8 @@
 * (P3 rises) 2 us after the ramp ends, at 3.005, 3.255, 3.505 and 3.755 us. Prints, through
 * midrac.convert (post), each input, code and error, and max_err_lsb.
 
-*** Include: the levels above the leaf cells (signoff supplies the leaf cells and the models)
-.include $ROOT/analog/midrac_core.spice
+*** Include: the levels above the leaf cells (signoff supplies the leaf cells, the drawn core
+* as extracted from its layout, and the models)
 .include $ROOT/analog/midrac_subadc.spice
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice

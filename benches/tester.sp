@@ -14,8 +14,8 @@
 * buf_2 as midrac_logic_if loads them.
 
 *==== Include ===============================================================================
-* (the leaf cells and the models come from signoff; the levels above them are included here)
-.include $ROOT/analog/midrac_core.spice
+* (the leaf cells, the drawn core as extracted from its layout, and the models come from signoff;
+* the levels above them are included here)
 .include $ROOT/analog/midrac_subadc.spice
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice

@@ -1,6 +1,8 @@
 # Drawn core of Midrac: layout/core.tcl run in Magic, and the core's LVS schematic.
 # Included by the project's Makefile; everything is built into build/layout/ and build/lvs/.
-#   make layout   build/layout/midrac_core.gds and build/lvs/midrac_core.spice
+#   make layout       build/layout/midrac_core.gds, build/lvs/midrac_core.spice and the simulated
+#                     netlist build/layout/midrac_core.merged.spice
+#   make layout-png   docs/core-layout.png, the picture of the drawn core
 
 MAGIC        ?= magic
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -11,7 +13,7 @@ CORE_CELLS   := midrac_core midrac_opamp midrac_cmfb midrac_mdac
 
 .PHONY: layout
 
-layout: $(LAYOUT_BUILD)/midrac_core.gds $(LVS_BUILD)/midrac_core.spice
+layout: $(LAYOUT_BUILD)/midrac_core.gds $(LVS_BUILD)/midrac_core.spice $(LAYOUT_BUILD)/midrac_core.merged.spice
 
 $(LAYOUT_BUILD) $(LVS_BUILD):
 	mkdir -p $@
@@ -29,3 +31,15 @@ $(LVS_BUILD)/%.spice: analog/%.spice | $(LVS_BUILD)
 # Core and its three blocks in one file, so that LVS takes these copies of the blocks
 $(LVS_BUILD)/midrac_core.spice: $(CORE_CELLS:%=analog/%.spice) | $(LVS_BUILD)
 	cat $^ | grep -v 'wire load estimate' >$@
+
+# Extract the core with Magic through signoff (schematic net names), then merge its parallel
+# fingers, which the simulations of every corner and sample run on
+$(LAYOUT_BUILD)/midrac_core.merged.spice: $(LAYOUT_BUILD)/midrac_core.gds $(LVS_BUILD)/midrac_core.spice midrac/netlist.py
+	signoff extract -D core_netlist= signoff/core.toml midrac_core
+	$(PYTHON) -m midrac.netlist build/extracted/midrac_core.spice $@
+
+# Picture of the core for the docs (KLayout's Python module, as $PYTHON_EXE has it)
+PYTHON_EXE ?= python3
+.PHONY: layout-png
+layout-png: $(LAYOUT_BUILD)/midrac_core.gds
+	$(PYTHON_EXE) layout/png.py $< docs/core-layout.png

@@ -59,12 +59,32 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   Fix: the last value of the vector.
 
 - **Op-amp gain 57.3 dB at the ends of the swing at ff, 85 C, 1.62 V** (opamp_ac at that
-  crossing of the specification's ranges, outside CI; 69.4 dB at worst over the four sign-off
-  corners; plan: 65 dB). Cause: the first stage's headroom: with the input pair's source set by
-  VCMI and the first-stage output by the second stage's Vgs, the PMOS cascodes are left
-  Vsd 0.10 V against their Vdsat 0.19 V (triode), while the tail has 0.69 V to spare. Fix: open
-  (signoff/pending: crossing_corners); at that crossing convert still gives 0 LSB and residue
-  3.55 mV against 6 mV.
+  crossing of the specification's ranges; plan: 65 dB). Cause: the first stage's headroom. With
+  the input pair's source set by VCMI plus the lvt Vsg, and the first-stage output by the second
+  stage's Vgs, S - GN is 0.42 V there; the PMOS cascodes sat at Vsd 0.10 V against Vdsat 0.19 V
+  (triode, gds 0.4 mS) and the pair at 0.28 V. Tried, each opamp_ac at the crossing: VBPC tap
+  0.4 -> 0.5 of V(VD) alone, 58.6 dB; input pair 20 units, 58.0 dB (a wider pair lowers S); VCMI
+  tap 0.6 -> 0.7 with pair 30 x 5/0.75, 67.7 dB, rejected because VCMI would leave its 0.4 V
+  +-10 % (row bias_vcmi_max); pair 45 x 5/0.75 at VCMI 0.4 V, 63.3 dB. Fix: input pair
+  36 x 5/1 um (the longer channel raises Vsg and so S) with VBPC at 0.5 of V(VD): 66.3 dB at the
+  crossing, 75.5-83.7 dB at the four corners, loop crossover 75.5 MHz at ss_hot (row
+  c1_gain_low_swing_ff_hot and c1_gain_high_swing_ff_hot keep the crossing in CI).
+- **Cycle-1 residue spread 7.8 mV over the 20 mismatch samples** (mismatch bench, tt; review M1:
+  4 mV). Cause: the input pair is lvt, whose threshold mismatch slope in the kit is 13.9 mV um
+  against 5.9 mV um for the standard pfet, and the op-amp offset reaches the residue times
+  (C1 + C2 + Cx)/C2. Attempts, each judged by the op-amp's phase-2 output offset over 40 fixed
+  seeds (opamp_ac operating point with mismatch, tt; 3.07 mV before): (1) pair 30 x 5/0.75 and
+  sinks 2.4/0.75, 1.43 mV, but the common-mode margin fell to 52.6 deg at ff_cold from the larger
+  sink gates on VBN1; MND 5 units with a 6-unit PMOS branch restored it (63-74 deg); (2) pair
+  45 x 5/0.75 and sinks 3.2/1, 1.21 mV; (3) pair 36 x 5/1 (for the gain above) and sinks 3.2/1,
+  1.19 mV. A larger pair gains little more, because its gate capacitance adds to Cx as fast as
+  its offset falls. A standard-threshold pair with its body on S put the tail in triode at
+  ss_cold (loop crossover 42 MHz against 66 MHz). The drawn core's residue spread over 20 samples
+  of core_residue is the figure that the mismatch row's CI run repeats; see the review table, M1.
+- **Stability deck lost its phase-2 figures at ff_cold** after the op-amp change: the op-amp's
+  0 dB crossing (gbw) no longer fell inside the AC sweep at the phase-2 operating point, and the
+  deck withheld its margins when that measure failed. Fix: the deck no longer measures the
+  op-amp's GBW (benches/opamp_ac.sp prints it); its rows rest on the loop gains only.
 
 ## MDAC and sub-ADC (analog/midrac_mdac.spice, midrac_comp.spice, midrac_dacsel.spice, midrac_cmfb.spice)
 
@@ -140,3 +160,15 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   rewritten on threshold crossings of the P3 line.
 - **Figures not printed as `name = value`** by some decks (vectors printed as tables). Fix: `print`
   of scalars only; measures written to /dev/null.
+
+## Drawn core (layout/*.tcl, benches/core_residue.sp)
+
+- **Generated device cells reused across sizes**: the kit's generator gave two devices of
+  different sizes one generated cell, which silently changed a device. Fix: every generated cell
+  is renamed after its instance (layout/mdac.tcl) or written beside its block (layout/opamp.tcl).
+- **core_residue 7.8 mV at tt on the first extraction** (against 6 mV; 2.3 mV on the schematic).
+  Cause: not the layout, the bench: the output common mode was still climbing from the operating
+  point (0.727 V at the measured conversions), since CMC, a node of capacitors and switches,
+  started far from VCMB; at full scale the low output sat at 0.35 V, where the second stage
+  leaves saturation, and the op-amp's gain fell to ~52 dB. Fix: CMC and X start at their cycling
+  levels and the warm-up is ten periods; 2.2-3.1 mV on the extraction at the four corners.
