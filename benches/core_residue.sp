@@ -138,6 +138,5 @@ while k < nconv
   let k = k + 1
 end
 print max_err_mv
-let mid_err_mv = err_mv
 .endc
 .end

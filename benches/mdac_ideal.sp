@@ -1,4 +1,6 @@
 midrac_mdac with an ideal op-amp fixture: residue of cycle 1 (P3) and cycle 2 (P1I) for D = -1, 0, +1
+* Block bench: simulates the blocks' schematics with their wire-load estimates; the drawn core's
+* extraction is simulated by the converter benches and benches/core_residue.sp.
 * Runs the MDAC cell (capacitors and all switches) around a bench-only single-pole op-amp (100 dB, 190 MHz
 * GBW, CM 0.8 V, output reset on P3) with ideal PWL phases (0.2 ns edges, the plan's timing at tt: P1E
 * falls 4.0 ns after the strobe, P1 0.4 ns after P1E, P2 1.0 ns after P1) and ideal select lines.

@@ -1,4 +1,6 @@
 Midrac op-amp + CMFB + bias: open-loop gain and loop gain (Middlebrook double injection), phase 2 and phase 1
+* Block bench: simulates the blocks' schematics with their wire-load estimates; the drawn core's
+* extraction is simulated by the converter benches and benches/core_residue.sp.
 *
 * Four copies of bias + op-amp + CMFB, each with its own network of kit MIM capacitors (200 fF
 * units) and lvt transistor switches, held in one phase (gates at VDD or 0):

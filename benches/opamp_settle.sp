@@ -1,4 +1,6 @@
 Midrac op-amp + CMFB + bias: settling of a 0.8 V differential step from reset in the phase-2 network
+* Block bench: simulates the blocks' schematics with their wire-load estimates; the drawn core's
+* extraction is simulated by the converter benches and benches/core_residue.sp.
 *
 * Every cycle is a first cycle of a conversion: phase 1 = P3 samples VIN (VINP - VINN = 0.4 V) on
 * C1 and C2 while the op-amp is reset (RST = P3) and X is held at VCMI; phase 2 flips C2 around

@@ -1,4 +1,6 @@
 Ron of every switch kind of midrac_mdac and midrac_comp, swept over the signal range (review finding R1)
+* Block bench: simulates the blocks' schematics with their wire-load estimates; the drawn core's
+* extraction is simulated by the converter benches and benches/core_residue.sp.
 * DC sweep of one variable s from 0 to 1: signal-path switches see V = 0.4 + 0.8 s (0.4-1.2 V), switches at
 * X, TP, YP and VCMI see V = 0.3 + 0.2 s (0.3-0.5 V); reference switches sit at their reference.
 * Each instance of the cell has one phase (or select) line high, every other switch off; one end of the

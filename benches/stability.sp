@@ -49,7 +49,9 @@
 .include $ROOT/analog/midrac_analog.spice
 
 *==== Options ===============================================================================
-.option method=gear klu tmax=0.5n
+* default sparse solver: with KLU the AC operating point of the extracted core fell back to a
+* point 0.8 V off the settled transient at every corner
+.option method=gear tmax=0.5n
 
 *==== Parameters ============================================================================
 .param vdd=1.8 tclk=50n tdel=5n
