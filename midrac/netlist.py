@@ -1,16 +1,4 @@
-"""Merged extraction: parallel fingers of an extracted netlist as one device each.
-
-Magic extracts every finger of the drawn core as its own transistor (600 of them), where the
-schematic has a few dozen devices with m. The simulation time follows the device count, so this
-writes the same circuit with each set of parallel fingers (same model, gate, body, width and
-length, the same two channel nets in either order) as one device with mult = m = the count, and
-drops shorted dummies (a device whose gate, drain and source are one net, or a capacitor whose
-plates are). Junction areas and perimeters are the fingers' mean; capacitors between nets are kept
-as they are. The kit's mismatch scales with sqrt(w l mult), so a merged device draws the spread of
-its fingers taken together.
-
-    python3 -m midrac.netlist IN.spice OUT.spice
-"""
+"""Merged extraction: parallel fingers of an extracted netlist as one device each."""
 
 import sys
 from collections import OrderedDict
@@ -73,7 +61,12 @@ def merge_key(nets, model, params):
 
 
 def merge(text):
-    """The netlist text with parallel MOS fingers merged and shorted dummies dropped."""
+    """The netlist text with parallel MOS fingers merged and shorted dummies dropped.
+
+    Magic extracts each finger as a transistor of its own, and the run time follows the device
+    count. A merged device carries mult = m = its finger count and the fingers' mean junction
+    areas and perimeters; the kit's mismatch scales with sqrt(w l mult), so it draws the spread of
+    its fingers taken together. Capacitors between nets are kept as they are."""
     lines = logical_lines(text)
     groups = OrderedDict()      # key: [first nets, model, [params...]]
     out, placed = [], False
@@ -134,6 +127,7 @@ def counts(text):
 
 
 def main(argv=None):
+    """python3 -m midrac.netlist IN.spice OUT.spice"""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
         print("usage: python3 -m midrac.netlist IN.spice OUT.spice", file=sys.stderr)

@@ -3,9 +3,12 @@
 The plan review's findings R1..R9 (the plan's design-review notes) and the cases of the second
 review of the plan (I1, I2), each with the test or run that shows it in this project, its result and
 the corner. Rows marked "signoff row" are rows of signoff/midrac.toml, judged by `signoff run` in CI
-at the corners named there; the figures below name the run that made them. All analog figures are
-from the schematic (no part is drawn yet). "Open" means the row is not shown yet, and stands on
-signoff/pending where the specification holds it.
+at the corners named there; the figures below name the run that made them. Rows R1..R9, I1 and I2
+were first shown on the schematic; since the core is drawn, every converter bench (convert,
+convert_6msps, startup, mismatch, residue, stability, tester) simulates the core's extraction, and
+the block benches (opamp_ac, opamp_settle, mdac_ideal, ron_sweep, comp_timing, clkgen_edges,
+bias_op, logic_if, opamp_noise) simulate their blocks' schematics. "Open" means the row is not
+shown yet, and stands on signoff/pending where the specification holds it.
 
 | id | finding | test or run | result | corner |
 |---|---|---|---|---|
@@ -20,3 +23,19 @@ signoff/pending where the specification holds it.
 | R9 | a single interstage gain cannot agree within 3 mV | the model bench (Vres = Gs Vin - Gd D Vref + Vo, fitted per corner at D = -1, 0, +1, agreement on inputs not used in the fit) | open: the model is not built (signoff/pending: model, midrac:spec:model_residue) | - |
 | I1 | I and Q converters can leave reset one clock apart | RST_N release window in rtl/midrac_seq.sv (CLK high, 2 ns after its rise to 5 ns before its fall); tb/midrac_pair_tb.sv: two instances, clocks 0.5 ns apart either way, every release time in the window (signoff row i1_pair_release) | held for the plan, fixed: pair_mismatches = 0 inside the window; outside_window_mismatches = 12 for a release between the two instances' edges, which is why the window is stated | Icarus (no corner) |
 | I2 | a passive CMFB cannot set the common mode of both stages | benches/opamp_settle.sp: 2 uA of tail-sink imbalance into each first-stage node (signoff rows i2_cmfb_stage1 <= 10 mV, i2_cmfb_out_cm_min/max 0.8 V +-30 mV) | held for the plan, fixed by an inverting, statically biased branch (MNC, MND) from CMC to the first-stage sinks, one loop for both stages: first-stage CM moves 0.10-0.17 mV, output CM 0.782-0.800 V over the four corners (0.138 mV, 0.785 V at tt); the branch's pole is inside the stability deck's common-mode loops (phase margins above) | tt, ss_hot, ss_cold, ff_cold |
+
+## Review of the corners, the mismatch margin, CI cost and the drawn core
+
+| id | finding | test or run | result | corner |
+|---|---|---|---|---|
+| C1 | op-amp gain 57.3 dB at the ends of the swing at the crossing ff, 85 C, 1.62 V | benches/opamp_ac.sp at ff_cold with temp 85 C and vdd 1.62 V (signoff rows c1_gain_low_swing_ff_hot, c1_gain_high_swing_ff_hot, >= 65 dB); the other crossings in docs/crossings.md | CI_C1 | ff_cold at 85 C, 1.62 V (schematic) |
+| M1 | the mismatch row held with no margin (cycle-1 residue sigma 7.8 mV) | benches/mismatch.sp prints each conversion's input-referred offset beside its code (offset_NN_mv); signoff row m1_residue_sigma (sigma of res1_00_mv over the 20 samples <= 4 mV) | CI_M1 | tt, 20 fixed seeds, extracted core |
+| C2 | CI cost 195 min of CPU before the layout | docs/ci-budget.md: core-seconds of each bench from a whole CI run's logs, the cuts and the plan to 12,000 core-s | CI_C2 | all |
+| S2 | the compensation-capacitor fault is not caught where it is aimed | signoff row s2_opamp_pm_phi1 on benches/opamp_ac.sp (schematic), and its [[fault]] cc_wrong_node: tests/faults/cc_wrong_node.patch moves both Cc to the input pair's common source S (one run chose S: the first-stage output GN left 47.5 deg, the cascode source DN 57.5 deg, S -18.7 deg at tt) | CI_S2 | tt, ss_hot, ss_cold, ff_cold |
+| S3 | the stability deck cannot run on the extracted core | midrac_core brings the op-amp pins out as OAP/OAN apart from OUTP/OUTN (unjoined in the layout); midrac_analog passes both pairs out, midrac joins them; benches/stability.sp instantiates midrac_analog with its probe between the pairs and prints no branch current; tests/test_bench_structure.py fails on any deck that rebuilds the core from its blocks | CI_S3 | tt, ss_hot, ss_cold, ff_cold (extracted core) |
+| S4 | stripping wire loads for LVS strips them from the block benches | the sources keep their estimates, each marked "wire load estimate"; make builds the core's LVS schematic build/lvs/midrac_core.spice without those lines (mk/layout.mk); wire loads of the analog part keep only their part outside the core | LVS match of midrac_core (signoff/core.toml); the block benches simulate the unchanged sources | - |
+| S5 | a command bench can simulate the schematic core unnoticed | midrac_core is a cell with its layout in signoff/midrac.toml; the tester bench lists midrac_core in its cells, and no deck includes a copy of the core; the converter benches name cell = ["midrac_core"] | CI_S5 | all |
+| S6 | mismatch moves to the extraction | the mismatch row simulates the extracted core, stricter than the schematic that the specification names; stated here and in the README, its cost in docs/ci-budget.md | CI_S6 | tt, 20 fixed seeds |
+| S1 | reading the test mode through DOUT breaks the CI budget | open: the test mode is the next step's (signoff/pending: test_mode) | open | - |
+| S7 | the model cannot read the noise bench's figure | open: the model bench is the next step's (signoff/pending: model) | open | - |
+| S8 | the MDAC fault is safe in one direction only | open: the fault on C2 one unit larger needs the model (signoff/pending: fault_circuit_model) | open | - |
