@@ -11,7 +11,7 @@ Midrac op-amp + CMFB + bias: open-loop gain and loop gain (Middlebrook double in
 *        C1 + C2 (800 fF) to VCMI and the two comparator inputs (240 fF); CMFB connected (P1 high)
 *   xlo  as xa, differential output held at -0.8 V (OUTP = 0.4 V, OUTN = 1.2 V): a0_lo_db
 *   xhi  as xa, differential output held at +0.8 V (OUTP = 1.2 V, OUTN = 0.4 V): a0_hi_db
-* Open loop: a0_db, gbw_mhz from A = -(v(OUTPA) - v(OUTNA))/(v(XP) - v(XN)) of xa, the op-amp
+* Open loop: a0_db, gbw_mhz (|A| at 10 MHz times 10 MHz) from A = -(v(OUTPA) - v(OUTNA))/(v(XP) - v(XN)) of xa, the op-amp
 * loaded by its real network (the loop stays closed; the ratio is the op-amp's own gain).
 * Loop gain, Middlebrook double injection. The break is at each op-amp output, between the
 * op-amp pin y (OUTPA) and the network x (OUTP): it cuts the differential loop (C2/C3 to X)
@@ -304,7 +304,12 @@ let ph_phi1_cm_deg = -360
 meas ac a0_db find adm_db at=10
 meas ac a0_lo_db find alo_db at=10
 meas ac a0_hi_db find ahi_db at=10
-meas ac gbw_hz when adm_db=0
+* GBW from the gain at 10 MHz, on the single-pole slope: past a few hundred MHz the loaded gain
+* levels off on the feed-forward through the compensation capacitors and need not cross 0 dB
+let adm_mag = mag(adm)
+let a_10meg = -1
+meas ac a_10meg find adm_mag at=10e6
+let gbw_hz = a_10meg*10e6
 meas ac t_phi2_dm_db find t2dm_db at=10
 meas ac t_phi2_cm_db find t2cm_db at=10
 meas ac ugf_phi2_dm_hz when t2dm_db=0

@@ -29,6 +29,17 @@ into a code 0..62. Input 1.6 V peak-to-peak differential around 0.8 V; Vref = VR
               +------------------------------------------------------------------------------+
 ```
 
+The core (midrac_core: MDAC, op-amp and CMFB) is drawn: layout/core.tcl places the kit's Magic
+device generators and straight wires, and every converter bench simulates its extraction. The
+op-amp's output pins (OAP, OAN) leave the core apart from the network's output nets (OUTP, OUTN);
+the top cell joins them, and the stability bench cuts the loop there.
+
+![Drawn core](docs/core-layout.png)
+
+*The drawn core, 334.6 x 160.1 um (53,573 um2): the MDAC's common-centroid array of 12 unit MIMs
+in a ring of 20 dummies (centre left) with its switches on both sides, the op-amp (right) and the
+CMFB (top right). Made by layout/png.py from build/layout/midrac_core.gds (`make layout-png`).*
+
 Cycle 1's phase 1 (P3) samples the input onto C1, C2 and both comparators at once while the
 op-amp is reset; the comparators decide at P1C's fall, about 4 ns before the top plates open.
 Each phase 2 then forms the residue, which C3 holds through the next phase 1 while it is sampled
@@ -49,54 +60,16 @@ beside the device.
 | DOUT[5:0] | out | 0-VDD | code, offset binary 0..62, 31 = mid-scale; ideal code = clamp(round(Vin / 25 mV) + 31, 0, 62) |
 | DVALID | out | 0-VDD | high for one clock period with each new code, 4-5 clock periods after the sample |
 
-## Results
-
-Schematic (no block is drawn yet), every analog block on transistors, the logic cosimulated
-(Icarus through ngspice's d_cosim). Each figure names its bench and corner; the corners are tt
-(1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C).
-
-Figures from `signoff run signoff/midrac.toml` in CI (a clean clone of commit 1ec072c, all four
-corners; SIGNOFF OPEN, every failing row on signoff/pending), schematic netlists; min and max are over the corners (or the 20 mismatch samples), typ is tt.
-
-| figure | specification | min | typ | max | unit | bench |
-|---|---|---|---|---|---|---|
-| resolution | 6 bit | | 63 levels | | | design |
-| worst code error, 16 DC inputs at 4 MS/s (logic cosimulated) | within +-1 | 0 | 0 | 0 | LSB | convert, 4 corners |
-| supply power while converting at 4 MS/s | < 4.2 at tt | 1.55 (ss_cold) | 1.83 | 2.10 (ff_cold) | mW | convert, 4 corners (row at tt) |
-| worst code error after a 0-to-vdd supply ramp in 1 us | within +-1 | 0 | 0 | 0 | LSB | startup, 4 corners |
-| worst code error, 4 inputs 0.25 LSB from major transitions, mismatch | within +-1 | 0 | | 1 | LSB | mismatch, tt, 20 fixed seeds |
-| worst code error at 6 MS/s (30 MHz clock), 8 DC inputs | stretch: within +-1 | 0 | 0 | 0 | LSB | convert_6msps, 4 corners |
-| MDAC residue error at the end of phase 2 | <= 6 | 0.167 (ss_cold) | 0.376 | 0.55 (ss_hot) | mV | residue, 4 corners |
-| phase margin, phase-2 loop (lower of DM and CM) | >= 55 | 69.8 (ff_cold) | 72.1 | 74.0 (ss_hot) | deg | stability, 4 corners |
-| phase margin, phase-1 hold loop (lower of DM and CM) | >= 55 | 62.2 (ff_cold) | 67.7 | 69.2 (ss_hot) | deg | stability, 4 corners |
-| tester's first-cycle thresholds against the transistors | <= 10 | 2.27 (tt) | 2.27 | 2.74 (ss_hot, ss_cold, ff_cold) | mV | tester, 4 corners |
-| comparator threshold error against +-Vref/4 | <= 50 (plan) | 0.024 (ss_cold) | 0.122 | 0.219 (ff_cold) | mV | comp_timing, 4 corners |
-| op-amp DC gain at the ends of the output swing | >= 65 (plan) | 69.4 (ss_hot) | 73.2 | 79.6 (ss_cold) | dB | opamp_ac, 4 corners |
-| op-amp GBW (phase-2 load) | ~190 (plan) | 162 (ss_hot) | 208 | 279 (ff_cold) | MHz | stability, 4 corners |
-| comparator bias current over 0.3-1.2 V | 10 +-10 % (plan) | 9.56 (ss_cold) | 9.92 | 10.0 (ff_cold) | uA | bias_op, 4 corners |
-| MDAC's own residue error (ideal op-amp fixture) | <= 2.6 (plan budget) | 0.038 (ss_hot) | 0.161 | 0.286 (ff_cold) | mV | mdac_ideal, 4 corners |
-| non-overlap between phases at the switch gates | 0.5-1.5 (plan) | 0.58 (ff_cold) | 0.83 | 1.32 (ss_cold) | ns | clkgen_edges, 4 corners |
-| output common mode, 2 uA of first-stage imbalance a side | 0.8 +-0.03 (plan) | 0.782 (ss_hot) | 0.785 | 0.800 (ss_cold) | V | opamp_settle, 4 corners |
-| real-number model SNDR, model residue agreement | >= 34 dB, <= 3 mV | | | | | not built (signoff/pending) |
-| logic: self-check failures, unknown outputs after reset, I/Q pair mismatches | 0 | | 0, 0, 0 | | | logic (Icarus) |
-| logic flow slack, derate, route | >= 0 ns, >= 5 %, 0 | | | | | not built (signoff/pending) |
-
-Noise is not in the table: ngspice's devices are silent in transient, and no .noise estimate has
-been made yet.
-
-What is not met or not built yet is listed, with its reason and best figure, in
-[signoff/pending](signoff/pending); the review findings and their runs are in
-[docs/review.md](docs/review.md), design failures met in [docs/failures.md](docs/failures.md),
-and CI's time budget in [docs/ci-budget.md](docs/ci-budget.md).
+RESULTS_PLACEHOLDER
 
 ## Set-up and use
 
-On a fresh machine of this project's kind (ngspice 45 with d_cosim and Icarus Verilog, the
+On a fresh machine of this project's kind (ngspice 45 with d_cosim and Icarus Verilog, Magic, the
 sky130A kit under $PDK_ROOT, and the sign-off command `signoff`), two commands do all the set-up:
 
-    make convert   # builds the logic, then converts 16 DC inputs with the whole converter on
-                   # transistors at the typical corner, printing each input, code and error,
-                   # max_err_lsb and power_mw
+    make convert   # builds the logic and the drawn core, then converts 16 DC inputs with the
+                   # whole converter on transistors (the core extracted) at the typical corner,
+                   # printing each input, code and error, max_err_lsb and power_mw
     make test      # pytest of the measurement code (midrac/), then `signoff run` on each
                    # configuration in signoff/
 
@@ -104,8 +77,9 @@ CI (`.ci/run`) installs what these use, prints signoff/pending and runs `make te
 
 The project needs the sign-off command **`signoff`** (`signoff help`): it runs every bench of
 signoff/midrac.toml at every corner, holds each figure to the specification's locked rows
-(signoff/midrac.limits.toml, a copy of the lock) and to the project's own rows, and its last line
-is the verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
+(signoff/midrac.limits.toml, a copy of the lock) and to the project's own rows, checks the drawn
+core (signoff/core.toml: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and
+the core's own residue row), and its last line is the verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
 is on signoff/pending, which is the state of this project while parts are still to be built.
 
 ## Layout of the repository
@@ -117,7 +91,8 @@ is on signoff/pending, which is the state of this project while parts are still 
 | tb/ | Icarus benches of the logic: self-check and reset test, I/Q pair release |
 | benches/ | plain ngspice decks (common/top_force.spice: the sources and loads around the top cell) |
 | midrac/ | Python measurement code (codes, conversions, residues, tester procedure), each with its pytest in tests/ |
-| tests/ | pytest cases; tests/cases/ inputs written for them |
-| signoff/ | midrac.toml (benches, cells, project rows), the locked limits, pending |
-| docs/ | review table, design failures, CI budget |
-| mk/ | make rules for the logic |
+| tests/ | pytest cases; tests/cases/ inputs written for them; tests/faults/ the planted faults (deliberate test bugs) |
+| layout/ | core.tcl (the drawn core) and its blocks mdac.tcl, opamp.tcl, cmfb.tcl; png.py (the picture) |
+| signoff/ | midrac.toml (benches, cells, project rows), core.toml (the drawn core), the locked limits, pending |
+| docs/ | review table, crossings, design failures, CI budget, the core's picture |
+| mk/ | make rules for the logic and the drawn core |
