@@ -18,17 +18,9 @@ namespace eval core {
     variable pitch 1.5
 }
 
-# Convert um to Magic internal units
-proc core::u {x} {
-    return [expr {round($x * 200)}]
-}
-
-# Paint a rectangle (um)
-proc core::rect {layer x0 y0 x1 y1} {
-    box [u [expr {min($x0,$x1)}]] [u [expr {min($y0,$y1)}]] \
-        [u [expr {max($x0,$x1)}]] [u [expr {max($y0,$y1)}]]
-    paint $layer
-}
+# Drawing helpers of the blocks (layout/mdac.tcl)
+interp alias {} core::u {} draw::u
+interp alias {} core::rect {} draw::rect
 
 # Horizontal and vertical wires, centred on y or x
 proc core::hwire {layer y x0 x1} {
@@ -93,18 +85,14 @@ proc draw_midrac_core {} {
     core::place midrac_cmfb XCM $core::cmfb
 
     # Summing nodes: MDAC X to the op-amp inputs, met3 to a channel column, met2 into the pins
-    lassign [core::centre midrac_mdac XP] xpx xpy
-    lassign [core::centre midrac_opamp INP] inx iny
-    core::hwire metal3 $xpy $xpx 188
-    core::vwire metal3 188 $xpy $iny
-    draw::via via2 188 $iny
-    core::hwire metal2 $iny 188 $inx
-    lassign [core::centre midrac_mdac XN] xnx xny
-    lassign [core::centre midrac_opamp INN] innx inny
-    core::hwire metal3 $xny $xnx 190
-    core::vwire metal3 190 $xny $inny
-    draw::via via2 190 $inny
-    core::hwire metal2 $inny 190 $innx
+    foreach {x in column} {XP INP 188 XN INN 190} {
+        lassign [core::centre midrac_mdac $x] xx xy
+        lassign [core::centre midrac_opamp $in] ix iy
+        core::hwire metal3 $xy $xx $column
+        core::vwire metal3 $column $xy $iy
+        draw::via via2 $column $iy
+        core::hwire metal2 $iy $column $ix
+    }
 
     # Network outputs: MDAC OUT to the CMFB's sense inputs over met4 columns
     foreach net {OUTN OUTP} column {184 186} {

@@ -31,17 +31,10 @@ namespace eval opamp {
     variable land
 }
 
-# Convert um to Magic internal units
-proc opamp::u {x} {
-    return [expr {round($x * 200)}]
-}
-
-# Paint one rectangle (um)
-proc opamp::rect {layer x0 y0 x1 y1} {
-    box [u [expr {min($x0,$x1)}]] [u [expr {min($y0,$y1)}]] \
-        [u [expr {max($x0,$x1)}]] [u [expr {max($y0,$y1)}]]
-    paint $layer
-}
+# Drawing helpers shared with the MDAC
+source [file join [file dirname [file normalize [info script]]] mdac.tcl]
+interp alias {} opamp::u {} draw::u
+interp alias {} opamp::rect {} draw::rect
 
 # Draw a via with its metal pads, centred at x y
 proc opamp::via {type x y {width 0.26} {height 0.26}} {
