@@ -147,7 +147,8 @@ foreach cmp 1 2
   repeat 12
     let mid = ($lo + $hi)/2
     alter vdcin dc = $&mid
-    tran 10p $&tstep
+    * limit the step to 50 ps: the thresholds equal those of a 10 ps step (tt, ss_cold, ff_cold)
+    tran 50p $&tstep
     let np = length(time)
     let vdl = v(vdd)[np-1]
     let q = v($qn)

@@ -12,17 +12,19 @@
 .include $ROOT/analog/midrac.spice
 
 *** Options
-.option method=gear klu tmax=0.5n
+* Relax reltol to 2e-3 to save about a sixth of the run: against 1e-3 the codes of convert and
+* the residue errors of residue move by at most 0.02 mV (tt, ss_cold).
+.option method=gear klu tmax=0.5n reltol=2e-3
 
 *** Parameters
 .param vdd=1.8 vdd0={vdd} tramp=1n
 .param tclk=50n tdel=5n
-* RST_N: released 10 ns after the 7th rising edge (supply and bias settled from the operating
-* point); the first whole conversion samples (P3) in the clock-high phase starting 8 periods in.
-.param trst={tdel+6*tclk+10n}
+* RST_N: released 10 ns after the 2nd rising edge; the first whole conversion samples (P3) in
+* the clock-high phase starting 3 periods in.
+.param trst={tdel+tclk+10n}
 * inputs: conversion k's level is applied 3 periods before its P3 (150 ns to settle)
-.param tconv={5*tclk} tin={tdel+5*tclk}
-.param tstop={tdel+89*tclk+10n} tpow={tdel+8*tclk}
+.param tconv={5*tclk} tin={tdel}
+.param tstop={tdel+84*tclk+10n} tpow={tdel+3*tclk}
 
 *** Force
 .include $ROOT/benches/common/top_force.spice
@@ -44,6 +46,12 @@ VD vd_src 0 pwl(0 -0.7800
 + {tin+14*tconv} 0.5720 {tin+14*tconv+1n} 0.6760
 + {tin+15*tconv} 0.6760 {tin+15*tconv+1n} 0.7800
 + )
+
+* transient start: X, the outputs and the CMFB control node CMC, which only capacitors and off
+* switches touch at the operating point, preset near their cycling levels (released at t = 0), so
+* that two clock periods before the first conversion are enough
+.ic v(xdut.xana.xcore.xp)=0.4 v(xdut.xana.xcore.xn)=0.4 v(xdut.xana.outp)=0.8 v(xdut.xana.outn)=0.8
++ v(xdut.xana.xcore.cmc)=0.78
 
 *** Measures (in the control block): mean supply power while converting, from tpow to tstop
 .csparam tstop={tstop}

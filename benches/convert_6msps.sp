@@ -13,17 +13,19 @@
 .include $ROOT/analog/midrac.spice
 
 *** Options
-.option method=gear klu tmax=0.5n
+* Relax reltol to 2e-3 to save about a sixth of the run: against 1e-3 the codes of convert and
+* the residue errors of residue move by at most 0.02 mV (tt, ss_cold).
+.option method=gear klu tmax=0.5n reltol=2e-3
 
 *** Parameters
 .param vdd=1.8 vdd0={vdd} tramp=1n
 .param tclk=33.333n tdel=5n
-* RST_N: released 8 ns after the 7th rising edge, inside its window (>= 2 ns after the rise,
+* RST_N: released 8 ns after the 2nd rising edge, inside its window (>= 2 ns after the rise,
 * >= 5 ns before the fall of a 16.7 ns high phase)
-.param trst={tdel+6*tclk+8n}
+.param trst={tdel+tclk+8n}
 * inputs: conversion k's level is applied 3 periods before its P3 (100 ns to settle)
-.param tconv={5*tclk} tin={tdel+5*tclk}
-.param tstop={tdel+49*tclk+10n}
+.param tconv={5*tclk} tin={tdel}
+.param tstop={tdel+44*tclk+10n}
 
 *** Force
 .include $ROOT/benches/common/top_force.spice
@@ -39,6 +41,12 @@ VD vd_src 0 pwl(0 -0.7000
 + )
 
 .csparam tstop={tstop}
+
+* transient start: X, the outputs and the CMFB control node CMC, which only capacitors and off
+* switches touch at the operating point, preset near their cycling levels (released at t = 0), so
+* that two clock periods before the first conversion are enough
+.ic v(xdut.xana.xcore.xp)=0.4 v(xdut.xana.xcore.xn)=0.4 v(xdut.xana.outp)=0.8 v(xdut.xana.outn)=0.8
++ v(xdut.xana.xcore.cmc)=0.78
 
 *** Probe: only what is read
 .save v(vinp) v(vinn) v(xdut.xana.p3) v(rst_n) v(dvalid) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)

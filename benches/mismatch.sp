@@ -14,15 +14,17 @@
 .include $ROOT/analog/midrac.spice
 
 *** Options
-.option method=gear klu tmax=0.5n
+* Relax reltol to 2e-3 to save about a sixth of the run: against 1e-3 the codes of convert and
+* the residue errors of residue move by at most 0.02 mV (tt, ss_cold).
+.option method=gear klu tmax=0.5n reltol=2e-3
 
 *** Parameters
 .param vdd=1.8 vdd0={vdd} tramp=1n
 .param tclk=50n tdel=5n
-.param trst={tdel+6*tclk+10n}
+.param trst={tdel+tclk+10n}
 * conversion k's level is applied 3 periods before its P3 (as in convert)
-.param tconv={5*tclk} tin={tdel+5*tclk}
-.param tstop={tdel+29*tclk+10n}
+.param tconv={5*tclk} tin={tdel}
+.param tstop={tdel+24*tclk+10n}
 
 *** Force
 .include $ROOT/benches/common/top_force.spice
@@ -33,6 +35,12 @@ VD vd_src 0 pwl(0 0.00625
 + )
 
 .csparam tstop={tstop}
+
+* transient start: X, the outputs and the CMFB control node CMC, which only capacitors and off
+* switches touch at the operating point, preset near their cycling levels (released at t = 0), so
+* that two clock periods before the first conversion are enough
+.ic v(xdut.xana.xcore.xp)=0.4 v(xdut.xana.xcore.xn)=0.4 v(xdut.xana.outp)=0.8 v(xdut.xana.outn)=0.8
++ v(xdut.xana.xcore.cmc)=0.78
 
 *** Probe: only what is read
 .save v(vinp) v(vinn) v(xdut.xana.p3) v(xdut.xana.p2) v(xdut.xana.outp) v(xdut.xana.outn) v(rst_n) v(dvalid)

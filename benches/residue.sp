@@ -31,7 +31,9 @@
 .include $ROOT/analog/midrac_analog.spice
 
 *==== Options ===============================================================================
-.option method=gear klu tmax=0.5n
+* Relax reltol to 2e-3 to save about a sixth of the run: against 1e-3 the codes of convert and
+* the residue errors of residue move by at most 0.02 mV (tt, ss_cold).
+.option method=gear klu tmax=0.5n reltol=2e-3
 
 *==== Parameters ============================================================================
 .param vdd=1.8 tclk=50n tdel=5n
