@@ -39,7 +39,7 @@ VD vd_src 0 pwl(0 0.00625
 * transient start: X, the outputs and the CMFB control node CMC, which only capacitors and off
 * switches touch at the operating point, preset near their cycling levels (released at t = 0), so
 * that two clock periods before the first conversion are enough
-.ic v(xdut.xana.xcore.xp)=0.4 v(xdut.xana.xcore.xn)=0.4 v(xdut.xana.outp)=0.8 v(xdut.xana.outn)=0.8
+.ic v(xdut.xana.xcore.xp)=0.4 v(xdut.xana.xcore.xn)=0.4 v(xdut.outp)=0.8 v(xdut.outn)=0.8
 + v(xdut.xana.xcore.cmc)=0.78
 
 *** Probe: only what is read

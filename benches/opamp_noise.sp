@@ -6,8 +6,8 @@ Midrac input-referred noise estimate, phase 2
 * noise that the sampling leaves on C1 + C2 of both sides is added at the corner's temperature.
 
 *==== Include ===============================================================================
-* (models, temperature and the cells midrac_mdac, midrac_opamp, midrac_cmfb, midrac_bias come
-* from signoff)
+* (models, temperature, the cell midrac_bias and the drawn core midrac_core, as extracted from
+* its layout, come from signoff)
 
 *==== Options ===============================================================================
 * The default sparse solver: KLU breaks .noise.
@@ -67,18 +67,12 @@ XBIAS iref vbp vbpc vbnc vcmb vcmi ibh ibl vdd 0 midrac_bias
 XDH ibh ibh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDL ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* the core as analog/midrac_core.spice, the op-amp's outputs on oap/oan
-XMDAC vinp vinn outp outn xp xn bp bn vrefp vrefn vcmi p1 p1b p1e p1eb p2 p2b p3 p3b p1i p1ib
-+ sh shb snh snhb sl slb snl snlb vdd 0 midrac_mdac
-XOA xp xn oap oan cmc p3 p3b vbp vbpc vbnc vdd 0 midrac_opamp
-XCM outp outn cmc vcmb vrefp vrefn p1 p1b p2 p2b vdd 0 midrac_cmfb
-CW_CMC cmc 0 7f
-CW_XP xp 0 5f
-CW_XN xn 0 5f
-CW_OUTP outp 0 38f
-CW_OUTN outn 0 38f
+* the drawn core (op-amp, CMFB, MDAC and their wiring) as one cell
+XCORE vinp vinn outp outn oap oan bp bn vrefp vrefn vcmi vbp vbpc vbnc vcmb
++ p1 p1b p1e p1eb p2 p2b p3 p3b p1i p1ib sh shb snh snhb sl slb snl snlb vdd 0 midrac_core
 
-* zero-volt sources at the op-amp outputs: the .noise input (its input-referred figure is not used)
+* zero-volt sources between the op-amp's pins and the network: the .noise input (its
+* input-referred figure is not used)
 VZP outp oap dc 0 ac 1
 VZN outn oan 0
 
@@ -100,10 +94,10 @@ XSLNP bn vdd vrefn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 p
 * above a fraction of a hertz, so they add no noise and no loop in the band.
 BXP xpdc 0 V = v(vcmi) + (v(outp)-v(outn))/2
 BXN xndc 0 V = v(vcmi) - (v(outp)-v(outn))/2
-LXP xpdc xp {lbig}
-LXN xndc xn {lbig}
+LXP xpdc xcore.xp {lbig}
+LXN xndc xcore.xn {lbig}
 BCM cmcdc 0 V = v(vcmb) + (v(outp)+v(outn))/2 - (v(vrefp)+v(vrefn))/2
-LCM cmcdc cmc {lbig}
+LCM cmcdc xcore.cmc {lbig}
 
 * one unit capacitor, top plate driven: its value at this corner for the kT/C part
 VCU cu 0 dc 0 ac 0
@@ -113,7 +107,7 @@ XCU cu 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 BTK tk 0 V = temper + 273.15
 RTK tk 0 1meg
 
-.nodeset v(outp)=0.8 v(outn)=0.8 v(oap)=0.8 v(oan)=0.8 v(xp)=0.4 v(xn)=0.4 v(cmc)=0.8
+.nodeset v(outp)=0.8 v(outn)=0.8 v(oap)=0.8 v(oan)=0.8 v(xcore.xp)=0.4 v(xcore.xn)=0.4 v(xcore.cmc)=0.8
 
 *==== Measures ==============================================================================
 * (in the control block)
@@ -128,7 +122,7 @@ set num_threads=1
 * operating point
 op
 let out_cm_v = (v(outp)+v(outn))/2
-let x_cm_v = (v(xp)+v(xn))/2
+let x_cm_v = (v(xcore.xp)+v(xcore.xn))/2
 let tk = v(tk)
 print out_cm_v x_cm_v
 let temp_c = tk - 273.15

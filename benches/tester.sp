@@ -22,7 +22,9 @@
 .include $ROOT/analog/midrac_analog.spice
 
 *==== Options ===============================================================================
-.option method=gear klu tmax=0.5n
+* Relax reltol to 2e-3 to save about a seventh of the run: the thresholds found are those of
+* reltol 1e-3 (tt, ss_cold).
+.option method=gear klu tmax=0.5n reltol=2e-3
 
 *==== Parameters ============================================================================
 * vdd comes from the corner (the header); clock period and first rising CLK edge from the script
