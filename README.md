@@ -81,8 +81,12 @@ corners; SIGNOFF OPEN, every failing row on signoff/pending), schematic netlists
 | logic: self-check failures, unknown outputs after reset, I/Q pair mismatches | 0 | | 0, 0, 0 | | | logic (Icarus) |
 | logic flow slack, derate, route | >= 0 ns, >= 5 %, 0 | | | | | not built (signoff/pending) |
 
-Noise is not in the table: ngspice's devices are silent in transient, and no .noise estimate has
-been made yet.
+Noise is not in the table above, because ngspice's devices are silent in transient. It is
+estimated by benches/opamp_noise.sp from a .noise analysis of the op-amp and switches held in
+phase 2, referred to the input, plus the kT/C of C1 + C2 on both sides (row noise_input, plan:
+<= 1 mV rms). On the extracted core it gives 0.297 mV rms at tt, 0.322 at ss_hot, 0.267 at
+ss_cold and 0.269 at ff_cold (opamp_noise, `signoff sim` at each corner, the drawn core of
+commit a899bf0).
 
 What is not met or not built yet is listed, with its reason and best figure, in
 [signoff/pending](signoff/pending); the review findings and their runs are in
