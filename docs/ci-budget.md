@@ -15,8 +15,8 @@ Each bench was run at one corner on this 8-core machine, which other work shared
 and never more than two runs at once. Mismatch was run with `--samples 2` and its time halved.
 The CPU time of one run moves by up to ~25 % with the load of the machine (convert at tt: 322 s
 alone, 372 s beside another convert run), so each before and after pair of the large benches ran
-side by side. Before is the decks of commit fc5fde5, after those of commit 018e1f8 (tester: the
-commit that follows it), all on the schematic netlists.
+side by side. Before is the decks of commit fc5fde5, after those of commit 018e1f8 (tester:
+commit 70a9ee7), all on the schematic netlists.
 
 ## Cost per bench
 
