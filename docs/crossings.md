@@ -54,13 +54,13 @@ no row in opamp_ac except pm_phi1_dm_deg, and are held to the 55 deg of the stab
 | ss_cold_hv | comp_timing | kickback_mv | 0.1114 | <= 5 | met |
 | ss_cold_hv | comp_timing | kick_settle_mv | 0.0156 | <= 0.3 | met |
 | ss_cold_hv | residue | max_err_mv | 0.159 | <= 6 | met |
-| ff_hot_lv | opamp_ac | a0_lo_db | 66.26 | >= 65 | met; run void (see below) |
-| ff_hot_lv | opamp_ac | a0_hi_db | 66.26 | >= 65 | met; run void (see below) |
-| ff_hot_lv | opamp_ac | pm_phi2_dm_deg | 72.03 | >= 55 | met; run void (see below) |
-| ff_hot_lv | opamp_ac | pm_phi2_cm_deg | 70.17 | >= 55 | met; run void (see below) |
-| ff_hot_lv | opamp_ac | pm_phi1_dm_deg | 65.15 | >= 55 | met; run void (see below) |
-| ff_hot_lv | opamp_ac | pm_phi1_cm_deg | 66.75 | >= 55 | met; run void (see below) |
-| ff_hot_lv | opamp_ac | ugf_phi2_dm_mhz | 81.4 | >= 66 | met; run void (see below) |
+| ff_hot_lv | opamp_ac | a0_lo_db | 66.26 | >= 65 | met (first run void, see below) |
+| ff_hot_lv | opamp_ac | a0_hi_db | 66.26 | >= 65 | met (first run void, see below) |
+| ff_hot_lv | opamp_ac | pm_phi2_dm_deg | 72.03 | >= 55 | met (first run void, see below) |
+| ff_hot_lv | opamp_ac | pm_phi2_cm_deg | 70.17 | >= 55 | met (first run void, see below) |
+| ff_hot_lv | opamp_ac | pm_phi1_dm_deg | 65.15 | >= 55 | met (first run void, see below) |
+| ff_hot_lv | opamp_ac | pm_phi1_cm_deg | 66.75 | >= 55 | met (first run void, see below) |
+| ff_hot_lv | opamp_ac | ugf_phi2_dm_mhz | 81.4 | >= 66 | met (first run void, see below) |
 | ff_hot_lv | bias_op | ibh_min_ua | 9.894 | >= 9 | met |
 | ff_hot_lv | bias_op | ibh_max_ua | 9.92 | <= 11 | met |
 | ff_hot_lv | bias_op | vcmi_v | 0.3663 | 0.36-0.44 | met |
@@ -147,11 +147,12 @@ no row in opamp_ac except pm_phi1_dm_deg, and are held to the 55 deg of the stab
 
 Every figure meets its limit at every crossing. Two results need attention:
 
-- Op-amp: at ff_hot_lv the opamp_ac run is void in signoff. Its figures are printed (A0 at the
-  ends of the swing 66.3 dB, the phase margins above), but the open-loop gain of the loaded
-  op-amp never crosses 0 dB between 1 Hz and 10 GHz, so the measure gbw_hz fails and signoff
-  reports every row of the bench as not measured. The rows c1_gain_low_swing_ff_hot and
-  c1_gain_high_swing_ff_hot, which run this bench at ff, 85 C and 1.62 V, fail the same way.
+- Op-amp: at ff_hot_lv the first opamp_ac run was void in signoff: the loaded op-amp's gain
+  never crossed 0 dB between 1 Hz and 10 GHz (it levels off on the feed-forward through the
+  compensation capacitors), so the measure of its GBW failed and voided the run. The bench now
+  takes the GBW from the gain at 10 MHz; its rerun at ff, 85 C, 1.62 V is met (A0 at the ends of
+  the swing 66.26 dB, rows c1_gain_low_swing_ff_hot and c1_gain_high_swing_ff_hot, which keep
+  this crossing in CI).
 - Whole loop: at ff_hot_lv the residue error is 5.14 mV against 6 mV (the cycle-1 residue of the
   full-scale conversion after one of the opposite sign), and the held residue at the next
   sampling edge is 5.90 mV. Every other crossing stays below 0.7 mV.
