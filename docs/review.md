@@ -5,9 +5,9 @@ review of the plan (I1, I2), each with the test or run that shows it in this pro
 the corner. Rows marked "signoff row" are rows of signoff/midrac.toml, judged by `signoff run` in CI
 at the corners named there; the figures below name the run that made them. Rows R1..R9, I1 and I2
 were first shown on the schematic; since the core is drawn, every converter bench (convert,
-convert_6msps, startup, mismatch, residue, stability, tester) simulates the core's extraction, and
-the block benches (opamp_ac, opamp_settle, mdac_ideal, ron_sweep, comp_timing, clkgen_edges,
-bias_op, logic_if, opamp_noise) simulate their blocks' schematics. "Open" means the row is not
+convert_6msps, startup, mismatch, residue, stability, tester) simulates the core's extraction, as does the noise estimate (opamp_noise); the block benches (opamp_ac,
+opamp_settle, mdac_ideal, ron_sweep, comp_timing, clkgen_edges, bias_op, logic_if) simulate their
+blocks' schematics. "Open" means the row is not
 shown yet, and stands on signoff/pending where the specification holds it.
 
 | id | finding | test or run | result | corner |
