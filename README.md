@@ -60,7 +60,66 @@ beside the device.
 | DOUT[5:0] | out | 0-VDD | code, offset binary 0..62, 31 = mid-scale; ideal code = clamp(round(Vin / 25 mV) + 31, 0, 62) |
 | DVALID | out | 0-VDD | high for one clock period with each new code, 4-5 clock periods after the sample |
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below is from one CI run (`.ci/run` on a clean clone of commit d11dcb0, on this
+project's 8-core machine): `signoff run signoff/midrac.toml` ended SIGNOFF OPEN with every failing
+row on signoff/pending, and `signoff run signoff/core.toml` ended SIGNOFF PASS. The corners are
+tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C); min
+and max are over the corners or the 20 mismatch samples, typ is tt.
+
+The netlist column says what was simulated. "Extracted core" means the drawn core's extraction
+(Magic, capacitance only, parallel fingers merged) with the blocks outside the core on their
+schematics; signoff's notes name every block that was simulated from its schematic, and the core
+is not among them (its spec/values.csv marks these runs "schematic" because those other blocks
+are not drawn). The mismatch row therefore runs on the extraction, stricter than the schematic
+that the specification names.
+
+| figure | specification | min | typ | max | unit | bench | netlist |
+|---|---|---|---|---|---|---|---|
+| resolution | 6 bit | | 63 levels | | | design | |
+| worst code error, 16 DC inputs at 4 MS/s (logic cosimulated) | within +-1 | 0 | 0 | 1 (ff_cold) | LSB | convert, 4 corners | extracted core |
+| supply power while converting at 4 MS/s | < 4.2 at tt | 1.61 (ss_cold) | 1.91 | 2.19 (ff_cold) | mW | convert, 4 corners (row at tt) | extracted core |
+| worst code error after a 0-to-vdd supply ramp in 1 us | within +-1 | 0 | 0 | 0 | LSB | startup, 4 corners | extracted core |
+| worst code error, 4 inputs 0.25 LSB from major transitions, mismatch | within +-1 | 0 | | 1 (7 of 20 samples) | LSB | mismatch, tt, 20 fixed seeds | extracted core |
+| cycle-1 residue spread at +6.25 mV, mismatch (review M1) | sigma <= 4 (project row) | | 5.55 (sigma) | | mV | mismatch, tt, 20 fixed seeds | extracted core; **unmet, pending** |
+| input-referred offset, mismatch | | | 2.71 (sigma), mean +5.07 | | mV | mismatch, tt, 20 fixed seeds | extracted core |
+| worst code error at 6 MS/s (30 MHz clock), 8 DC inputs | stretch: within +-1 | 0 | 0 | 0 | LSB | convert_6msps, 4 corners | extracted core |
+| MDAC residue error at the end of phase 2 | <= 6 | 2.28 (ss_cold) | 2.88 | 3.11 (ff_cold) | mV | residue, 4 corners | extracted core |
+| residue error of the core alone | <= 6 | 2.21 (ss_cold) | 2.80 | 3.08 (ff_cold) | mV | core_residue, 4 corners | extracted core |
+| phase margin, phase-2 loop (lower of DM and CM) | >= 55 | 58.3 (ss_cold) | 70.9 | 70.9 (tt) | deg | stability, 4 corners | extracted core |
+| phase margin, phase-1 hold loop (lower of DM and CM) | >= 55 | 58.2 (ff_cold) | 62.5 | 65.2 (ss_hot) | deg | stability, 4 corners | extracted core |
+| tester's first-cycle thresholds against the transistors | <= 10 | 2.27 (ss_hot) | 2.27 | 2.74 (ss_cold) | mV | tester, 4 corners | extracted core |
+| input-referred noise (estimate from .noise, phase 2, plus kT/C) | <= 1 (plan) | 0.267 (ss_cold) | 0.297 | 0.322 (ss_hot) | mV rms | opamp_noise, 4 corners | extracted core |
+| op-amp DC gain at the ends of the output swing | >= 65 (plan) | 76.0 (ss_hot) | 80.5 | 83.7 (ff_cold) | dB | opamp_ac, 4 corners | schematic |
+| the same at the crossing ff, 85 C, 1.62 V (review C1) | >= 65 (plan) | | 66.3 | | dB | opamp_ac | schematic |
+| phase-2 loop crossover, beta x GBW | >= 66 MHz at ss_hot (plan) | 75.5 (ss_hot) | 96.7 | 132 (ff_cold) | MHz | opamp_ac, 4 corners | schematic |
+| op-amp GBW (gain at 10 MHz times 10 MHz, phase-2 load) | ~190 (plan) | 269 (ss_hot) | 356 | 504 (ff_cold) | MHz | opamp_ac, 4 corners | schematic |
+| comparator threshold error against +-Vref/4 | <= 50 (plan) | 0.024 (ss_cold) | 0.122 | 0.219 (ff_cold) | mV | comp_timing, tt, ss_cold, ff_cold | schematic |
+| comparator bias current over 0.3-1.2 V | 10 +-10 % (plan) | 9.56 (ss_cold) | 9.92 | 10.0 (ff_cold) | uA | bias_op, 4 corners | schematic |
+| MDAC's own residue error (ideal op-amp fixture) | <= 2.6 (plan budget) | 0.038 (ss_hot) | 0.161 | 0.286 (ff_cold) | mV | mdac_ideal, 4 corners | schematic |
+| non-overlap between phases at the switch gates | 0.5-1.5 (plan) | 0.58 (ff_cold) | 0.83 | 1.32 (ss_cold) | ns | clkgen_edges, 4 corners | schematic |
+| output common mode, 2 uA of first-stage imbalance a side | 0.8 +-0.03 (plan) | 0.776 (ss_hot) | 0.780 | 0.802 (ss_cold) | V | opamp_settle, 4 corners | schematic |
+| drawn core: DRC (KLayout deck and Magic's rules), LVS, area | 0, match | | 0, match, 53,573 um2 | | | signoff/core.toml | layout |
+| real-number model SNDR, model residue agreement | >= 34 dB, <= 3 mV | | | | | not built (signoff/pending) | |
+| logic: self-check failures, unknown outputs after reset, I/Q pair mismatches | 0 | | 0, 0, 0 | | | logic (Icarus) | |
+| logic flow slack, derate, route | >= 0 ns, >= 5 %, 0 | | | | | not built (signoff/pending) | |
+
+The converter's one code error at ff_cold (input -364 mV read as code 17, 1.5 mV from the 16|17
+transition) and the mismatch samples' mean offset of +5.1 mV come from an offset that the drawn
+core shows in the converter (cycle-1 residue at +6.25 mV: 22.6 mV mean over the samples, 12.5 mV
+ideal) but only +1 mV at mid-scale in core_residue. Both rows hold within +-1 LSB; the cause
+of that offset is not found yet, and the review table lists it under M1.
+
+The noise figure is an estimate from an ngspice .noise analysis with the op-amp and switches held
+in phase 2 (ngspice has no periodic noise analysis), integrated from 1 Hz to 100 GHz, divided by
+the residue gain of 2, plus the kT/C of C1 + C2 on both sides.
+
+What is not met or not built yet is listed, with its reason and best figure, in
+[signoff/pending](signoff/pending); the review findings and their runs are in
+[docs/review.md](docs/review.md), the crossings of the corners in [docs/crossings.md](docs/crossings.md),
+design failures met in [docs/failures.md](docs/failures.md), and CI's cost in
+[docs/ci-budget.md](docs/ci-budget.md).
 
 ## Set-up and use
 

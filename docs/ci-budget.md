@@ -1,61 +1,69 @@
-# CI time budget (review R8)
+# CI cost budget (review R8, C2)
 
-CI (`.ci/run`, then `make test`: pytest and `signoff run signoff/midrac.toml`) must stay within
-30 minutes on 8 cores, 14,400 core-seconds. Today's rows should come to 6,000 core-s or less,
-and the whole CI with the parts still to come to 12,000 core-s or less. `signoff run` runs the
-benches' runs side by side, one ngspice thread each, up to the machine's 8 cores. A core-second
-here is a second of CPU time (user + sys).
+CI (`.ci/run`: the venv, pytest, then `signoff run` on signoff/core.toml and signoff/midrac.toml)
+must finish within 120 minutes on a machine of 2 cores, 14,400 core-seconds, and the whole CI is
+held to 12,000 core-s. For this step the targets were 6,000 core-s before the drawn core and
+8,000 core-s with it and its faults. A core-second is a second of CPU time (user + sys).
 
-## How the figures were measured
+## The measured run
 
-Each bench was run at one corner on this 8-core machine, which other work shared, with
+One whole CI run: `.ci/run` on a clean clone of commit d11dcb0, on this project's machine
+(8 cores, 23 GB), under `/usr/bin/time -v`, with an empty HOME.
 
-    /usr/bin/time -f "%U %S %e" signoff sim signoff/midrac.toml BENCH --corner tt -j 1 --out build/run/BENCH
+| figure | value |
+|---|---|
+| wall time | 18 min 58 s (717 % of one core) |
+| CPU time, user + sys | 8,102 + 71 = **8,173 core-s** |
+| verdicts | core: SIGNOFF PASS; midrac: SIGNOFF OPEN, every failing row on signoff/pending |
+| on 2 cores (CPU time / 2) | ~68 min |
 
-and never more than two runs at once. Mismatch was run with `--samples 2` and its time halved.
-The CPU time of one run moves by up to ~25 % with the load of the machine (convert at tt: 322 s
-alone, 372 s beside another convert run), so each before and after pair of the large benches ran
-side by side. Before is the decks of commit fc5fde5, after those of commit 018e1f8 (tester:
-commit 70a9ee7), all on the schematic netlists.
+This misses the 8,000 core-s target by 173 core-s (2 %). Before the drawn core the same decks
+cost 6,540 core-s summed over single-bench runs on the schematic (below); no whole CI run was made
+of that state, so the 6,000 core-s target before the layout is not shown, and by that sum it is
+missed by about 9 %.
 
-## Cost per bench
+## Cost per bench in that run
 
-Every figure below is from single-bench runs at tt on the schematic, not from a whole CI run.
-The whole CI run of commit 1ec072c took ~11,700 core-s, 1.32 times the 8,840 core-s that the
-single-bench runs add up to, because 8 runs side by side share the memory bandwidth.
+Each row is the sum over a bench's runs of each run's time from its deck to its log's last
+write (`python3 -m midrac.cicost build/signoff/midrac/spec build/signoff/core/spec` in the CI
+clone). Every run is one ngspice thread, and the runs never outnumbered the cores, so this is the
+run's CPU time within a few per cent: the runs add up to 8,095 s against the 8,173 core-s of the
+whole CI, which also holds the venv, pytest, the layout's build, DRC, LVS and the faults.
 
-| bench | runs in CI | CPU s a run, before | CPU s a run, after | core-s before | core-s after |
-|---|---|---|---|---|---|
-| convert | 4 corners | 372 | 304 | 1,488 | 1,215 |
-| mismatch | 20 samples at tt | 115 | 80 | 2,306 | 1,602 |
-| startup | 4 | 325 | 272 | 1,298 | 1,089 |
-| comp_timing | 4, after 3 (tt, ss_cold, ff_cold) | 298 | 147 (163 at ss_cold, 167 at ff_cold) | 1,190 | 476 |
-| convert_6msps | 4 | 202 | 148 | 809 | 590 |
-| tester | 4 | 156 | 136 | 626 | 542 |
-| residue | 4 | 105 | 80 | 422 | 320 |
-| stability | 4 | 75 | 75 | 300 | 300 |
-| opamp_settle | 4 | 29.0 | 29.0 | 116 | 116 |
-| mdac_ideal | 4 | 24.5 | 24.5 | 98 | 98 |
-| clkgen_edges | 4 | 23.0 | 23.0 | 92 | 92 |
-| logic_if | 4 | 16.1 | 16.1 | 64 | 64 |
-| opamp_ac | 4 | 3.3 | 3.3 | 13 | 13 |
-| ron_sweep | 2 | 3.5 | 3.5 | 7 | 7 |
-| bias_op | 4 | 1.4 | 1.4 | 5 | 5 |
-| opamp_noise (new) | 4 | | 2.3 | | 9 |
-| logic, pytest | 1 each | 1.7 | 1.7 | 2 | 2 |
-| **sum of single-bench runs** | | | | **8,840** | **6,540** |
-| times 1.32 for 8 runs side by side (estimate) | | | | 11,700 | ~8,660 |
+| bench | runs | core-s a run | core-s | netlist |
+|---|---|---|---|---|
+| mismatch | 20 samples at tt | 105 | 2,103 | extracted core |
+| convert | 4 | 338 | 1,350 | extracted core |
+| startup | 4 | 312 | 1,249 | extracted core |
+| tester | 4 | 175 | 698 | extracted core |
+| convert_6msps | 4 | 163 | 652 | extracted core |
+| comp_timing | 3 (tt, ss_cold, ff_cold) | 193 | 578 | schematic |
+| stability | 4 | 116 | 463 | extracted core |
+| residue | 4 | 102 | 408 | extracted core |
+| opamp_settle | 4 | 39 | 155 | schematic |
+| mdac_ideal | 4 | 38 | 154 | schematic |
+| clkgen_edges | 4 | 26 | 103 | schematic |
+| logic_if | 4 | 22 | 87 | schematic |
+| core_residue (signoff/core.toml) | 4 | 12 | 47 | extracted core |
+| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 6 | 31 | schematic |
+| ron_sweep | 2 | 5 | 10 | schematic |
+| opamp_noise | 4 | 1 | 4 | extracted core |
+| bias_op, logic | 4, 1 | 0 | 1 | schematic, Icarus |
+| **all runs** | 84 | | **8,095** | |
 
-These runs made the figures (build/run/ of this machine, tt, schematic):
+The faults cost little: cc_wrong_node reruns opamp_ac at four corners (14 s of the midrac run's
+faults check), and array_via_missing rebuilds the GDS and runs LVS (9 s).
 
-| bench | before | after |
-|---|---|---|
-| convert, mismatch (samples 1 and 2), startup, convert_6msps, comp_timing | each beside its after run | each beside its before run |
-| residue | beside residue with reltol 2e-3 | beside residue at ss_cold |
-| comp_timing at ss_cold and ff_cold, tester | beside other benches | beside other benches |
-| the other benches | beside other benches | unchanged decks |
+The simulated netlist of the drawn core is Magic's extraction with each set of parallel fingers
+merged into one device (midrac/netlist.py): 603 devices become 102, and the converter decks run
+about twice as fast as on the unmerged extraction (residue at tt: 98 CPU s against 224 s, with
+the same residue errors within 0.01 mV).
 
-## What was changed, and its proof
+## Cuts made before the layout, and their proof
+
+Each change was proved on single-bench runs of the schematic (commit 018e1f8 against fc5fde5),
+side by side on this machine. Summed over single-bench runs at tt, they took the benches of that
+time from 8,840 to 6,540 core-s.
 
 | change | benches | proof |
 |---|---|---|
@@ -93,31 +101,21 @@ Tried and not kept:
   but no clear saving on convert at tt (276 s alone against 304 s) and no runs of the other
   benches yet.
 
-## The CI run
-
-The sum of today's single-bench runs fell from 8,840 to 6,540 core-s (26 %). With the same
-factor for 8 runs side by side, the whole CI comes to ~8,660 core-s. This is above the
-6,000 core-s asked for. No whole CI run has been made on these decks yet, so every figure on
-this page comes from single-bench runs.
-
-No cut is left that keeps every row as strong as it is. Mismatch (20 samples) and the converter
-benches at four corners are locked rows, and the converter decks are now only as long as their
-inputs and the output latency need.
-
 ## Planned
 
-Rough core-s of the parts still to come, as single-bench runs and times 1.32:
+The parts still to come, in core-s, estimated from single-bench runs:
 
-| part | estimate, single-bench core-s | times 1.32 |
-|---|---|---|
-| extracted core: the converter benches (5,660 core-s today) at ~1.3 times their schematic cost | +1,700 | +2,240 |
-| the core's own configuration (signoff/core.toml: core_residue at 4 corners, LVS) | ~450 | ~590 |
-| faults, each rerunning its row at every corner: Miller capacitor (opamp_ac), missing array via (LVS), corrector weight (logic bench), MDAC capacitor (model rows) | ~500 | ~660 |
-| the model: block-run fits at 4 corners and its tone bench | ~450 | ~590 |
-| the logic's flow (OpenROAD, one thread) | ~500 | ~500 |
-| **planned parts** | **~3,600** | **~4,580** |
+| part | estimate |
+|---|---|
+| today's CI (measured above) | 8,173 |
+| the model: block-run fits at 4 corners and its tone bench in Icarus | ~600 |
+| the logic's flow (OpenROAD, one thread) | ~500 |
+| the test mode: the tester reading DOUT, one decision pair a clock (review S1), against today's 698 | ~0 to +300 |
+| faults: MDAC capacitor one unit larger (model rows at 4 corners), corrector weight (logic bench) | ~650 |
+| **whole CI** | **~10,000 to 10,300** |
 
-With today's ~8,660 core-s the whole CI comes to ~13,200 core-s, inside the 14,400 core-s
-budget but above the 12,000 core-s planned. The factor of 1.3 for the extracted core is a guess:
-one run of convert at tt on the extracted core took 291 CPU s, against 304 s on the schematic, and
-if that holds for every converter bench the whole CI comes to ~11,000 core-s.
+That stays within the 12,000 core-s. The largest single item is the mismatch row (20 samples of
+the whole converter on the extraction, review S6); the next cut to look at is its deck, which
+holds four conversions and the output latency, and the startup deck, which must hold the 1 us
+ramp and 2 us after it.
+

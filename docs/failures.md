@@ -79,8 +79,13 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   45 x 5/0.75 and sinks 3.2/1, 1.21 mV; (3) pair 36 x 5/1 (for the gain above) and sinks 3.2/1,
   1.19 mV. A larger pair gains little more, because its gate capacitance adds to Cx as fast as
   its offset falls. A standard-threshold pair with its body on S put the tail in triode at
-  ss_cold (loop crossover 42 MHz against 66 MHz). The drawn core's residue spread over 20 samples
-  of core_residue is the figure that the mismatch row's CI run repeats; see the review table, M1.
+  ss_cold (loop crossover 42 MHz against 66 MHz). Result: 5.55 mV sigma on the extracted core
+  (mismatch, tt, 20 fixed seeds, CI run of commit d11dcb0), still above 4 mV; the row stays on
+  signoff/pending with that figure.
+- **opamp_ac void at ff, 85 C, 1.62 V** (crossing run): the loaded op-amp's gain levels off
+  above a few hundred MHz on the feed-forward through the compensation capacitors and never
+  crossed 0 dB, so the GBW measure failed and the run was void. Fix: GBW from the gain at 10 MHz
+  on the single-pole slope.
 - **Stability deck lost its phase-2 figures at ff_cold** after the op-amp change: the op-amp's
   0 dB crossing (gbw) no longer fell inside the AC sweep at the phase-2 operating point, and the
   deck withheld its margins when that measure failed. Fix: the deck no longer measures the
@@ -172,3 +177,7 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   started far from VCMB; at full scale the low output sat at 0.35 V, where the second stage
   leaves saturation, and the op-amp's gain fell to ~52 dB. Fix: CMC and X start at their cycling
   levels and the warm-up is ten periods; 2.2-3.1 mV on the extraction at the four corners.
+- **Stability deck's AC operating point 0.8 V off the settled transient** at every corner on the
+  merged extraction (op_vs_tran_phi2_mv 789 at tt; no margin printed): with KLU, gmin and source
+  stepping failed and ngspice fell back to a wrong point. Fix: the deck uses the default sparse
+  solver; the point is within 0.12 mV of the transient at every corner.
