@@ -118,8 +118,9 @@ That stays within the 12,000 core-s. One more cut was tried after the measured r
 runs of commit e5609ec and not in CI: comp_timing at the default reltol (1e-3, the deck has 1e-4)
 took 468 core-s for its three corners against 578 in CI, with every figure within its
 bisection's step (threshold_err_mv 0.17 against 0.219 at ff_cold, r7_margin_ns within 0.01 ns,
-kickback and settled kickback within 0.001 mV). The same relaxation voided mdac_ideal ("timestep
-too small" at three corners) and saved nothing in opamp_settle, so neither was kept. The largest
+kickback and settled kickback within 0.001 mV). Setting reltol, vntol and abstol to their defaults voided
+mdac_ideal ("timestep too small" at three corners) and saved nothing in opamp_settle, so neither
+was kept. The largest
 single item is the mismatch row (20 samples of
 the whole converter on the extraction, review S6); the next cut to look at is its deck, which
 holds four conversions and the output latency, and the startup deck, which must hold the 1 us
