@@ -31,7 +31,10 @@ midrac_subadc: comparator thresholds, strobe to select at 1 mV overdrive (R7), k
 .include $ROOT/analog/midrac_clkgen.spice
 
 *------------------------------------------------------------------ Options
-.options reltol=1e-4 method=gear
+* default reltol (1e-3): against 1e-4 the thresholds moved by one bisection step at most
+* (0.049 mV: threshold_err_mv 0.17 against 0.219 at ff_cold), r7_margin_ns by 0.01 ns and the
+* kickback by 0.001 mV (tt, ss_cold, ff_cold), and the runs took a fifth less
+.options method=gear
 
 *------------------------------------------------------------------ Parameters
 .param vdd=1.8 tclk=50n tdel=5n

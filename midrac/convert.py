@@ -33,6 +33,10 @@ MIN_LATENCY_CYCLES = 3
 MAX_LATENCY_CYCLES = 8
 TCLK = 50e-9
 READ_BEFORE = 1e-9
+# Read the cycle-1 residue 0.5 ns before P2's falling crossing: the falling edge couples into the
+# output nets (10 fF from P2 to OUTN in the drawn core) and moves the differential output by
+# ~10 mV within the edge itself, well before the next phase samples it
+RESIDUE_BEFORE = 0.5e-9
 VREF = 0.8                      # differential reference, V
 THRESHOLD = VREF / 4            # first-cycle comparator thresholds, +-V
 
@@ -69,7 +73,7 @@ def conversions(tab, after=0.0, tclk=TCLK):
         if p2_falls:
             e = next((x for x in p2_falls if x > s), None)
             if e is not None and e < r:
-                res = value_at(t, tab["outd"], e)
+                res = value_at(t, tab["outd"], e - RESIDUE_BEFORE)
         out.append((s, vin, code, res))
     return out
 

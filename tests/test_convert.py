@@ -154,3 +154,22 @@ def test_input_offset_sign_follows_the_residue():
     low = convert.input_offset(0.00625, 0.0125 - 0.004)
     high = convert.input_offset(0.00625, 0.0125 + 0.004)
     assert low == pytest.approx(-2e-3) and high == pytest.approx(2e-3)
+
+
+def test_residue_is_read_before_the_phase_2_edge_kick():
+    # P2 falls after each sample; the output holds 100 mV until the edge, which kicks it to 130 mV
+    tab = record([0.00625], [31])
+    times = tab["time"]
+    s = 200e-9 + 30e-9
+    tf = s + 25e-9
+    extra = [tf - 1e-9, tf, tf + 0.1e-9, tf + 0.2e-9, tf + 1e-9]
+    times = sorted(set(times) | set(extra))
+    def at(col, t):
+        return convert.value_at(tab["time"], tab[col], t)
+    new = {n: [at(n, t) for t in times] for n in tab if n != "time"}
+    new["time"] = times
+    new["p2"] = [VDD if s + 1e-9 <= t <= tf else (VDD * (1 - (t - tf) / 0.2e-9) if tf < t < tf + 0.2e-9 else 0.0)
+                 for t in times]
+    new["outd"] = [0.100 if t <= tf else 0.130 for t in times]
+    (_, _, _, res), = convert.conversions(new)
+    assert res == pytest.approx(0.100)
