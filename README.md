@@ -62,7 +62,7 @@ beside the device.
 
 ## Results
 
-Every figure below is from one CI run (`.ci/run` on a clean clone of commit d11dcb0, on this
+Every figure below is from one CI run (`.ci/run` on a clean clone of commit 548eed9, on this
 project's 8-core machine): `signoff run signoff/midrac.toml` ended SIGNOFF OPEN with every failing
 row on signoff/pending, and `signoff run signoff/core.toml` ended SIGNOFF PASS. The corners are
 tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C); min
@@ -82,8 +82,8 @@ that the specification names.
 | supply power while converting at 4 MS/s | < 4.2 at tt | 1.61 (ss_cold) | 1.91 | 2.19 (ff_cold) | mW | convert, 4 corners (row at tt) | extracted core |
 | worst code error after a 0-to-vdd supply ramp in 1 us | within +-1 | 0 | 0 | 0 | LSB | startup, 4 corners | extracted core |
 | worst code error, 4 inputs 0.25 LSB from major transitions, mismatch | within +-1 | 0 | | 1 (7 of 20 samples) | LSB | mismatch, tt, 20 fixed seeds | extracted core |
-| cycle-1 residue spread at +6.25 mV, mismatch (review M1) | sigma <= 4 (project row) | | 5.55 (sigma) | | mV | mismatch, tt, 20 fixed seeds | extracted core; **unmet, pending** |
-| input-referred offset, mismatch | | | 2.71 (sigma), mean +5.07 | | mV | mismatch, tt, 20 fixed seeds | extracted core |
+| cycle-1 residue spread at +6.25 mV, mismatch (review M1) | sigma <= 4 (project row) | | 5.57 (sigma) | | mV | mismatch, tt, 20 fixed seeds | extracted core; **unmet, pending** |
+| input-referred offset, mismatch | | | 2.71 (sigma), mean +0.21 | | mV | mismatch, tt, 20 fixed seeds | extracted core |
 | worst code error at 6 MS/s (30 MHz clock), 8 DC inputs | stretch: within +-1 | 0 | 0 | 0 | LSB | convert_6msps, 4 corners | extracted core |
 | MDAC residue error at the end of phase 2 | <= 6 | 2.28 (ss_cold) | 2.88 | 3.11 (ff_cold) | mV | residue, 4 corners | extracted core |
 | residue error of the core alone | <= 6 | 2.21 (ss_cold) | 2.80 | 3.08 (ff_cold) | mV | core_residue, 4 corners | extracted core |
@@ -95,7 +95,7 @@ that the specification names.
 | the same at the crossing ff, 85 C, 1.62 V (review C1) | >= 65 (plan) | | 66.3 | | dB | opamp_ac | schematic |
 | phase-2 loop crossover, beta x GBW | >= 66 MHz at ss_hot (plan) | 75.5 (ss_hot) | 96.7 | 132 (ff_cold) | MHz | opamp_ac, 4 corners | schematic |
 | op-amp GBW (gain at 10 MHz times 10 MHz, phase-2 load) | ~190 (plan) | 269 (ss_hot) | 356 | 504 (ff_cold) | MHz | opamp_ac, 4 corners | schematic |
-| comparator threshold error against +-Vref/4 | <= 50 (plan) | 0.024 (ss_cold) | 0.122 | 0.219 (ff_cold) | mV | comp_timing, tt, ss_cold, ff_cold | schematic |
+| comparator threshold error against +-Vref/4 | <= 50 (plan) | 0.024 (ss_cold) | 0.122 | 0.17 (ff_cold) | mV | comp_timing, tt, ss_cold, ff_cold | schematic |
 | comparator bias current over 0.3-1.2 V | 10 +-10 % (plan) | 9.56 (ss_cold) | 9.92 | 10.0 (ff_cold) | uA | bias_op, 4 corners | schematic |
 | MDAC's own residue error (ideal op-amp fixture) | <= 2.6 (plan budget) | 0.038 (ss_hot) | 0.161 | 0.286 (ff_cold) | mV | mdac_ideal, 4 corners | schematic |
 | non-overlap between phases at the switch gates | 0.5-1.5 (plan) | 0.58 (ff_cold) | 0.83 | 1.32 (ss_cold) | ns | clkgen_edges, 4 corners | schematic |
@@ -106,10 +106,9 @@ that the specification names.
 | logic flow slack, derate, route | >= 0 ns, >= 5 %, 0 | | | | | not built (signoff/pending) | |
 
 The converter's one code error at ff_cold (input -364 mV read as code 17, 1.5 mV from the 16|17
-transition) and the mismatch samples' mean offset of +5.1 mV come from an offset that the drawn
-core shows in the converter (cycle-1 residue at +6.25 mV: 22.6 mV mean over the samples, 12.5 mV
-ideal) but only +1 mV at mid-scale in core_residue. Both rows hold within +-1 LSB; the cause
-of that offset is not found yet, and the review table lists it under M1.
+transition, within the +-1 LSB of the row) comes with the drawn core's residue offset of +1.0 to
++1.3 mV at mid-scale (core_residue, extracted; 0 on the schematic), an offset of the layout that
+the review table lists under M1.
 
 The noise figure is an estimate from an ngspice .noise analysis with the op-amp and switches held
 in phase 2 (ngspice has no periodic noise analysis), integrated from 1 Hz to 100 GHz, divided by

@@ -5,54 +5,57 @@ must finish within 120 minutes on a machine of 2 cores, 14,400 core-seconds, and
 held to 12,000 core-s. For this step the targets were 6,000 core-s before the drawn core and
 8,000 core-s with it and its faults. A core-second is a second of CPU time (user + sys).
 
-## The measured run
+## The measured runs
 
-One whole CI run: `.ci/run` on a clean clone of commit d11dcb0, on this project's machine
-(8 cores, 23 GB), under `/usr/bin/time -v`, with an empty HOME.
+Two whole CI runs: `.ci/run` on a clean clone, on this project's machine (8 cores, 23 GB), under
+`/usr/bin/time -v`, with an empty HOME. Commit 548eed9 differs from d11dcb0 by comp_timing at the
+default reltol and by when midrac.convert reads the residue (no simulation change).
 
-| figure | value |
-|---|---|
-| wall time | 18 min 58 s (717 % of one core) |
-| CPU time, user + sys | 8,102 + 71 = **8,173 core-s** |
-| verdicts | core: SIGNOFF PASS; midrac: SIGNOFF OPEN, every failing row on signoff/pending |
-| on 2 cores (CPU time / 2) | ~68 min |
+| figure | commit d11dcb0 | commit 548eed9 |
+|---|---|---|
+| wall time | 18 min 58 s (717 % of one core) | 19 min 37 s (744 %) |
+| CPU time, user + sys | 8,102 + 71 = 8,173 core-s | 8,681 + 76 = **8,757 core-s** |
+| verdicts | core PASS, midrac OPEN | core PASS, midrac OPEN (every failing row on signoff/pending) |
+| on 2 cores (CPU time / 2) | ~68 min | ~73 min |
 
-This misses the 8,000 core-s target by 173 core-s (2 %). Before the drawn core the same decks
-cost 6,540 core-s summed over single-bench runs on the schematic (below); no whole CI run was made
-of that state, so the 6,000 core-s target before the layout is not shown, and by that sum it is
-missed by about 9 %.
+Both miss the 8,000 core-s target, by 2 and 9 %. The same decks took 7 % more CPU in the second
+run (convert 396 s a run against 338, stability 142 against 116), while comp_timing took 168 s
+less, so a figure of one run is good to a few hundred core-s. Before the drawn core the same
+decks cost 6,540 core-s summed over single-bench runs on the schematic (below); no whole CI run
+was made of that state, so the 6,000 core-s target before the layout is not shown, and by that
+sum it is missed by about 9 %.
 
-## Cost per bench in that run
+## Cost per bench in the run of commit 548eed9
 
 Each row is the sum over a bench's runs of each run's time from its deck to its log's last
 write (`python3 -m midrac.cicost build/signoff/midrac/spec build/signoff/core/spec` in the CI
 clone). Every run is one ngspice thread, and the runs never outnumbered the cores, so this is the
-run's CPU time within a few per cent: the runs add up to 8,095 s against the 8,173 core-s of the
+run's CPU time within a few per cent: the runs add up to 8,666 s against the 8,757 core-s of the
 whole CI, which also holds the venv, pytest, the layout's build, DRC, LVS and the faults.
 
 | bench | runs | core-s a run | core-s | netlist |
 |---|---|---|---|---|
-| mismatch | 20 samples at tt | 105 | 2,103 | extracted core |
-| convert | 4 | 338 | 1,350 | extracted core |
-| startup | 4 | 312 | 1,249 | extracted core |
-| tester | 4 | 175 | 698 | extracted core |
-| convert_6msps | 4 | 163 | 652 | extracted core |
-| comp_timing | 3 (tt, ss_cold, ff_cold) | 193 | 578 | schematic |
-| stability | 4 | 116 | 463 | extracted core |
-| residue | 4 | 102 | 408 | extracted core |
-| opamp_settle | 4 | 39 | 155 | schematic |
-| mdac_ideal | 4 | 38 | 154 | schematic |
-| clkgen_edges | 4 | 26 | 103 | schematic |
-| logic_if | 4 | 22 | 87 | schematic |
-| core_residue (signoff/core.toml) | 4 | 12 | 47 | extracted core |
-| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 6 | 31 | schematic |
-| ron_sweep | 2 | 5 | 10 | schematic |
+| mismatch | 20 samples at tt | 111 | 2,222 | extracted core |
+| convert | 4 | 396 | 1,585 | extracted core |
+| startup | 4 | 324 | 1,297 | extracted core |
+| convert_6msps | 4 | 193 | 770 | extracted core |
+| tester | 4 | 191 | 766 | extracted core |
+| stability | 4 | 142 | 568 | extracted core |
+| residue | 4 | 115 | 461 | extracted core |
+| comp_timing | 3 (tt, ss_cold, ff_cold) | 137 | 410 | schematic |
+| mdac_ideal | 4 | 40 | 160 | schematic |
+| opamp_settle | 4 | 35 | 140 | schematic |
+| clkgen_edges | 4 | 27 | 109 | schematic |
+| logic_if | 4 | 19 | 74 | schematic |
+| core_residue (signoff/core.toml) | 4 | 14 | 54 | extracted core |
+| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 8 | 38 | schematic |
+| ron_sweep | 2 | 3 | 7 | schematic |
 | opamp_noise | 4 | 1 | 4 | extracted core |
-| bias_op, logic | 4, 1 | 0 | 1 | schematic, Icarus |
-| **all runs** | 84 | | **8,095** | |
+| bias_op, logic | 4, 1 | 0, 1 | 2 | schematic, Icarus |
+| **all runs** | 83 | | **8,666** | |
 
-The faults cost little: cc_wrong_node reruns opamp_ac at four corners (14 s of the midrac run's
-faults check), and array_via_missing rebuilds the GDS and runs LVS (9 s).
+The faults cost little: cc_wrong_node reruns opamp_ac at four corners, and array_via_missing
+rebuilds the GDS and runs LVS (together under 30 s).
 
 The simulated netlist of the drawn core is Magic's extraction with each set of parallel fingers
 merged into one device (midrac/netlist.py): 603 devices become 102, and the converter decks run
@@ -107,21 +110,19 @@ The parts still to come, in core-s, estimated from single-bench runs:
 
 | part | estimate |
 |---|---|
-| today's CI (measured above) | 8,173 |
+| today's CI (measured above) | 8,757 |
 | the model: block-run fits at 4 corners and its tone bench in Icarus | ~600 |
 | the logic's flow (OpenROAD, one thread) | ~500 |
 | the test mode: the tester reading DOUT, one decision pair a clock (review S1), against today's 698 | ~0 to +300 |
 | faults: MDAC capacitor one unit larger (model rows at 4 corners), corrector weight (logic bench) | ~650 |
-| **whole CI** | **~10,000 to 10,300** |
+| **whole CI** | **~10,500 to 10,800** |
 
-That stays within the 12,000 core-s. One more cut was tried after the measured run, on single
-runs of commit e5609ec and not in CI: comp_timing at the default reltol (1e-3, the deck has 1e-4)
-took 468 core-s for its three corners against 578 in CI, with every figure within its
-bisection's step (threshold_err_mv 0.17 against 0.219 at ff_cold, r7_margin_ns within 0.01 ns,
-kickback and settled kickback within 0.001 mV). Setting reltol, vntol and abstol to their defaults voided
-mdac_ideal ("timestep too small" at three corners) and saved nothing in opamp_settle, so neither
-was kept. The largest
-single item is the mismatch row (20 samples of
+That stays within the 12,000 core-s. After the first run, comp_timing went to the default reltol
+(1e-3; it had 1e-4): against the first run its thresholds moved by one bisection step at most
+(threshold_err_mv 0.17 against 0.219 at ff_cold), r7_margin_ns by 0.01 ns and the kickback by
+0.001 mV, and its cost fell from 578 to 410 core-s. Setting reltol, vntol and abstol to their
+defaults voided mdac_ideal ("timestep too small" at three corners) and saved nothing in
+opamp_settle, so neither was kept. The largest single item is the mismatch row (20 samples of
 the whole converter on the extraction, review S6); the next cut to look at is its deck, which
 holds four conversions and the output latency, and the startup deck, which must hold the 1 us
 ramp and 2 us after it.

@@ -79,8 +79,8 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   45 x 5/0.75 and sinks 3.2/1, 1.21 mV; (3) pair 36 x 5/1 (for the gain above) and sinks 3.2/1,
   1.19 mV. A larger pair gains little more, because its gate capacitance adds to Cx as fast as
   its offset falls. A standard-threshold pair with its body on S put the tail in triode at
-  ss_cold (loop crossover 42 MHz against 66 MHz). Result: 5.55 mV sigma on the extracted core
-  (mismatch, tt, 20 fixed seeds, CI run of commit d11dcb0), still above 4 mV; the row stays on
+  ss_cold (loop crossover 42 MHz against 66 MHz). Result: 5.57 mV sigma on the extracted core
+  (mismatch, tt, 20 fixed seeds, CI run of commit 548eed9), still above 4 mV; the row stays on
   signoff/pending with that figure.
 - **opamp_ac void at ff, 85 C, 1.62 V** (crossing run): the loaded op-amp's gain levels off
   above a few hundred MHz on the feed-forward through the compensation capacitors and never
@@ -181,3 +181,8 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   merged extraction (op_vs_tran_phi2_mv 789 at tt; no margin printed): with KLU, gmin and source
   stepping failed and ngspice fell back to a wrong point. Fix: the deck uses the default sparse
   solver; the point is within 0.12 mV of the transient at every corner.
+- **Mismatch samples' mean offset +5.1 mV** (mismatch, tt, 20 samples, extracted core, CI run of
+  commit d11dcb0; cycle-1 residue at +6.25 mV 22.6 mV mean against 12.5 mV). Cause: the bench read
+  the residue at P2's falling crossing, inside the edge, which the drawn core's 10 fF from P2 to
+  OUTN kicks by ~10 mV; 0.5 ns earlier the same records read 13.0 mV. Fix: midrac.convert reads
+  the residue 0.5 ns before the crossing; mean offset +0.21 mV in the next CI run.
