@@ -76,7 +76,8 @@ XMPN VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725
 XMNB VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 *---- VCMB: replica of the op-amp's MNC (W/L = 3.2/1) at one reference unit (11 uA at Vsd ~1 V),
-* the current MNC carries at balance with the op-amp's 21-unit tail: output CM 0.795-0.803 V
+* the current MNC carries at balance with the op-amp's 21-unit tail: output CM 0.792-0.805 V
+* (opamp_ac, four corners)
 XMPC VCMB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNCB VCMB VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 

@@ -27,7 +27,8 @@ XMDAC VINP VINN OUTP OUTN XP XN BP BN VREFP VREFN VCMI P1 P1B P1E P1EB P2 P2B P3
 + SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS midrac_mdac
 XOA XP XN OAP OAN CMC P3 P3B VBP VBPC VBNC VDD VSS midrac_opamp
 XCM OUTP OUTN CMC VCMB VREFP VREFN P1 P1B P2 P2B VDD VSS midrac_cmfb
-* Wire loads of the nets held at this level (no layout yet)
+* Wire loads of the nets held at this level, for the schematic: the drawn core's extraction
+* replaces them, and make's LVS copy leaves them out
 CW_CMC CMC VSS 7f ; wire load estimate: CMFB control node, its capacitors' tops and the route to the op-amp's MNC, ~40 um
 CW_XP XP VSS 5f ; wire load estimate: X from the MDAC's switches to the op-amp input pair
 CW_XN XN VSS 5f ; wire load estimate

@@ -23,7 +23,7 @@
 *   VDD   supply 1.62-1.98 V
 *   VSS   ground
 * Current (tt): tail 0.22 mA, second stage 2 x 0.28 mA, CMFB branch 66 uA: 0.85 mA
-* (0.79-0.87 mA over the corners, for a fixed IREF).
+* (0.81-0.89 mA over the corners, for a fixed IREF; opamp_ac).
 * Devices are unit cells (nf = 1) repeated with m/mult, so that mirrors and pairs scale exactly;
 * junction areas per unit: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 .subckt midrac_opamp INP INN OUTP OUTN CMC RST RSTB VBP VBPC VBNC VDD VSS

@@ -20,7 +20,7 @@
 * reads residue.dat and prints each residue, its D and its error, and max_err_mv over the 40
 * phases 2 of c1..c8 (all five cycles of each conversion); beside it max_held_err_mv, the held
 * residue at the next sampling edge against the same ideal (the step after phase 2 ends).
-* Simulated: 2.26 us, ~75 s at tt on one core.
+* Simulated: 2.26 us, ~115 s at tt on one core with the extracted core (CI run of 548eed9).
 
 *==== Include ===============================================================================
 * (signoff supplies the leaf cells, the drawn core as extracted from its layout, and the models;

@@ -10,8 +10,8 @@
 * phase 1 is a P1I. The input is -Vref/2 (D = -1, residue 0): the comparators' decisions are
 * then low, which is also the state they take in a DC operating point (midrac_comp).
 *
-* Loop break: the analog part (analog/midrac_analog.spice, whose core is the drawn and extracted
-* midrac_core once it has a layout) brings the op-amp's output pins (oap, oan) out apart from the
+* Loop break: the analog part (analog/midrac_analog.spice, whose core midrac_core is simulated
+* from its drawn layout's extraction) brings the op-amp's output pins (oap, oan) out apart from the
 * core's output nets (outp, outn); the top cell joins them, and this bench puts the probe between
 * them. That one cut opens the differential loop (C2 in phase 2, C3 in phase 1) and the
 * common-mode loop (CMFB sense capacitors) with every switch resistance and the comparator load

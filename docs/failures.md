@@ -186,3 +186,9 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   the residue at P2's falling crossing, inside the edge, which the drawn core's 10 fF from P2 to
   OUTN kicks by ~10 mV; 0.5 ns earlier the same records read 13.0 mV. Fix: midrac.convert reads
   the residue 0.5 ns before the crossing; mean offset +0.21 mV in the next CI run.
+- **core_residue failed in signoff/core.toml with "midrac_bias has no layout yet"**: the bias cell,
+  listed beside the core, made every run of the row count as not extracted. Fix: the bench
+  includes the bias cell's schematic and the configuration lists the core alone.
+- **The planted missing via broke the build instead of LVS**: with the fault, `make layout` also
+  extracted the core, whose match failed inside make, and signoff counted a failed build as no
+  catch. Fix: the fault builds only the GDS (`make build/layout/midrac_core.gds`), which lvs reads.

@@ -14,15 +14,15 @@ shown yet, and stands on signoff/pending where the specification holds it.
 |---|---|---|---|---|
 | R1 | signal TGs off near mid-rail at the slow corners | benches/ron_sweep.sp: Ron of every switch kind over 0.4-1.2 V, and the time constant each sets against its budget (signoff row r1_switch_settling, tau_over_budget < 1) | tau_over_budget 0.836 at ss_cold (worst: the cycles-2-5 sampling path, 1.86 ns of 2.23), 0.734 at ss_hot (YP->VCMI in the phase-2 loop); every switch conducts over its range; the CMFB switches failed first (5.9 ns) and were widened (docs/failures.md) | ss_cold, ss_hot (1.62 V) |
 | R2 | FIRST moving at the end of phase 1 glitches P3 and P1I | benches/clkgen_edges.sp: edge order P1C < P1E < P1 < P2 at every edge, FIRST_L edges inside phase 1 (signoff rows r2_edge_order, r2_first_quiet, clk_gap_min, clk_gap_max) | order_ok = 1, first_l_moves_in_p1 = 0 at all four; gap_min 0.83 / 1.21 / 1.25 / 0.58 ns | tt / ss_hot / ss_cold / ff_cold |
-| R3 | static RST_N leaves the cosimulated logic unknown | every cosimulated deck (convert, convert_6msps, startup, mismatch) holds RST_N low from t = 0 and counts only conversions sampled after its release; FIRST starts in its reset state through an inverting kit cell; the decoder refuses a DOUT level between the logic thresholds (tests/test_codes.py, tests/test_convert.py::test_dout_between_thresholds_fails); Icarus reset test (logic.unknown_outputs, locked row logic_reset); benches/logic_if.sp: FIRST high and DOUT low at the operating point, no DOUT sample between the thresholds, five codes from reset (signoff rows logic_if_reset_state, logic_if_dout_reset, logic_if_levels, logic_if_codes) | convert from reset: 16 of 16 codes exact at every corner; unknown_outputs = 0 (Icarus); logic_if: FIRST = 1 and DOUT = 0 at the operating point, no mid-level sample, 5 of 5 codes right | tt, ss_hot, ss_cold, ff_cold (Icarus: no corner) |
+| R3 | static RST_N leaves the cosimulated logic unknown | every cosimulated deck (convert, convert_6msps, startup, mismatch) holds RST_N low from t = 0 and counts only conversions sampled after its release; FIRST starts in its reset state through an inverting kit cell; the decoder refuses a DOUT level between the logic thresholds (tests/test_codes.py, tests/test_convert.py::test_dout_between_thresholds_fails); Icarus reset test (logic.unknown_outputs, locked row logic_reset); benches/logic_if.sp: FIRST high and DOUT low at the operating point, no DOUT sample between the thresholds, five codes from reset (signoff rows logic_if_reset_state, logic_if_dout_reset, logic_if_levels, logic_if_codes) | convert from reset: 16 of 16 codes exact at tt, ss_hot and ss_cold, 15 of 16 at ff_cold with one 1 LSB error inside the row (CI run of commit 548eed9, extracted core); unknown_outputs = 0 (Icarus); logic_if: FIRST = 1 and DOUT = 0 at the operating point, no mid-level sample, 5 of 5 codes right | tt, ss_hot, ss_cold, ff_cold (Icarus: no corner) |
 | R4 | the stability deck's operating point undefined, its load incomplete | benches/stability.sp: the analog part (midrac_analog: bias, the drawn core extracted, sub-ADC, clock generator) held in phase, with the loop probe between the op-amp's pins and the core's output nets; floating nodes set from a settled transient of the same deck through >= 1 Tohm; prints the AC-point-to-transient difference (signoff rows r4_op_point_phi2, r4_op_point_phi1, <= 10 mV); branch currents print in benches/opamp_ac.sp | AC point within 0.12 mV of the settled transient at every corner (worst ss_hot); loop_pm 58.3-70.9 deg, hold_pm 58.2-65.2 deg (CI run of commit 548eed9, extracted core) | tt, ss_hot, ss_cold, ff_cold |
 | R5 | residue budget closed only at typical | benches/residue.sp at +-full scale, +-Vref/4 +-1 mV and mid-scale, cycle 1 and later cycles (locked row residue); op-amp gain across the swing: benches/opamp_ac.sp (a0_lo_db, a0_hi_db) | max_err_mv 2.88 / 2.28-3.11 mV (tt / over the corners) against 6 mV on the extracted core, over 40 phases 2 of eight conversions (0.17-0.55 mV on the schematic before the layout); op-amp gain at the ends of the swing 76.0 dB at worst (ss_hot, schematic), loop crossover 75.5 MHz at ss_hot against 66 MHz (CI run of commit 548eed9) | tt, ss_hot, ss_cold, ff_cold |
-| R6 | cycle 1's phase 2 starts from the last conversion's residue | benches/residue.sp: full-scale conversions of opposite signs back to back, op-amp reset in P3 | cycle-1 residue of a full-scale conversion after one of the opposite sign: -0.360 mV (+FS after -FS) and +0.376 mV (-FS after +FS) at tt; inside max_err_mv at every corner | tt, ss_hot, ss_cold, ff_cold |
-| R7 | the decision reaches the DAC after phase 2 begins | benches/comp_timing.sp at every corner: strobe to select at 1 mV overdrive against lead + gap - 0.5 ns, both measured on the real clock generator (signoff row r7_strobe_to_select, r7_margin_ns >= 0) | r7_margin_ns 4.17 at ss_cold (strobe to select 2.32 ns against lead 5.67 + gap 1.30 - 0.5 ns); 3.75 / 5.13 / 2.64 ns at tt / ss_hot / ff_cold | all four (R7 names ss_cold) |
+| R6 | cycle 1's phase 2 starts from the last conversion's residue | benches/residue.sp: full-scale conversions of opposite signs back to back, op-amp reset in P3 | cycle-1 residue of a full-scale conversion after one of the opposite sign: -0.97 mV (+FS after -FS) and +2.88 mV (-FS after +FS) at tt, extracted core (CI run of commit 548eed9); inside max_err_mv at every corner | tt, ss_hot, ss_cold, ff_cold |
+| R7 | the decision reaches the DAC after phase 2 begins | benches/comp_timing.sp at every corner: strobe to select at 1 mV overdrive against lead + gap - 0.5 ns, both measured on the real clock generator (signoff row r7_strobe_to_select, r7_margin_ns >= 0) | r7_margin_ns 4.17 at ss_cold (strobe to select 2.32 ns against lead 5.67 + gap 1.30 - 0.5 ns); 3.75 / 2.64 ns at tt / ff_cold (CI run of commit 548eed9); 5.13 ns at ss_hot in the last run there (commit a92fb65), before the comparator's rows were held to tt, ss_cold and ff_cold | tt, ss_cold, ff_cold (R7 names ss_cold) |
 | R8 | CI time does not close as planned | docs/ci-budget.md: core-seconds of each bench from a whole CI run, and the plan for the parts to come | 8,757 core-s, 19 min 37 s on 8 cores (~73 min on 2), CI run of commit 548eed9; see C2 | all |
 | R9 | a single interstage gain cannot agree within 3 mV | the model bench (Vres = Gs Vin - Gd D Vref + Vo, fitted per corner at D = -1, 0, +1, agreement on inputs not used in the fit) | open: the model is not built (signoff/pending: model, midrac:spec:model_residue) | - |
 | I1 | I and Q converters can leave reset one clock apart | RST_N release window in rtl/midrac_seq.sv (CLK high, 2 ns after its rise to 5 ns before its fall); tb/midrac_pair_tb.sv: two instances, clocks 0.5 ns apart either way, every release time in the window (signoff row i1_pair_release) | held for the plan, fixed: pair_mismatches = 0 inside the window; outside_window_mismatches = 12 for a release between the two instances' edges, which is why the window is stated | Icarus (no corner) |
-| I2 | a passive CMFB cannot set the common mode of both stages | benches/opamp_settle.sp: 2 uA of tail-sink imbalance into each first-stage node (signoff rows i2_cmfb_stage1 <= 10 mV, i2_cmfb_out_cm_min/max 0.8 V +-30 mV) | held for the plan, fixed by an inverting, statically biased branch (MNC, MND) from CMC to the first-stage sinks, one loop for both stages: first-stage CM moves 0.10-0.17 mV, output CM 0.782-0.800 V over the four corners (0.138 mV, 0.785 V at tt); the branch's pole is inside the stability deck's common-mode loops (phase margins above) | tt, ss_hot, ss_cold, ff_cold |
+| I2 | a passive CMFB cannot set the common mode of both stages | benches/opamp_settle.sp: 2 uA of tail-sink imbalance into each first-stage node (signoff rows i2_cmfb_stage1 <= 10 mV, i2_cmfb_out_cm_min/max 0.8 V +-30 mV) | held for the plan, fixed by an inverting, statically biased branch (MNC, MND) from CMC to the first-stage sinks, one loop for both stages: first-stage CM moves 0.16-0.28 mV, output CM 0.776-0.802 V over the four corners (0.229 mV, 0.780 V at tt; CI run of commit 548eed9, schematic); the branch's pole is inside the stability deck's common-mode loops (phase margins above) | tt, ss_hot, ss_cold, ff_cold |
 
 ## Review of the corners, the mismatch margin, CI cost and the drawn core
 
