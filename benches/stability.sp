@@ -322,6 +322,14 @@ while $ph gt 0
   let tdm_ph = 180/pi*cph(tdm)
   let tcm_ph = 180/pi*cph(tcm)
   let adm_db = db(adm)
+  * keep the loop gains for the datasheet's plot (docs/plots.py)
+  set wr_singlescale
+  set wr_vecnames
+  if $ph eq 2
+    wrdata loop_gain_phi2.dat tdm_db tdm_ph tcm_db tcm_ph
+  else
+    wrdata loop_gain_phi1.dat tdm_db tdm_ph tcm_db tcm_ph
+  end
   * each measure starts from a value that marks it as failed
   let ugf_dm = -1
   let ugf_cm = -1

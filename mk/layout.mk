@@ -18,8 +18,10 @@ layout: $(LAYOUT_BUILD)/midrac_core.gds $(LVS_BUILD)/midrac_core.spice $(LAYOUT_
 $(LAYOUT_BUILD) $(LVS_BUILD):
 	mkdir -p $@
 
-# Draw the core from source; Magic runs in the build folder, so its scratch files stay there
+# Draw the core from source; Magic runs in the build folder, so its scratch files stay there.
+# Clear the last build's cells first: Magic would load them as children of the new drawing.
 $(LAYOUT_BUILD)/midrac_core.gds: $(LAYOUT_SRC) | $(LAYOUT_BUILD)
+	rm -f $(LAYOUT_BUILD)/*.mag
 	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl </dev/null >core.log 2>&1 \
 	  || { tail -20 core.log; exit 1; }
 	test -s $@
