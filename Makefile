@@ -1,6 +1,7 @@
 # Midrac: build the cosimulated logic and the drawn core, convert at typical, run the tests and the
 # sign-off.
 #   make convert   the whole converter on transistors at the typical corner: codes and errors
+#   make flow      the logic through the stock OpenROAD flow: slack, derate, route violations
 #   make test      pytest, then `signoff run` on each configuration in signoff/
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -14,6 +15,7 @@ all: logic
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 convert: logic layout
 	signoff sim signoff/midrac.toml convert --corner tt
