@@ -13,8 +13,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/midrac_logic.sdc
 
 # Time and repair at the slow and fast corners
-# Slow is 1.60 V at 100 C and fast 1.95 V at -40 C, the kit's views just outside the
-# converter's 1.62-1.98 V and -40 to 85 C.
+# Slow is 1.60 V at 100 C, just beyond the converter's 1.62 V and 85 C. Fast is 1.95 V at
+# -40 C, the kit's fastest view: it has none at the converter's 1.98 V.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

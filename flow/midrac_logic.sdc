@@ -20,7 +20,8 @@ set_input_delay -clock CLK -clock_fall -min 2 [get_ports {H L}]
 set_input_delay -clock CLK -clock_fall -max 3 [get_ports {H L}]
 
 # Time RST_N and TEST in the release window
-# They change while CLK is high, at least 2 ns after it rises and 5 ns before it falls.
+# RST_N rises while CLK is high, at least 2 ns after it rises and 5 ns before it falls. TEST,
+# a static mode pin, is given the same window.
 set_input_delay -clock CLK -min 2 [get_ports {RST_N TEST}]
 set_input_delay -clock CLK -max 20 [get_ports {RST_N TEST}]
 

@@ -103,7 +103,7 @@ that the specification names.
 | drawn core: DRC (KLayout deck and Magic's rules), LVS, area | 0, match | | 0, match, 53,573 um2 | | | signoff/core.toml | layout |
 | real-number model SNDR, model residue agreement | >= 34 dB, <= 3 mV | | | | | not built (signoff/pending) | |
 | logic: self-check failures, unknown outputs after reset, I/Q pair mismatches | 0 | | 0, 0, 0 | | | logic (Icarus) | |
-| logic flow slack, derate, route | >= 0 ns, >= 5 %, 0 | | | | | not built (signoff/pending) | |
+| logic flow slack, derate, route | >= 0 ns, >= 5 %, 0 | | | | | flow (built after the CI run of 548eed9) | routed logic |
 
 The converter's one code error at ff_cold (input -364 mV read as code 17, 1.5 mV from the 16|17
 transition, within the +-1 LSB of the row) comes with the drawn core's residue offset of +1.0 to

@@ -104,6 +104,27 @@ Tried and not kept:
   but no clear saving on convert at tt (276 s alone against 304 s) and no runs of the other
   benches yet.
 
+## The logic's flow
+
+The flow bench (`tclsh flow/flow.tcl`, also `make flow`) takes the logic through the stock
+OpenROAD flow on two threads. One whole run of the bench (`signoff sim signoff/midrac.toml flow
+--corner tt -j 1` under `/usr/bin/time -v`, commit 0507911) took 107 s of wall time and 156
+core-s (144 user and 12 sys), for 65 cells.
+
+| step | wall time | core-s |
+|---|---|---|
+| synthesis, floorplan, placement, clock tree (13 tool runs) | 22 s | 22 |
+| global routing | 26 s | 49 |
+| detailed routing | 29 s | 53 |
+| fill, final report with extraction, measurement | 8 s | 8 |
+| make between the tool runs, and signoff | 22 s | 24 |
+
+Most of the routing time is the pin access analysis, which the global and the detailed router
+each run (20 to 24 s of wall time and 39 to 48 core-s each). Run alone on the design after its
+clock tree, pin access took 21 s with the routing layers limited to met1-met3 against 24 s
+without, within the spread between runs, so no setting of the flow was changed for cost. The
+flow stops after its final report and writes no GDS, which nothing reads.
+
 ## Planned
 
 The parts still to come, in core-s, estimated from single-bench runs:
@@ -112,10 +133,10 @@ The parts still to come, in core-s, estimated from single-bench runs:
 |---|---|
 | today's CI (measured above) | 8,757 |
 | the model: block-run fits at 4 corners and its tone bench in Icarus | ~600 |
-| the logic's flow (OpenROAD, one thread) | ~500 |
+| the logic's flow (OpenROAD, two threads), measured on one run below | 156 |
 | the test mode: the tester reading DOUT, one decision pair a clock (review S1), against today's 698 | ~0 to +300 |
 | faults: MDAC capacitor one unit larger (model rows at 4 corners), corrector weight (logic bench) | ~650 |
-| **whole CI** | **~10,500 to 10,800** |
+| **whole CI** | **~10,150 to 10,450** |
 
 That stays within the 12,000 core-s. After the first run, comp_timing went to the default reltol
 (1e-3; it had 1e-4): against the first run its thresholds moved by one bisection step at most
