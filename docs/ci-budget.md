@@ -109,7 +109,8 @@ Tried and not kept:
 The flow bench (`tclsh flow/flow.tcl`, also `make flow`) takes the logic through the stock
 OpenROAD flow on two threads. One whole run of the bench (`signoff sim signoff/midrac.toml flow
 --corner tt -j 1` under `/usr/bin/time -v`, commit 0507911) took 107 s of wall time and 156
-core-s (144 user and 12 sys), for 65 cells.
+core-s (144 user and 12 sys), for 65 cells. A second run at commit d67fc41 gave the same figures
+in 90 s and 128 core-s, so the cost of a run is good to about 20 %.
 
 | step | wall time | core-s |
 |---|---|---|
