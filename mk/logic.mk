@@ -1,7 +1,8 @@
 # Logic of Midrac: the cosimulated model for ngspice's d_cosim and the Icarus benches.
 # Included by the project's Makefile; everything is built into build/logic/ from rtl/ and tb/.
 #   make logic        build/logic/midrac_logic_cosim.vvp, loaded by analog/midrac_logic_if.spice
-#   make logic-test   tb/midrac_logic_tb.sv and tb/midrac_pair_tb.sv; fails on a failed check
+#   make logic-test   tb/midrac_logic_tb.sv (around model/midrac_model.sv) and tb/midrac_pair_tb.sv;
+#                     fails on a failed check
 
 IVERILOG    ?= iverilog
 VVP         ?= vvp
@@ -9,6 +10,7 @@ LOGIC_BUILD := build/logic
 LOGIC_FLAGS := -g2012 -Wall
 LOGIC_RTL   := rtl/midrac_seq.sv rtl/midrac_corr.sv rtl/midrac_logic.sv
 LOGIC_COSIM := $(LOGIC_BUILD)/midrac_logic_cosim.vvp
+LOGIC_MODEL := model/midrac_model.sv
 
 .PHONY: logic logic-test logic-clean
 
@@ -20,7 +22,7 @@ $(LOGIC_BUILD):
 $(LOGIC_COSIM): rtl/midrac_logic_cosim.sv $(LOGIC_RTL) | $(LOGIC_BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s midrac_logic_cosim -o $@ $^
 
-$(LOGIC_BUILD)/midrac_logic_tb.vvp: tb/midrac_logic_tb.sv $(LOGIC_RTL) | $(LOGIC_BUILD)
+$(LOGIC_BUILD)/midrac_logic_tb.vvp: tb/midrac_logic_tb.sv $(LOGIC_MODEL) $(LOGIC_RTL) | $(LOGIC_BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s midrac_logic_tb -o $@ $^
 
 $(LOGIC_BUILD)/midrac_pair_tb.vvp: tb/midrac_pair_tb.sv $(LOGIC_RTL) | $(LOGIC_BUILD)

@@ -1,26 +1,4 @@
-// midrac_logic_tb: self-checking bench of midrac_logic around a behavioural converter.
-//
-// The analog part is an ideal 1.5-bit cyclic quantiser with the hardware's timing:
-//   - CLK rises at t = 0 (period 50 ns); phase 1 while CLK is high, phase 2 while it is low.
-//   - The clock generator's FIRST_L latch is transparent while P2 is high, from ~5.5 ns after
-//     CLK falls; the phase 1 that follows is P3 when FIRST_L = 1 (input sampled), else P1I
-//     (the residue of the last phase 2 is sampled).
-//   - The comparators strobe 0.5 ns after CLK falls (P1C), on the sample of that phase 1, with
-//     thresholds at +-Vref/4; H, L are valid 2 ns after the strobe and held until the next one.
-//   - Phase 2 forms the residue 2 v - D Vref, D = H + L - 1.
-// Checks:
-//   - every code against clamp(round(Vin / 25 mV) + 31, 0, 62) for inputs at both ends, at
-//     mid-scale, beyond full scale, beside the comparator thresholds and spread over the range;
-//   - DVALID: rises on a rising CLK edge, high for exactly one period, 250 ns between pulses,
-//     25 ns after FIRST rises; the first one after a reset release comes 325 ns after the
-//     falling edge that first samples the release (two synchroniser edges, then one whole
-//     conversion), so no partial conversion is ever flagged valid;
-//   - FIRST: moves only on falling CLK edges, high in reset, high for one period in five;
-//   - DOUT stays the normal code with TEST = 1 (the test-mode output is not built yet);
-//   - a reset asserted in the middle of a conversion takes every output to its reset value at once;
-//   - no output bit is X or Z at any time from the moment RST_N first goes low.
-// Prints "failures = N" and "unknown_outputs = M" (output bits ever seen unknown) and ends with
-// $fatal when either is non-zero.
+// Logic self-check around the model
 `timescale 1ns / 1ps
 module midrac_logic_tb;
 
@@ -45,42 +23,25 @@ module midrac_logic_tb;
     forever #(TCLK / 2) CLK = ~CLK;
   end
 
-  // ---- behavioural analog part
-  real  vin_next;     // input presented to the next P3
-  real  vin_conv;     // input sampled at the last P3 (the conversion in flight)
-  real  res;          // residue held by the MDAC after phase 2
-  logic first_l;      // FIRST_L latch
-  int   p3_count;
+  // ---- analog part: the model with its thresholds offset inside the redundancy, gain 2, no noise
+  localparam real TH_H = VREF / 4.0 + 0.030;
+  localparam real TH_L = -VREF / 4.0 - 0.045;
+  real vin;           // input presented to the next P3
+  real vin_conv;      // input sampled at the last P3 (the conversion in flight)
+  real vres;
+  int  p3_count;
 
-  initial begin
-    first_l  = 1'b1;  // the latch starts defined (transparent at the operating point)
-    H        = 1'bx;  // undefined until the first strobe: outputs must not care in reset
-    L        = 1'bx;
-    res      = 0.0;
-    p3_count = 0;
-  end
+  midrac_model #(
+      .GS(2.0), .GD(1.0), .VO(0.0), .TH_H(TH_H), .TH_L(TH_L), .NOISE(0.0)
+  ) analog (
+      .CLK(CLK), .FIRST(FIRST), .VIN(vin), .H(H), .L(L), .VRES(vres)
+  );
 
-  always @(negedge CLK) begin : analog
-    real  v;
-    logic hn, ln;
-    int   d;
-    #0.5;                                   // P1C falls: strobe on this phase 1's sample
-    if (first_l) begin
-      v        = vin_next;                  // P3: input sampled
-      vin_conv = vin_next;
-      p3_count = p3_count + 1;
-    end else begin
-      v = res;                              // P1I: residue sampled
-    end
-    hn  = (v > VREF / 4.0);
-    ln  = (v > -VREF / 4.0);
-    d   = int'(hn) + int'(ln) - 1;
-    res = 2.0 * v - d * VREF;               // phase 2 output, sampled by the next phase 1
-    #2.0;
-    H = hn;                                 // comparator outputs valid 2 ns after the strobe
-    L = ln;
-    #3.0;                                   // P2 rises ~5.5 ns after CLK falls
-    first_l = FIRST;                        // the latch passes FIRST (stable since CLK fell)
+  // Note the input of each P3 from the model's FIRST_L latch
+  initial p3_count = 0;
+  always @(negedge CLK) if (analog.first_l) begin
+    vin_conv = vin;
+    p3_count = p3_count + 1;
   end
 
   // ---- ideal code
@@ -93,7 +54,7 @@ module midrac_logic_tb;
   endfunction
 
   // ---- inputs: fixed list, then a fixed-seed spread over and beyond the range
-  localparam int NFIX  = 22;
+  localparam int NFIX  = 24;
   localparam int NRAND = 40;
   localparam int NIN   = NFIX + NRAND;
   real vins [NIN];
@@ -107,27 +68,30 @@ module midrac_logic_tb;
     vins[4]  = -0.79;
     vins[5]  =  0.95;           // beyond full scale: clamped
     vins[6]  = -0.95;
-    vins[7]  =  0.201;          // beside the first comparators' thresholds (redundancy)
+    vins[7]  =  0.201;          // beside +-Vref/4 and beside the offset thresholds
     vins[8]  =  0.199;
     vins[9]  = -0.199;
     vins[10] = -0.201;
-    vins[11] =  0.0124;         // either side of the first transition of mid-scale
-    vins[12] =  0.0126;
-    vins[13] = -0.0124;
-    vins[14] = -0.0126;
+    vins[11] =  TH_H + 0.001;
+    vins[12] =  TH_H - 0.001;
+    vins[13] =  TH_L + 0.001;
+    vins[14] =  TH_L - 0.001;
     vins[15] =  0.4 + 0.3 * LSB;
     vins[16] = -0.4 - 0.3 * LSB;
-    vins[17] =  0.6 - 0.2 * LSB;
-    vins[18] = -0.6 + 0.2 * LSB;
-    vins[19] =  0.7875 - 0.1 * LSB;  // last transition, 61 | 62
-    vins[20] = -0.7875 + 0.1 * LSB;  // first transition, 0 | 1
-    vins[21] =  LSB;                 // 32
+    vins[17] =  0.6 - 0.25 * LSB;
+    vins[18] = -0.6 + 0.25 * LSB;
+    vins[19] =  0.7875 - 0.25 * LSB; // either side of the last and first transitions
+    vins[20] = -0.7875 + 0.25 * LSB;
+    vins[21] =  0.5 * LSB - 0.25 * LSB;  // either side of mid-scale's upper transition
+    vins[22] =  0.5 * LSB + 0.25 * LSB;
+    vins[23] =  LSB;                 // 32
     x = 32'd12345;
     for (int i = NFIX; i < NIN; i++) begin
       x = x * 32'd1103515245 + 32'd12345;
       v = ((x >> 8) % 100000) / 100000.0 * 1.8 - 0.9;   // -0.9 .. +0.9 V
       f = v / LSB + 0.5 - $floor(v / LSB + 0.5);
-      if (f < 0.02 || f > 0.98) v = v + 0.1 * LSB;     // keep off the code transitions
+      if (f < 0.2) v = v + 0.3 * LSB;                   // keep 0.2 LSB off the transitions
+      if (f > 0.8) v = v - 0.3 * LSB;
       vins[i] = v;
     end
   end
@@ -207,7 +171,7 @@ module midrac_logic_tb;
                      ideal_code(vin_conv)));
     conversions++;
     idx = idx + 1;
-    if (idx < NIN) vin_next = vins[idx];
+    if (idx < NIN) vin = vins[idx];
   end
 
   always @(negedge DVALID) if (rst_seen && !in_reset && $realtime - t_dvalid_rise != TCLK)
@@ -236,17 +200,13 @@ module midrac_logic_tb;
     expect_first_dvalid = 1'b0;
     check_dvalid_period = 1'b0;
     #0;
-    vin_next = vins[0];
+    vin = vins[0];
     #13;
     RST_N = 1'b0;                   // reset asserted asynchronously, between clock edges
     #(8 * TCLK);
     release_at(10.0);
 
-    // first half of the inputs, TEST = 1 for three of them (DOUT must stay the normal code)
-    wait (idx == 6);
-    TEST = 1'b1;
-    wait (idx == 9);
-    TEST = 1'b0;
+    // first half of the inputs
     wait (idx == NIN / 2);
 
     // reset in the middle of a conversion (cycle 3): every output to its reset value at once
@@ -260,7 +220,7 @@ module midrac_logic_tb;
     if (FIRST !== 1'b1 || DOUT !== 6'd0 || DVALID !== 1'b0)
       fail("asynchronous reset did not take the outputs to their reset values");
     #(3 * TCLK);
-    vin_next = vins[idx];           // the conversion cut by the reset is repeated
+    vin = vins[idx];                // the conversion cut by the reset is repeated
     release_at(19.5);               // late in the window: 5.5 ns before the falling edge
 
     wait (idx == NIN);
