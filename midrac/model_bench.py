@@ -211,7 +211,7 @@ def phases(tab, samples, tclk=TCLK, tdel=TDEL):
     out = []
     timing = {"sample": [], "p2_rise": [], "p2_fall": []}
     for k, (kind, _) in enumerate(samples):
-        # Phase 1 of sample k ends with the CLK fall at tdel + (k + 1/2) tclk
+        # Find the edges around the CLK fall that ends sample k's phase 1
         nominal = tdel + (k + 0.5) * tclk
         if kind in ("bis_h", "bis_l"):
             continue
@@ -383,7 +383,7 @@ def run(env=os.environ, root=None):
         if not os.path.isfile(env[key]):
             raise BenchError(f"{key}: no file {env[key]}")
 
-    # Transistors: residues, settling, thresholds
+    # Simulate the transistors: residues, settling, thresholds
     rows, (th_h, th_l), timing = transistor_run(env, root, folder)
     noise = noise_run(env, root, folder)
 

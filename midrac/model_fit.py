@@ -91,10 +91,10 @@ def fit_gains(rows, sr, tau, time, vref=VREF):
     back through the settling of a phase 2 that starts from zero."""
     check_rows(rows, least=2)
 
-    # Targets that the residues settled towards
+    # Take each residue back to the target it settled towards
     targets = [unsettle(res, 0.0, time, sr, tau) for _, _, res in rows]
 
-    # Normal equations of target = Gs vin - Gd D Vref + Vo
+    # Solve the normal equations of target = Gs vin - Gd D Vref + Vo
     basis = [(vin, -d * vref, 1.0) for vin, d, _ in rows]
     matrix = [[sum(b[i] * b[j] for b in basis) for j in range(3)] for i in range(3)]
     vector = [sum(b[i] * y for b, y in zip(basis, targets)) for i in range(3)]

@@ -36,11 +36,11 @@ def sndr_db(codes, tone_bin):
     if math.gcd(tone_bin, n) != 1:
         raise SndrError(f"tone bin {tone_bin} is not coprime with {n}: the record is not coherent")
 
-    # Power of each bin, the mean removed
+    # Take the power of each bin, the mean removed
     mean = sum(codes) / n
     power = [abs(c) ** 2 for c in spectrum([c - mean for c in codes])]
 
-    # Tone in its bin and its mirror, the rest is noise and distortion
+    # Sum the tone's bin and its mirror; the rest is noise and distortion
     signal = power[tone_bin] + power[n - tone_bin]
     rest = sum(power[1:]) - signal
     if signal <= 0:

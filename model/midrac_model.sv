@@ -35,7 +35,7 @@ module midrac_model #(
   realtime p2_start;
   integer seed;
 
-  // Output after a phase 2: slewing, then exponential settling
+  // Settle a phase 2: slewing, then exponential
   function automatic real settle(input real from, input real to, input real time_ns);
     real step, linear, slewing;
     step = to - from;
@@ -61,14 +61,14 @@ module midrac_model #(
     seed    = SEED;
   end
 
-  // Phase 2 from the clock generator's delays
+  // Derive phase 2 from the clock generator's delays
   always @(negedge CLK) p2 <= #(T_P2_RISE) 1'b1;
   always @(posedge CLK) p2 <= #(T_P2_FALL) 1'b0;
 
-  // FIRST_L latch, transparent in phase 2
+  // Latch FIRST while phase 2 is high (FIRST_L)
   always @(p2 or FIRST) if (p2) first_l = FIRST;
 
-  // Comparators strobe at P1C's fall on this phase 1's sample
+  // Strobe the comparators at P1C's fall on this phase 1's sample
   always @(negedge CLK) begin
     #(T_STROBE);
     h_next = (first_l ? VIN : VRES) > TH_H;
@@ -78,20 +78,20 @@ module midrac_model #(
     L = l_next;
   end
 
-  // MDAC samples at P1E's fall, with the input-referred noise
+  // Sample at P1E's fall, adding the input-referred noise
   always @(negedge CLK) begin
     #(T_SAMPLE);
     sample = (first_l ? VIN : VRES) + NOISE * $dist_normal(seed, 0, 1000000) / 1.0e6;
   end
 
-  // Phase 2 starts from zero after P3, which resets the op-amp, else from the held residue
+  // Start phase 2 from zero after P3, which resets the op-amp, else from the held residue
   always @(posedge p2) begin
     p2_start = $realtime;
     start    = first_l ? 0.0 : VRES;
     target   = GS * sample - GD * (int'(h_next) + int'(l_next) - 1) * VREF + VO;
   end
 
-  // Residue at the end of phase 2
+  // Hold the residue reached at the end of phase 2
   always @(negedge p2) VRES = settle(start, target, $realtime - p2_start - T_READ);
 
 endmodule

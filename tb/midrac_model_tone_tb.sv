@@ -43,18 +43,18 @@ module midrac_model_tone_tb;
       .FIRST(FIRST), .DOUT(DOUT), .DVALID(DVALID)
   );
 
-  // Clock with its first rising edge at t = 0
+  // Run the clock, first rising edge at t = 0
   initial begin
     CLK = 1'b0;
     #0 CLK = 1'b1;
     forever #(TCLK / 2) CLK = ~CLK;
   end
 
-  // Tone, updated every STEP
+  // Update the tone every STEP
   initial vin = 0.0;
   always #(STEP) vin = AMPLITUDE * $sin(2.0 * 3.141592653589793 * FIN * $realtime);
 
-  // Reset, released inside its window while CLK is high
+  // Release the reset inside its window while CLK is high
   initial begin
     TEST  = 1'b0;
     RST_N = 1'b0;
@@ -78,7 +78,7 @@ module midrac_model_tone_tb;
     if (count == POINTS) $finish;
   end
 
-  // Bound on the run
+  // Bound the run
   initial begin
     #((POINTS + 10) * TCONV);
     $fatal(1, "tone bench: %0d of %0d codes before the time-out", count, POINTS);

@@ -101,7 +101,8 @@ that the specification names.
 | non-overlap between phases at the switch gates | 0.5-1.5 (plan) | 0.58 (ff_cold) | 0.83 | 1.32 (ss_cold) | ns | clkgen_edges, 4 corners | schematic |
 | output common mode, 2 uA of first-stage imbalance a side | 0.8 +-0.03 (plan) | 0.776 (ss_hot) | 0.780 | 0.802 (ss_cold) | V | opamp_settle, 4 corners | schematic |
 | drawn core: DRC (KLayout deck and Magic's rules), LVS, area | 0, match | | 0, match, 53,573 um2 | | | signoff/core.toml | layout |
-| real-number model SNDR, model residue agreement | >= 34 dB, <= 3 mV | | | | | not built (signoff/pending) | |
+| real-number model SNDR, -1 dBFS tone at 1.699 MHz, 4 MS/s, 1024 codes | >= 34 (stretch 35.5) | 36.66 (ff_cold) | 36.67 | 36.67 (tt) | dB | model, 4 corners, single-bench runs (not the CI run) | model fitted to the extracted core |
+| model against transistors, cycle-1 residue at 8 held-out inputs | <= 3 | 0.025 (ss_cold) | 0.098 | 0.100 (ss_hot) | mV | model, 4 corners, single-bench runs (not the CI run) | model; extracted core |
 | logic: self-check failures, unknown outputs after reset, I/Q pair mismatches | 0 | | 0, 0, 0 | | | logic (Icarus) | |
 | logic flow slack, derate, route | >= 0 ns, >= 5 %, 0 | | | | | not built (signoff/pending) | |
 
@@ -109,6 +110,12 @@ The converter's one code error at ff_cold (input -364 mV read as code 17, 1.5 mV
 transition, within the +-1 LSB of the row) comes with the drawn core's residue offset of +1.0 to
 +1.3 mV at mid-scale (core_residue, extracted; 0 on the schematic), an offset of the layout that
 the review table lists under M1.
+
+The model's SNDR is taken on the codes of the real-number model (model/midrac_model.sv) with the
+logic in Icarus. Its gains, offset, slew rate, time constant and comparator thresholds come from
+one transient of the analog part at the same corner, and its noise from a .noise run there. An
+ideal 6-bit quantiser gives 36.58 dB on the same record. The model rows above come from single
+runs of the model bench at each corner, not from the CI run that the rest of the table names.
 
 The noise figure is an estimate from an ngspice .noise analysis with the op-amp and switches held
 in phase 2 (ngspice has no periodic noise analysis), integrated from 1 Hz to 100 GHz, divided by
@@ -146,7 +153,8 @@ is on signoff/pending, which is the state of this project while parts are still 
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a file: bias, op-amp, CMFB, MDAC, comparator, DAC selects, sub-ADC, clock generator (and its gate cells), core, logic interface, top |
 | rtl/ | sequencer, corrector, their top midrac_logic (TEST on its port list), the d_cosim wrapper |
-| tb/ | Icarus benches of the logic: self-check and reset test, I/Q pair release |
+| model/ | the real-number model of the analog part (SystemVerilog, Icarus) |
+| tb/ | Icarus benches: the logic's self-check and reset test around the model, I/Q pair release, the model's tone |
 | benches/ | plain ngspice decks (common/top_force.spice: the sources and loads around the top cell) |
 | midrac/ | Python measurement code (codes, conversions, residues, tester procedure), each with its pytest in tests/ |
 | tests/ | pytest cases; tests/cases/ inputs written for them; tests/faults/ the planted faults (deliberate test bugs) |

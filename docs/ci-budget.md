@@ -111,11 +111,11 @@ The parts still to come, in core-s, estimated from single-bench runs:
 | part | estimate |
 |---|---|
 | today's CI (measured above) | 8,757 |
-| the model: block-run fits at 4 corners and its tone bench in Icarus | ~600 |
+| the model bench at 4 corners (measured on single runs: tt 89, ss_cold 84, ff_cold 107, ss_hot 86 core-s) | 366 |
 | the logic's flow (OpenROAD, one thread) | ~500 |
 | the test mode: the tester reading DOUT, one decision pair a clock (review S1), against today's 698 | ~0 to +300 |
-| faults: MDAC capacitor one unit larger (model rows at 4 corners), corrector weight (logic bench) | ~650 |
-| **whole CI** | **~10,500 to 10,800** |
+| faults: MDAC capacitor one unit larger (the model bench again at 4 corners, ~370), corrector weight (logic bench) | ~400 |
+| **whole CI** | **~10,000 to 10,300** |
 
 That stays within the 12,000 core-s. After the first run, comp_timing went to the default reltol
 (1e-3; it had 1e-4): against the first run its thresholds moved by one bisection step at most
