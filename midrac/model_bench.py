@@ -55,7 +55,7 @@ class BenchError(RuntimeError):
 
 def schedule(warm=WARM, n_bisect=BISECT):
     """[(kind, input V or None)] per sample in time order; None: set by the bisection."""
-    out = [("warm", v) for v in (0.5, -0.5, 0.0, 0.5)[:warm]]
+    out = [("warm", (0.5, -0.5, 0.0)[k % 3]) for k in range(warm)]
     fit = [("fit", v) for v in FIT]
     held = [("held", v) for v in HELD]
 

@@ -111,7 +111,7 @@ The parts still to come, in core-s, estimated from single-bench runs:
 | part | estimate |
 |---|---|
 | today's CI (measured above) | 8,757 |
-| the model bench at 4 corners (measured on single runs: tt 89, ss_cold 84, ff_cold 107, ss_hot 86 core-s) | 366 |
+| the model bench at 4 corners (measured on single runs: tt 77 and 89 in two runs, ss_cold 84, ff_cold 107, ss_hot 86 core-s) | ~366 |
 | the logic's flow (OpenROAD, one thread) | ~500 |
 | the test mode: the tester reading DOUT, one decision pair a clock (review S1), against today's 698 | ~0 to +300 |
 | faults: MDAC capacitor one unit larger (the model bench again at 4 corners, ~370), corrector weight (logic bench) | ~400 |

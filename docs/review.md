@@ -20,7 +20,7 @@ shown yet, and stands on signoff/pending where the specification holds it.
 | R6 | cycle 1's phase 2 starts from the last conversion's residue | benches/residue.sp: full-scale conversions of opposite signs back to back, op-amp reset in P3 | cycle-1 residue of a full-scale conversion after one of the opposite sign: -0.97 mV (+FS after -FS) and +2.88 mV (-FS after +FS) at tt, extracted core (CI run of commit 548eed9); inside max_err_mv at every corner | tt, ss_hot, ss_cold, ff_cold |
 | R7 | the decision reaches the DAC after phase 2 begins | benches/comp_timing.sp at every corner: strobe to select at 1 mV overdrive against lead + gap - 0.5 ns, both measured on the real clock generator (signoff row r7_strobe_to_select, r7_margin_ns >= 0) | r7_margin_ns 4.17 at ss_cold (strobe to select 2.32 ns against lead 5.67 + gap 1.30 - 0.5 ns); 3.75 / 2.64 ns at tt / ff_cold (CI run of commit 548eed9); 5.13 ns at ss_hot in the last run there (commit a92fb65), before the comparator's rows were held to tt, ss_cold and ff_cold | tt, ss_cold, ff_cold (R7 names ss_cold) |
 | R8 | CI time does not close as planned | docs/ci-budget.md: core-seconds of each bench from a whole CI run, and the plan for the parts to come | 8,757 core-s, 19 min 37 s on 8 cores (~73 min on 2), CI run of commit 548eed9; see C2 | all |
-| R9 | a single interstage gain cannot agree within 3 mV | the model bench (Vres = Gs Vin - Gd D Vref + Vo, fitted per corner at D = -1, 0, +1, agreement on inputs not used in the fit) | open: the model is not built (signoff/pending: model, midrac:spec:model_residue) | - |
+| R9 | a single interstage gain cannot agree within 3 mV | the model bench (midrac/model_bench.py): one transient of the analog part with FIRST held high (benches/model_residue.sp, extracted core), Vres = Gs Vin - Gd D Vref + Vo fitted by least squares at 9 inputs (3 at each D), slew rate and time constant from the phase-2 waveforms, agreement at 8 other inputs (locked row model_residue) | met: residue_err_mv 0.098 mV at tt, 0.025-0.100 mV over the corners, against 3 mV; Gs 1.9962-1.9974 and Gd 0.9986-0.9992, so one gain would differ from the other by ~0.07 %; Vo +0.78 to +1.25 mV (single runs of the model bench at each corner, extracted core) | tt, ss_hot, ss_cold, ff_cold |
 | I1 | I and Q converters can leave reset one clock apart | RST_N release window in rtl/midrac_seq.sv (CLK high, 2 ns after its rise to 5 ns before its fall); tb/midrac_pair_tb.sv: two instances, clocks 0.5 ns apart either way, every release time in the window (signoff row i1_pair_release) | held for the plan, fixed: pair_mismatches = 0 inside the window; outside_window_mismatches = 12 for a release between the two instances' edges, which is why the window is stated | Icarus (no corner) |
 | I2 | a passive CMFB cannot set the common mode of both stages | benches/opamp_settle.sp: 2 uA of tail-sink imbalance into each first-stage node (signoff rows i2_cmfb_stage1 <= 10 mV, i2_cmfb_out_cm_min/max 0.8 V +-30 mV) | held for the plan, fixed by an inverting, statically biased branch (MNC, MND) from CMC to the first-stage sinks, one loop for both stages: first-stage CM moves 0.16-0.28 mV, output CM 0.776-0.802 V over the four corners (0.229 mV, 0.780 V at tt; CI run of commit 548eed9, schematic); the branch's pole is inside the stability deck's common-mode loops (phase margins above) | tt, ss_hot, ss_cold, ff_cold |
 
@@ -37,5 +37,5 @@ shown yet, and stands on signoff/pending where the specification holds it.
 | S5 | a command bench can simulate the schematic core unnoticed | midrac_core is a cell with its layout in signoff/midrac.toml; the tester bench lists midrac_core in its cells, and no deck includes a copy of the core; the converter benches name cell = ["midrac_core"] | signoff's notes list every block simulated from its schematic, and midrac_core is in none of them (CI run of commit 548eed9) | all |
 | S6 | mismatch moves to the extraction | the mismatch row simulates the extracted core, stricter than the schematic that the specification names; stated here and in the README, its cost in docs/ci-budget.md | the mismatch row is met on the extraction (worst 1 LSB); the README names the netlist of every figure (CI run of commit 548eed9) | tt, 20 fixed seeds |
 | S1 | reading the test mode through DOUT breaks the CI budget | open: the test mode is the next step's (signoff/pending: test_mode) | open | - |
-| S7 | the model cannot read the noise bench's figure | open: the model bench is the next step's (signoff/pending: model) | open | - |
-| S8 | the MDAC fault is safe in one direction only | open: the fault on C2 one unit larger needs the model (signoff/pending: fault_circuit_model) | open | - |
+| S7 | the model cannot read the noise bench's figure | the model bench runs benches/opamp_noise.sp itself at its corner and adds that noise, input-referred, to each sample of the model (noise_mv, an estimate from .noise) | met: noise_mv 0.297 mV at tt, 0.267 (ss_cold) to 0.322 mV (ss_hot); model SNDR 36.66-36.67 dB against 34 dB (single runs of the model bench at each corner, extracted core) | tt, ss_hot, ss_cold, ff_cold |
+| S8 | the MDAC fault is safe in one direction only | open: the fault on C2 one unit larger is not written yet (signoff/pending: fault_circuit_model). The model bench fits any gains, and the tone bench gives 25.1 dB with the fault's gains 5/3 and 2/3 (tests/test_model_bench.py, model alone, 256 codes) | open | - |
