@@ -13,7 +13,8 @@
 *   CLK          in   20 MHz, 50 %, 0-VDD
 *   RST_N        in   active-low reset; hold low until supply and bias settle; release while CLK is
 *                     high, >= 2 ns after its rising edge and >= 5 ns before its falling edge
-*   TEST         in   test mode select (the test-mode output is not built yet: DOUT is the code)
+*   TEST         in   test mode select: every phase 1 samples the input, DOUT = {0000, H1, L1} and
+*                     DVALID is high every clock
 *   DOUT5..DOUT0 out  code, offset binary 0..62, 31 = mid-scale, DOUT5 most significant
 *   DVALID       out  high for one clock period with each new code
 *   VDD VSS      supply 1.62-1.98 V, ground

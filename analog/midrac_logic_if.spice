@@ -1,8 +1,8 @@
 * midrac_logic_if: boundary between the analog blocks and the cosimulated logic of Midrac
 *
-* The logic (rtl/midrac_logic.sv: sequencer and corrector) runs in Icarus Verilog under ngspice's
-* d_cosim, compiled by `make logic` into build/logic/midrac_logic_cosim.vvp. Every signal crosses
-* the boundary through a kit cell (sky130_fd_sc_hd__buf_2, as transistors):
+* The logic (rtl/midrac_logic.sv: sequencer, corrector and test-mode output) runs in Icarus
+* Verilog under ngspice's d_cosim, compiled by `make logic` into build/logic/midrac_logic_cosim.vvp.
+* Every signal crosses the boundary through a kit cell (sky130_fd_sc_hd__buf_2, as transistors):
 *   input pin -> buf_2 -> adc_bridge -> d_cosim        d_cosim -> dac_bridge -> buf_2 -> output pin
 *   (FIRST: d_cosim -> dac_bridge -> inv_2 -> FIRST)
 * so no ideal source drives a pin or an analog block; the dac_bridges drive only kit-cell inputs.
@@ -19,10 +19,11 @@
 *   CLKO   in   buffered converter clock from midrac_clkgen, 0-VDD
 *   RST_N  in   active-low reset (pin); release it while CLK is high, >= 2 ns after its rising
 *               edge and >= 5 ns before its falling edge
-*   TEST   in   test mode select (pin); not used by the logic yet
+*   TEST   in   test mode select (pin), synchronised in the logic
 *   H, L   in   sub-ADC decisions (comparators at +Vref/4 and -Vref/4), 0-VDD
 *   FIRST  out  to midrac_clkgen: next phase 1 is P3 (cycle 1)
-*   DOUT5..DOUT0 out  code, offset binary 0..62 (31 = mid-scale), DOUT5 most significant
+*   DOUT5..DOUT0 out  code, offset binary 0..62 (31 = mid-scale), DOUT5 most significant;
+*                     {0000, H1, L1} in test mode
 *   DVALID out  high for one clock period with each new code
 *   VDD, VSS    supply of the kit cells
 * In reset (RST_N low) FIRST = 1, DOUT = 0, DVALID = 0; no output is undefined once RST_N is low.

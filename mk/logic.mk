@@ -1,13 +1,13 @@
 # Logic of Midrac: the cosimulated model for ngspice's d_cosim and the Icarus benches.
 # Included by the project's Makefile; everything is built into build/logic/ from rtl/ and tb/.
 #   make logic        build/logic/midrac_logic_cosim.vvp, loaded by analog/midrac_logic_if.spice
-#   make logic-test   tb/midrac_logic_tb.sv and tb/midrac_pair_tb.sv; fails on a failed check
+#   make logic-test   tb/midrac_logic_tb.sv, tb/midrac_pair_tb.sv and tb/midrac_test_tb.sv; fails on a failed check
 
 IVERILOG    ?= iverilog
 VVP         ?= vvp
 LOGIC_BUILD := build/logic
 LOGIC_FLAGS := -g2012 -Wall
-LOGIC_RTL   := rtl/midrac_seq.sv rtl/midrac_corr.sv rtl/midrac_logic.sv
+LOGIC_RTL   := rtl/midrac_seq.sv rtl/midrac_corr.sv rtl/midrac_testmux.sv rtl/midrac_logic.sv
 LOGIC_COSIM := $(LOGIC_BUILD)/midrac_logic_cosim.vvp
 
 .PHONY: logic logic-test logic-clean
@@ -26,10 +26,15 @@ $(LOGIC_BUILD)/midrac_logic_tb.vvp: tb/midrac_logic_tb.sv $(LOGIC_RTL) | $(LOGIC
 $(LOGIC_BUILD)/midrac_pair_tb.vvp: tb/midrac_pair_tb.sv $(LOGIC_RTL) | $(LOGIC_BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s midrac_pair_tb -o $@ $^
 
+$(LOGIC_BUILD)/midrac_test_tb.vvp: tb/midrac_test_tb.sv $(LOGIC_RTL) | $(LOGIC_BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s midrac_test_tb -o $@ $^
+
 # each bench ends with $fatal (exit status 1) on a failed check
-logic-test: $(LOGIC_BUILD)/midrac_logic_tb.vvp $(LOGIC_BUILD)/midrac_pair_tb.vvp $(LOGIC_COSIM)
+logic-test: $(LOGIC_BUILD)/midrac_logic_tb.vvp $(LOGIC_BUILD)/midrac_pair_tb.vvp \
+            $(LOGIC_BUILD)/midrac_test_tb.vvp $(LOGIC_COSIM)
 	cd $(LOGIC_BUILD) && $(VVP) -n midrac_logic_tb.vvp
 	cd $(LOGIC_BUILD) && $(VVP) -n midrac_pair_tb.vvp
+	cd $(LOGIC_BUILD) && $(VVP) -n midrac_test_tb.vvp
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

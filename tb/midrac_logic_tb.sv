@@ -16,7 +16,6 @@
 //     falling edge that first samples the release (two synchroniser edges, then one whole
 //     conversion), so no partial conversion is ever flagged valid;
 //   - FIRST: moves only on falling CLK edges, high in reset, high for one period in five;
-//   - DOUT stays the normal code with TEST = 1 (the test-mode output is not built yet);
 //   - a reset asserted in the middle of a conversion takes every output to its reset value at once;
 //   - no output bit is X or Z at any time from the moment RST_N first goes low.
 // Prints "failures = N" and "unknown_outputs = M" (output bits ever seen unknown) and ends with
@@ -242,11 +241,7 @@ module midrac_logic_tb;
     #(8 * TCLK);
     release_at(10.0);
 
-    // first half of the inputs, TEST = 1 for three of them (DOUT must stay the normal code)
-    wait (idx == 6);
-    TEST = 1'b1;
-    wait (idx == 9);
-    TEST = 1'b0;
+    // first half of the inputs
     wait (idx == NIN / 2);
 
     // reset in the middle of a conversion (cycle 3): every output to its reset value at once
