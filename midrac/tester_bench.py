@@ -1,36 +1,4 @@
-"""Test-mode bench: the tester procedure's first-cycle thresholds against the transistors.
-
-Circuit: benches/tester.sp (schematic, signoff's corner models and leaf cells), the first-cycle
-sampling path of the top cell on transistors without the cosimulated logic. FIRST is held high,
-so every phase 1 is a cycle-1 sample (P3): the input goes onto the MDAC and both comparators,
-which decide at P1C's fall. The test-mode output is not built yet: the decisions H_1 and L_1 are
-read at the sub-ADC's outputs H and L, each loaded by a kit buf_2 as the logic boundary loads
-them. The outside world feeds it through the plan's source impedances.
-
-One transient at the corner, one decision per clock period:
-  1. WARM samples that are not used (the first phases 1 after the operating point);
-  2. the tester's staircase for H_1: +Vref/4 +-60 mV in uniform STEP, rising;
-  3. the tester's staircase for L_1: -Vref/4 +-60 mV, rising;
-  4. the transistor values: a bisection of each threshold over the same window, the two
-     interleaved, BISECT decisions each, run by ngspice's control block between clock
-     periods (stop at each read, alter the input source, resume).
-The input changes TREAD = 15 ns after CLK falls (phase 2: P3 and the comparators' input switches
-have opened and the decisions are held) and has the rest of phase 2 and all of phase 1 to
-settle before the next sample. At each read the deck also reports the differential input that
-the converter saw, which must equal the level the schedule asked for.
-
-The transistor value of a threshold is the midpoint of the tightest bracket that the
-bisection's own decisions give (the highest input read as 0 and the lowest read as 1, within
-the window): 120 mV / 2**BISECT = 0.47 mV wide, so it is the converter's threshold within
-0.24 mV. It uses none of the staircase's decisions. The tester's value is
-midrac.tester.thresholds() on the staircase's decisions. The bench prints both, the errors and
-max_err_mv; it prints no figure and exits non-zero when a file is missing, ngspice fails, a read
-is missing, garbled or not a logic level, the applied input is not the scheduled one, or either
-procedure cannot locate a threshold.
-
-Run from the project's root as a signoff command bench:  python3 -m midrac.tester_bench
-(needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD, as signoff sets them).
-"""
+"""Tester bench through DOUT."""
 
 import argparse
 import math
@@ -39,24 +7,31 @@ import re
 import subprocess
 import sys
 
-from .tester import thresholds, ThresholdError
+from .codes import UndefinedLevel, logic_level
+from .tester import ThresholdError, format_record, record_thresholds
 
 VREF = 0.8                 # differential reference, V
 HALF = 0.060               # half-width of each threshold's window beyond +-Vref/4, V
 STEP = 0.005               # the tester's staircase step, V
 BISECT = 8                 # decisions per threshold for the transistor value
-WARM = 4                   # samples not used at the start
+WARM = 4                   # samples before the first test pair of the staircase
 TCLK = 50e-9               # 20 MHz clock
 TDEL = 5e-9                # first rising CLK edge
 TREAD = 15e-9              # read and input change, after CLK's fall
 VIN_TOL = 0.5e-3           # applied input against the scheduled level, V
+# Keep ngspice's default trtol of 7, which it drops to 1 once the circuit holds XSPICE devices:
+# the run costs 186 core-s instead of 312, and the bisection's threshold moves by 0.47 mV, one
+# step of its resolution (tester, tt, extracted core)
+XTRTOL = 7
 
 TEMPLATE = os.path.join("benches", "tester.sp")
+BOUNDARY = os.path.join("analog", "midrac_logic_if.spice")
 # ngspice's start-up settings, as signoff gives its own deck benches (it gives command benches none)
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 SAMPLE = re.compile(r"^tester_sample\b")
-FIELDS = re.compile(r"^tester_sample\s+(\d+)\s+(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+FIELDS = re.compile(r"^tester_sample\s+(\d+)\s+(\w+)" + r"\s+(\S+)" * 11 + r"\s*$")
 KINDS = ("warm", "stair_h", "stair_l", "bis_h", "bis_l")
+PINS = ["d5", "d4", "d3", "d2", "d1", "d0", "dvalid"]
 
 
 class BenchError(RuntimeError):
@@ -75,7 +50,7 @@ def windows():
 
 
 def read_time(k, tclk=TCLK, tdel=TDEL, tread=TREAD):
-    """Time (s) at which sample k's decisions are read (k = 0 is the first phase 1)."""
+    """Time (s) of the read after sample k's phase 1 (k = 0 is the first phase 1)."""
     return tdel + k * tclk + tclk / 2 + tread
 
 
@@ -98,7 +73,7 @@ def control(samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
     tstop = read_time(n - 1, tclk, tdel, tread) + 1e-9
     lo_h, hi_h = w["h"]
     lo_l, hi_l = w["l"]
-    lines = [".control", "set num_threads=1"]
+    lines = [".control", "set num_threads=1", f"set xtrtol={XTRTOL}"]
     lines += [f"stop when time = {read_time(k, tclk, tdel, tread):.6e}" for k in range(n)]
     lines += [
         f"let loh = {lo_h:.6f}", f"let hih = {hi_h:.6f}", "let midh = (loh + hih) / 2",
@@ -106,13 +81,17 @@ def control(samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
         f"let vin = {samples[0][1]:.6f}",
         f"tran 0.1n {tstop:.6e}",
     ]
+    last = "[length(v(vinp)) - 1]"
+    pins = [f"let p_{p} = v({p}){last}" for p in PINS]
+    echo = " ".join(f"$&p_{p}" for p in PINS)
     for k, (kind, _) in enumerate(samples):
         lines += [
             f"* sample {k}: {kind}",
-            "let hv = v(h)[length(v(h)) - 1]",
-            "let lv = v(l)[length(v(l)) - 1]",
-            "let vdi = v(vinp)[length(v(vinp)) - 1] - v(vinn)[length(v(vinn)) - 1]",
-            f"echo tester_sample {k} {kind} $&vin $&vdi $&hv $&lv",
+            f"let hv = v(xdut.h){last}",
+            f"let lv = v(xdut.l){last}",
+            f"let vdi = v(vinp){last} - v(vinn){last}",
+            *pins,
+            f"echo tester_sample {k} {kind} $&vin $&vdi $&hv $&lv {echo}",
         ]
         if kind == "bis_h":
             lines += ["if hv gt vmid", "  let hih = midh", "else", "  let loh = midh", "end",
@@ -133,24 +112,55 @@ def control(samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
     return lines
 
 
-def deck(template, header, netlist, root, samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
-    """ngspice deck (text): the template (benches/tester.sp) with the corner's header and
-    netlist after its title line, $ROOT, $TCLK, $TDEL and $VIN0 filled in, and the control block."""
+def deck(template, header, netlist, root, samples, boundary, tclk=TCLK, tdel=TDEL, tread=TREAD):
+    """ngspice deck (text): the template with the corner's header and netlist after its title
+    line, its placeholders filled in, the logic boundary's include pointed at `boundary`, and
+    the control block."""
     if re.search(r"^\s*\.(control|end)\b", template, re.M | re.I):
         raise BenchError("the template must end before the control block")
     text = (template.replace("$ROOT", root).replace("$TCLK", f"{tclk:.6e}")
             .replace("$TDEL", f"{tdel:.6e}").replace("$VIN0", f"{samples[0][1]:.6f}"))
     if "$" in re.sub(r"^\*.*$", "", text, flags=re.M):
         raise BenchError("the template holds a placeholder that the script does not fill")
+    include = f".include {os.path.join(root, BOUNDARY)}"
+    if include not in text.splitlines():
+        raise BenchError(f"the template does not include {BOUNDARY}")
+    text = text.replace(include, f".include {boundary}")
     title, _, body = text.partition("\n")
     head = [title, "* written by midrac/tester_bench.py from benches/tester.sp",
             f".include {header}", f".include {netlist}"]
     return "\n".join(head + [body.rstrip("\n")] + control(samples, tclk, tdel, tread))
 
 
+def boundary_copy(root, folder):
+    """Copy the logic boundary into the run folder with its Icarus image linked beside it, and
+    return the copy's path. ngspice lowers the case of a path in sim_args, so the copy names
+    the image by a short relative path; ngspice runs in the folder."""
+    text = read_text(os.path.join(root, BOUNDARY))
+    found = re.findall(r'sim_args\s*=\s*\[\s*"\$ROOT/([^"]+)"', text)
+    if len(found) != 1:
+        raise BenchError(f"{BOUNDARY} must name one Icarus image under $ROOT in sim_args")
+    image = os.path.join(root, found[0])
+    if not os.path.isfile(image):
+        raise BenchError(f"no Icarus image {image} (make logic)")
+    name = os.path.basename(image)
+    link = os.path.join(folder, name)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(image, link)
+    text = text.replace(f'"$ROOT/{found[0]}"', f'"./{name}"')
+    if "$" in re.sub(r"^\*.*$", "", text, flags=re.M):
+        raise BenchError(f"{BOUNDARY} holds a placeholder that the script does not fill")
+    path = os.path.join(folder, os.path.basename(BOUNDARY))
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
 def parse(text, n):
-    """[(kind, vin V, applied V, h V, l V)] for samples 0..n-1 from ngspice's output.
-    Raises BenchError on a garbled or repeated sample line, a missing sample or a missing end."""
+    """[(kind, vin V, applied V, h V, l V, (DOUT5..DOUT0, DVALID) V)] for samples 0..n-1 from
+    ngspice's output. Raises BenchError on a garbled or repeated sample line, a missing sample
+    or a missing end."""
     got = {}
     for line in text.splitlines():
         line = line.strip()
@@ -160,7 +170,7 @@ def parse(text, n):
         if not m or m.group(2) not in KINDS:
             raise BenchError(f"garbled sample line: {line}")
         try:
-            vals = tuple(float(m.group(i)) for i in (3, 4, 5, 6))
+            vals = tuple(float(m.group(i)) for i in range(3, 14))
         except ValueError as e:
             raise BenchError(f"garbled sample line: {line}") from e
         if not all(math.isfinite(v) for v in vals):
@@ -168,7 +178,7 @@ def parse(text, n):
         k = int(m.group(1))
         if k in got:
             raise BenchError(f"sample {k} read twice")
-        got[k] = (m.group(2),) + vals
+        got[k] = (m.group(2),) + vals[:4] + (vals[4:],)
     if "tester_end" not in text:
         raise BenchError("the control block did not reach its end")
     missing = [k for k in range(n) if k not in got]
@@ -183,13 +193,35 @@ def parse(text, n):
 def check_inputs(records, samples, tol=VIN_TOL):
     """Each read's applied input must be the level asked for, and the staircase's the scheduled
     one; raises BenchError."""
-    for k, ((kind, want), (rkind, vin, applied, _, _)) in enumerate(zip(samples, records)):
+    for k, ((kind, want), (rkind, vin, applied, *_)) in enumerate(zip(samples, records)):
         if rkind != kind:
             raise BenchError(f"sample {k} is {rkind}, scheduled {kind}")
         if want is not None and abs(vin - want) > 1e-6:
             raise BenchError(f"sample {k} asked for {vin} V, scheduled {want} V")
         if abs(applied - vin) > tol:
             raise BenchError(f"sample {k}: input {applied} V applied, {vin} V asked for")
+
+
+def pin(v, vdd):
+    """The tester's reading of a pin: '0', '1', or 'X' between the logic thresholds."""
+    try:
+        return str(logic_level(v, vdd))
+    except UndefinedLevel:
+        return "X"
+
+
+def tester_steps(records, vdd):
+    """[(window, input V, DOUT characters, DVALID character)] of the staircase: each sample's
+    pair reaches DOUT on the rising edge that ends its phase 2, so the next read takes it."""
+    steps = []
+    for k, (kind, vin, *_) in enumerate(records):
+        if not kind.startswith("stair_"):
+            continue
+        if k + 1 >= len(records):
+            raise BenchError("no read after the staircase's last step")
+        levels = "".join(pin(v, vdd) for v in records[k + 1][5])
+        steps.append((kind[-1], vin, levels[:6], levels[6]))
+    return steps
 
 
 def logic(v, vdd):
@@ -202,7 +234,7 @@ def logic(v, vdd):
 
 
 def reads(records, kind, vdd):
-    """(vins, bits) of the samples of `kind`; bits from H for *_h, from L for *_l."""
+    """(vins, bits) of the samples of `kind` at the sub-ADC; bits from H for *_h, from L for *_l."""
     col = 3 if kind.endswith("_h") else 4
     sel = [r for r in records if r[0] == kind]
     return [r[1] for r in sel], [logic(r[col], vdd) for r in sel]
@@ -224,10 +256,13 @@ def bracket(vins, bits, low, high):
     return 0.5 * (lo + hi)
 
 
-def figures(records, vdd):
-    """{name: value} of the bench from the parsed records; raises ThresholdError."""
+def figures(records, vdd, record=None):
+    """{name: value} of the bench: the tester procedure on the record (text; built from the
+    records when not given), against the bisection at the sub-ADC. Raises ThresholdError."""
+    if record is None:
+        record = format_record(tester_steps(records, vdd))
     w = windows()
-    th_h, th_l = thresholds(reads(records, "stair_h", vdd), reads(records, "stair_l", vdd))
+    th_h, th_l = record_thresholds(record)
     ref_h = bracket(*reads(records, "bis_h", vdd), *w["h"])
     ref_l = bracket(*reads(records, "bis_l", vdd), *w["l"])
     err_h = th_h - ref_h
@@ -255,35 +290,51 @@ def run(env=os.environ, root=None, step=STEP, n_bisect=BISECT, ngspice="ngspice"
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not env.get(key):
             raise BenchError(f"{key} is not set (run under signoff)")
-    sdir = env["SIGNOFF_DIR"]
+    folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
-    if not os.path.isdir(sdir):
-        raise BenchError(f"no run folder {sdir}")
+    if not os.path.isdir(folder):
+        raise BenchError(f"no run folder {folder}")
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.path.isfile(env[key]):
             raise BenchError(f"{key}: no file {env[key]}")
+
+    # write the deck
     template = read_text(os.path.join(root, TEMPLATE))
     samples = schedule(n_bisect=n_bisect, step=step)
-    path = os.path.join(sdir, "tester.sp")
+    boundary = boundary_copy(root, folder)
+    path = os.path.join(folder, "tester.sp")
     with open(path, "w") as f:
-        f.write(deck(template, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root, samples))
-    with open(os.path.join(sdir, ".spiceinit"), "w") as f:
+        f.write(deck(template, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root, samples,
+                     boundary))
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("\n".join(SPICEINIT) + "\n")
-    # ngspice's messages (stderr, unbuffered) go to their own file: written into the same file as
-    # the echoed samples (stdout, buffered), one landed inside a sample line at ff_cold
-    log = os.path.join(sdir, "tester.log")
-    err = os.path.join(sdir, "tester.err")
+    simulated = read_time(len(samples) - 1) + 1e-9
+    print(f"tester bench: {len(samples)} samples, {1e6 * simulated:.3f} us at {vdd} V", flush=True)
+
+    # Simulate, with ngspice's messages in a file of their own: written into the same file as
+    # the echoed samples, one landed inside a sample line at ff_cold
+    log = os.path.join(folder, "tester.log")
+    err = os.path.join(folder, "tester.err")
     with open(log, "w") as f, open(err, "w") as g:
-        p = subprocess.run([ngspice, "-b", path], cwd=sdir, stdout=f, stderr=g)
+        p = subprocess.run([ngspice, "-b", path], cwd=folder, stdout=f, stderr=g)
     text = read_text(log)
     if p.returncode != 0:
         raise BenchError(f"ngspice exited with {p.returncode}; see {log} and {err}")
     records = parse(text, len(samples))
     check_inputs(records, samples)
-    return figures(records, vdd)
+
+    # keep the tester's record, and locate the thresholds from it as written
+    record_path = os.path.join(folder, "tester.rec")
+    with open(record_path, "w") as f:
+        f.write(format_record(tester_steps(records, vdd)))
+    print(f"tester bench: record in {record_path}", flush=True)
+    figs = figures(records, vdd, read_text(record_path))
+    figs["sim_time_us"] = 1e6 * simulated
+    return figs
 
 
-NAMES = ["th_h_mv", "tr_h_mv", "err_h_mv", "th_l_mv", "tr_l_mv", "err_l_mv", "max_err_mv"]
+NAMES = ["th_h_mv", "tr_h_mv", "err_h_mv", "th_l_mv", "tr_l_mv", "err_l_mv", "max_err_mv",
+         "sim_time_us"]
 
 
 def main(argv=None):

@@ -16,7 +16,7 @@ module midrac_test_tb;
       .FIRST(FIRST), .DOUT(DOUT), .DVALID(DVALID)
   );
 
-  // clock with its first rising edge at t = 0
+  // run the clock, its first rising edge at t = 0
   initial begin
     CLK = 1'b0;
     #0 CLK = 1'b1;
@@ -79,8 +79,8 @@ module midrac_test_tb;
     return c;
   endfunction
 
-  // Expected behaviour around each change of TEST or RST_N, from the falling edge that first
-  // samples it (edge 0)
+  // Track the expected behaviour around each change of TEST or RST_N, from the falling edge that
+  // first samples it (edge 0)
   realtime t_test_rise = NEVER;     // edge 0 of entering test mode
   realtime t_test_fall = NEVER;     // edge 0 of leaving it
   realtime t_quiet_from = 0;        // DVALID low after this ...
@@ -153,9 +153,11 @@ module midrac_test_tb;
         fail("no code 6.5 periods after leaving test mode or reset");
       if (DVALID === 1'b1) begin
         // a normal code: a whole conversion, its P3 followed by four P1I phases
-        if (p1i_since_p3 != 4) fail($sformatf("code after %0d P1I phases, 4 expected", p1i_since_p3));
+        if (p1i_since_p3 != 4)
+          fail($sformatf("code after %0d P1I phases, 4 expected", p1i_since_p3));
         if (DOUT !== ideal_code(vin_conv))
-          fail($sformatf("input %.4f V: code %0d, %0d expected", vin_conv, DOUT, ideal_code(vin_conv)));
+          fail($sformatf("input %.4f V: code %0d, %0d expected", vin_conv, DOUT,
+                         ideal_code(vin_conv)));
         if (t != t_first_code && t - t_last_code != 5 * TCLK) fail("codes not 250 ns apart");
         t_last_code = t;
         conversions++;

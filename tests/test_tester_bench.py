@@ -4,25 +4,30 @@ import stat
 import pytest
 
 from midrac import tester_bench as tb
-from midrac.tester import ThresholdError
+from midrac.tester import ThresholdError, record_thresholds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
 
 
 def converter_text(th_h, th_l, schedule=None, vdd=VDD, applied_offset=0.0, h_of=None, l_of=None,
-                   levels=None):
+                   levels=None, pins=None, dout_of=None):
     """ngspice's output for a converter with thresholds th_h, th_l (or decisions h_of(v), l_of(v)):
-    the staircase as scheduled and the bisection run as the deck's control block runs it.
-    levels: {sample: (h V, l V)} read instead of the converter's."""
+    the staircase as scheduled and the bisection run as the deck's control block runs it. Each
+    read carries the sub-ADC's decisions of its own sample and, on DOUT, the previous sample's.
+    levels: {sample: (h V, l V)} read at the sub-ADC instead of the converter's (DOUT follows);
+    pins: {sample: (DOUT5..DOUT0, DVALID) V} read on the pins instead;
+    dout_of: decisions (h, l) that reach DOUT in place of the sub-ADC's."""
     schedule = schedule or tb.schedule()
     h_of = h_of or (lambda v: v > th_h)
     l_of = l_of or (lambda v: v > th_l)
     levels = levels or {}
+    pins = pins or {}
     w = tb.windows()
     lo_h, hi_h = w["h"]
     lo_l, hi_l = w["l"]
     lines = ["Note: noise that ngspice prints", "Doing analysis at TEMP = 27.000000"]
+    pair = None
     for k, (kind, v) in enumerate(schedule):
         if kind == "bis_h":
             v = (lo_h + hi_h) / 2
@@ -31,11 +36,15 @@ def converter_text(th_h, th_l, schedule=None, vdd=VDD, applied_offset=0.0, h_of=
         h = vdd if h_of(v) else 3e-7
         l = vdd if l_of(v) else 3e-7
         h, l = levels.get(k, (h, l))
+        out = (3e-9,) * 7 if pair is None else (3e-9,) * 4 + pair + (vdd,)
+        out = pins.get(k, out)
+        pair = (h, l) if dout_of is None else tuple(vdd if d else 3e-7 for d in dout_of(v))
         if kind == "bis_h":
             lo_h, hi_h = (lo_h, v) if h > vdd / 2 else (v, hi_h)
         elif kind == "bis_l":
             lo_l, hi_l = (lo_l, v) if l > vdd / 2 else (v, hi_l)
-        lines.append(f"tester_sample {k} {kind} {v:.10g} {v + applied_offset:.10g} {h:.6g} {l:.6g}")
+        text = " ".join(f"{x:.6g}" for x in (h, l) + out)
+        lines.append(f"tester_sample {k} {kind} {v:.10g} {v + applied_offset:.10g} {text}")
     lines.append("tester_end")
     return "\n".join(lines) + "\n"
 
@@ -85,11 +94,18 @@ def template():
 
 def test_deck_includes_the_corner_and_fills_the_template():
     s = tb.schedule()
-    d = tb.deck(template(), "/run/header.spice", "/run/cells.spice", "/proj", s)
+    d = tb.deck(template(), "/run/header.spice", "/run/cells.spice", "/proj", s,
+                "/run/midrac_logic_if.spice")
     lines = d.splitlines()
     assert lines[0].startswith("* tester")
     assert ".include /run/header.spice" in lines[:5] and ".include /run/cells.spice" in lines[:5]
     assert ".include /proj/analog/midrac_subadc.spice" in lines
+    assert ".include /proj/analog/midrac.spice" in lines
+    assert ".include /run/midrac_logic_if.spice" in lines
+    assert ".include /proj/analog/midrac_logic_if.spice" not in lines
+    assert "set xtrtol=7" in lines
+    assert any(line.startswith("XDUT ") and line.endswith(" midrac") for line in lines)
+    assert "VTST tst_src 0 {vdd}" in lines                               # test mode from t = 0
     assert f"VD vd_raw 0 dc {s[0][1]:.6f}" in lines
     assert ".param tclk=5.000000e-08 tdel=5.000000e-09" in lines
     assert "set num_threads=1" in lines
@@ -104,9 +120,11 @@ def test_deck_includes_the_corner_and_fills_the_template():
 def test_deck_refuses_a_template_with_its_own_control_block_or_an_unknown_placeholder():
     s = tb.schedule()
     with pytest.raises(tb.BenchError):
-        tb.deck(template() + ".control\n.endc\n", "h", "n", "/p", s)
+        tb.deck(template() + ".control\n.endc\n", "h", "n", "/p", s, "b")
     with pytest.raises(tb.BenchError):
-        tb.deck(template() + "R1 a b $RLOAD\n", "h", "n", "/p", s)
+        tb.deck(template() + "R1 a b $RLOAD\n", "h", "n", "/p", s, "b")
+    with pytest.raises(tb.BenchError, match="does not include"):
+        tb.deck(template().replace("midrac_logic_if", "midrac_logic_xx"), "h", "n", "/p", s, "b")
 
 
 # ---- reading ngspice's output -------------------------------------------------------------
@@ -165,6 +183,64 @@ def test_a_level_between_the_rails_fails():
             figures_of(converter_text(0.2, -0.2, levels={k: (0.9, 0.9)}))
 
 
+def test_the_staircase_reads_dout_one_sample_late():
+    s = tb.schedule()
+    records = tb.parse(converter_text(0.2031, -0.1962), len(s))
+    steps = tb.tester_steps(records, VDD)
+    assert len(steps) == 50
+    assert [w for w, *_ in steps] == ["h"] * 25 + ["l"] * 25
+    k = next(k for k, (kind, _) in enumerate(s) if kind == "stair_h")
+    assert steps[0][1] == pytest.approx(records[k][1])
+    # the step at 0.205 V reads H1 = 1 only from the next sample's DOUT
+    assert steps[13] == ("h", pytest.approx(0.205), "000011", "1")
+    assert records[k + 13][5][4] < VDD / 2 < records[k + 14][5][4]
+
+
+def test_a_dout_level_between_the_thresholds_fails():
+    s = tb.schedule()
+    k = next(k for k, (kind, _) in enumerate(s) if kind == "stair_l") + 3
+    for pin, name in ((4, "DOUT1"), (5, "DOUT0"), (6, "DVALID")):
+        levels = [3e-9] * 4 + [3e-9, VDD, VDD]
+        levels[pin] = 0.5 * VDD
+        with pytest.raises(ThresholdError, match=f"{name} between the logic thresholds"):
+            figures_of(converter_text(0.2, -0.2, pins={k: tuple(levels)}))
+
+
+def test_dvalid_low_or_a_code_on_dout_fails():
+    s = tb.schedule()
+    k = next(k for k, (kind, _) in enumerate(s) if kind == "stair_h") + 2
+    with pytest.raises(ThresholdError, match="DVALID low"):
+        figures_of(converter_text(0.2, -0.2, pins={k: (3e-9,) * 5 + (VDD, 3e-9)}))
+    with pytest.raises(ThresholdError, match="not the test-mode output"):
+        figures_of(converter_text(0.2, -0.2, pins={k: (3e-9, VDD) + (3e-9,) * 3 + (VDD, VDD)}))
+
+
+def test_the_staircase_and_the_bisection_are_independent():
+    # DOUT's decisions 10 mV above the sub-ADC's: only the tester's estimate follows them
+    f = figures_of(converter_text(0.2031, -0.1962, dout_of=lambda v: (v > 0.2131, v > -0.1862)))
+    assert f["th_h_mv"] == pytest.approx(212.5) and f["th_l_mv"] == pytest.approx(-187.5)
+    assert f["tr_h_mv"] == pytest.approx(203.1, abs=0.24)
+    assert f["tr_l_mv"] == pytest.approx(-196.2, abs=0.24)
+    assert f["max_err_mv"] == pytest.approx(9.4, abs=0.3)
+
+
+def test_boundary_copy_links_the_image(tmp_path):
+    root = project(tmp_path)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    path = tb.boundary_copy(root, str(folder))
+    text = open(path).read()
+    assert 'sim_args=["./midrac_logic_cosim.vvp"]' in text
+    assert "$ROOT" not in text
+    assert os.path.realpath(folder / "midrac_logic_cosim.vvp") == \
+        os.path.join(root, "build", "logic", "midrac_logic_cosim.vvp")
+    tb.boundary_copy(root, str(folder))                                  # again, over the link
+    with open(os.path.join(root, tb.BOUNDARY), "a") as f:
+        f.write('.model other d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/b.vvp"]\n')
+    with pytest.raises(tb.BenchError, match="one Icarus image"):
+        tb.boundary_copy(root, str(folder))
+
+
 def test_a_garbled_line_fails():
     good = converter_text(0.2, -0.2)
     for bad in ("tester_sample 7 stair_h 0.175 0.175 1.8e-07 nonsense",
@@ -187,7 +263,7 @@ def test_a_missing_repeated_or_extra_sample_or_no_end_fails():
     with pytest.raises(tb.BenchError, match="twice"):
         figures_of("\n".join(lines[:k] + [lines[k]] + lines[k:]))
     with pytest.raises(tb.BenchError, match="beyond"):
-        figures_of(good + "tester_sample 999 bis_l -0.2 -0.2 0 0\n")
+        figures_of(good + "tester_sample 999 bis_l -0.2 -0.2 0 0 0 0 0 0 0 0 0\n")
     with pytest.raises(tb.BenchError, match="end"):
         figures_of(good.replace("tester_end", ""))
     with pytest.raises(tb.BenchError):
@@ -223,6 +299,17 @@ def fake_ngspice(tmp_path, body):
     return str(path)
 
 
+def project(tmp_path):
+    """A root with the template, the logic boundary and a stand-in for the Icarus image."""
+    root = tmp_path / "proj"
+    for rel in (tb.TEMPLATE, tb.BOUNDARY):
+        (root / rel).parent.mkdir(parents=True, exist_ok=True)
+        (root / rel).write_text(open(os.path.join(ROOT, rel)).read())
+    (root / "build" / "logic").mkdir(parents=True)
+    (root / "build" / "logic" / "midrac_logic_cosim.vvp").write_text("image\n")
+    return str(root)
+
+
 def signoff_env(tmp_path):
     run = tmp_path / "run"
     run.mkdir()
@@ -236,27 +323,37 @@ def test_run_writes_the_deck_and_reads_ngspice(tmp_path):
     env = signoff_env(tmp_path)
     canned = tmp_path / "out.txt"
     canned.write_text(converter_text(0.2031, -0.1962))
-    f = tb.run(env, root=ROOT, ngspice=fake_ngspice(tmp_path, f"cat {canned}"))
+    f = tb.run(env, root=project(tmp_path), ngspice=fake_ngspice(tmp_path, f"cat {canned}"))
     assert f["th_h_mv"] == pytest.approx(202.5, abs=1e-6)
-    assert os.path.isfile(os.path.join(env["SIGNOFF_DIR"], "tester.sp"))
-    assert "set ngbehavior=hsa" in open(os.path.join(env["SIGNOFF_DIR"], ".spiceinit")).read()
+    assert f["sim_time_us"] == pytest.approx(3.496)
+    folder = env["SIGNOFF_DIR"]
+    assert os.path.isfile(os.path.join(folder, "tester.sp"))
+    assert "set ngbehavior=hsa" in open(os.path.join(folder, ".spiceinit")).read()
+    assert os.path.islink(os.path.join(folder, "midrac_logic_cosim.vvp"))
+    record = open(os.path.join(folder, "tester.rec")).read()
+    assert record.splitlines()[-1] == "end 50"
+    assert record_thresholds(record) == pytest.approx((0.2025, -0.1975))
 
 
 def test_run_fails_on_a_missing_file_or_a_failed_simulation(tmp_path):
     env = signoff_env(tmp_path)
+    root = project(tmp_path)
     ok = fake_ngspice(tmp_path, "echo tester_end")
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         bad = dict(env, **{key: env[key] + ".missing"})
         with pytest.raises(tb.BenchError, match="no file"):
-            tb.run(bad, root=ROOT, ngspice=ok)
+            tb.run(bad, root=root, ngspice=ok)
     with pytest.raises(tb.BenchError, match="not set"):
-        tb.run({k: v for k, v in env.items() if k != "SIGNOFF_DIR"}, root=ROOT, ngspice=ok)
+        tb.run({k: v for k, v in env.items() if k != "SIGNOFF_DIR"}, root=root, ngspice=ok)
     with pytest.raises(tb.BenchError, match="cannot read"):           # no template
         tb.run(env, root=str(tmp_path), ngspice=ok)
     with pytest.raises(tb.BenchError, match="exited"):
-        tb.run(env, root=ROOT, ngspice=fake_ngspice(tmp_path, "echo tester_end; exit 1"))
+        tb.run(env, root=root, ngspice=fake_ngspice(tmp_path, "echo tester_end; exit 1"))
     with pytest.raises(tb.BenchError, match="missing"):
-        tb.run(env, root=ROOT, ngspice=ok)
+        tb.run(env, root=root, ngspice=ok)
+    os.remove(os.path.join(root, "build", "logic", "midrac_logic_cosim.vvp"))
+    with pytest.raises(tb.BenchError, match="make logic"):                 # no Icarus image
+        tb.run(env, root=root, ngspice=ok)
 
 
 def test_main_prints_no_figure_when_it_fails(tmp_path, monkeypatch, capsys):
