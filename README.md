@@ -56,7 +56,7 @@ beside the device.
 | IREF | in | 10 uA into the pin | |
 | CLK | in | 20 MHz, 50 %, 0-VDD | phase 1 = CLK high |
 | RST_N | in | 0-VDD, active low | hold low until supply and bias settle; release while CLK is high, >= 2 ns after its rising edge and >= 5 ns before its falling edge, so that converters sharing CLK and RST_N (I and Q) leave reset on the same edge |
-| TEST | in | 0-VDD | test mode select; the test-mode output is not built yet (signoff/pending: test_mode) |
+| TEST | in | 0-VDD | test mode select: every phase 1 samples the input, and DOUT = {0000, H1, L1} carries the first-cycle decisions of the last phase 1, with DVALID high, from 3.5 clock periods after the falling CLK edge that first samples TEST high |
 | DOUT[5:0] | out | 0-VDD | code, offset binary 0..62, 31 = mid-scale; ideal code = clamp(round(Vin / 25 mV) + 31, 0, 62) |
 | DVALID | out | 0-VDD | high for one clock period with each new code, 4-5 clock periods after the sample |
 
@@ -89,7 +89,7 @@ that the specification names.
 | residue error of the core alone | <= 6 | 2.21 (ss_cold) | 2.80 | 3.08 (ff_cold) | mV | core_residue, 4 corners | extracted core |
 | phase margin, phase-2 loop (lower of DM and CM) | >= 55 | 58.3 (ss_cold) | 70.9 | 70.9 (tt) | deg | stability, 4 corners | extracted core |
 | phase margin, phase-1 hold loop (lower of DM and CM) | >= 55 | 58.2 (ff_cold) | 62.5 | 65.2 (ss_hot) | deg | stability, 4 corners | extracted core |
-| tester's first-cycle thresholds against the transistors | <= 10 | 2.27 (ss_hot) | 2.27 | 2.74 (ss_cold) | mV | tester, 4 corners | extracted core |
+| tester's first-cycle thresholds through DOUT against the transistors | <= 10 | 2.27 (ss_cold) | 2.27 | 2.27 (ff_cold) | mV | tester, tt, ss_cold, ff_cold (ss_hot not run yet) | extracted core |
 | input-referred noise (estimate from .noise, phase 2, plus kT/C) | <= 1 (plan) | 0.267 (ss_cold) | 0.297 | 0.322 (ss_hot) | mV rms | opamp_noise, 4 corners | extracted core |
 | op-amp DC gain at the ends of the output swing | >= 65 (plan) | 76.0 (ss_hot) | 80.5 | 83.7 (ff_cold) | dB | opamp_ac, 4 corners | schematic |
 | the same at the crossing ff, 85 C, 1.62 V (review C1) | >= 65 (plan) | | 66.3 | | dB | opamp_ac | schematic |

@@ -113,7 +113,7 @@ The parts still to come, in core-s, estimated from single-bench runs:
 | today's CI (measured above) | 8,757 |
 | the model: block-run fits at 4 corners and its tone bench in Icarus | ~600 |
 | the logic's flow (OpenROAD, one thread) | ~500 |
-| the test mode: the tester reading DOUT, one decision pair a clock (review S1), against today's 698 | ~0 to +300 |
+| the test mode: the tester reading DOUT, one decision pair a clock (review S1): 3.50 us a corner at 176-216 core-s (single runs at tt, ss_cold, ff_cold), against 191 a run measured above | ~+50 |
 | faults: MDAC capacitor one unit larger (model rows at 4 corners), corrector weight (logic bench) | ~650 |
 | **whole CI** | **~10,500 to 10,800** |
 

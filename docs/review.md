@@ -36,6 +36,6 @@ shown yet, and stands on signoff/pending where the specification holds it.
 | S4 | stripping wire loads for LVS strips them from the block benches | the sources keep their estimates, each marked "wire load estimate"; make builds the core's LVS schematic build/lvs/midrac_core.spice without those lines (mk/layout.mk); wire loads of the analog part keep only their part outside the core | LVS match of midrac_core (signoff/core.toml); the block benches simulate the unchanged sources | - |
 | S5 | a command bench can simulate the schematic core unnoticed | midrac_core is a cell with its layout in signoff/midrac.toml; the tester bench lists midrac_core in its cells, and no deck includes a copy of the core; the converter benches name cell = ["midrac_core"] | signoff's notes list every block simulated from its schematic, and midrac_core is in none of them (CI run of commit 548eed9) | all |
 | S6 | mismatch moves to the extraction | the mismatch row simulates the extracted core, stricter than the schematic that the specification names; stated here and in the README, its cost in docs/ci-budget.md | the mismatch row is met on the extraction (worst 1 LSB); the README names the netlist of every figure (CI run of commit 548eed9) | tt, 20 fixed seeds |
-| S1 | reading the test mode through DOUT breaks the CI budget | open: the test mode is the next step's (signoff/pending: test_mode) | open | - |
+| S1 | reading the test mode through DOUT breaks the CI budget | with TEST high the sequencer holds FIRST, so every phase 1 samples the input and DOUT = {0000, H1, L1} changes every clock (rtl/midrac_testmux.sv, tb/midrac_test_tb.sv in make logic-test); the tester bench drives the top cell in test mode with its logic cosimulated and reads DOUT1, DOUT0 and DVALID, while the bisection reads the sub-ADC's H and L in the same deck | met at the three corners run: tester.max_err_mv 2.27 mV at tt, ss_cold and ff_cold; 3.50 us simulated a corner at 188, 176 and 216 core-s (single runs, ss_cold and ff_cold side by side), against 191 core-s for the bench at the sub-ADC in the CI run of commit 548eed9 | tt, ss_cold, ff_cold (extracted core) |
 | S7 | the model cannot read the noise bench's figure | open: the model bench is the next step's (signoff/pending: model) | open | - |
 | S8 | the MDAC fault is safe in one direction only | open: the fault on C2 one unit larger needs the model (signoff/pending: fault_circuit_model) | open | - |
