@@ -9,7 +9,7 @@ module midrac_logic (
     input  logic       H,       // sub-ADC comparator at +Vref/4, held from ~2 ns after each strobe
     input  logic       L,       // sub-ADC comparator at -Vref/4
     output logic       FIRST,   // to the clock generator: next phase 1 is P3 (cycle 1)
-    output logic [5:0] DOUT,    // code, offset binary 0..62, 31 = mid-scale; {0000, H1, L1} in test mode
+    output logic [5:0] DOUT,    // code, offset binary 0..62, 31 = mid-scale; test mode: {0000, H1, L1}
     output logic       DVALID   // high for one clock period with each new code; high in test mode
 );
 
