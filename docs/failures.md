@@ -157,6 +157,11 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   instance drives P1E high too.
 - **An earlier tester bench printed max_err_mv = 1000 on a failure**, a number instead of a
   failure. Fix: it prints no figure and exits 1.
+- **The tester bench through DOUT cost 312 core-s at tt** against 191 for the bench at the
+  sub-ADC on the same 3.5 us: with XSPICE devices in the circuit (the cosimulated logic's bridges)
+  ngspice drops trtol from its default 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices").
+  Fix: `set xtrtol=7` in the bench's control block, 186 core-s; the bisection's thresholds moved
+  by 0.47 mV, one step of its resolution (tester, tt, extracted core).
 
 - **$ROOT not substituted inside listed cell files**: a level above a leaf cell, listed in the
   configuration, could not include its children. Fix: only leaf cells (devices only) are listed;
