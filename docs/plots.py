@@ -108,7 +108,8 @@ def plot_spectrum(spec, out):
         found = figures(os.path.join(spec, "model", corner, "run.log"))
         runs[corner] = found["sndr_db"]
     worst = min(runs, key=runs.get)
-    codes = np.loadtxt(os.path.join(spec, "model", worst, "model_codes.dat"), ndmin=1)
+    with open(os.path.join(spec, "model", worst, "model_tone.log")) as handle:
+        codes = np.array([float(line.split()[2]) for line in handle if line.startswith("tone_code ")])
     codes = codes - codes.mean()
     power = np.abs(np.fft.rfft(codes)) ** 2
     power /= power.max()

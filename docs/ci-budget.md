@@ -135,9 +135,9 @@ The parts still to come, in core-s, estimated from single-bench runs:
 | today's CI (measured above) | 8,757 |
 | the model bench at 4 corners (measured on single runs: tt 77 and 89 in two runs, ss_cold 84, ff_cold 107, ss_hot 86 core-s) | ~366 |
 | the logic's flow (OpenROAD, two threads), measured on one run below | 156 |
-| the test mode: the tester reading DOUT, one decision pair a clock (review S1), against today's 698 | ~0 to +300 |
+| the test mode: the tester reading DOUT, one decision pair a clock (review S1): 3.50 us a corner at 176-216 core-s (single runs at tt, ss_cold, ff_cold), against 191 a run measured above | ~+50 |
 | faults: MDAC capacitor one unit larger (the model bench again at 4 corners, ~370, and the core's layout rebuilt), corrector weight (logic bench) | ~400 |
-| **whole CI** | **~9,700 to 10,000** |
+| **whole CI** | **~9,750 to 10,050** |
 
 That stays within the 12,000 core-s. After the first run, comp_timing went to the default reltol
 (1e-3; it had 1e-4): against the first run its thresholds moved by one bisection step at most
