@@ -1,6 +1,7 @@
 """Model bench: the real-number model fitted at the corner, and its tone test."""
 
 import argparse
+import glob
 import math
 import os
 import re
@@ -40,7 +41,8 @@ TEMPLATE = os.path.join("benches", "model_residue.sp")
 NOISE_DECK = os.path.join("benches", "opamp_noise.sp")
 TONE_TB = os.path.join("tb", "midrac_model_tone_tb.sv")
 MODEL = os.path.join("model", "midrac_model.sv")
-RTL = [os.path.join("rtl", name) for name in ("midrac_seq.sv", "midrac_corr.sv", "midrac_logic.sv")]
+# the logic as in rtl/, without the cosimulation wrapper
+RTL_SKIP = ("midrac_logic_cosim.sv",)
 COLUMNS = ["outd", "vind", "clk", "p1e", "p2", "h", "l", "vdd"]
 SAMPLE = re.compile(r"^model_sample\b")
 FIELDS = re.compile(r"^model_sample\s+(\d+)\s+(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -332,7 +334,8 @@ def tone_parameters(params, timing, noise):
 def tone_run(root, folder, values, iverilog="iverilog", vvp="vvp"):
     """Codes of the tone bench: the model with the logic in Icarus."""
     top = "midrac_model_tone_tb"
-    sources = [os.path.join(root, p) for p in [MODEL, *RTL, TONE_TB]]
+    rtl = sorted(p for p in glob.glob(os.path.join(root, "rtl", "*.sv")) if os.path.basename(p) not in RTL_SKIP)
+    sources = [os.path.join(root, MODEL), *rtl, os.path.join(root, TONE_TB)]
     binary = os.path.join(folder, "model_tone.vvp")
     defines = []
     for name, value in values.items():
