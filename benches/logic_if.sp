@@ -56,6 +56,9 @@ CLV dvalid 0 50f
 * ==== control ====
 .control
 set num_threads=1
+* XSPICE devices make ngspice drop trtol to 1; 7, its usual value, halves the run with the same
+* codes (convert tt and ff_cold, startup tt; mismatch samples 1-3 within 0.012 mV of residue)
+set xtrtol=7
 tran 50p 1620n
 let vd = v(vdds)[0]
 let vh = 0.5*vd

@@ -46,6 +46,9 @@ VD vd_src 0 pwl(0 0
 
 .control
 set num_threads=1
+* XSPICE devices make ngspice drop trtol to 1; 7, its usual value, halves the run with the same
+* codes (convert tt and ff_cold, startup tt; mismatch samples 1-3 within 0.012 mV of residue)
+set xtrtol=7
 tran 0.1n $&tstop
 let vind = v(vinp) - v(vinn)
 let p3 = v(xdut.xana.p3)
