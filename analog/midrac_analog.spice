@@ -1,21 +1,4 @@
-* midrac_analog: the analog part of Midrac (SKY130): bias, core, sub-ADC, clock generator and
-* reference decoupling, with the wire loads of the nets they share. The top cell midrac adds the
-* cosimulated logic behind kit cells; benches that run the analog part without the logic (residue,
-* tester) instantiate this cell and drive FIRST themselves, so that the wiring and its loads are
-* the top cell's own.
-*
-* Ports (in order)
-*   VINP VINN    in   input, CM 0.8 V, +-0.4 V each (1.6 Vpp differential)
-*   VREFP VREFN  in   references 1.2 V / 0.4 V (Vref = 0.8 V differential), decoupled here
-*   IREF         in   10 uA pushed into the pin, sunk to VSS by midrac_bias
-*   CLK          in   20 MHz, 50 %, 0-VDD
-*   FIRST        in   from the logic: next phase 1 is cycle 1's (P3)
-*   CLKO         out  buffered clock for the logic
-*   H L          out  decisions of the comparators at +Vref/4 and -Vref/4, held through phase 2
-*   OUTP OUTN    i/o  the core's output nets (residue); OAP OAN out: the op-amp's output pins.
-*                     The level above joins each pair (the stability bench cuts the loop there)
-*   VDD VSS      supply 1.62-1.98 V, ground
-*
+* Midrac analog part
 .subckt midrac_analog VINP VINN VREFP VREFN IREF CLK FIRST CLKO H L OUTP OUTN OAP OAN VDD VSS
 XBIAS IREF VBP VBPC VBNC VCMB VCMI IBH IBL VDD VSS midrac_bias
 XCORE VINP VINN OUTP OUTN OAP OAN BP BN VREFP VREFN VCMI VBP VBPC VBNC VCMB

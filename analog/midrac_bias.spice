@@ -1,30 +1,10 @@
-* midrac_bias: bias generator of Midrac, from the external 10 uA reference current IREF.
-* IREF is sunk in the NMOS diode MNR0; NMOS mirrors pull the PMOS wide-swing cascode reference
-* (VBP, VBPCC), from which every sourced current is copied. No self-biased loop.
-*
-* Ports (in order):
-*   IREF  in   10 uA pushed into the pin (bench: source with 10 Mohm // 2 pF); the pin sits at
-*              the diode's ~0.68 V
-*   VBP   out  PMOS current-source gate: 10 uA in the unit W/L = 5/0.5 at Vsd ~0.25 V
-*              (op-amp tail, loads and CMFB branch; IBH, IBL, VCMI branch here)
-*   VBPC  out  op-amp first-stage PMOS cascode gate, 0.5 x V(VD) ~0.33 V
-*   VBNC  out  op-amp first-stage NMOS cascode gate, ~1.1 V
-*   VCMB  out  CMFB control bias level: Vgs of a replica of the op-amp's MNC at its current
-*   VCMI  out  op-amp input common mode, 0.6 x V(VD) ~0.40 V (+-5 % over corners), 4 pF MIM
-*              decoupling, 67 kohm source resistance
-*   IBH   out  10 uA sourced (PMOS cascode), compliance 0.3-1.2 V at VDD = 1.62 V
-*   IBL   out  10 uA sourced, as IBH
-*   VDD   supply 1.62-1.98 V
-*   VSS   ground
-* Within 10 % over corners (fixed IREF): every current copied from VBP (IBH, IBL 9.6-10.0 uA;
-* the op-amp's currents within +-6 %); VCMI within +-5 %.
-* Supply current ~61 uA (IREF's own 10 uA not included): reference 10 + VBPCC 5 + IBH/IBL 20 +
-* VCMI branch 10 + VBNC 5 + VCMB 10.
-* Devices are unit cells (nf = 1) repeated with m/mult, so that mirrors scale exactly;
-* junction areas per unit: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
+* Midrac bias generator
 .subckt midrac_bias IREF VBP VBPC VBNC VCMB VCMI IBH IBL VDD VSS
+* Devices are unit cells (nf = 1) repeated with m and mult, so that the mirrors scale exactly.
+* Junctions per unit: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 
 *---- NMOS reference: L = 2 for mirror accuracy at the different drain voltages -----------
+* IREF sets every current: the cell has no self-biased loop and needs no start-up circuit
 XMNR0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
 * 10 uA into the PMOS reference
 XMNR1 VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2

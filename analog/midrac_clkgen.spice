@@ -1,40 +1,7 @@
-* midrac_clkgen: non-overlapping clock generator of the Midrac cyclic ADC (SKY130, 1.62-1.98 V)
-*
-* CLK buffer, an RC delay line of ~4.1 ns (tt), a cross-coupled NOR pair that opens each phase only
-* after the other has fallen at its switch gates (non-overlap), and per-line drivers with complements.
-* Phase 1 = CLK high, phase 2 = CLK low, each ended ~4.5 ns after its CLK edge:
-*   P1C falls 0.3-1 ns after CLK falls (comparator strobe, from the undelayed clock);
-*   P1E falls with the delayed clock, 3-6 ns after P1C; P1, P3, P1I fall 0.2-0.6 ns after P1E;
-*   P2 rises 0.5-1.5 ns after P1 falls; P2 falls ~4.5 ns after CLK rises; the P1 family rises
-*   0.5-1.5 ns after P2 falls (P1C with it, as an AND of the clock and the early phase).
-* FIRST is re-latched in a latch transparent only while P2 is high (FIRST_L), so P3 = P1.FIRST_L
-* and P1I = P1.notFIRST_L never glitch in phase 1 (review R2).
-* Start-up: with CLK low at the operating point (benches start at CLK's rising edge) P2 is high,
-* the latch is transparent and FIRST_L follows FIRST: the latch starts defined. The NOR pair is
-* defined for either CLK level.
-*
-* Ports (in order)
-*   CLK   in   0-VDD clock pin, 20 MHz 50 %, driven through 50 ohm with 1 ns edges
-*   FIRST in   from the logic through a kit cell, 0-VDD; high from the CLK fall that starts cycle 5's
-*              phase 2 to the one that starts cycle 1's; changes ~1 ns after CLK falls
-*   CLKO  out  buffered CLK for the logic boundary (kit-cell input, ~10 fF), 0.3 ns after CLK at tt
-*   P1  P1B    out  phase 1 and complement (MDAC C1 bottom-plate TGs, C3 hold switch), 250 fF each
-*   P1E P1EB   out  early phase 1 (top plates to VCMI), 120 fF each
-*   P1C P1CB   out  comparator sampling phase, falls at the strobe, 60 fF each
-*   P2  P2B    out  phase 2 and complement (flip-around, top plates to X, DAC selects), 250 fF each
-*   P3  P3B    out  P1.FIRST_L: input sampling and op-amp reset in cycle 1, 150 fF each
-*   P1I P1IB   out  P1.notFIRST_L: residue sampling in cycles 2-5, 100 fF each
-*   VDD VSS    supply
-* Levels: every output swings VSS-VDD with <= 0.3 ns 10-90 % edges into the loads above.
-* benches/clkgen_edges.sp, schematic, tt / ss_hot / ss_cold / ff_cold: gap 0.83 / 1.21 / 1.25 /
-* 0.58 ns (min), lead P1C -> P1E 4.31 / 5.83 / 5.62 / 3.16 ns, P1E -> P1 0.33 / 0.48 / 0.49 /
-* 0.22 ns (min), edges <= 0.26 ns, phases >= 22.99 ns, supply 92 / 90 / 88 / 93 uA at 20 MHz
-* (58 uA of it at tt charges the line loads).
-*
-* Gate primitives and line drivers: midrac_clkgen_inv, _invlvt, _nand2, _nor2 (leaf cells) and
-* midrac_clkgen_drv (a level, .included by the decks before this file).
+* Non-overlapping clock generator
 
 .subckt midrac_clkgen CLK FIRST CLKO P1 P1B P1E P1EB P1C P1CB P2 P2B P3 P3B P1I P1IB VDD VSS
+* The decks must include the gate cells and midrac_clkgen_drv with this file
 
 * ---- CLK input buffer: pin through 50 ohm; small first stage keeps the pin load ~3 fF
 XIB1 CLK CB  VDD VSS midrac_clkgen_inv wn=0.6 wp=1.5  ; trip ~VDD/2 (wp/wn 2.5)
@@ -111,6 +78,8 @@ XY2B Y2 N2 VDD VSS midrac_clkgen_inv wn=0.84 wp=1.68 ; drives the 250 fF driver'
 XDR2 N2 P2 P2B VDD VSS midrac_clkgen_drv wn3=7 wp3=22      ; 250 fF
 
 * ---- FIRST_L latch, transparent while P2 is high, holds through phase 1
+* FIRST is latched so that P3 = P1.FIRST_L and P1I = P1.notFIRST_L cannot glitch in phase 1.
+* The latch starts defined: with CLK low at the operating point P2 is high and FIRST_L follows FIRST.
 XLTN FIRST P2  LS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; input TG
 XLTP FIRST P2B LS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLI1 LS LSB VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84  ; minimum: static in phase 1

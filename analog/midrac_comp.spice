@@ -1,38 +1,11 @@
-* midrac_comp: switched-capacitor dynamic comparator of the Midrac sub-ADC
-*
-* Function: decides sign(VINP - VINN - VTH) at the fall of P1C, VTH = (VRA - VRB)(2 CR/CI - 1) =
-* +Vref/4 = +0.2 V with CR/CI = 5/8, VRA = VREFP, VRB = VREFN; instanced with VRA/VRB swapped it gives
-* -0.2 V. Threshold network, per side (CI = 8 units, CR = 5 units, one unit = 12 fF cap_mim_m3_1):
-*   phase 2 (reset): tops GP/GN held at VLO; CI bottom P at VRB, N at VRA (bottom CM = Vref CM, so the
-*                    tops keep their CM in phase 1); CR bottom P at VRA, N at VRB.
-*   phase 1 (track): tops float; CI bottoms on INP/INN (own input TG); CR bottoms swapped: P at VRB, N at VRA.
-*   dGP - dGN = [CI (Vin + VRA - VRB) - 2 CR (VRA - VRB)] / Ctop, zero at Vin = VTH. The threshold is a
-*   ratio of identical units (exact at every process corner); the top-plate parasitic only scales it.
-* Static preamplifier (PMOS lvt pair, input CM ~VLO = 0.4 V, 10 uA a side, NMOS diode + cross-coupled
-* loads, gain ~3.5), then a PMOS-input StrongARM latch: reset (outputs low) while P1C is high or P1 is low,
-* decides at P1C's fall. A NAND SR latch holds the decision from the strobe to the next one; outputs Q, QB
-* buffered. Defined state: the StrongARM is reset through phase 2 and until the strobe, and the SR latch's
-* set state is static only in the decision window (bled to Q = 0 outside it), so at power-up and in any
-* DC operating point outside the ~3 ns decision window both have one solution (outputs low, Q = 0).
-* Bias: IB, 10 uA sunk in an NMOS diode (0.6-0.9 V, inside the bias cell's 0.3-1.2 V compliance),
-* mirrored to a PMOS tail of 20 uA and a 0.14 uA bleed: 40 uA static, plus ~2 uA dynamic at 20 MHz.
-*
-* Ports (direction, level):
-*   INP INN   in   sample bus BP/BN, 0.4-1.2 V per side, tracked through its own TG while P1 is high
-*   VRA VRB   in   threshold references (VREFP, VREFN for +Vref/4; swapped for -Vref/4), 1.2 / 0.4 V
-*   VLO       in   top-plate reset level, VREFN (0.4 V)
-*   IB        in   bias current, 10 uA pushed in by the bias cell
-*   P1 P1B    in   phase 1 and complement (track), 0/VDD
-*   P1C P1CB  in   strobe and complement: reset while high, decision at the fall (P1CB not used)
-*   P2 P2B    in   phase 2 and complement (threshold network reset), 0/VDD
-*   Q QB      out  decision (1: VINP - VINN > VTH) and complement, full swing, valid ~2 ns after the strobe
-*                  until the next strobe
-*   VDD VSS   supply 1.62-1.98 V, ground
-*
+* Sub-ADC dynamic comparator
 .subckt midrac_comp INP INN VRA VRB VLO IB P1 P1B P1C P1CB P2 P2B Q QB VDD VSS
 
 *---------------------------------------------------------------------------------------------------
-* Threshold network: unit 12 fF = cap_mim_m3_1 2.3 um square ((2.3+0.15)^2 x 2 fF/um^2); 8 + 5 units a
+* Threshold network: VTH = (VRA - VRB)(2 CR/CI - 1) = +Vref/4 with CR/CI = 5/8, a ratio of identical
+* units. Phase 2 resets the tops to VLO, CI's bottoms P to VRB and N to VRA (bottom CM = Vref CM, so the
+* tops keep their CM in phase 1). Phase 1 puts CI on the inputs and swaps CR's bottoms.
+* Unit 12 fF = cap_mim_m3_1 2.3 um square ((2.3+0.15)^2 x 2 fF/um^2); 8 + 5 units a
 * side: CI = 96 fF (<= 120 fF input), CR = 60 fF; one instance per unit for per-unit mismatch
 * (sigma ~0.2 % a unit: ~1 mV of threshold). Tops (first terminal) on GP/GN.
 *---------------------------------------------------------------------------------------------------
@@ -91,6 +64,7 @@ XRGN GN P2 VLO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 
 *---------------------------------------------------------------------------------------------------
 * Bias: IB diode, mirror to a PMOS diode, 20 uA tail. Long devices for matching and output resistance.
+* The comparator draws 40 uA static and ~2 uA dynamic at 20 MHz.
 *---------------------------------------------------------------------------------------------------
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; IB diode, 10 uA
 XMB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror 1:1, 10 uA

@@ -1,25 +1,11 @@
-* midrac_dacsel: phase-2 DAC select gates of the Midrac sub-ADC (leaf cell: devices only)
-*
-* Function: the MDAC's reference switch selects, on transistors, from the two decisions:
-*   SH = P2.H, SNH = P2.notH, SL = P2.L, SNL = P2.notL, each with its complement (..B = NAND output).
-* The selects follow a delayed copy of P2 (P2S, 2 inverters, ~0.2-0.5 ns after P2): at the end of
-* phase 2 the MDAC's summing-node switch (TP->X, on P2 itself) opens before any reference switch, so
-* the references' turn-off charge cannot reach X. At the start of phase 2 the references join ~0.3 ns
-* late, out of ~23 ns.
-*
-* Ports (direction, level):
-*   P2           in   phase 2, 0/VDD
-*   H HB         in   comparator H decision and its complement (full swing, held from strobe to strobe)
-*   L LB         in   comparator L decision and its complement
-*   SH SHB SNH SNHB SL SLB SNL SNLB  out  DAC selects (P2.H, its complement, P2.notH, ...), full swing;
-*                the ..B lines drive the MDAC's VREFP pfets (~35 fF), the true lines its VREFN nfets (~10 fF)
-*   VDD VSS      supply 1.62-1.98 V, ground
-*
+* Phase-2 DAC select gates
 .subckt midrac_dacsel P2 H HB L LB SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS
 
 *---------------------------------------------------------------------------------------------------
 * Delayed phase 2 for the selects: P2 -> P2SN -> P2S. First stage L 0.5 for ~0.1-0.25 ns of delay;
 * the second drives the four NAND gates (~12 fF).
+* The delay makes the MDAC's TP->X switch (on P2) open before any reference switch at the end of
+* phase 2, so the references' turn-off charge cannot reach X. The references join ~0.3 ns late.
 *---------------------------------------------------------------------------------------------------
 XD1N P2SN P2   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow first stage
 XD1P P2SN P2   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; slow first stage

@@ -1,48 +1,13 @@
-* midrac_mdac: capacitors and switches of the Midrac 1.5-bit MDAC, both sides (fully differential)
-*
-* Function: merged-phase cyclic MDAC around one fully differential op-amp (another cell, connected at
-* XP/XN and OUTP/OUTN). Per side (N mirrors P):
-*   C2 = 2 units, bottom plate BP (the sample bus), top plate TP.
-*   C1 = C1a + C1b, 1 unit each, bottoms B1A/B1B, tops TP; each bottom joins BP through a TG on P1.
-*   C3 = 2 units, bottom plate OUT, top plate YP.
-*   S3  VIN-BP  TG on P3 (cycle 1: input sampling)     S1i OUT-BP TG on P1I (cycles 2-5: residue sampling)
-*   S2f OUT-BP  TG on P2 (flip-around)
-*   TP->VCMI NMOS on P1E (top-plate sampling; P1E opens first: bottom-plate sampling)
-*   TP->X    NMOS on P2     YP->X NMOS on P1E (C3 holds the residue in phase 1, X let go at the sample)
-*   YP->VCMI NMOS on P2 (C3 samples OUT against VCMI)      X->VCMI NMOS on P3 (op-amp reset, R6)
-*   Phase-2 references: P side B1A->VREFP on SL, ->VREFN on SNL; B1B->VREFP on SH, ->VREFN on SNH.
-*                       N side B1A->VREFN on SL, ->VREFP on SNL; B1B->VREFN on SH, ->VREFP on SNH.
-*   Residue at the end of phase 2: OUT = 2 VIN - D VREF, D = H + L - 1 (C1 = C2).
-* Unit capacitor: cap_mim_m3_1 10 um x 10 um drawn 9.85 um square = 200 fF (2 fF/um^2 on (W+0.15)(L+0.15)),
-* one instance per unit so that mismatch varies per unit; top plates (first terminal) on TP/YP, the nodes
-* that must not see the met3-to-substrate parasitic; bottom plates on the driven nodes.
-* Switch sizes come from benches/ron_sweep.sp at ss_cold and ss_hot, 1.62 V: an lvt TG of W = 1 um
-* (nfet L 0.15, pfet L 0.35) with Wp = 2.4 Wn has up to ~11 kohm*um of Wn near mid-rail at ss_cold
-* (~5.5 at ss_hot). Switches at X, TP, YP and VCMI (~0.4 V) are lvt NMOS only (~1.5 kohm*um at ss_cold,
-* ~2.1 at ss_hot, where they are worst). Worst time constant against its budget (benches/ron_sweep.sp):
-* 0.84 at ss_cold (sampling path of cycles 2-5, 1.86 ns of 2.23), 0.73 at ss_hot (YP->VCMI in the phase-2 loop).
-*
-* Ports (direction, level):
-*   VINP VINN    in   converter input, CM 0.8 V, 0.4-1.2 V per side (through 50 ohm)
-*   OUTP OUTN    in   op-amp outputs (CM 0.8 V, 0.4-1.2 V per side); C3 bottoms and the OUT side of S1i/S2f
-*   XP XN        i/o  op-amp inputs (summing nodes, ~VCMI)
-*   BP BN        i/o  sample bus (C2 bottoms); the sub-ADC's comparators sample it in phase 1
-*   VREFP VREFN  in   references 1.2 V / 0.4 V
-*   VCMI         in   op-amp input common mode, ~0.40 V (decoupled, from the bias cell)
-*   P1 P1B       in   phase 1 and complement, 0/VDD        P1E P1EB  early phase 1 (P1EB not used: NMOS only)
-*   P2 P2B       in   phase 2 and complement               P3 P3B    phase 1 of cycle 1 (sampling, reset)
-*   P1I P1IB     in   phase 1 of cycles 2-5
-*   SH SHB SNH SNHB SL SLB SNL SNLB  in  DAC selects from the sub-ADC: SH = P2.H, SNH = P2.notH,
-*                                        SL = P2.L, SNL = P2.notL, each with its complement (..B)
-*   VDD VSS      supply 1.62-1.98 V, ground (pfet bodies on VDD, nfet bodies on VSS)
-*
+* 1.5-bit MDAC
 .subckt midrac_mdac VINP VINN OUTP OUTN XP XN BP BN VREFP VREFN VCMI
 + P1 P1B P1E P1EB P2 P2B P3 P3B P1I P1IB SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS
 
 *---------------------------------------------------------------------------------------------------
 * Capacitor array, P side (C1a, C1b 1 unit; C2, C3 2 units; 200 fF each)
 *---------------------------------------------------------------------------------------------------
-XC1AP  TPP B1AP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; C1a: unit, DAC half switched by L
+* One instance a unit, so that mismatch varies per unit. Top plates (first terminal) on TP and YP,
+* which must not see the met3-to-substrate parasitic; bottom plates on the driven nodes.
+XC1AP  TPP B1AP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; C1a: unit, DAC half switched by L; 9.85 um: 200 fF
 XC1BP  TPP B1BP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; C1b: unit, DAC half switched by H
 XC2AP  TPP BP   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; C2, unit 1 of 2 (C2 = C1: gain of 2)
 XC2BP  TPP BP   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; C2, unit 2 of 2
@@ -59,6 +24,9 @@ XC3BN  YPN OUTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; C3, unit 2 of 2
 *---------------------------------------------------------------------------------------------------
 * Bus switches (lvt TGs; signal 0.4-1.2 V), P side
 *---------------------------------------------------------------------------------------------------
+* Sizes from benches/ron_sweep.sp at ss_cold and ss_hot, 1.62 V. An lvt TG with Wp = 2.4 Wn has up to
+* ~11 kohm*um of Wn near mid-rail at ss_cold (~5.5 at ss_hot). Worst time constant against its budget:
+* 0.84 at ss_cold (sampling path of cycles 2-5, 1.86 ns of 2.23), 0.73 at ss_hot (YP->VCMI).
 * S3: samples VIN onto C1+C2+comparators (~1.1 pF). The whole path (50 ohm source, S3, C1's bottom TG,
 * C1, TP->VCMI) must settle a 1.6 V differential step to 0.1 mV in 21.6 ns: tau <= 2.2 ns
 * (benches/ron_sweep.sp). Wn 12 / Wp 29 -> <= 0.9 kohm at ss_cold, path tau ~1.7 ns (Wn 6 gave 3.0 ns)
@@ -93,7 +61,7 @@ XS1BNN BN P1  B1BN   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 
 XS1BPN BN P1B B1BN   VDD sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; C1b bottom p
 
 *---------------------------------------------------------------------------------------------------
-* Summing-node switches (lvt NMOS at ~0.4 V, Vgs ~1.2 V: ~1.3 kohm*um at ss_cold), P side
+* Summing-node switches (lvt NMOS at ~0.4 V, Vgs ~1.2 V: ~1.3 kohm*um at ss_cold, ~2.1 at ss_hot), P side
 *---------------------------------------------------------------------------------------------------
 * TP->VCMI on P1E: samples the top plates (800 fF), in the sampling path: W 3 -> <= 0.7 kohm at ss_hot,
 * tau 0.57 ns (W 2 took 0.85 ns); its channel charge (~2 fC, common mode, signal independent) stays a

@@ -1,32 +1,7 @@
-* midrac_opamp: two-stage fully differential op-amp of the Midrac MDAC.
-* First stage: PMOS-input (lvt) telescopic cascode with NMOS cascode sinks; second stage: NMOS
-* common source with PMOS current-source loads; cascode Miller (Ahuja) compensation from each
-* output to the source of the NMOS cascode (low-impedance node) of the branch that drives it.
-* Common mode: the switched-capacitor CMFB (midrac_cmfb) drives CMC; CMC sets the first-stage
-* sinks through an inverting, statically biased branch (fixed PMOS current split between MNC,
-* gate CMC, and the diode MND that sets the sink gate VBN1). One loop thus sets both stages:
-* output CM up -> CMC up -> VBN1 down -> sinks weaker -> GP/GN up -> outputs down.
-* Reset: RST high shorts OUTP-OUTN and GP-GN with transmission gates, so the differential output
-* goes to zero and no internal node saturates; the CM loop keeps running through reset.
-*
-* Ports (in order):
-*   INP   in   P-half input (the MDAC's XP), CM = VCMI ~0.40 V; OUTP moves opposite to INP
-*   INN   in   N-half input (XN): OUTP - OUTN = -A0 * (INP - INN)
-*   OUTP  out  P-half output, CM 0.80 V, 0.4-1.2 V
-*   OUTN  out  N-half output
-*   CMC   in   CMFB control (from midrac_cmfb), ~VCMB + (output CM - 0.8 V)
-*   RST   in   reset, active high (P3), 0/VDD
-*   RSTB  in   complement of RST (P3B)
-*   VBP   in   PMOS current-source gate (midrac_bias; 10 uA in W/L = 5/0.5 reference)
-*   VBPC  in   first-stage PMOS cascode gate (midrac_bias; ~0.27 V)
-*   VBNC  in   first-stage NMOS cascode gate (midrac_bias; ~1.1 V)
-*   VDD   supply 1.62-1.98 V
-*   VSS   ground
-* Current (tt): tail 0.22 mA, second stage 2 x 0.28 mA, CMFB branch 66 uA: 0.85 mA
-* (0.81-0.89 mA over the corners, for a fixed IREF; opamp_ac).
-* Devices are unit cells (nf = 1) repeated with m/mult, so that mirrors and pairs scale exactly;
-* junction areas per unit: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
+* Two-stage fully differential op-amp
 .subckt midrac_opamp INP INN OUTP OUTN CMC RST RSTB VBP VBPC VBNC VDD VSS
+* Devices are unit cells (nf = 1) repeated with m and mult, so that mirrors and pairs scale exactly.
+* Junctions per unit: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 
 *---- first stage -------------------------------------------------------------------------
 * tail: 21 units of the 10 uA bias reference (W/L = 5/0.5, the same unit): 0.22 mA at tt; the
@@ -56,6 +31,7 @@ XMN1 KN VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd
 XMN2 KP VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=10 m=10
 
 *---- CMFB inverting branch ---------------------------------------------------------------
+* One loop sets both stages: output CM up, CMC up, VBN1 down, sinks weaker, GP/GN up, outputs down
 * fixed 6 units of the PMOS reference (66 uA at tt) split between MNC (11 uA, gate CMC) and
 * the diode MND (55 uA, 5 units, sets VBN1 for the sinks). CM gain into each first-stage node:
 * gm(MNC) x 10/5; the VBN1 pole gm(MND)/C(VBN1) stays above the CM crossover (CM margin
@@ -87,6 +63,7 @@ XCCN KN OUTN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCCP KP OUTP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 *---- reset (P3): short outputs and first-stage outputs --------------------------------
+* No internal node saturates in reset, and the CM loop keeps running through it
 * output TG: <= 1 kohm over 0.4-1.2 V at ss_cold 1.62 V (lvt Vt + |Vt| leave mid-rail weakest);
 * it discharges a 0.8 V differential output within the 24 ns of P3 (tau ~ 1 kohm x 1.3 pF / 2)
 XMRON OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -60,6 +60,196 @@ beside the device.
 | DOUT[5:0] | out | 0-VDD | code, offset binary 0..62, 31 = mid-scale; ideal code = clamp(round(Vin / 25 mV) + 31, 0, 62) |
 | DVALID | out | 0-VDD | high for one clock period with each new code, 4-5 clock periods after the sample |
 
+## Blocks
+
+Each analog block is one subcircuit in analog/, and its ports are listed below in the order of its
+.subckt line. Phase lines and selects swing 0-VDD, and VDD is 1.62-1.98 V on every block.
+
+### midrac_analog (analog part)
+
+The analog part holds the bias, core, sub-ADC, clock generator and reference decoupling with the
+wire loads of the nets they share. Benches that run it without the logic drive FIRST themselves.
+
+| port | direction | level | function |
+|---|---|---|---|
+| VINP, VINN | in | CM 0.8 V, +-0.4 V each | input |
+| VREFP, VREFN | in | 1.2 V, 0.4 V | references, decoupled here (10.9 pF each) |
+| IREF | in | 10 uA into the pin | bias reference, sunk by midrac_bias |
+| CLK | in | 20 MHz, 50 %, 0-VDD | clock |
+| FIRST | in | 0-VDD | from the logic: the next phase 1 is cycle 1's (P3) |
+| CLKO | out | 0-VDD | buffered clock for the logic |
+| H, L | out | 0-VDD | decisions at +Vref/4 and -Vref/4, held through phase 2 |
+| OUTP, OUTN | i/o | CM 0.8 V | the core's output nets (residue) |
+| OAP, OAN | out | CM 0.8 V | op-amp output pins, joined to OUTP, OUTN by the top cell |
+| VDD, VSS | supply | 1.62-1.98 V | supply, ground |
+
+### midrac_bias (bias generator)
+
+IREF is sunk in an NMOS diode, and NMOS mirrors feed the PMOS wide-swing cascode reference from
+which every sourced current is copied. The generator draws about 61 uA besides IREF.
+
+| port | direction | level | function |
+|---|---|---|---|
+| IREF | in | 10 uA into the pin, pin at ~0.68 V | reference current |
+| VBP | out | 10 uA in W/L = 5/0.5 at Vsd ~0.25 V | PMOS current-source gate |
+| VBPC | out | 0.5 x V(VD), ~0.33 V | op-amp first-stage PMOS cascode gate |
+| VBNC | out | ~1.1 V | op-amp first-stage NMOS cascode gate |
+| VCMB | out | Vgs of a replica of the op-amp's MNC | CMFB control level |
+| VCMI | out | 0.6 x V(VD), ~0.40 V, 67 kohm source, 4 pF decoupling | op-amp input common mode |
+| IBH, IBL | out | 10 uA sourced, compliance 0.3-1.2 V at VDD = 1.62 V | comparator bias currents |
+| VDD, VSS | supply | 1.62-1.98 V | supply, ground |
+
+### midrac_clkgen (clock generator)
+
+A CLK buffer, an RC delay line of ~4.1 ns at tt and a cross-coupled NOR pair make the phases, and
+a driver with a complement serves each phase line. The gate cells midrac_clkgen_inv, _invlvt,
+_nand2 and _nor2 and the line driver midrac_clkgen_drv are its leaf cells. Every output swings
+VSS-VDD with 10-90 % edges of 0.3 ns or less into the load given.
+
+| port | direction | level | function |
+|---|---|---|---|
+| CLK | in | 20 MHz, 50 %, 0-VDD, through 50 ohm with 1 ns edges | clock pin, phase 1 = CLK high |
+| FIRST | in | 0-VDD, changes ~1 ns after CLK falls | high from the CLK fall that starts cycle 5's phase 2 to the one that starts cycle 1's |
+| CLKO | out | ~10 fF, 0.3 ns after CLK at tt | buffered clock for the logic |
+| P1, P1B | out | 250 fF each | phase 1 (C1 bottom-plate TGs, C3 hold switch) |
+| P1E, P1EB | out | 120 fF each | early phase 1 (top plates to VCMI) |
+| P1C, P1CB | out | 60 fF each | comparator phase, falls at the strobe |
+| P2, P2B | out | 250 fF each | phase 2 (flip-around, top plates to X, DAC selects) |
+| P3, P3B | out | 150 fF each | P1.FIRST_L: input sampling and op-amp reset in cycle 1 |
+| P1I, P1IB | out | 100 fF each | P1.notFIRST_L: residue sampling in cycles 2-5 |
+| VDD, VSS | supply | 1.62-1.98 V | supply, ground |
+
+Each phase ends about 4.5 ns after its CLK edge, in this order:
+
+| edge | time |
+|---|---|
+| P1C falls | 0.3-1 ns after CLK falls (from the undelayed clock) |
+| P1E falls | 3-6 ns after P1C falls (the delayed clock) |
+| P1, P3, P1I fall | 0.2-0.6 ns after P1E falls |
+| P2 rises | 0.5-1.5 ns after P1 falls |
+| P2 falls | ~4.5 ns after CLK rises |
+| P1 family rises (P1C with it) | 0.5-1.5 ns after P2 falls |
+
+FIRST is latched while P2 is high (FIRST_L), so P3 and P1I cannot glitch in phase 1.
+
+### midrac_core (drawn core)
+
+The core holds the MDAC, the op-amp and its CMFB. The op-amp is reset in P3 (RST = P3).
+
+| port | direction | level | function |
+|---|---|---|---|
+| VINP, VINN | in | CM 0.8 V, 0.4-1.2 V each | converter input through S3 |
+| OUTP, OUTN | i/o | CM 0.8 V, 0.4-1.2 V each | the network's output nets (C3 bottoms, S1i, S2f, CMFB sense), the residue |
+| OAP, OAN | out | CM 0.8 V, 0.4-1.2 V each | op-amp output pins, joined to OUTP, OUTN by the level above |
+| BP, BN | i/o | 0.4-1.2 V each | sample bus (C2 bottoms), to the comparator inputs |
+| VREFP, VREFN | in | 1.2 V, 0.4 V | references, decoupled at the top |
+| VCMI | in | ~0.40 V | op-amp input common mode |
+| VBP, VBPC, VBNC, VCMB | in | from midrac_bias | op-amp sources and cascodes, CMFB level |
+| P1 ... P1IB | in | 0-VDD | phases from midrac_clkgen |
+| SH ... SNLB | in | 0-VDD | phase-2 DAC selects from midrac_subadc |
+| VDD, VSS | supply | 1.62-1.98 V | supply, ground |
+
+### midrac_mdac (MDAC)
+
+Per side, C2 (2 units) sits on the sample bus, C1 = C1a + C1b (1 unit each) joins it through TGs on
+P1, and C3 (2 units) holds the residue in phase 1. A unit is a 200 fF MIM capacitor. The residue at
+the end of phase 2 is OUT = 2 VIN - D VREF with D = H + L - 1.
+
+| port | direction | level | function |
+|---|---|---|---|
+| VINP, VINN | in | CM 0.8 V, 0.4-1.2 V each, through 50 ohm | converter input |
+| OUTP, OUTN | in | CM 0.8 V, 0.4-1.2 V each | op-amp outputs, C3 bottoms and the OUT side of S1i, S2f |
+| XP, XN | i/o | ~VCMI | op-amp inputs (summing nodes) |
+| BP, BN | i/o | 0.4-1.2 V each | sample bus (C2 bottoms) |
+| VREFP, VREFN | in | 1.2 V, 0.4 V | references |
+| VCMI | in | ~0.40 V | op-amp input common mode |
+| P1, P1B | in | 0-VDD | phase 1 |
+| P1E, P1EB | in | 0-VDD | early phase 1 (P1EB is not used) |
+| P2, P2B | in | 0-VDD | phase 2 |
+| P3, P3B | in | 0-VDD | phase 1 of cycle 1 (sampling, reset) |
+| P1I, P1IB | in | 0-VDD | phase 1 of cycles 2-5 |
+| SH, SHB, SNH, SNHB, SL, SLB, SNL, SNLB | in | 0-VDD | DAC selects SH = P2.H, SNH = P2.notH, SL = P2.L, SNL = P2.notL, each with its complement |
+| VDD, VSS | supply | 1.62-1.98 V | supply, ground (pfet bodies on VDD, nfet bodies on VSS) |
+
+### midrac_opamp (op-amp)
+
+The op-amp is a PMOS-input telescopic cascode first stage with an NMOS common-source second stage
+and cascode Miller (Ahuja) compensation. The CMFB drives CMC, which sets the first-stage sinks through
+an inverting branch. While RST is high, TGs short OUTP to OUTN and GP to GN. It draws 0.85 mA at tt
+(0.81-0.89 mA over the corners, opamp_ac).
+
+| port | direction | level | function |
+|---|---|---|---|
+| INP, INN | in | CM = VCMI ~0.40 V | inputs (XP, XN), with OUTP - OUTN = -A0 (INP - INN) |
+| OUTP, OUTN | out | CM 0.80 V, 0.4-1.2 V each | outputs |
+| CMC | in | ~VCMB + (output CM - 0.8 V) | CMFB control |
+| RST, RSTB | in | 0-VDD, active high | reset (P3) and its complement |
+| VBP | in | from midrac_bias | PMOS current-source gate |
+| VBPC, VBNC | in | from midrac_bias | first-stage PMOS and NMOS cascode gates |
+| VDD, VSS | supply | 1.62-1.98 V | supply, ground |
+
+### midrac_cmfb (common-mode feedback)
+
+The sense capacitors put the outputs onto CMC. The refresh capacitors are charged to VREFP - VCMB
+and VREFN - VCMB in phase 2 and are put across the outputs and CMC in phase 1, which holds the
+output common mode at (VREFP + VREFN)/2 = 0.8 V. A 0.2 V output-CM error is inside +-30 mV after
+4-5 cycles (0.25 us).
+
+| port | direction | level | function |
+|---|---|---|---|
+| OUTP, OUTN | in | 0.4-1.2 V each | op-amp outputs |
+| CMC | out | ~VCMB | control node to the op-amp |
+| VCMB | in | ~0.8 V | control level from midrac_bias |
+| VREFP, VREFN | in | 1.2 V, 0.4 V | references |
+| P1, P1B | in | 0-VDD | phase 1 (connect) |
+| P2, P2B | in | 0-VDD | phase 2 (refresh) |
+| VDD, VSS | supply | 1.62-1.98 V | supply, ground (switch bodies) |
+
+### midrac_subadc (sub-ADC)
+
+Two comparators decide H = [VBP - VBN > +Vref/4] and L = [VBP - VBN > -Vref/4] at P1C's fall and hold
+them until the next strobe. The DAC select gates (midrac_dacsel) form the MDAC's selects from a
+delayed copy of P2, so that the MDAC's TP->X switch opens before any reference switch.
+
+| port | direction | level | function |
+|---|---|---|---|
+| BP, BN | in | 0.4-1.2 V each | sample bus, tracked in phase 1 |
+| VREFP, VREFN | in | 1.2 V, 0.4 V | thresholds, comparator top-plate reset level (VREFN) |
+| IBH, IBL | in | 10 uA each into the pin | comparator H and L bias |
+| P1, P1B | in | 0-VDD | phase 1 |
+| P1C, P1CB | in | 0-VDD | strobe (P1CB is not used) |
+| P2, P2B | in | 0-VDD | phase 2 |
+| H, L | out | 0-VDD | decisions, valid ~2 ns after the strobe until the next one |
+| SH ... SNLB | out | 0-VDD | DAC selects, as at midrac_mdac |
+| VDD, VSS | supply | 1.62-1.98 V | supply, ground |
+
+### midrac_comp (comparator)
+
+A switched-capacitor threshold network sets VTH = (VRA - VRB)(2 CR/CI - 1) = +Vref/4, a static
+preamplifier drives a PMOS-input StrongARM latch, and a NAND SR latch holds the decision. Swapping
+VRA and VRB gives -Vref/4. Outside the decision window the comparator has one DC state, Q = 0.
+
+| port | direction | level | function |
+|---|---|---|---|
+| INP, INN | in | 0.4-1.2 V each | sample bus, tracked while P1 is high |
+| VRA, VRB | in | 1.2 V, 0.4 V (swapped for -Vref/4) | threshold references |
+| VLO | in | 0.4 V (VREFN) | top-plate reset level |
+| IB | in | 10 uA into the pin | bias current |
+| P1, P1B | in | 0-VDD | phase 1 (track) |
+| P1C, P1CB | in | 0-VDD | strobe, reset while high, decides at the fall (P1CB is not used) |
+| P2, P2B | in | 0-VDD | phase 2 (threshold network reset) |
+| Q, QB | out | 0-VDD, valid ~2 ns after the strobe | decision (1: INP - INN > VTH) and its complement |
+| VDD, VSS | supply | 1.62-1.98 V | supply, ground |
+
+### midrac_dacsel (DAC select gates)
+
+| port | direction | level | function |
+|---|---|---|---|
+| P2 | in | 0-VDD | phase 2 |
+| H, HB, L, LB | in | 0-VDD | comparator decisions and their complements |
+| SH, SHB, SNH, SNHB, SL, SLB, SNL, SNLB | out | 0-VDD | SH = P2.H, SNH = P2.notH, SL = P2.L, SNL = P2.notL with complements (the ..B lines drive the VREFP pfets, ~35 fF, and the true lines the VREFN nfets, ~10 fF) |
+| VDD, VSS | supply | 1.62-1.98 V | supply, ground |
+
 ## Results
 
 Every figure below is from one CI run (`.ci/run` on a clean clone of commit 548eed9, on this
