@@ -1,10 +1,4 @@
-Midrac bias generator: output levels, supply current, IBH/IBL over their compliance range
-*
-* IREF = 10 uA through 10 Mohm // 2 pF; IBH and IBL are sunk by voltage sources swept over
-* 0.3-1.2 V (the comparators' diode range); the op-amp gates load the other outputs only with
-* capacitance, so they are left open here (their decoupling is inside the cell).
-* Figures: the levels at IBH = IBL = 0.8 V, the supply current, and the least and greatest
-* IBH/IBL over 0.3-1.2 V.
+* Bias generator operating point
 
 *==== Include ===============================================================================
 * (models, temperature and the cell midrac_bias come from signoff)
@@ -20,10 +14,12 @@ RSUP vsup vdd 1
 IIREF 0 iref 10u
 RIREF iref 0 10meg
 CIREF iref 0 2p
+* Sink IBH and IBL in sources, swept over 0.3-1.2 V below
 VH ibh 0 {vout}
 VL ibl 0 {vout}
 
 *==== DUT ===================================================================================
+* Leave the op-amp bias outputs open: their loads are only capacitance
 XBIAS iref vbp vbpc vbnc vcmb vcmi ibh ibl vdd 0 midrac_bias
 
 *==== Measures ==============================================================================

@@ -1,4 +1,4 @@
-midrac_clkgen edges: order, non-overlap, lead, phase widths, edges, FIRST_L in phase 1, supply current
+* Clock generator edges
 
 * ==== Include ====
 * The gate cells (midrac_clkgen_inv, _invlvt, _nand2, _nor2) and the kit cell sky130_fd_sc_hd__buf_2

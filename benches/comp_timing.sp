@@ -1,27 +1,4 @@
-midrac_subadc: comparator thresholds, strobe to select at 1 mV overdrive (R7), kickback on the sample bus
-* The sub-ADC clocked by the real clock generator (midrac_clkgen from CLK through 50 ohm, 1 ns edges,
-* 20 MHz; FIRST held low through a kit buf_2: cycles 2-5), so that the strobe (P1C's fall), P1E's and
-* P1's falls and P2's rise are the generator's own at the corner, measured in this deck.
-* The bus BP/BN is driven as in phase 1: the op-amp output as an ideal source through 1 kohm (S1i, ~1.1
-* kohm at ss_cold) into 820 fF a side (C1 + C2 with their tops at VCMI, plus the bus wire). VREFP/VREFN
-* through 50 ohm with the top's 10.9 pF decoupling, IBH/IBL 10 uA each, supply {vdd} through 1 ohm (the
-* clock generator on its own supply). Select lines loaded as by the MDAC's reference switch gates; the
-* phase lines carry the rest of the converter (the clock generator's design loads).
-* 1) Thresholds: bisection on a DC differential input, 12 one-cycle runs each (0.05 mV), H in [0.1, 0.3] V
-*    and L in [-0.3, -0.1] V; threshold_err_mv = worst |vth - (+-200 mV)| (limit 50 mV).
-* 2) Eight cycles: each comparator is taken 50 mV to one side, then to 1 mV past its threshold the other
-*    way (H rise, H fall, L fall, L rise). Every cycle's decision and select lines are checked in phase 2
-*    (wrong_decisions). In the four flipping cycles: strobe_to_q_ns, P1C's fall to the later of the output
-*    and its complement crossing VDD/2; sel_gate_ns, the select gate's delay from its P2S input (the
-*    bottom device of the NAND, an upper bound on the delay from its decision input) to the select line;
-*    strobe_to_select_ns = the sum (worst of the four). lead_ns = P1C's fall to P1E's fall, gap_ns = P1's
-*    fall to P2's rise (smallest over the eight cycles). r7_margin_ns = lead + gap - 0.5 ns -
-*    strobe_to_select, cycle by cycle, the smallest (R7: must be >= 0). sel_fall_lag_ns: P2's fall to the
-*    earliest fall of a select line (the selects must open after the MDAC's TP->X switch, on P2).
-* 3) kickback_mv: worst deviation of BP, BN or BP-BN from the strobe to P1E's fall, against the value
-*    0.1 ns before the strobe (architecture: <= 5 mV); kick_settle_mv: the same at P1E's fall
-*    (<= 0.3 mV). supply_ua: mean sub-ADC supply current over the eight cycles.
-* Any crossing or level that cannot be measured stops the deck with exit code 1, printing no figure.
+* Comparator thresholds and timing
 
 *------------------------------------------------------------------ Include
 * midrac_comp, midrac_dacsel, the clock generator's gate cells and the kit buf_2 come from the
@@ -42,6 +19,7 @@ midrac_subadc: comparator thresholds, strobe to select at 1 mV overdrive (R7), k
 .param tstep={tdel+42n}
 * eight cycles; the input moves in each phase 2, tdel + 38 ns into the cycle
 .param tsw={tdel+38n} tstop={tdel+8*tclk+10n}
+* bus as in phase 1: the op-amp output through S1i (~1.1 kohm at ss_cold) into C1 + C2 and the wire
 .param rbus=1k cbus=820f
 .csparam tclk={tclk}
 .csparam tdel={tdel}
@@ -51,6 +29,7 @@ midrac_subadc: comparator thresholds, strobe to select at 1 mV overdrive (R7), k
 *------------------------------------------------------------------ Force
 VSUP vdds 0 {vdd}
 RSUP vdds vdd 1
+* clock generator on its own supply, so that supply_ua is the sub-ADC's
 VSUPC vddcs 0 {vdd}
 RSUPC vddcs vddc 1
 VDDL vddl 0 {vdd}
@@ -338,8 +317,10 @@ let wrong_decisions = nwrong
 let lead_ns = vecmin(leads)/ns
 let gap_ns = vecmin(gaps)/ns
 let strobe_to_q_ns = vecmax(tqs)/ns
+* gate delay from P2S, the NAND's bottom input: an upper bound on the delay from the decision
 let sel_gate_ns = vecmax(tgs)/ns
 let strobe_to_select_ns = vecmax(tqs + tgs)/ns
+* margin of lead and gap over strobe to select, less 0.5 ns: must be >= 0
 let r7_margin_ns = vecmin(margins)/ns
 let sel_fall_lag_ns = vecmin(lags)/ns
 let kickback_mv = vecmax(kicks)*1000

@@ -1,6 +1,4 @@
-* convert: the whole Midrac converter on transistors, 16 DC inputs over the range at 4 MS/s
-* Sequencer and corrector cosimulated (d_cosim, Icarus). Prints power_mw here and, through
-* midrac.convert (post), each input, code and error, and max_err_lsb.
+* Whole converter at 4 MS/s
 
 *** Include: the levels above the leaf cells (signoff supplies the leaf cells, the drawn core
 * as extracted from its layout, and the models)

@@ -1,7 +1,4 @@
-* convert_6msps: the whole Midrac converter on transistors at 6 MS/s (30 MHz clock), 8 DC inputs
-* Stretch row: five cycles of a 33.3 ns clock per conversion (phases of ~15.5 ns). Sequencer and
-* corrector cosimulated (d_cosim, Icarus). Prints, through midrac.convert (post), each input, code
-* and error, and max_err_lsb.
+* Whole converter at 6 MS/s
 
 *** Include: the levels above the leaf cells (signoff supplies the leaf cells, the drawn core
 * as extracted from its layout, and the models)
@@ -19,6 +16,7 @@
 
 *** Parameters
 .param vdd=1.8 vdd0={vdd} tramp=1n
+* 30 MHz clock: five cycles a conversion, phases of ~15.5 ns
 .param tclk=33.333n tdel=5n
 * RST_N: released 8 ns after the 2nd rising edge, inside its window (>= 2 ns after the rise,
 * >= 5 ns before the fall of a 16.7 ns high phase)

@@ -1,4 +1,4 @@
-* core_residue: residue of the drawn core alone at the end of phase 2
+* Drawn core residue
 
 *==== Include ===============================================================================
 * (signoff supplies midrac_core, extracted from its layout, and the models); the bias cell is

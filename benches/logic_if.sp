@@ -1,4 +1,4 @@
-midrac_logic_if: the cosimulated logic at its kit-cell boundary, five conversions from reset
+* Logic at its kit-cell boundary
 
 * ==== Include ====
 * The cell is included through $ROOT so that its d_cosim model line finds the compiled logic,

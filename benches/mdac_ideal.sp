@@ -1,19 +1,8 @@
-midrac_mdac with an ideal op-amp fixture: residue of cycle 1 (P3) and cycle 2 (P1I) for D = -1, 0, +1
-* Block bench: simulates the blocks' schematics with their wire-load estimates; the drawn core's
-* extraction is simulated by the converter benches and benches/core_residue.sp.
-* Runs the MDAC cell (capacitors and all switches) around a bench-only single-pole op-amp (100 dB, 190 MHz
-* GBW, CM 0.8 V, output reset on P3) with ideal PWL phases (0.2 ns edges, the plan's timing at tt: P1E
-* falls 4.0 ns after the strobe, P1 0.4 ns after P1E, P2 1.0 ns after P1) and ideal select lines.
-* 13 cases side by side, each with its own sources: VIN (differential, CM 0.8 V) and VREFP/VREFN through
-* 50 ohm, VCMI 0.4 V through 100 ohm with 2 pF.
-* Select lines lag P2 by ds = 0.25 ns at both edges, as through the sub-ADC's select gates (0.4-0.9 ns
-* there): at the end of phase 2 the summing-node switch TP->X (on P2) opens first.
-* Figures: max_err_mv = worst |residue - ideal| at the end of phase 2 over both cycles (cycle 1 against
-* 2 Vin - D1 Vref, cycle 2 against 2 res1 - D2 Vref with res1 as measured), and each cycle's worst;
-* supply_ua, the mean VDD current of one MDAC.
+* MDAC with an ideal op-amp
 
 *------------------------------------------------------------------ Include
 * (midrac_mdac is supplied by the configuration's cell list)
+* The cell runs on its schematic with wire-load estimates, not on the drawn core's extraction
 
 *------------------------------------------------------------------ Options
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
@@ -21,10 +10,11 @@ midrac_mdac with an ideal op-amp fixture: residue of cycle 1 (P3) and cycle 2 (P
 *------------------------------------------------------------------ Parameters
 .param vdd=1.8 e=0.1n
 * cycle 1: phase 1 (P3) from t = 0; cycle 2: phase 1 (P1I) from 55.5 ns
+* tt timing: P1E falls 4.0 ns after the strobe, P1 0.4 ns after P1E, P2 rises 1.0 ns after P1
 .param tf1e=29.5n tf1=29.9n tr2=30.9n tf2=54.5n tr1=55.5n tf1e2=79.5n tf12=79.9n tr22=80.9n tf22=104.5n
 .param t_end1=54.3n t_end2=104.3n tstop=104.4n
 .param gbw=190e6 a0=1e5
-* select-line lag behind P2 (sub-ADC select gates)
+* select-line lag behind P2 (sub-ADC select gates): TP->X (on P2) opens first
 .param ds=0.25n
 
 *------------------------------------------------------------------ Force
@@ -341,6 +331,7 @@ let r1_12 = v(op12)[k1] - v(on12)[k1]
 let r2_12 = v(op12)[k2] - v(on12)[k2]
 let r1_13 = v(op13)[k1] - v(on13)[k1]
 let r2_13 = v(op13)[k2] - v(on13)[k2]
+* cycle 1 against 2 Vin - D1 Vref, cycle 2 against 2 res1 - D2 Vref with res1 as measured
 let err1 = 0
 let err2 = 0
 let e1 = abs(r1_1 - (2*0.8 - (1)*vref))

@@ -1,8 +1,4 @@
-* mismatch: the whole Midrac converter, one mismatch sample, four inputs 0.25 LSB either side of the
-* two major transitions 31|32 (+12.5 mV) and 15|16 (-387.5 mV), LSB = 25 mV
-* signoff runs it once for each fixed seed. Printed beside each code and error (midrac.convert, post):
-* the cycle-1 residue res1_k_mv, an analog figure that differs from sample to sample even where the
-* codes agree.
+* Converter with mismatch
 
 *** Include: the levels above the leaf cells (signoff supplies the leaf cells, the drawn core
 * as extracted from its layout, and the models)
@@ -19,6 +15,7 @@
 .option method=gear klu tmax=0.5n reltol=2e-3
 
 *** Parameters
+* One mismatch sample a run: signoff runs the deck once for each fixed seed
 .param vdd=1.8 vdd0={vdd} tramp=1n
 .param tclk=50n tdel=5n
 .param trst={tdel+tclk+10n}
@@ -28,6 +25,7 @@
 
 *** Force
 .include $ROOT/benches/common/top_force.spice
+* Four inputs 0.25 LSB either side of the major transitions 31|32 (+12.5 mV) and 15|16 (-387.5 mV)
 VD vd_src 0 pwl(0 0.00625
 + {tin+1*tconv} 0.00625 {tin+1*tconv+1n} 0.01875
 + {tin+2*tconv} 0.01875 {tin+2*tconv+1n} -0.39375
@@ -43,6 +41,7 @@ VD vd_src 0 pwl(0 0.00625
 + v(xdut.xana.xcore.cmc)=0.78
 
 *** Probe: only what is read
+* Save outd and p2 for the cycle-1 residue res1_k_mv, which differs between samples
 .save v(vinp) v(vinn) v(xdut.xana.p3) v(xdut.xana.p2) v(xdut.outp) v(xdut.outn) v(rst_n) v(dvalid)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
 

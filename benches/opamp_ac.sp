@@ -1,39 +1,8 @@
-Midrac op-amp + CMFB + bias: open-loop gain and loop gain (Middlebrook double injection), phase 2 and phase 1
-* Block bench: simulates the blocks' schematics with their wire-load estimates; the drawn core's
-* extraction is simulated by the converter benches and benches/core_residue.sp.
-*
-* Four copies of bias + op-amp + CMFB, each with its own network of kit MIM capacitors (200 fF
-* units) and lvt transistor switches, held in one phase (gates at VDD or 0):
-*   xa   phase 2 (amplify): C2 = 2 units flip-around from OUT through the S2f TG (~1 kohm at
-*        ss_cold), C1 = 2 units from X to VREFP/VREFN (D = 0) through select TGs, 100 fF of
-*        parasitic at X, C3 = 2 units OUT to VCMI, 50 fF of wire; CMFB refreshing (P2 high)
-*   xb   phase 1 (hold): C3 in feedback OUT to X, 50 fF at X; load through the S1i TG (~1 kohm):
-*        C1 + C2 (800 fF) to VCMI and the two comparator inputs (240 fF); CMFB connected (P1 high)
-*   xlo  as xa, differential output held at -0.8 V (OUTP = 0.4 V, OUTN = 1.2 V): a0_lo_db
-*   xhi  as xa, differential output held at +0.8 V (OUTP = 1.2 V, OUTN = 0.4 V): a0_hi_db
-* Open loop: a0_db, gbw_mhz (|A| at 10 MHz times 10 MHz) from A = -(v(OUTPA) - v(OUTNA))/(v(XP) - v(XN)) of xa, the op-amp
-* loaded by its real network (the loop stays closed; the ratio is the op-amp's own gain).
-* Loop gain, Middlebrook double injection. The break is at each op-amp output, between the
-* op-amp pin y (OUTPA) and the network x (OUTP): it cuts the differential loop (C2/C3 to X)
-* and the common-mode loop (CMFB sense) at one point. A voltage source vz (+ on x) and a
-* current source iz into y:
-*     Tv = -v(y)/v(x)            voltage injection, iz = 0
-*     Ti = i_d/i_l               current injection, vz = 0: i_l flows into the network
-*                                (through vz), i_d = iz - i_l into the op-amp pin
-*     T  = (Tv*Ti - 1)/(Tv + Ti + 2)
-* Differential: the halves injected in antiphase, v and i taken as P minus N; common mode: in
-* phase, taken as P plus N. Four AC runs (DM-V, DM-I, CM-V, CM-I) serve all copies.
-* Phase margin = 180 deg + phase(T) where |T| = 1 (ugf_*). The formula was checked against an
-* ideal two-pole amplifier with output resistance and capacitive load: T within 0.2 %.
-* Operating point of the floating nodes (X, C3's top, CMC and the CMFB capacitors): bench-only
-* 1e13 H paths (6e13 ohm at 1 Hz and more above, a short at DC, so that the off switches,
-* ~4e10 ohm each at ss_hot, cannot pull the nodes) from ideal sources that state the SC steady state:
-*     X = VCMI +- (VOD - vod)/2      a unity DC loop that sets the differential output to vod
-*     CMC = VCMB + VOCM - (VREFP + VREFN)/2      the CMFB's charge balance
-* The transient of opamp_settle at the same corner settles to the same levels (CM within 3 mV).
+* Op-amp open-loop and loop gain
 
 *==== Include ===============================================================================
 * (models, temperature and the cells midrac_opamp, midrac_cmfb, midrac_bias come from signoff)
+* The blocks run on their schematics with wire-load estimates, not on the drawn core's extraction
 
 *==== Options ===============================================================================
 .option method=gear
@@ -41,6 +10,9 @@ Midrac op-amp + CMFB + bias: open-loop gain and loop gain (Middlebrook double in
 *==== Parameters ============================================================================
 * injection amplitudes (altered between the four AC runs)
 .param vzp=1 vzn=-1 izp=0 izn=0
+* DC paths of 1e13 H for the floating nodes: >= 6e13 ohm from 1 Hz up, so that the off switches
+* (~4e10 ohm each at ss_hot) cannot pull the nodes. The levels agree with opamp_settle's transient
+* at the same corner (CM within 3 mV).
 .param lbig=1e13
 
 *==== Force =================================================================================
@@ -161,11 +133,13 @@ LXP xpdc xp {lbig}
 LXN xndc xn {lbig}
 .ends set1
 
+* four copies: phase 2 (xa), phase 1 (xb), phase 2 at the swing ends -0.8 V and +0.8 V (xlo, xhi)
 XA oap oan op_a on_a vrefp_s vrefn_s vdd 0 set2 vod=0
 XB obp obn op_b on_b vrefp_s vrefn_s vdd 0 set1
 XLO ocp ocn op_c on_c vrefp_s vrefn_s vdd 0 set2 vod=-0.8
 XHI odp odn op_d on_d vrefp_s vrefn_s vdd 0 set2 vod=0.8
-* injection: vz with + on the network side, iz into the pin side
+* injection: vz with + on the network side, iz into the pin side. The break at each op-amp output
+* cuts the differential loop and the CMFB sense loop at one point.
 VZAP op_a oap dc 0 ac {vzp}
 VZAN on_a oan dc 0 ac {vzn}
 IZAP 0 oap dc 0 ac {izp}
@@ -250,6 +224,8 @@ reset
 ac dec 20 1 10g
 
 * ---- loop gains (vectors in the last AC plot)
+* Tv = -v(y)/v(x), Ti = i_d/i_l with i_l into the network and i_d = iz - i_l into the pin,
+* T = (Tv Ti - 1)/(Tv + Ti + 2); DM as P minus N, CM as P plus N
 * phase 2, DM
 let tv = -(ac1.v(oap)-ac1.v(oan))/(ac1.v(op_a)-ac1.v(on_a))
 let il = -(ac2.i(vzap)-ac2.i(vzan))

@@ -1,9 +1,4 @@
-Midrac input-referred noise estimate, phase 2
-*
-* This is an estimate from a .noise analysis. ngspice has no periodic noise analysis, so the
-* op-amp and the switches are taken in the phase-2 state, held static, and their differential
-* output noise is integrated over the whole band and divided by the residue gain of 2. The kT/C
-* noise that the sampling leaves on C1 + C2 of both sides is added at the corner's temperature.
+* Input-referred noise estimate
 
 *==== Include ===============================================================================
 * (models, temperature, the cell midrac_bias and the drawn core midrac_core, as extracted from
@@ -40,6 +35,7 @@ RVP cm_src vinp 50
 RVN cm_src vinn 50
 
 * phases held in phase 2: P2 high, P1, P1E, P3, P1I low
+* Hold the phase-2 state because ngspice has no periodic noise analysis: the figure is an estimate
 VP1 p1 0 0
 VP1B p1b 0 {vdd}
 VP1E p1e 0 0

@@ -1,44 +1,19 @@
-Midrac op-amp + CMFB + bias: settling of a 0.8 V differential step from reset in the phase-2 network
-* Block bench: simulates the blocks' schematics with their wire-load estimates; the drawn core's
-* extraction is simulated by the converter benches and benches/core_residue.sp.
-*
-* Every cycle is a first cycle of a conversion: phase 1 = P3 samples VIN (VINP - VINN = 0.4 V) on
-* C1 and C2 while the op-amp is reset (RST = P3) and X is held at VCMI; phase 2 flips C2 around
-* and puts C1a on VREFP, C1b on VREFN (D = 0), so the differential output steps from 0 to
-* 2 Vin = 0.8 V (OUTP 1.2 V, OUTN 0.4 V: the swing ends). The CMFB starts with a 0.2 V error
-* stored on its capacitors (output CM 0.6 V at t = 0) and converges over the cycles.
-* Cycle 20's phase 2 is held for 150 ns: its value then is the final value; settle_err_mv is the
-* differential output 22 ns after P2 rises less that final value. static_err_mv is the final
-* value less 2 Vin - D Vref = 2 (VINP - VINN).
-* Timing (the plan's, at tt): P2 falls 4.5 ns after each period starts, P1/P1E/P3 rise at
-* 5.5 ns, P1E falls at 29.3 ns, P1/P3 at 29.7 ns, P2 rises at 30.7 ns; ideal clocks with 0.2 ns
-* edges. The settling instant, 22 ns after P2 rises, is the shortest phase the clock generator
-* leaves over corners.
-* Capacitors are 200 fF cap_mim_m3_1 units (C1a, C1b one each, C2, C3 two each); switches are
-* lvt transistors: S3, S2f, the C1 selects and the P1 bottom-plate joins TGs (~1 kohm at
-* ss_cold), top-plate, C3-top and X-reset switches NMOS; comparator inputs 240 fF through a TG.
-* Figures: settle_err_mv, static_err_mv, vod_final_v; out_cm_v at the settling instant,
-* out_cm_start_v at t = 1 ns, cm_settle_us = end of the last cycle whose phase-2 end has the
-* output CM outside 0.8 V +-30 mV; rst_od_mv, rst_g_mv = differential output and first-stage
-* output at the end of a reset; stage1_cm_v = first-stage output CM; idd_ma (op-amp and bias,
-* from the supply), idd_opamp_ma, idd_bias_ua, mean over one cycle.
-* A second transient adds iimb = 2 uA from the bench into each first-stage node (GP and GN): an
-* imbalance between the PMOS tail and the NMOS sinks, which the first stage's ~200 kohm alone would
-* turn into ~0.4 V of common-mode shift. The CMFB sets the first stage's common mode through the
-* inverting branch in midrac_opamp; stage1_cm_shift_mv and out_cm_shift_mv are the moves of the
-* first-stage and output common mode at the settling instant against the first run, and
-* out_cm_imb_v the output CM with the imbalance.
+* Op-amp settling from reset
 
 *==== Include ===============================================================================
 * (models, temperature and the cells midrac_opamp, midrac_cmfb, midrac_bias come from signoff)
+* The blocks run on their schematics with wire-load estimates, not on the drawn core's extraction
 
 *==== Options ===============================================================================
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 *==== Parameters ============================================================================
+* every cycle is cycle 1 with D = 0: the output steps from reset to 2 Vin = 0.8 V, the swing ends
 .param vinp=1.0 vinn=0.6
+* CMFB's stored level off by 0.2 V at t = 0
 .param cm0=0.2
 .param iimb=0
+* hold cycle 20's phase 2 for 150 ns: its end is the final value
 .param tper=50n tlast=1040n
 .param lbig=1e13
 
@@ -56,7 +31,8 @@ RREFN vrefn_s vrefn 50
 IIREF 0 iref 10u
 RIREF iref 0 10meg
 CIREF iref 0 2p
-* periodic phases (50 % points as above), then held after tlast: P2 high, P1/P3 low
+* periodic phases, then held after tlast: P2 high, P1/P3 low. 50 % points in each period: P2 falls
+* at 4.5 ns, P1, P1E, P3 rise at 5.5 ns, P1E falls at 29.3 ns, P1 and P3 at 29.7 ns, P2 rises at 30.7 ns
 VP1A p1a 0 PULSE(0 {vdd} 5.4n 0.2n 0.2n 24.0n {tper})
 VP1EA p1ea 0 PULSE(0 {vdd} 5.4n 0.2n 0.2n 23.6n {tper})
 VP2A p2a 0 PULSE({vdd} 0 4.4n 0.2n 0.2n 26.0n {tper})
@@ -86,6 +62,7 @@ XDH ibh ibh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=
 XDL ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOP xp xn outp outn cmc p3 p3b vbp vbpc vbnc vddo 0 midrac_opamp
 XCMFB outp outn cmc vcmb vrefp vrefn p1 p1b p2 p2b vdd 0 midrac_cmfb
+* tail-to-sink imbalance for the second run: ~0.4 V of CM shift on the first stage's ~200 kohm alone
 IIMBP 0 xop.gp {iimb}
 IIMBN 0 xop.gn {iimb}
 
@@ -149,7 +126,7 @@ LCM cmcdc cmc {lbig}
 
 *==== Measures ==============================================================================
 * (in the control block, on vectors: settling at tset = 20 tper + 30.7 ns + 22 ns, 22 ns after
-* cycle 20's P2 rises; final value at tfin = 150 ns after it; reset levels at the end of cycle
+* cycle 20's P2 rises, the shortest phase over the corners; final value at tfin = 150 ns after it; reset levels at the end of cycle
 * 19's P3; supply current averaged over cycle 19)
 
 *==== Probe =================================================================================

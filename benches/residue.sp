@@ -1,26 +1,4 @@
-* residue: MDAC residue at the end of every phase 2 against 2 Vin - D Vref (review R5, R6)
-*
-* Core (op-amp, CMFB, MDAC), sub-ADC, clock generator and bias on transistors, wired as in the
-* top cell (analog/midrac.spice) without the cosimulated logic: the sequencer's FIRST comes
-* from a pulse source through a kit sky130_fd_sc_hd__inv_2, high from the CLK fall that starts
-* cycle 5's phase 2 to the one that starts cycle 1's, ~1.1 ns after the CLK pin (as the logic's
-* flop and inv_2 do), so that P3 comes once every five clocks. H, L and CLKO see the kit
-* buf_2 inputs the logic boundary puts on them.
-* Inputs, one a conversion (5 clocks, 250 ns), each applied 3 clocks before its P3:
-*   c0 -0.78 V   warm-up (CMFB and bias settle from the operating point), not counted
-*   c1 +0.78 V   full scale after full scale of the opposite sign (R6: op-amp reset in P3)
-*   c2 -0.78 V   the same, other sign
-*   c3 +0.201 V  just above +Vref/4, after -full scale
-*   c4 +0.199 V  just below +Vref/4
-*   c5  0        mid-scale
-*   c6 +0.78 V   full scale, to precede c7
-*   c7 -0.201 V  just below -Vref/4, after +full scale
-*   c8 -0.199 V  just above -Vref/4
-* midrac.residue (post: python3 -m midrac.residue --expect 40 --after 255e-9, tafter below)
-* reads residue.dat and prints each residue, its D and its error, and max_err_mv over the 40
-* phases 2 of c1..c8 (all five cycles of each conversion); beside it max_held_err_mv, the held
-* residue at the next sampling edge against the same ideal (the step after phase 2 ends).
-* Simulated: 2.26 us, ~115 s at tt on one core with the extracted core (CI run of 548eed9).
+* Residue at the end of phase 2
 
 *==== Include ===============================================================================
 * (signoff supplies the leaf cells, the drawn core as extracted from its layout, and the models;
@@ -61,7 +39,12 @@ RCLK clk_src clk 50
 * low (FIRST high) at the operating point, so that the first phase 1 is P3
 VFN firstn_src 0 pulse(0 {vdd} {tfirst} 0.2n 0.2n {4*tclk-0.2n} {tconv})
 XFIRST firstn_src 0 0 vdd vdd first sky130_fd_sc_hd__inv_2
-* input: CM 0.8 V, +-vd/2 a side through 50 ohm, 1 ns edges
+* input: CM 0.8 V, +-vd/2 a side through 50 ohm, 1 ns edges. One level a conversion:
+*   c0 -0.78 V        warm-up from the operating point, not counted
+*   c1, c2 +-0.78 V   full scale after full scale of the other sign (op-amp reset in P3)
+*   c3, c4 +0.201 V, +0.199 V   either side of +Vref/4, c3 after -full scale
+*   c5 0, c6 +0.78 V  mid-scale, then full scale before c7
+*   c7, c8 -0.201 V, -0.199 V   either side of -Vref/4, c7 after +full scale
 VD vd_src 0 pwl(0 -0.780
 + {tin+1*tconv} -0.780 {tin+1*tconv+1n} 0.780
 + {tin+2*tconv} 0.780 {tin+2*tconv+1n} -0.780

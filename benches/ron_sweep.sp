@@ -1,37 +1,8 @@
-Ron of every switch kind of midrac_mdac and midrac_comp, swept over the signal range (review finding R1)
-* Block bench: simulates the blocks' schematics with their wire-load estimates; the drawn core's
-* extraction is simulated by the converter benches and benches/core_residue.sp.
-* DC sweep of one variable s from 0 to 1: signal-path switches see V = 0.4 + 0.8 s (0.4-1.2 V), switches at
-* X, TP, YP and VCMI see V = 0.3 + 0.2 s (0.3-0.5 V); reference switches sit at their reference.
-* Each instance of the cell has one phase (or select) line high, every other switch off; one end of the
-* switch under test is forced to V, the other to V + 1 mV through an ammeter: Ron = 1 mV / I. Both
-* halves of the differential cell are swept, the N side with the opposite signal (1.6 V - V on the bus
-* switches), so that every switch instance is measured. Internal nets (top plates, C1 bottoms,
-* comparator plates) are forced by name, e.g. xt2.tpp. Run at ss_cold and ss_hot (1.62 V): the TGs are
-* worst cold at mid-rail, the NMOS-only switches at ~0.4 V worst hot.
-* Every ammeter is checked over the whole sweep (41 points, current of one sign and >= 1 nA): a switch
-* that does not conduct, or a current that does not flow through the switch under test, stops the deck
-* with exit code 1 and no figure.
-* Figures, per switch kind: ron_<kind>_kohm, the worst Ron over the sweep, and tau_<kind>_ns, the time
-* constant it sets with the capacitance it drives (estimates in Parameters). Budgets (architecture.md):
-*  - sampling (phase 1 window: 22 ns phase less the 0.4 ns P1E lead = 21.6 ns): the worst step on the bus
-*    is 1.6 V differential (previous residue to full-scale input, or a reference to the residue on C1);
-*    it must settle to 0.1 mV at the sample (0.2 mV at the residue, out of the 1.2 mV unallocated: the
-*    error depends on the previous sample, which no model term follows, R9): ln(1.6 V / 0.1 mV) = 9.7 tau,
-*    tau_samp_budget = 2.2 ns. Judged on the whole sampling path (tau_samp1_ns cycle 1, tau_sampk_ns
-*    cycles 2-5) and on the phase-2 resets of the comparator plates and C3 (same 1.6 V, 21.6 ns).
-*  - in-loop switches: pole >= 5 x crossover (R1): phase 2 beta*GBW ~0.45 x 190 MHz = 85 MHz (66 MHz at
-*    ss_hot) -> tau <= 1/(2 pi 425 MHz) = 0.37 ns (S2f, TP->X, YP->VCMI, references); phase-1 hold loop
-*    (beta ~0.8) ~170 MHz -> tau <= 0.19 ns (YP->X).
-*  - comparator sampling (input TG, CR swap in phase 1): settled at the strobe, up to 6 ns (the clock
-*    generator's largest lead, ss_hot 5.8 ns) before P1E: 15.6 ns, tau_comp_budget = 1.6 ns.
-* The CMFB's switches (midrac_cmfb, lvt TGs on its 33 fF refresh capacitors) are swept too
-* (ron_cmfb_kohm, tau_cmfb_ns) and held to the sampling budget in the summary.
-* Summary: tau_over_budget = worst tau / its budget over all of the above (must stay below 1), and
-* ron_settle_ok = 1 when it does, else 0.
+* Switch on-resistance sweep
 
 *------------------------------------------------------------------ Include
 * (midrac_mdac, midrac_comp and midrac_cmfb are supplied by the configuration's cell list)
+* The cells run on their schematics with wire-load estimates, not on the drawn core's extraction
 
 *------------------------------------------------------------------ Options
 .options reltol=1e-5 abstol=1e-15
@@ -47,7 +18,10 @@ Ron of every switch kind of midrac_mdac and midrac_comp, swept over the signal r
 *  and CR); cgt 175 fF: comparator top (CI + CR + preamp gate + wire); rsrc 50 ohm: the input source;
 *  ccr 35 fF: a CMFB refresh capacitor with its wire
 .param cbus=1.1p c12=808f cu1=206f cfb=250f cx=100f c3=404f cci=100f cgt=175f rsrc=50 ccr=35f
-* budgets (see the header)
+* budgets: a 1.6 V step settles to 0.1 mV in the 21.6 ns sampling window (22 ns less the 0.4 ns
+* P1E lead); in-loop poles >= 5 x the crossover, 85 MHz in phase 2 and 170 MHz in the phase-1 hold
+* loop; the comparator samples are settled by the strobe, up to 6 ns before P1E.
+* TGs are worst at ss_cold near mid-rail, the NMOS-only switches at ss_hot near 0.4 V.
 .param tsamp=21.6n tlead=6n nsamp={log(1.6/0.1m)} fc2=85e6 fc1=170e6
 .csparam cbus={cbus}
 .csparam c12={c12}

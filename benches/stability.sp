@@ -1,44 +1,4 @@
-* stability: loop gain of the op-amp's phase-2 and phase-1 loops, differential and common mode
-*
-* Circuit: the core (op-amp, CMFB, MDAC), the sub-ADC, the clock generator and the bias on
-* transistors, wired as in the top cell, fed through the plan's source impedances. The clock
-* runs (12 periods) so that the switched-capacitor CMFB and the MDAC reach their cycling state,
-* then CLK is held: low for the phase-2 run (S2f, TP->X, C1 on the references, C3 on VCMI,
-* CMFB refreshing) or high for the phase-1 run (C3 closes X..OUT, S1i puts C1 + C2 and both
-* comparators' sampling networks on OUT, CMFB connected). FIRST is high through every cycle
-* (each phase 1 is P3), and in the phase-1 run falls before the last phase 2, so that the held
-* phase 1 is a P1I. The input is -Vref/2 (D = -1, residue 0): the comparators' decisions are
-* then low, which is also the state they take in a DC operating point (midrac_comp).
-*
-* Loop break: the analog part (analog/midrac_analog.spice, whose core midrac_core is simulated
-* from its drawn layout's extraction) brings the op-amp's output pins (oap, oan) out apart from the
-* core's output nets (outp, outn); the top cell joins them, and this bench puts the probe between
-* them. That one cut opens the differential loop (C2 in phase 2, C3 in phase 1) and the
-* common-mode loop (CMFB sense capacitors) with every switch resistance and the comparator load
-* on the network side. Nodes inside the core are read at the core's own level (xana.xcore.xp,
-* .cmc), which the extracted netlist keeps; branch currents print in benches/opamp_ac.sp only.
-* Loop gain by double injection (Middlebrook), as benches/opamp_ac.sp: a voltage source vz
-* (+ on the network side x) and a current source iz into the pin side y,
-*     Tv = -v(y)/v(x)  (iz = 0),   Ti = i_d/i_l  (vz = 0),   T = (Tv Ti - 1)/(Tv + Ti + 2),
-* with i_l the current into the network and i_d = iz - i_l into the pin. Differential: the two
-* halves in antiphase, taken as P minus N; common mode: in phase, taken as P plus N.
-* PM = 180 deg + phase(T) at |T| = 1. pm_phi2_deg and pm_phi1_deg are the lower of DM and CM.
-*
-* Operating point (review R4). In a held phase X (with TP in phase 2, with C3's top YP in phase
-* 1), the CMFB control node CMC (with the refresh capacitors' tops in phase 1) and, in phase 1,
-* the comparators' top plates touch only capacitors and off switches. Each is tied to a source
-* through a bench-only path: 1e15 ohm during the transient (no effect), and for the AC runs
-* 1 ohm in series with 1e13 H (a short at DC, >= 6e13 ohm from 1 Hz up). The sources take the
-* node's level at the end of the transient of this deck at this corner (X and CMC through DC
-* loops that return the outputs to their transient levels, see the paths below). The deck
-* prints the largest difference between that AC operating point and the settled transient over
-* X, CMC, the outputs, the sample bus and (phase 1) the comparator tops (op_vs_tran_phi2_mv,
-* op_vs_tran_phi1_mv; X and CMC alone in uV), checks that the transient has settled (drift of
-* the outputs over its last 50 ns below 1 mV), that the decisions and P1I are in the held state,
-* and prints no phase margin for a phase where any of these fails or the AC difference exceeds
-* 10 mV.
-* Prints: pm_phi2_deg, pm_phi1_deg (and each loop's margin and crossover), a0_db, a0_phi1_db
-* (the op-amp's GBW prints in benches/opamp_ac.sp).
+* Loop stability in phase 2 and phase 1
 
 *==== Include ===============================================================================
 * (signoff supplies the leaf cells, the drawn core as extracted from its layout, and the models;
@@ -98,10 +58,12 @@ VCLK clk_src 0 pwl(0 {clk0}
 + {tdel+11*tclk} 0 {tdel+11*tclk+1n} {vdd} {tlast} {vdd} {tlast+1n} 0
 + {tdel+12*tclk} 0 {tdel+12*tclk+1n} {h1*vdd})
 RCLK clk_src clk 50
-* FIRST, inverted, 0.2 ns edges (the cosimulation's dac_bridge), into the kit inverter
+* FIRST, inverted, 0.2 ns edges (the cosimulation's dac_bridge), into the kit inverter. FIRST is
+* high in every cycle and falls before the last phase 2 of the phase-1 run: the held phase 1 is a P1I
 VFN firstn_src 0 pwl(0 {fn0} 1n 0 {tfirst} 0 {tfirst+0.2n} {h1*vdd})
 XFIRST firstn_src 0 0 vdd vdd first sky130_fd_sc_hd__inv_2
-* input -0.4 V differential (CM 0.8 V) through 50 ohm a side
+* input -0.4 V differential (CM 0.8 V) through 50 ohm a side: D = -1, residue 0, and both decisions
+* low, the state the comparators also take at a DC operating point
 VINP vinp_src 0 0.6
 VINN vinn_src 0 1.0
 RVP vinp_src vinp 50
@@ -170,10 +132,16 @@ RPLN pln1 xana.xsub.xcl.gn {rpinc}
 
 *==== Measures ==============================================================================
 * (in the control block: loop gains combine four AC runs per phase)
+* Tv = -v(y)/v(x), Ti = i_d/i_l with i_l into the network and i_d = iz - i_l into the pin,
+* T = (Tv Ti - 1)/(Tv + Ti + 2); DM as P minus N, CM as P plus N. pm_phi2_deg and pm_phi1_deg are
+* the lower of DM and CM. No margin prints for a phase whose transient drifts by 1 mV or more over its
+* last 50 ns, whose held state is not the one meant, or whose AC operating point is more than 10 mV
+* off the settled transient.
 .csparam tstop={tstop}
 .csparam vdd_h={vdd}
 
 *==== Probe =================================================================================
+* nodes inside the core at the core's own level, which the extracted netlist keeps
 .save v(xana.xcore.xp) v(xana.xcore.xn) v(xana.xcore.cmc) v(outp) v(outn) v(xana.bp) v(xana.bn) v(oap) v(oan) i(vzp) i(vzn) v(vdd) v(xana.p1i)
 + v(xana.xsub.xch.gp) v(xana.xsub.xch.gn) v(xana.xsub.xcl.gp) v(xana.xsub.xcl.gn) v(h) v(l) v(xana.vcmi) v(xana.vcmb)
 

@@ -1,9 +1,4 @@
-* startup: the whole Midrac converter from a supply ramp of 0 to vdd in 1 us, with the clock running
-* The bench holds RST_N low through the ramp and releases it 415 ns after the ramp ends, while CLK is
-* high (the port's window); the bias generator, VCMI, the CMFB and the references' decoupling start
-* from zero (the operating point is taken at VDD = 0). Counted: the four conversions that start
-* (P3 rises) 2 us after the ramp ends, at 3.005, 3.255, 3.505 and 3.755 us. Prints, through
-* midrac.convert (post), each input, code and error, and max_err_lsb.
+* Converter start-up from a supply ramp
 
 *** Include: the levels above the leaf cells (signoff supplies the leaf cells, the drawn core
 * as extracted from its layout, and the models)
@@ -20,6 +15,7 @@
 .option method=gear klu tmax=0.5n reltol=2e-3
 
 *** Parameters
+* Ramp the supply from 0 V in 1 us: bias, VCMI, the CMFB and the decoupling start from zero
 .param vdd=1.8 vdd0=0 tramp=1u
 .param tclk=50n tdel=5n
 * RST_N released 10 ns after rising edge 28 (1.415 us); P3 of conversion j then rises with clock

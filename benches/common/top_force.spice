@@ -1,9 +1,7 @@
-* Force section shared by the whole-converter decks: the top cell `midrac` and everything the
-* outside world feeds it, through the plan's source impedances with real edges, and its loads.
-* The deck defines: vdd (the corner sets it), vdd0 and tramp (supply from vdd0 to vdd over
-* tramp), tclk (clock period), tdel (first rising clock edge), trst (RST_N release), and
-* drives node vd_src with the differential input (V) it wants.
-*
+* Sources and loads around the top cell
+
+* The including deck must set vdd, vdd0, tramp, tclk, tdel and trst, and drive vd_src with the input
+
 * Supply through 1 ohm
 VSUP vsup 0 pwl(0 {vdd0} {tramp} {vdd})
 RSUP vsup vdd 1
