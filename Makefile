@@ -1,8 +1,5 @@
-# Midrac: build the cosimulated logic and the drawn core, convert at typical, run the tests and the
-# sign-off.
-#   make convert   the whole converter on transistors at the typical corner: codes and errors
-#   make flow      the logic through the stock OpenROAD flow: slack, derate, route violations
-#   make test      pytest, then `signoff run` on each configuration in signoff/
+# Midrac build and tests
+
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -17,9 +14,11 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/flow.mk
 
+# Convert at the typical corner
 convert: logic layout
 	signoff sim signoff/midrac.toml convert --corner tt
 
+# Run pytest, then signoff on each configuration
 test: pytest signoff
 
 pytest:

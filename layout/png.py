@@ -1,4 +1,4 @@
-"""Core layout picture: build/layout/midrac_core.gds drawn with the kit's layer colours."""
+"""Picture of the drawn core."""
 
 import os
 import sys

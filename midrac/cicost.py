@@ -1,4 +1,4 @@
-"""Core-seconds of each bench of a sign-off run, from its run folders."""
+"""Core-seconds of a sign-off run's benches."""
 
 import os
 import sys

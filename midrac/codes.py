@@ -1,12 +1,9 @@
-"""Output codes: logic levels, ideal codes and worst errors.
-
-Code = sum over k = 1..5 of (H_k + L_k) * 2^(5-k), offset binary 0..62 with 31 at mid-scale.
-LSB = Vref/32; ideal code(Vin) = clamp(round(Vin/LSB) + 31, 0, 62), halves rounded away from zero.
-"""
+"""Output codes and ideal codes."""
 
 import math
 
 VREF = 0.8          # differential reference, V
+# Code = sum of (H_k + L_k) 2^(5-k) over k = 1..5, offset binary 0..62
 MID = 31
 TOP = 62
 BITS = 6
@@ -18,6 +15,7 @@ class UndefinedLevel(ValueError):
 
 def ideal_code(vin, vref=VREF):
     """Ideal output code of a differential input `vin` (V)."""
+    # Round halves away from zero, LSB = Vref/32
     x = vin / (vref / 32)
     r = math.floor(x + 0.5) if x >= 0 else -math.floor(-x + 0.5)
     return max(0, min(TOP, r + MID))

@@ -1,22 +1,4 @@
-"""Codes of a whole-converter run, read from the table that a conversion deck writes.
-
-The deck writes `convert.dat` (wrdata, one time column) with these columns:
-  vind    differential input at the IP's pins, V
-  p3      the cycle-1 sampling phase (its fall, after P1E's, ends input sampling)
-  rst_n   the reset pin
-  dvalid  and d5 .. d0, the output pins
-  vdd     the IP's supply pin
-and, optionally, outd (differential op-amp output) and p2, to give each conversion's
-cycle-1 residue.
-
-A conversion counts when its sampling instant (a fall of P3) lies after RST_N's release
-and after `after`, and its DVALID pulse ends inside the record; its code is read at the
-middle of that pulse. The input is the differential pin voltage READ_BEFORE ahead of P3's
-fall: the sampling switches' edges (P1E, then P3) kick the pins through the 50 ohm source by
-tens of mV for a fraction of a nanosecond, so a reading on the edge itself is not the input
-the capacitors hold. P1E falls ~0.2-0.5 ns before P3 over corners, so 1 ns before P3's fall
-both switches are still closed and no edge has begun.
-"""
+"""Codes of a whole-converter run."""
 
 import argparse
 import os
@@ -26,12 +8,16 @@ from .codes import decode_word, ideal_code, worst_error, UndefinedLevel
 from .edges import crossings, value_at, last_before
 from .waves import read_table, TableError
 
+# Columns of convert.dat: vind, p3, rst_n, dvalid, d5..d0 and vdd, and optionally outd and p2,
+# which give each conversion's cycle-1 residue
 BITS = ["d5", "d4", "d3", "d2", "d1", "d0"]
 # DVALID rises on the clock edge that ends cycle 5's phase 2, about 4.4 cycles after the
 # fall of P3; a conversion's DVALID is looked for 3 to 8 clock periods after its sample.
 MIN_LATENCY_CYCLES = 3
 MAX_LATENCY_CYCLES = 8
 TCLK = 50e-9
+# Read the input 1 ns before P3's fall: the sampling edges (P1E, then P3, ~0.2-0.5 ns apart)
+# kick the pins through the 50 ohm source by tens of mV for a fraction of a nanosecond
 READ_BEFORE = 1e-9
 # Read the cycle-1 residue 0.5 ns before P2's falling crossing: the falling edge couples into the
 # output nets (10 fF from P2 to OUTN in the drawn core) and moves the differential output by
@@ -62,9 +48,11 @@ def conversions(tab, after=0.0, tclk=TCLK):
         f = next((x for x in falls if x > r), None)
         if f is None:
             continue                    # pulse cut off by the end of the record
+        # Count a sample after RST_N's release and `after` whose DVALID pulse ends in the record
         s = last_before(samples, r - min_latency)
         if s is None or s < start or r - s > max_latency:
             continue
+        # Read the code in the middle of its DVALID pulse
         mid = 0.5 * (r + f)
         v_mid = value_at(t, tab["vdd"], mid)
         code = decode_word([value_at(t, tab[b], mid) for b in BITS], v_mid)

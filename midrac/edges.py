@@ -1,4 +1,4 @@
-"""Edges and samples of a waveform given as lists of times and values."""
+"""Waveform edges and samples."""
 
 import bisect
 

@@ -1,4 +1,4 @@
-"""Merged extraction: parallel fingers of an extracted netlist as one device each."""
+"""Merged extraction netlist."""
 
 import sys
 from collections import OrderedDict
@@ -61,12 +61,10 @@ def merge_key(nets, model, params):
 
 
 def merge(text):
-    """The netlist text with parallel MOS fingers merged and shorted dummies dropped.
-
-    Magic extracts each finger as a transistor of its own, and the run time follows the device
-    count. A merged device carries mult = m = its finger count and the fingers' mean junction
-    areas and perimeters; the kit's mismatch scales with sqrt(w l mult), so it draws the spread of
-    its fingers taken together. Capacitors between nets are kept as they are."""
+    """The netlist text with parallel MOS fingers merged and shorted dummies dropped."""
+    # Merge Magic's fingers because the run time follows the device count. A merged device carries
+    # mult = m = its finger count and the fingers' mean junctions. The kit's mismatch scales with
+    # sqrt(w l mult), so it draws the spread of the fingers taken together.
     lines = logical_lines(text)
     groups = OrderedDict()      # key: [first nets, model, [params...]]
     out, placed = [], False

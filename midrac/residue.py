@@ -1,24 +1,4 @@
-"""MDAC residues at the end of phase 2 against the ideal 2 Vin - D Vref.
-
-The residue deck writes `residue.dat` (wrdata, one time column) with these columns:
-  outd   differential op-amp output (the residue), V
-  vind   differential input at the IP's pins, V
-  p1e    the top-plate sampling phase: its fall is the sampling instant
-  p2     the amplifying phase: its fall ends the residue
-  p3     the cycle-1 phase (input sampling); P1I phases sample the held residue instead
-  h, l   the sub-ADC decisions (D = H + L - 1), read in the middle of phase 2
-  vdd    the supply pin
-
-For each phase 2 that ends after `after`: its input is the pin input at the last P1E fall
-before it when that phase 1 was P3, else the held residue (outd) at that fall; the residue
-is outd at the fall of P2; the error is residue - (2 Vin - D Vref) with Vref = 0.8 V.
-Both are read EDGE_GUARD (0.5 ns) before the edge's mid-supply crossing: the edge itself
-starts ~0.2 ns earlier and couples into the outputs and the pins (~0.5 mV at the crossing),
-which is a step of the next phase, not part of the settled value.
-The row's figure is the largest |error| (max_err_mv). Beside it, max_held_err_mv: where the
-next phase 1 samples the residue (a P1I), the held value it samples against the same ideal,
-so that the step between the end of phase 2 and the sampling edge is not left out.
-"""
+"""MDAC residues at the end of phase 2."""
 
 import argparse
 import os
@@ -29,6 +9,8 @@ from .edges import crossings, value_at, last_before
 from .waves import read_table, TableError
 
 NAMES = ["outd", "vind", "p1e", "p2", "p3", "h", "l", "vdd"]
+# Read 0.5 ns before an edge's mid-supply crossing: the edge starts ~0.2 ns earlier and couples
+# ~0.5 mV into the outputs and the pins, a step of the next phase
 EDGE_GUARD = 0.5e-9
 
 
@@ -52,6 +34,7 @@ def residues(tab, after=0.0, vref=VREF):
         cycle = 1 if first else (cycle + 1 if cycle is not None else None)
         if cycle is None or r < after:
             continue
+        # Take the pin input after a P3, else the held residue
         vin = value_at(t, tab["vind"] if first else tab["outd"], s - EDGE_GUARD)
         mid = 0.5 * (r + f)
         d = logic_level(value_at(t, tab["h"], mid), vdd) + logic_level(value_at(t, tab["l"], mid), vdd) - 1
@@ -73,6 +56,7 @@ def report(rows, expect):
         lines.append(f"d_{tag} = {d}")
         lines.append(f"err_{tag}_mv = {1e3 * err:.3f}")
     worst = max(abs(r[5]) for r in rows)
+    # Hold the sampled residue to the same ideal: the step after phase 2 counts too
     held = held_errors(rows)
     lines.append(f"residues = {len(rows)}")
     if held:

@@ -1,8 +1,4 @@
-"""Tables written by the benches with ngspice's wrdata.
-
-The benches set `wr_singlescale` and `wr_vecnames`, so a table is one header line of names
-(the first being time) followed by one row of numbers per time point.
-"""
+"""Tables written by ngspice's wrdata."""
 
 
 class TableError(ValueError):
@@ -12,9 +8,9 @@ class TableError(ValueError):
 def read_table(path, names):
     """Return {name: [values]} for the columns `names` (and 'time') of the table at `path`.
 
-    A missing file raises FileNotFoundError; a missing column, a row of the wrong length,
-    a field that is not a number, or a table with fewer than two rows raises TableError.
+    A missing file raises FileNotFoundError, and a table that is not as promised raises TableError.
     """
+    # Expect wr_singlescale and wr_vecnames: a header of names, time first, then one row a point
     with open(path) as f:
         lines = [ln for ln in f.read().splitlines() if ln.strip()]
     if not lines:

@@ -1,8 +1,4 @@
-# Drawn core of Midrac: layout/core.tcl run in Magic, and the core's LVS schematic.
-# Included by the project's Makefile; everything is built into build/layout/ and build/lvs/.
-#   make layout       build/layout/midrac_core.gds, build/lvs/midrac_core.spice and the simulated
-#                     netlist build/layout/midrac_core.merged.spice
-#   make layout-png   docs/core-layout.png, the picture of the drawn core
+# Drawn core rules
 
 MAGIC        ?= magic
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,6 +9,7 @@ CORE_CELLS   := midrac_core midrac_opamp midrac_cmfb midrac_mdac
 
 .PHONY: layout
 
+# Build the GDS, the LVS schematic and the simulated netlist
 layout: $(LAYOUT_BUILD)/midrac_core.gds $(LVS_BUILD)/midrac_core.spice $(LAYOUT_BUILD)/midrac_core.merged.spice
 
 $(LAYOUT_BUILD) $(LVS_BUILD):

@@ -1,4 +1,4 @@
-"""Converter decks simulate the core as one cell: none rebuilds it from its blocks (review S3)."""
+"""Bench structure tests."""
 
 import glob
 import os
@@ -31,11 +31,11 @@ def deck_instances(name, root=ROOT):
 
 
 def rebuilds_core(subs):
-    """True where a deck's subcircuits put the MDAC and the op-amp together, or a block
-    beside a level that already holds it."""
+    """True where the MDAC and op-amp meet, or a block sits beside a level that holds it."""
     return {"midrac_mdac", "midrac_opamp"} <= subs or bool(subs & LEVELS and subs & BLOCKS)
 
 
+# Converter decks must simulate the core as one cell
 def test_no_deck_rebuilds_the_core():
     for path in sorted(glob.glob(os.path.join(ROOT, "benches", "*.sp"))):
         subs = {sub for _, _, sub in deck_instances(os.path.basename(path))}

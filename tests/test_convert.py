@@ -15,9 +15,7 @@ def pulse(t0, t1, edge=0.2e-9):
 
 
 def record(vins, codes, t_rel=100e-9, dout_late=0.0):
-    """A synthetic conversion record: conversion k samples at the fall of P3 and shows
-    its code while DVALID is high, 4.4 cycles later. The input steps half-way through
-    each P3 pulse, so a reader taking the rising edge of P3 gets the previous input."""
+    """A synthetic conversion record, one code a conversion."""
     points = {n: [(0.0, 0.0)] for n in convert.BITS + ["vind", "p3", "dvalid"]}
     points["rst_n"] = [(0.0, 0.0), (t_rel, 0.0), (t_rel + 0.2e-9, VDD)]
     t_end = 200e-9 + (len(vins) + 1) * CONV + 100e-9
@@ -26,6 +24,7 @@ def record(vins, codes, t_rel=100e-9, dout_late=0.0):
         c0 = 200e-9 + k * CONV                       # cycle 1 starts
         s = c0 + 30e-9                               # P3 falls here
         points["p3"] += pulse(c0 + 5e-9, s)
+        # Step the input half-way through P3, so that a reader taking P3's rise gets the previous one
         points["vind"] += [(c0 + 15e-9, prev_v), (c0 + 15.2e-9, v)]
         prev_v = v
         r = c0 + CONV                                # DVALID with the next cycle 1

@@ -9,10 +9,10 @@ T = 50e-9
 
 
 def record(vin, decisions, gain=2.0, offset=0.0, h_mid=None, sign=1, hold=0.0, kick=0.0):
-    """One conversion: P3 in cycle 1, P1I after; each phase 2 gives gain*v - D*0.8 + offset
-    (offset: a number, or one per cycle). The residue settles within the phase and moves by
-    `hold` after phase 2 ends, before the next sampling edge; P1E falls 0.4 ns before P1 ends.
-    `kick`: the sampling edge's own step on the pins and the outputs, from the edge on."""
+    """One synthetic conversion: P3 in cycle 1, P1I after."""
+    # Each phase 2 gives gain*v - D*0.8 + offset, with one offset or one per cycle. The residue
+    # moves by `hold` after phase 2 ends, and `kick` is the sampling edge's own step on the pins
+    # and outputs. P1E falls 0.4 ns before P1 ends.
     offsets = offset if isinstance(offset, (list, tuple)) else [offset] * len(decisions)
     cols = {n: [] for n in ["time"] + residue.NAMES}
     v = vin
