@@ -75,7 +75,29 @@ DVALID after reset comes with the first whole conversion.
 
 ## Test mode
 
-{{testmode}}
+In test mode a production tester reads the two first-cycle comparator decisions every clock
+period, so it can locate both comparator thresholds from a DC staircase in a few microseconds.
+
+Drive TEST high to enter test mode. TEST is synchronised on the falling CLK edge. While it is
+high, every phase 1 samples the input, as in the first cycle of a conversion, and the outputs
+change as follows:
+
+| output | in test mode |
+|---|---|
+| DOUT[5:2] | 0 |
+| DOUT[1] | H1, high when Vin is above the upper threshold (+Vref/4, +200 mV) |
+| DOUT[0] | L1, high when Vin is above the lower threshold (-Vref/4, -200 mV) |
+| DVALID | high every clock period |
+
+Each pair on DOUT comes from the phase 1 that ended one clock period earlier. The first pair is
+valid 3.5 clock periods after the falling CLK edge that first samples TEST high (175 to 225 ns
+after TEST rises). After TEST falls, the last test pair comes 2.5 clock periods after the falling
+edge that first samples TEST low. DVALID then stays low until the code of the first whole
+conversion, as after a reset.
+
+The tester procedure in midrac/tester.py takes a rising DC staircase over each threshold's window
+(+-Vref/4 +-60 mV, 5 mV steps), reads one pair a step and returns both thresholds. It refuses a
+record with a missing step, an undefined level, a falling decision or H1 and L1 exchanged.
 
 ## Characteristics
 
@@ -139,4 +161,12 @@ on the right and the CMFB at the top right.*
 
 ## Known limits
 
-{{limits}}
+- The spread of the first-cycle residue over the 20 mismatch samples is above the 4 mV that the
+  design aims for (see the conversion table). The worst code error over the mismatch samples is
+  still within +-1 LSB. The spread comes from the input pair's threshold mismatch, multiplied by
+  the phase-2 noise gain.
+- The drawn core shows a residue offset of about +1 mV at mid-scale that the schematic does not
+  have. It is inside the residue budget.
+- The noise figure is an estimate from .noise, not a periodic noise analysis.
+- The logic flow times the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+  corners, because the kit has no 1.98 V view.

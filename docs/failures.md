@@ -197,3 +197,16 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
 - **The planted missing via broke the build instead of LVS**: with the fault, `make layout` also
   extracted the core, whose match failed inside make, and signoff counted a failed build as no
   catch. Fix: the fault builds only the GDS (`make build/layout/midrac_core.gds`), which lvs reads.
+- **A rebuilt core with ports shorted that the drawing does not short**: after a change to
+  layout/mdac.tcl, `make layout` in a folder that held the last build's cells reported BP, BN,
+  OUTP and the dummy ring as one net. Cause: Magic loaded the old .mag files as the children of
+  the new drawing, and one generated capacitor cell came back at the wrong scale. Fix: the make
+  rule deletes build/layout/*.mag before it draws; a clean build of the same source matches.
+
+## Model (model/, midrac/model_*.py) and faults
+
+- **The C2 fault's first drawing shorted C2's bottom plate to the dummy ring**: the extra units
+  took the dummies beside C2AP and C2AN in column 0 and 7, and the ring's met4 column over
+  column 0 touched the new unit's via strip. Fix: the fault converts the two column-7 dummies
+  beside C2AN and C2BP, whose ring joins are met3 only, and leaves column 0 whole; LVS matches
+  the patched schematic.
