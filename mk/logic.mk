@@ -1,8 +1,4 @@
-# Logic of Midrac: the cosimulated model for ngspice's d_cosim and the Icarus benches.
-# Included by the project's Makefile; everything is built into build/logic/ from rtl/ and tb/.
-#   make logic        build/logic/midrac_logic_cosim.vvp, loaded by analog/midrac_logic_if.spice
-#   make logic-test   tb/midrac_logic_tb.sv (around model/midrac_model.sv), tb/midrac_pair_tb.sv and
-#                     tb/midrac_test_tb.sv; fails on a failed check
+# Logic rules
 
 IVERILOG    ?= iverilog
 VVP         ?= vvp
@@ -14,6 +10,7 @@ LOGIC_MODEL := model/midrac_model.sv
 
 .PHONY: logic logic-test logic-clean
 
+# Build the Icarus image that analog/midrac_logic_if.spice loads
 logic: $(LOGIC_COSIM)
 
 $(LOGIC_BUILD):
@@ -31,7 +28,8 @@ $(LOGIC_BUILD)/midrac_pair_tb.vvp: tb/midrac_pair_tb.sv $(LOGIC_RTL) | $(LOGIC_B
 $(LOGIC_BUILD)/midrac_test_tb.vvp: tb/midrac_test_tb.sv $(LOGIC_RTL) | $(LOGIC_BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s midrac_test_tb -o $@ $^
 
-# each bench ends with $fatal (exit status 1) on a failed check
+# Run the self-check around model/midrac_model.sv, the I and Q release pair and the test mode
+# Each bench ends with $fatal (exit status 1) on a failed check.
 logic-test: $(LOGIC_BUILD)/midrac_logic_tb.vvp $(LOGIC_BUILD)/midrac_pair_tb.vvp \
             $(LOGIC_BUILD)/midrac_test_tb.vvp $(LOGIC_COSIM)
 	cd $(LOGIC_BUILD) && $(VVP) -n midrac_logic_tb.vvp

@@ -1,13 +1,4 @@
-// midrac_corr: redundant-sign-digit corrector of the Midrac cyclic ADC.
-//
-// The sub-ADC's comparators strobe at the end of each phase 1 and hold H, L until the next
-// strobe; the corrector captures them on the rising CLK edge that ends each phase 2 (cycle k's
-// decision D_k = H_k + L_k - 1 is then stable). With H_k and L_k read as the bits of two 5-bit
-// words, H1 and L1 most significant,
-//     code = sum_k (H_k + L_k) * 2^(5-k) = {H1..H5} + {L1..L5},   k = 1..5,
-// offset binary 0..62, 31 = mid-scale. On the rising edge that ends cycle 5's phase 2 the code
-// is registered into DOUT and DVALID is high for one clock period; DOUT holds until the next.
-// Reset (RST_S_N, asynchronous): DOUT = 0, DVALID = 0, shift registers cleared.
+// Redundant-sign-digit corrector
 `timescale 1ns / 1ps
 module midrac_corr (
     input  logic       CLK,      // converter clock
@@ -26,6 +17,8 @@ module midrac_corr (
   assign h_word = {h_q, H};      // at cycle 5's edge: {H1, H2, H3, H4, H5}
   assign l_word = {l_q, L};
 
+  // Capture H and L on the rising edge that ends each phase 2, when cycle k's decision
+  // D_k = H_k + L_k - 1 is stable (the comparators hold it from their strobe to the next)
   always_ff @(posedge CLK or negedge RST_S_N) begin
     if (!RST_S_N) begin
       h_q    <= 4'd0;
@@ -36,6 +29,7 @@ module midrac_corr (
       h_q <= h_word[3:0];
       l_q <= l_word[3:0];
       if (RUN && CYC == 3'd5) begin
+        // Add the two words: code = sum_k (H_k + L_k) 2^(5-k) = {H1..H5} + {L1..L5}
         DOUT   <= {1'b0, h_word} + {1'b0, l_word};
         DVALID <= 1'b1;
       end else begin

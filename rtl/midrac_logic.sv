@@ -1,10 +1,8 @@
-// midrac_logic: logic of the Midrac cyclic ADC
-//
-// Every output is defined (0 or 1) from the moment RST_N is low: FIRST = 1, DOUT = 0, DVALID = 0.
+// Converter logic
 `timescale 1ns / 1ps
 module midrac_logic (
     input  logic       CLK,     // converter clock, 20 MHz (from the clock generator's CLKO)
-    input  logic       RST_N,   // active-low reset; release it as midrac_seq and tb/midrac_pair_tb.sv say
+    input  logic       RST_N,   // active-low reset, released inside its window while CLK is high
     input  logic       TEST,    // test mode select, static during a test
     input  logic       H,       // sub-ADC comparator at +Vref/4, held from ~2 ns after each strobe
     input  logic       L,       // sub-ADC comparator at -Vref/4
@@ -42,14 +40,7 @@ module midrac_logic (
       .DVALID (code_valid)
   );
 
-  // Switch to the test pairs only once they come from test-mode P3 phases. Take the falling CLK
-  // edge that first samples a change of TEST as edge 0 (with TEST high through a reset, the edge
-  // that first samples the release). After a rise, the first pair reaches DOUT with DVALID on
-  // the rising edge 3.5 periods after edge 0 (175-225 ns after TEST rises at 20 MHz), and DVALID
-  // stays high from then on. After a fall, the last pair comes 2.5 periods after edge 0, DVALID
-  // is low from 3.5 periods, and the first code of a whole conversion comes 6.5 periods after
-  // edge 0, as after a reset release. Until the first pair, DOUT holds the last code; no
-  // conversion cut by TEST raises DVALID.
+  // Switch to the test pairs only once they come from test-mode P3 phases
   midrac_testmux u_testmux (
       .CLK       (CLK),
       .RST_S_N   (rst_s_n),

@@ -1,22 +1,14 @@
-// midrac_logic_cosim: midrac_logic with one input and one output vector, for ngspice's d_cosim
-// with Icarus Verilog (analog/midrac_logic_if.spice). d_cosim maps a vector's bits to its
-// digital nodes most significant bit first, so the netlist lists
-//     inputs  [CLK RST_N TEST H L]                                     = din[4:0]
-//     outputs [FIRST_N DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID]     = dout[7:0]
-// FIRST leaves inverted (an inverter kit cell restores it at the pin): d_cosim holds every
-// output at 0 until the simulation starts, so the operating point then has the reset state,
-// FIRST = 1, DOUT = 0, DVALID = 0.
-// The time unit is 1 ns with 1 ps precision; the logic itself has no delays (d_cosim's delay
-// parameter and the bridges set them in the netlist).
+// Logic wrapper for d_cosim
 `timescale 1ns / 1ps
 module midrac_logic_cosim (
-    input  logic [4:0] din,    // {CLK, RST_N, TEST, H, L}
+    input  logic [4:0] din,    // {CLK, RST_N, TEST, H, L}, d_cosim's nodes most significant bit first
     output logic [7:0] dout    // {~FIRST, DOUT[5:0], DVALID}
 );
 
   logic       first, dvalid;
   logic [5:0] code;
 
+  // Leave the delays to the netlist (d_cosim's delay parameter and the bridges)
   midrac_logic u_logic (
       .CLK   (din[4]),
       .RST_N (din[3]),
@@ -28,6 +20,8 @@ module midrac_logic_cosim (
       .DVALID(dvalid)
   );
 
+  // Send FIRST inverted, restored by a kit inverter at the pin. d_cosim holds every output at 0
+  // until the simulation starts, so the operating point then has the reset state.
   assign dout = {~first, code, dvalid};
 
 endmodule

@@ -1,29 +1,9 @@
-// midrac_pair_tb: the I and Q converters of a receiver share CLK and RST_N; each midrac_logic has
-// its own release synchroniser. A release close to the synchroniser's clock edge can let one
-// instance leave reset a cycle after the other (sampling 50 ns apart, 31 degrees at 1.7 MHz).
-//
-// RST_N release window (the timing RST_N's rising edge must meet at the logic's CLK input; the
-// synchroniser samples on the falling CLK edge):
-//   setup: RST_N rises at least 5 ns before the falling CLK edge that is to sample it;
-//   hold:  RST_N rises at least 27 ns after the previous falling CLK edge (2 ns after the rising
-//          edge), i.e. only while CLK is high, from 2 ns after its rising edge to 5 ns before its
-//          falling edge.
-// With that margin on both sides (>> the +-0.5 ns skew between the instances' clocks and the
-// flops' setup and hold), both synchronisers take the release on the same falling edge.
-//
-// Bench: two instances on one CLK and one RST_N, the second instance's clock 0.5 ns late and then
-// 0.5 ns early; RST_N released at 2.5 to 19.5 ns after the reference CLK's rising edge (the whole
-// window at both instances, both ends included). After each release FIRST and DVALID of the two
-// are compared in the middle of every phase for 14 periods (two conversions), and each run must
-// see a DVALID. Prints "pair_mismatches = N" (compared phases that differ, plus runs without a
-// DVALID) and ends with $fatal when N is non-zero. For contrast it also prints
-// "outside_window_mismatches = M" for a release 0.25 ns after the falling edge, between the two
-// instances' edges: M is non-zero, which is the reason for the window; it is not a failure.
+// I and Q reset release pair
 `timescale 1ns / 1ps
 module midrac_pair_tb;
 
   localparam real TCLK = 50.0;
-  localparam real SKEW = 0.5;
+  localparam real SKEW = 0.5;      // between the two instances' clocks, each way in turn
 
   logic clk, rst_n;
   logic clk_i, clk_q;
@@ -62,7 +42,7 @@ module midrac_pair_tb;
   logic comparing = 1'b0;
   logic outside = 1'b0;
 
-  // compare in the middle of every phase, away from both instances' edges
+  // compare FIRST and DVALID in the middle of every phase, away from both instances' edges
   always @(clk) if (comparing) begin
     #(TCLK / 4);
     if (comparing && (first_i !== first_q || dvalid_i !== dvalid_q)) begin
@@ -96,6 +76,7 @@ module midrac_pair_tb;
     end
   endtask
 
+  // Release across the whole window at both instances, both ends included
   real offsets[] = '{2.5, 3.0, 5.0, 8.0, 11.0, 14.0, 17.0, 19.0, 19.5};
 
   initial begin
@@ -107,7 +88,9 @@ module midrac_pair_tb;
       d_q = (s == 0) ? SKEW : 0.0;
       foreach (offsets[k]) run(offsets[k], 1'b0);
     end
-    // contrast: a release between the two instances' falling edges
+    // Release between the two instances' falling edges for contrast. One instance then
+    // leaves reset a cycle after the other (sampling 50 ns apart, 31 degrees at 1.7 MHz),
+    // which is the reason for the window, so outside_window_mismatches is not a failure.
     d_i = 0.0;
     d_q = SKEW;
     run(TCLK / 2 + SKEW / 2, 1'b1);

@@ -48,6 +48,9 @@ beside the device.
 
 ## Pins
 
+The top cell midrac (analog/midrac.spice) takes its pins in the order VINP, VINN, VREFP, VREFN,
+IREF, CLK, RST_N, TEST, DOUT5 to DOUT0, DVALID, VDD, VSS.
+
 | pin | dir | level | note |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V | |
@@ -57,7 +60,7 @@ beside the device.
 | CLK | in | 20 MHz, 50 %, 0-VDD | phase 1 = CLK high |
 | RST_N | in | 0-VDD, active low | hold low until supply and bias settle; release while CLK is high, >= 2 ns after its rising edge and >= 5 ns before its falling edge, so that converters sharing CLK and RST_N (I and Q) leave reset on the same edge |
 | TEST | in | 0-VDD | test mode select: every phase 1 samples the input, and DOUT = {0000, H1, L1} carries the first-cycle decisions of the last phase 1, with DVALID high, from 3.5 clock periods after the falling CLK edge that first samples TEST high |
-| DOUT[5:0] | out | 0-VDD | code, offset binary 0..62, 31 = mid-scale; ideal code = clamp(round(Vin / 25 mV) + 31, 0, 62) |
+| DOUT[5:0] | out | 0-VDD | code, offset binary 0..62, 31 = mid-scale, DOUT5 most significant; ideal code = clamp(round(Vin / 25 mV) + 31, 0, 62) |
 | DVALID | out | 0-VDD | high for one clock period with each new code, 4-5 clock periods after the sample |
 
 ## Blocks
@@ -249,6 +252,53 @@ VRA and VRB gives -Vref/4. Outside the decision window the comparator has one DC
 | H, HB, L, LB | in | 0-VDD | comparator decisions and their complements |
 | SH, SHB, SNH, SNHB, SL, SLB, SNL, SNLB | out | 0-VDD | SH = P2.H, SNH = P2.notH, SL = P2.L, SNL = P2.notL with complements (the ..B lines drive the VREFP pfets, ~35 fF, and the true lines the VREFN nfets, ~10 fF) |
 | VDD, VSS | supply | 1.62-1.98 V | supply, ground |
+
+### midrac_logic (logic)
+
+The logic is the SystemVerilog module midrac_logic in rtl/, made of the sequencer midrac_seq, the
+corrector midrac_corr and the test-mode output midrac_testmux. In the converter it runs in Icarus
+under ngspice's d_cosim behind kit cells (analog/midrac_logic_if.spice). That subcircuit has the
+same ports in the same order, with CLKO in place of CLK, followed by VDD and VSS for its kit cells.
+
+| port | direction | level | function |
+|---|---|---|---|
+| CLK | in | 20 MHz, 0-VDD | converter clock, CLKO of midrac_clkgen |
+| RST_N | in | 0-VDD, active low | reset, asserted asynchronously |
+| TEST | in | 0-VDD | test mode select, static during a test |
+| H, L | in | 0-VDD | sub-ADC decisions at +Vref/4 and -Vref/4, held from ~2 ns after each strobe |
+| FIRST | out | 0-VDD | to midrac_clkgen, high when the next phase 1 is cycle 1's (P3) |
+| DOUT[5:0] | out | 0-VDD | code, offset binary 0..62 with 31 = mid-scale, or {0000, H1, L1} in test mode |
+| DVALID | out | 0-VDD | high for one clock period with each new code, and high throughout test mode |
+
+Every output is defined from the moment RST_N is low, with FIRST = 1, DOUT = 0 and DVALID = 0. Every
+phase 1 in reset is a P3, so the op-amp stays reset. You must release RST_N while CLK is high, at
+least 2 ns after its rising edge and at least 5 ns before its falling edge (5 ns of setup to the
+falling edge that samples it and 27 ns of hold from the falling edge before). A two-flop
+synchroniser on the falling edge takes the release. Because the window is much wider than the flops'
+setup and hold and a clock skew of +-0.5 ns between converters (tb/midrac_pair_tb.sv), converters
+that share CLK and RST_N (I and Q) leave reset on the same edge.
+
+The sequencer changes state only on the falling CLK edges, each of which starts a phase 2. If the
+falling edge that first samples the release is edge 0, cycle 1's phase 2 starts on edge 2 and the
+first code comes 6.5 clock periods after edge 0. FIRST is high for one period in five, from the
+falling edge that starts cycle 5's phase 2 to the one that starts cycle 1's, and midrac_clkgen
+latches it while P2 is high. The corrector takes H and L on the rising edges, each of which ends a
+phase 2. DOUT and DVALID change only on rising edges. Each code is registered into DOUT on the
+rising edge that ends cycle 5's phase 2, half a period after FIRST rises, with DVALID high for that
+one period, and DOUT holds it until the next code 250 ns later.
+
+TEST is synchronised like RST_N, and while it is high the sequencer holds its reset state, so
+every phase 1 is a P3. Leaving test mode is a release. Edge 0 is the falling CLK edge that first
+samples a change of TEST (with TEST high through a reset, the edge that first samples the
+release). Until the first test pair, DOUT holds the last code, and no conversion cut by TEST
+raises DVALID.
+
+| after edge 0 | TEST rises | TEST falls |
+|---|---|---|
+| 2 periods | FIRST is held high from here | FIRST is released, cycle 1's phase 2 starts |
+| 2.5 periods | | the last test pair reaches DOUT |
+| 3.5 periods | the first test pair reaches DOUT with DVALID, 175-225 ns after TEST rises, and DVALID stays high | DVALID is low from here |
+| 6.5 periods | | the first code of a whole conversion, as after a reset release |
 
 ## Results
 
