@@ -1,17 +1,11 @@
-* model_residue: cycle-1 residues, phase-2 settling and comparator thresholds for the model's fit
-*
-* Template of the model bench's transient: midrac/model_bench.py fills in $ROOT, $TCLK, $TDEL,
-* $VIN0 and $TSTOP, puts the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST after this title line,
-* and appends the control block, which steps the input once a clock period (stop, alter, resume)
-* and bisects both thresholds.
-*
-* Circuit: as benches/tester.sp, the top cell's analog part on transistors without the
-* cosimulated logic. FIRST is held high, so every phase 1 is P3: the input is sampled and the
-* op-amp reset, and every phase 2 forms a cycle-1 residue from zero.
+* model_residue: residues and thresholds for the model's fit
 
 *==== Include ===============================================================================
-* (the leaf cells, the drawn core as extracted from its layout, and the models come from signoff;
-* the levels above them are included here)
+* Include the levels above the leaf cells (signoff supplies the leaf cells, the drawn core as
+* extracted from its layout, and the models). midrac/model_bench.py puts the corner's header and
+* netlist after the title line, fills in $ROOT, $TCLK, $TDEL, $VIN0 and $TSTOP, and appends the
+* control block, which steps the input once a clock period (stop, alter, resume) and bisects
+* both thresholds.
 .include $ROOT/analog/midrac_subadc.spice
 .include $ROOT/analog/midrac_clkgen_drv.spice
 .include $ROOT/analog/midrac_clkgen.spice
@@ -53,12 +47,14 @@ EVN vinn_src cm_src vd_src 0 -0.5
 RVP vinp_src vinp 50
 RVN vinn_src vinn 50
 * FIRST from a kit inv_2 (A VGND VNB VPB VPWR Y), its input held low: FIRST high, every phase 1 is P3
+* and resets the op-amp, so every phase 2 forms a cycle-1 residue from zero
 VFN firstn_src 0 0
 XFIRST firstn_src 0 0 vdd vdd first sky130_fd_sc_hd__inv_2
 
 *==== DUT ===================================================================================
-* the top cell's analog part and the logic's side of the boundary as the top cell has it: kit
-* buf_2 inputs on CLKO, H, L (midrac_logic_if) and the top cell's wire loads
+* the top cell's analog part without the cosimulated logic, and the logic's side of the boundary
+* as the top cell has it: kit buf_2 inputs on CLKO, H, L (midrac_logic_if) and the top cell's wire
+* loads
 XANA vinp vinn vrefp vrefn iref clk first clko h l outp outn outp outn vdd 0 midrac_analog
 XBCLK clko 0 0 vdd vdd bclk sky130_fd_sc_hd__buf_2
 XBH   h    0 0 vdd vdd bh   sky130_fd_sc_hd__buf_2

@@ -1,4 +1,4 @@
-* tester: first-cycle thresholds of Midrac through DOUT in test mode
+* tester: first-cycle thresholds through DOUT
 
 *==== Include ===============================================================================
 * Include the levels above the leaf cells (the run's netlist holds the leaf cells and the

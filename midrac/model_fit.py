@@ -141,9 +141,7 @@ def model_settle_time(step, sr, tau, level=SETTLED):
 
 
 def fit_settling(waves, least_step=0.2, level=SETTLED):
-    """(SR V/s, tau s) from phase-2 waveforms [(times from P2's rise, output V)]: SR the
-    largest slope of any; tau the largest that the steps of `least_step` or more need for the
-    model to settle within `level` as late as the transistors do."""
+    """(SR V/s, tau s) from phase-2 waveforms [(times from P2's rise, output V)]."""
     if not waves:
         raise FitError("no phase-2 waveform")
     for times, values in waves:
@@ -151,11 +149,15 @@ def fit_settling(waves, least_step=0.2, level=SETTLED):
             raise FitError("a phase-2 waveform has too few points")
         if not all(math.isfinite(x) for x in list(times) + list(values)):
             raise FitError("a phase-2 waveform holds a value that is not finite")
+
+    # Take the largest slope of any waveform as the slew rate
     sr = max(slope(t, v) for t, v in waves)
     if sr <= 0:
         raise FitError("the phase-2 waveforms do not move")
 
-    # Solve the model's settling time for tau, one step at a time (monotonic in tau)
+    # Solve the model's settling time for tau, one step at a time (monotonic in tau), so that
+    # the model settles within `level` as late as the transistors do. Keep the largest tau over
+    # the steps of `least_step` or more.
     taus = []
     for times, values in waves:
         step = values[-1] - values[0]

@@ -1,29 +1,4 @@
-"""The production tester's procedure for the two first-cycle thresholds.
-
-In test mode the converter samples the input in every phase 1 and puts the first-cycle decisions
-on DOUT = {0000, H1, L1} with DVALID high, one pair a clock. The tester applies a DC staircase
-over each threshold's window (+-Vref/4 +-60 mV) and keeps a record of its DOUT readings. A
-threshold is where its decision turns from 0 to 1 as the input rises. With a uniform step the
-estimate is the lower end of the window, less half a step, plus one step per 0 read: for a clean
-step this is the midpoint between the last 0 and the first 1, and a few flipped readings move
-it by a step each, not to the window's end.
-
-The procedure refuses, with a ThresholdError that says why, whatever it cannot read as one
-rising transition in each window: a garbled, truncated or incomplete record, a level between the
-logic thresholds, DVALID low, a DOUT that is not the test-mode output, a decision that falls as
-the input rises, or H1 and L1 exchanged. It never reports a threshold that it did not see.
-
-The record is text, one staircase step a line, and ends with the number of steps:
-
-    # comment
-    h 0 0.140000 000001 1       window (h: +Vref/4 on DOUT1, l: -Vref/4 on DOUT0), step,
-    h 1 0.145000 000001 1       input (V), DOUT5..DOUT0 and DVALID, each 0, 1 or X
-    ...
-    end 50
-
-X marks a pin level between the logic thresholds. The steps of a window are numbered from 0 in
-the order they were applied; the staircase may run either way.
-"""
+"""Tester procedure for the first-cycle thresholds."""
 
 import math
 import re
@@ -53,6 +28,9 @@ def locate(vins, bits):
     last_zero = len(bits) - 1 - bits[::-1].index(0)
     if last_zero > first_one and sum(bits[first_one:last_zero + 1]) * 2 < last_zero - first_one + 1:
         raise ThresholdError("more 0s than 1s above the first 1: not a rising transition")
+    # Count the 0s rather than look for the last one: for a clean step this gives the midpoint
+    # between the last 0 and the first 1, and a few flipped readings move it by a step each, not
+    # to the window's end
     zeros = bits.count(0)
     return vins[0] - step / 2 + zeros * step
 
@@ -68,6 +46,14 @@ def thresholds(steps_h, steps_l):
     """(+Vref/4 threshold from H_1, -Vref/4 threshold from L_1), each from (vins, bits)."""
     return ordered(locate(*steps_h), locate(*steps_l))
 
+
+# A record is text, one staircase step a line, and ends with the number of steps:
+#     h 0 0.140000 000001 1       window (h: +Vref/4 on DOUT1, l: -Vref/4 on DOUT0), step,
+#     h 1 0.145000 000001 1       input (V), DOUT5..DOUT0 and DVALID, each 0, 1 or X
+#     ...
+#     end 50
+# X marks a pin level between the logic thresholds. The steps of a window are numbered from 0 in
+# the order they were applied, and the staircase may run either way.
 
 # Windows of the record: (DOUT bit of the decision, its index in the DOUT field, the other
 # decision's index and the level that it must hold across the window)

@@ -113,9 +113,7 @@ def control(samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
 
 
 def deck(template, header, netlist, root, samples, boundary, tclk=TCLK, tdel=TDEL, tread=TREAD):
-    """ngspice deck (text): the template with the corner's header and netlist after its title
-    line, its placeholders filled in, the logic boundary's include pointed at `boundary`, and
-    the control block."""
+    """ngspice deck (text) from the template for the corner and the logic boundary's copy."""
     if re.search(r"^\s*\.(control|end)\b", template, re.M | re.I):
         raise BenchError("the template must end before the control block")
     text = (template.replace("$ROOT", root).replace("$TCLK", f"{tclk:.6e}")
@@ -133,9 +131,7 @@ def deck(template, header, netlist, root, samples, boundary, tclk=TCLK, tdel=TDE
 
 
 def boundary_copy(root, folder):
-    """Copy the logic boundary into the run folder with its Icarus image linked beside it, and
-    return the copy's path. ngspice lowers the case of a path in sim_args, so the copy names
-    the image by a short relative path; ngspice runs in the folder."""
+    """Path of a copy of the logic boundary in the run folder, its Icarus image linked beside it."""
     text = read_text(os.path.join(root, BOUNDARY))
     found = re.findall(r'sim_args\s*=\s*\[\s*"\$ROOT/([^"]+)"', text)
     if len(found) != 1:
@@ -148,6 +144,9 @@ def boundary_copy(root, folder):
     if os.path.lexists(link):
         os.remove(link)
     os.symlink(image, link)
+
+    # Name the image by a short relative path: ngspice lowers the case of a path in sim_args,
+    # and it runs in the folder
     text = text.replace(f'"$ROOT/{found[0]}"', f'"./{name}"')
     if "$" in re.sub(r"^\*.*$", "", text, flags=re.M):
         raise BenchError(f"{BOUNDARY} holds a placeholder that the script does not fill")
@@ -159,8 +158,7 @@ def boundary_copy(root, folder):
 
 def parse(text, n):
     """[(kind, vin V, applied V, h V, l V, (DOUT5..DOUT0, DVALID) V)] for samples 0..n-1 from
-    ngspice's output. Raises BenchError on a garbled or repeated sample line, a missing sample
-    or a missing end."""
+    ngspice's output."""
     got = {}
     for line in text.splitlines():
         line = line.strip()
@@ -211,14 +209,15 @@ def pin(v, vdd):
 
 
 def tester_steps(records, vdd):
-    """[(window, input V, DOUT characters, DVALID character)] of the staircase: each sample's
-    pair reaches DOUT on the rising edge that ends its phase 2, so the next read takes it."""
+    """[(window, input V, DOUT characters, DVALID character)] of the staircase."""
     steps = []
     for k, (kind, vin, *_) in enumerate(records):
         if not kind.startswith("stair_"):
             continue
         if k + 1 >= len(records):
             raise BenchError("no read after the staircase's last step")
+        # Take the pins from the next read: a sample's pair reaches DOUT on the rising edge that
+        # ends its phase 2
         levels = "".join(pin(v, vdd) for v in records[k + 1][5])
         steps.append((kind[-1], vin, levels[:6], levels[6]))
     return steps

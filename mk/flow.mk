@@ -1,8 +1,8 @@
-# Logic of Midrac: the stock OpenROAD flow on sky130_fd_sc_hd.
-# Included by the project's Makefile; the flow writes everything into build/flow/.
-#   make flow   RTL to the routed design, then slack, derate, route violations, cells and area
+# Logic flow rules
 
 .PHONY: flow
 
+# Run the stock OpenROAD flow on sky130_fd_sc_hd from RTL to the routed design, then report
+# slack, derate, route violations, cells and area (everything is written into build/flow/)
 flow:
 	tclsh flow/flow.tcl
