@@ -12,16 +12,12 @@ from . import model_fit
 from .codes import logic_level, UndefinedLevel
 from .edges import crossings, value_at
 from .sndr import sndr_db, SndrError
+from .stepping import TCLK, TDEL, TREAD, bisection_start, read_time, step, windows
 from .tester import ThresholdError
 from .tester_bench import bracket, SPICEINIT
 from .waves import read_table, TableError
 
-VREF = 0.8                 # differential reference, V
-TCLK = 50e-9               # 20 MHz clock
-TDEL = 5e-9                # first rising CLK edge
-TREAD = 15e-9              # input change and decision read, after CLK's fall
 WARM = 4                   # samples not used at the start
-HALF = 0.060               # half-width of each threshold's bisection window, V
 BISECT = 6                 # decisions per threshold
 VIN_TOL = 0.5e-3           # applied input against the scheduled level, V
 
@@ -70,26 +66,13 @@ def schedule(warm=WARM, n_bisect=BISECT):
     return out
 
 
-def read_time(k, tclk=TCLK, tdel=TDEL, tread=TREAD):
-    """Time (s) at which sample k's decisions are read (k = 0 is the first phase 1)."""
-    return tdel + k * tclk + tclk / 2 + tread
-
-
-def windows():
-    """{'h': (low, high), 'l': (low, high)}: each threshold's bisection window, V."""
-    return {"h": (VREF / 4 - HALF, VREF / 4 + HALF), "l": (-VREF / 4 - HALF, -VREF / 4 + HALF)}
-
-
 def control(samples, table, tclk=TCLK, tdel=TDEL, tread=TREAD):
     """The deck's control block (lines): one stop a sample, the bisection, then the table."""
-    w = windows()
     n = len(samples)
     lines = [".control", "set num_threads=1"]
     lines += [f"stop when time = {read_time(k, tclk, tdel, tread):.6e}" for k in range(n)]
+    lines += bisection_start(samples[0][1])
     lines += [
-        f"let loh = {w['h'][0]:.6f}", f"let hih = {w['h'][1]:.6f}", "let midh = (loh + hih) / 2",
-        f"let lol = {w['l'][0]:.6f}", f"let hil = {w['l'][1]:.6f}", "let midl = (lol + hil) / 2",
-        f"let vin = {samples[0][1]:.6f}",
         "tran 0.1n $&tstop",
     ]
     for k, (kind, _) in enumerate(samples):
@@ -100,21 +83,7 @@ def control(samples, table, tclk=TCLK, tdel=TDEL, tread=TREAD):
             "let vdi = v(vinp)[length(v(vinp)) - 1] - v(vinn)[length(v(vinn)) - 1]",
             f"echo model_sample {k} {kind} $&vin $&vdi $&hv $&lv",
         ]
-        if kind == "bis_h":
-            lines += ["if hv gt vmid", "  let hih = midh", "else", "  let loh = midh", "end",
-                      "let midh = (loh + hih) / 2"]
-        elif kind == "bis_l":
-            lines += ["if lv gt vmid", "  let hil = midl", "else", "  let lol = midl", "end",
-                      "let midl = (lol + hil) / 2"]
-        if k + 1 < n:
-            nkind, nv = samples[k + 1]
-            if nkind == "bis_h":
-                lines.append("let vin = midh")
-            elif nkind == "bis_l":
-                lines.append("let vin = midl")
-            else:
-                lines.append(f"let vin = {nv:.6f}")
-            lines.append("alter vd dc = $&vin")
+        lines += step(samples, k)
         lines.append("resume")
 
     # Write the waveforms that the fit reads

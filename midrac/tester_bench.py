@@ -8,16 +8,12 @@ import subprocess
 import sys
 
 from .codes import UndefinedLevel, logic_level
+from .stepping import HALF, TCLK, TDEL, TREAD, VREF, bisection_start, read_time, step, windows
 from .tester import ThresholdError, format_record, record_thresholds
 
-VREF = 0.8                 # differential reference, V
-HALF = 0.060               # half-width of each threshold's window beyond +-Vref/4, V
 STEP = 0.005               # the tester's staircase step, V
 BISECT = 8                 # decisions per threshold for the transistor value
 WARM = 4                   # samples before the first test pair of the staircase
-TCLK = 50e-9               # 20 MHz clock
-TDEL = 5e-9                # first rising CLK edge
-TREAD = 15e-9              # read and input change, after CLK's fall
 VIN_TOL = 0.5e-3           # applied input against the scheduled level, V
 # Keep ngspice's default trtol of 7, which it drops to 1 once the circuit holds XSPICE devices:
 # the run costs 186 core-s instead of 312, and the bisection's threshold moves by 0.47 mV, one
@@ -44,16 +40,6 @@ def staircase(center, half=HALF, step=STEP):
     return [center - half + k * step for k in range(n)]
 
 
-def windows():
-    """{'h': (low, high), 'l': (low, high)}: each threshold's window, V."""
-    return {"h": (VREF / 4 - HALF, VREF / 4 + HALF), "l": (-VREF / 4 - HALF, -VREF / 4 + HALF)}
-
-
-def read_time(k, tclk=TCLK, tdel=TDEL, tread=TREAD):
-    """Time (s) of the read after sample k's phase 1 (k = 0 is the first phase 1)."""
-    return tdel + k * tclk + tclk / 2 + tread
-
-
 def schedule(warm=WARM, n_bisect=BISECT, step=STEP):
     """[(kind, input V or None)] per sample in time order; None: set by the bisection."""
     stair_h = staircase(VREF / 4, step=step)
@@ -68,17 +54,12 @@ def schedule(warm=WARM, n_bisect=BISECT, step=STEP):
 
 def control(samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
     """The deck's control block (lines) for the sample schedule `samples`."""
-    w = windows()
     n = len(samples)
     tstop = read_time(n - 1, tclk, tdel, tread) + 1e-9
-    lo_h, hi_h = w["h"]
-    lo_l, hi_l = w["l"]
     lines = [".control", "set num_threads=1", f"set xtrtol={XTRTOL}"]
     lines += [f"stop when time = {read_time(k, tclk, tdel, tread):.6e}" for k in range(n)]
+    lines += bisection_start(samples[0][1])
     lines += [
-        f"let loh = {lo_h:.6f}", f"let hih = {hi_h:.6f}", "let midh = (loh + hih) / 2",
-        f"let lol = {lo_l:.6f}", f"let hil = {hi_l:.6f}", "let midl = (lol + hil) / 2",
-        f"let vin = {samples[0][1]:.6f}",
         f"tran 0.1n {tstop:.6e}",
     ]
     last = "[length(v(vinp)) - 1]"
@@ -93,21 +74,9 @@ def control(samples, tclk=TCLK, tdel=TDEL, tread=TREAD):
             *pins,
             f"echo tester_sample {k} {kind} $&vin $&vdi $&hv $&lv {echo}",
         ]
-        if kind == "bis_h":
-            lines += ["if hv gt vmid", "  let hih = midh", "else", "  let loh = midh", "end",
-                      "let midh = (loh + hih) / 2"]
-        elif kind == "bis_l":
-            lines += ["if lv gt vmid", "  let hil = midl", "else", "  let lol = midl", "end",
-                      "let midl = (lol + hil) / 2"]
+        lines += step(samples, k)
         if k + 1 < n:
-            nkind, nv = samples[k + 1]
-            if nkind == "bis_h":
-                lines.append("let vin = midh")
-            elif nkind == "bis_l":
-                lines.append("let vin = midl")
-            else:
-                lines.append(f"let vin = {nv:.6f}")
-            lines += ["alter vd dc = $&vin", "resume"]
+            lines.append("resume")
     lines += ["echo tester_end", ".endc", ".end", ""]
     return lines
 
