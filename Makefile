@@ -13,6 +13,7 @@ all: logic
 include mk/logic.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/docs.mk
 
 # Convert at the typical corner
 convert: logic layout

@@ -105,7 +105,7 @@ def plot_spectrum(spec, out):
     """Spectrum of the model's codes at the worst corner of model_sndr."""
     runs = {}
     for corner in CORNERS:
-        found = figures(os.path.join(spec, "model", corner, "run.log"))
+        found = figures(os.path.join(spec, "model", corner, "command.log"))
         runs[corner] = found["sndr_db"]
     worst = min(runs, key=runs.get)
     with open(os.path.join(spec, "model", worst, "model_tone.log")) as handle:

@@ -99,21 +99,31 @@ def corner_cell(value, where, digits):
     return f"{number(value, digits)} ({place})"
 
 
+def spread_cells(values, digits, scale):
+    """Min, typ and max cells; min and max name their place, and a lone value stands as typ."""
+    values = {where: value * scale for where, value in values.items()}
+    low, low_at, typ, high, high_at = spread(values)
+    if len(values) == 1:
+        return ["", number(low, digits), ""]
+    if low == high:
+        return [number(low, digits), number(typ, digits), number(high, digits)]
+    return [corner_cell(low, low_at, digits), number(typ, digits), corner_cell(high, high_at, digits)]
+
+
 def figure_line(entry, records, spec_dir):
     """One table line: figure, specification, min, typ, max, unit, run."""
     label, source, unit, limit, run = entry[:5]
     digits = entry[5] if len(entry) > 5 else 3
+    scale = entry[6] if len(entry) > 6 else 1.0
     kind, _, key = source.partition(":")
     if kind == "row":
-        low, low_at, typ, high, high_at = spread(row_values(records, key))
-        cells = [corner_cell(low, low_at, digits), number(typ, digits), corner_cell(high, high_at, digits)]
+        cells = spread_cells(row_values(records, key), digits, scale)
     elif kind == "figure":
         bench, name = key.split(".")
-        low, low_at, typ, high, high_at = spread(read_figure(spec_dir, bench, name))
-        cells = [corner_cell(low, low_at, digits), number(typ, digits), corner_cell(high, high_at, digits)]
+        cells = spread_cells(read_figure(spec_dir, bench, name), digits, scale)
     elif kind == "sigma":
         bench, name = key.split(".")
-        mean, sigma = mean_sigma(list(read_figure(spec_dir, bench, name).values()))
+        mean, sigma = mean_sigma([v * scale for v in read_figure(spec_dir, bench, name).values()])
         cells = ["", f"{number(sigma, digits)} sigma, mean {number(mean, digits)}", ""]
     else:
         raise DatasheetError(f"unknown source {source!r}")
@@ -145,7 +155,7 @@ TABLES = {
         ("worst code error at 6 MS/s, 8 DC inputs", "row:convert_6msps", "LSB", "stretch: within +-1",
          f"convert_6msps, 4 corners, {EXTRACTED}"),
         ("SNDR, -1 dBFS tone near 1.7 MHz at 4 MS/s", "row:model_sndr", "dB", ">= 34 (stretch 35.5)",
-         "model, 4 corners, parameters from the extracted core"),
+         "model, 4 corners, parameters from the extracted core", 4),
         ("model residue against the transistors", "row:model_residue", "mV", "<= 3",
          f"model, 4 corners, {EXTRACTED}"),
         ("input-referred noise (estimate from .noise)", "row:noise_input", "mV rms", "<= 1",
@@ -164,8 +174,8 @@ TABLES = {
          "opamp_ac, 4 corners, schematic"),
         ("op-amp DC gain, output at +0.8 V", "row:r5_gain_high_swing", "dB", ">= 65",
          "opamp_ac, 4 corners, schematic"),
-        ("phase-2 loop crossover", "row:r5_loop_crossover", "Hz", ">= 66e6",
-         "opamp_ac, 4 corners, schematic"),
+        ("phase-2 loop crossover", "row:r5_loop_crossover", "MHz", ">= 66",
+         "opamp_ac, 4 corners, schematic", 3, 1e-6),
         ("comparator threshold error", "row:comp_threshold", "mV", "<= 50",
          "comp_timing, tt, ss_cold, ff_cold, schematic"),
         ("comparator kickback on the sample bus", "row:comp_kickback", "mV", "<= 5",

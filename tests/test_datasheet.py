@@ -99,3 +99,9 @@ def test_render():
     assert ds.render("a {{table:one}} b", {"one": "T"}) == "a T b"
     with pytest.raises(ds.DatasheetError, match="unknown table"):
         ds.render("{{table:two}}", {"one": "T"})
+
+
+def test_spread_cells_lone_equal_and_scaled():
+    assert ds.spread_cells({"tt": 4.64}, 3, 1.0) == ["", "4.64", ""]
+    assert ds.spread_cells({"tt": 5.0, "ss_cold": 5.0}, 3, 1.0) == ["5", "5", "5"]
+    assert ds.spread_cells({"tt": 96.7e6, "ss_hot": 75.5e6}, 3, 1e-6) == ["75.5 (ss_hot)", "96.7", "96.7 (tt)"]

@@ -1,13 +1,17 @@
 # Midrac
 
-Midrac is a 6-bit, 4 MS/s fully differential cyclic ADC for the I and Q baseband of a
-low-power narrowband receiver, on SKY130 (sky130_fd_pr devices, sky130_fd_sc_hd logic cells). It is
-a merged-phase 1.5-bit design: the external sampling of the input and the first internal
-sampling share one phase, so a conversion takes five cycles of a 20 MHz clock, and one op-amp
-does both the sample-and-hold and the residue gain of two (Vres = 2 Vin - D Vref, D in {-1, 0, +1},
-thresholds at +-Vref/4). The corrector adds the five redundant decisions with weights 16, 8, 4, 2, 1
-into a code 0..62. Input 1.6 V peak-to-peak differential around 0.8 V; Vref = VREFP - VREFN =
-0.8 V; LSB 25 mV; supply 1.62-1.98 V; -40 to 85 C.
+Midrac is a 6-bit, 4 MS/s fully differential cyclic ADC for the I and Q baseband of a low-power
+narrowband receiver. It is built on SKY130 with sky130_fd_pr devices and sky130_fd_sc_hd logic
+cells. It is a merged-phase 1.5-bit design. The external sampling of the input and the first
+internal sampling share one phase, so a conversion takes five cycles of a 20 MHz clock. One
+op-amp does both the sample-and-hold and the residue gain of two, Vres = 2 Vin - D Vref with
+D in {-1, 0, +1} from comparators at +-Vref/4. The corrector adds the five redundant decisions
+with weights 16, 8, 4, 2 and 1 into a code from 0 to 62.
+
+The input is 1.6 V peak-to-peak differential around 0.8 V, Vref = VREFP - VREFN is 0.8 V and
+1 LSB is 25 mV. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C. A test mode gives a
+production tester the first-cycle decisions every clock period. The datasheet is
+[docs/datasheet.md](docs/datasheet.md).
 
 ## Block diagram
 
@@ -45,6 +49,97 @@ op-amp is reset; the comparators decide at P1C's fall, about 4 ns before the top
 Each phase 2 then forms the residue, which C3 holds through the next phase 1 while it is sampled
 and compared again. The blocks are one subcircuit a file in analog/, each size with its reason
 beside the device.
+
+## Results
+
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit 65c971a on this
+project's 8-core machine. In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and
+every row of signoff/midrac.toml was met except m1_residue_sigma, which is on signoff/pending.
+The run then failed because the patch of the planted fault corrector_weight_shifted no longer
+applied to the corrector's comments. The patch was remade and the next commit's CI run is the
+release check (docs/ci-budget.md). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
+ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Min and max are over the corners or the 20
+mismatch samples, and typ is tt.
+
+The netlist column says what was simulated. "Extracted core" is the drawn core's extraction
+(Magic, capacitance only, parallel fingers merged) with the blocks outside the core on their
+schematics. signoff's spec/values.csv marks these runs "schematic" because those other blocks are
+not drawn, and its notes name every block simulated from its schematic, the core among none of
+them. The mismatch row therefore runs on the extraction, which is stricter than the schematic
+that the specification names. "Model" is the real-number model with its parameters fitted to the
+extracted core at that corner.
+
+| figure | specification | min | typ | max | unit | bench | netlist |
+|---|---|---|---|---|---|---|---|
+| worst code error, 16 DC inputs at 4 MS/s, logic cosimulated | within +-1 | 0 | 0 | 1 (ff_cold) | LSB | convert, 4 corners | extracted core |
+| supply power while converting at 4 MS/s | < 4.2 at tt | 1.61 (ss_cold) | 1.91 | 2.19 (ff_cold) | mW | convert, 4 corners (row at tt) | extracted core |
+| worst code error after a 0-to-vdd supply ramp in 1 us | within +-1 | 0 | 0 | 0 | LSB | startup, 4 corners | extracted core |
+| worst code error, 4 inputs 0.25 LSB from major transitions | within +-1 | 0 | | 1 (7 of 20 samples) | LSB | mismatch, tt, 20 fixed seeds | extracted core |
+| cycle-1 residue spread at +6.25 mV (review M1) | sigma <= 4 (project row) | | 5.57 (sigma) | | mV | mismatch, tt, 20 fixed seeds | extracted core, **unmet, pending** |
+| input-referred offset | | | 2.78 (sigma), mean +0.21 | | mV | mismatch, tt, 20 fixed seeds | extracted core |
+| worst code error at 6 MS/s, 8 DC inputs | stretch: within +-1 | 0 | 0 | 0 | LSB | convert_6msps, 4 corners | extracted core |
+| model SNDR, -1 dBFS tone at 1.699 MHz, 4 MS/s, 1024 codes | >= 34 (stretch 35.5) | 36.66 (ff_cold) | 36.67 | 36.67 (tt) | dB | model, 4 corners | model |
+| model against transistors, cycle-1 residue at 8 held-out inputs | <= 3 | 0.025 (ss_cold) | 0.098 | 0.100 (ss_hot) | mV | model, 4 corners | model, extracted core |
+| MDAC residue error at the end of phase 2 | <= 6 | 2.28 (ss_cold) | 2.88 | 3.11 (ff_cold) | mV | residue, 4 corners | extracted core |
+| residue error of the core alone | <= 6 | 2.21 (ss_cold) | 2.80 | 3.08 (ff_cold) | mV | core_residue, 4 corners | extracted core |
+| phase margin, phase-2 loop (lower of DM and CM) | >= 55 | 58.3 (ss_cold) | 70.9 | 70.9 (tt) | deg | stability, 4 corners | extracted core |
+| phase margin, phase-1 hold loop (lower of DM and CM) | >= 55 | 58.2 (ff_cold) | 62.5 | 65.2 (ss_hot) | deg | stability, 4 corners | extracted core |
+| tester's first-cycle thresholds through DOUT against the transistors | <= 10 | 2.27 | 2.27 | 2.27 | mV | tester, 4 corners | extracted core |
+| input-referred noise (estimate from .noise) | <= 1 (plan) | 0.267 (ss_cold) | 0.297 | 0.322 (ss_hot) | mV rms | opamp_noise, 4 corners | extracted core |
+| op-amp DC gain at the ends of the output swing | >= 65 (plan) | 76.0 (ss_hot) | 80.5 | 83.7 (ff_cold) | dB | opamp_ac, 4 corners | schematic |
+| the same at the crossing ff, 85 C, 1.62 V (review C1) | >= 65 (plan) | | 66.3 | | dB | opamp_ac | schematic |
+| phase-2 loop crossover, beta x GBW | >= 66 MHz at ss_hot (plan) | 75.5 (ss_hot) | 96.7 | 132 (ff_cold) | MHz | opamp_ac, 4 corners | schematic |
+| drawn core: DRC (KLayout deck and Magic's rules), LVS, area | 0, match | | 0, match, 53,573 um2 | | | signoff/core.toml | layout |
+| logic: self-check failures, unknown outputs after reset, I/Q pair mismatches | 0 | | 0, 0, 0 | | | logic (Icarus) | RTL |
+| logic flow: setup and hold slack (worse of slow and fast), derate, route violations | >= 0 ns, >= 0 ns, >= 5 %, 0 | | 4.64 ns, 0.197 ns, 5.00 %, 0 | | | flow | routed logic, 82 cells, 1,237 um2 |
+| planted faults caught | 4 of 4 | | see below | | | faults | |
+
+The datasheet has the full tables, the pins, the timing and the curves. The converter's one code
+error at ff_cold is input -364 mV read as code 17, 1.5 mV from the 16|17 transition and within
+the +-1 LSB of the row. It comes with the drawn core's residue offset of +1.0 to +1.3 mV at
+mid-scale (core_residue, extracted, 0 on the schematic).
+
+The model's SNDR is taken on the codes of the real-number model (model/midrac_model.sv) with the
+logic's RTL in Icarus. Its gains, offset, slew rate, time constant and comparator thresholds come
+from one transient of the analog part at the same corner, and its noise from a .noise run there.
+An ideal 6-bit quantiser gives 36.58 dB on the same record. The cosimulated converter decks run
+the logic's RTL in Icarus under ngspice's d_cosim, not the flow's gate-level netlist, which the
+flow bench builds from the same RTL.
+
+The planted faults are patches in tests/faults/, each a deliberate test bug. In the CI run of
+65c971a, cc_wrong_node failed s2_opamp_pm_phi1 (-19.4 to -17.0 deg), c2_one_unit_larger failed
+model_sndr (25.04 to 25.13 dB at the four corners) and array_via_missing failed lvs in
+signoff/core.toml. corrector_weight_shifted did not apply in that run. Remade, it gives
+failures = 34 in the logic bench (make logic-test on a patched copy).
+
+What is not met is listed, with its reason and best figure, in [signoff/pending](signoff/pending).
+The review findings and their runs are in [docs/review.md](docs/review.md), the crossings of the
+corners in [docs/crossings.md](docs/crossings.md), design failures in
+[docs/failures.md](docs/failures.md), and CI's cost in [docs/ci-budget.md](docs/ci-budget.md).
+
+## Set-up and use
+
+On a fresh machine of this project's kind (ngspice 45 with d_cosim and Icarus Verilog, Magic,
+OpenROAD with its flow scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT, and the sign-off
+command `signoff`), two commands do all the set-up:
+
+    make convert   # builds the logic and the drawn core, then converts 16 DC inputs with the
+                   # whole converter on transistors (the core extracted) at the typical corner,
+                   # printing each input, code and error, max_err_lsb and power_mw
+    make test      # pytest of the measurement code (midrac/), then `signoff run` on each
+                   # configuration in signoff/
+
+CI (`.ci/run`) installs what these use, prints signoff/pending and runs `make test`. Other
+targets: `make layout` (the drawn core), `make flow` (the logic's OpenROAD flow), `make logic-test`
+(the Icarus benches), and `make datasheet RUN="..."` and `make plots`, which remake
+docs/datasheet.md and its curves from a sign-off run's build/signoff/midrac/spec.
+
+The project needs the sign-off command **`signoff`** (`signoff help`): it runs every bench of
+signoff/midrac.toml at every corner, holds each figure to the specification's locked rows
+(signoff/midrac.limits.toml, a copy of the lock) and to the project's own rows, checks the drawn
+core (signoff/core.toml: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and
+the core's own residue row), and its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
+signoff/pending.
 
 ## Pins
 
@@ -300,105 +395,19 @@ raises DVALID.
 | 3.5 periods | the first test pair reaches DOUT with DVALID, 175-225 ns after TEST rises, and DVALID stays high | DVALID is low from here |
 | 6.5 periods | | the first code of a whole conversion, as after a reset release |
 
-## Results
-
-Every figure below is from one CI run (`.ci/run` on a clean clone of commit 548eed9, on this
-project's 8-core machine): `signoff run signoff/midrac.toml` ended SIGNOFF OPEN with every failing
-row on signoff/pending, and `signoff run signoff/core.toml` ended SIGNOFF PASS. The corners are
-tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C); min
-and max are over the corners or the 20 mismatch samples, typ is tt.
-
-The netlist column says what was simulated. "Extracted core" means the drawn core's extraction
-(Magic, capacitance only, parallel fingers merged) with the blocks outside the core on their
-schematics; signoff's notes name every block that was simulated from its schematic, and the core
-is not among them (its spec/values.csv marks these runs "schematic" because those other blocks
-are not drawn). The mismatch row therefore runs on the extraction, stricter than the schematic
-that the specification names.
-
-| figure | specification | min | typ | max | unit | bench | netlist |
-|---|---|---|---|---|---|---|---|
-| resolution | 6 bit | | 63 levels | | | design | |
-| worst code error, 16 DC inputs at 4 MS/s (logic cosimulated) | within +-1 | 0 | 0 | 1 (ff_cold) | LSB | convert, 4 corners | extracted core |
-| supply power while converting at 4 MS/s | < 4.2 at tt | 1.61 (ss_cold) | 1.91 | 2.19 (ff_cold) | mW | convert, 4 corners (row at tt) | extracted core |
-| worst code error after a 0-to-vdd supply ramp in 1 us | within +-1 | 0 | 0 | 0 | LSB | startup, 4 corners | extracted core |
-| worst code error, 4 inputs 0.25 LSB from major transitions, mismatch | within +-1 | 0 | | 1 (7 of 20 samples) | LSB | mismatch, tt, 20 fixed seeds | extracted core |
-| cycle-1 residue spread at +6.25 mV, mismatch (review M1) | sigma <= 4 (project row) | | 5.57 (sigma) | | mV | mismatch, tt, 20 fixed seeds | extracted core; **unmet, pending** |
-| input-referred offset, mismatch | | | 2.71 (sigma), mean +0.21 | | mV | mismatch, tt, 20 fixed seeds | extracted core |
-| worst code error at 6 MS/s (30 MHz clock), 8 DC inputs | stretch: within +-1 | 0 | 0 | 0 | LSB | convert_6msps, 4 corners | extracted core |
-| MDAC residue error at the end of phase 2 | <= 6 | 2.28 (ss_cold) | 2.88 | 3.11 (ff_cold) | mV | residue, 4 corners | extracted core |
-| residue error of the core alone | <= 6 | 2.21 (ss_cold) | 2.80 | 3.08 (ff_cold) | mV | core_residue, 4 corners | extracted core |
-| phase margin, phase-2 loop (lower of DM and CM) | >= 55 | 58.3 (ss_cold) | 70.9 | 70.9 (tt) | deg | stability, 4 corners | extracted core |
-| phase margin, phase-1 hold loop (lower of DM and CM) | >= 55 | 58.2 (ff_cold) | 62.5 | 65.2 (ss_hot) | deg | stability, 4 corners | extracted core |
-| tester's first-cycle thresholds through DOUT against the transistors | <= 10 | 2.27 (ss_cold) | 2.27 | 2.27 (ff_cold) | mV | tester, tt, ss_cold, ff_cold (ss_hot not run yet) | extracted core |
-| input-referred noise (estimate from .noise, phase 2, plus kT/C) | <= 1 (plan) | 0.267 (ss_cold) | 0.297 | 0.322 (ss_hot) | mV rms | opamp_noise, 4 corners | extracted core |
-| op-amp DC gain at the ends of the output swing | >= 65 (plan) | 76.0 (ss_hot) | 80.5 | 83.7 (ff_cold) | dB | opamp_ac, 4 corners | schematic |
-| the same at the crossing ff, 85 C, 1.62 V (review C1) | >= 65 (plan) | | 66.3 | | dB | opamp_ac | schematic |
-| phase-2 loop crossover, beta x GBW | >= 66 MHz at ss_hot (plan) | 75.5 (ss_hot) | 96.7 | 132 (ff_cold) | MHz | opamp_ac, 4 corners | schematic |
-| op-amp GBW (gain at 10 MHz times 10 MHz, phase-2 load) | ~190 (plan) | 269 (ss_hot) | 356 | 504 (ff_cold) | MHz | opamp_ac, 4 corners | schematic |
-| comparator threshold error against +-Vref/4 | <= 50 (plan) | 0.024 (ss_cold) | 0.122 | 0.17 (ff_cold) | mV | comp_timing, tt, ss_cold, ff_cold | schematic |
-| comparator bias current over 0.3-1.2 V | 10 +-10 % (plan) | 9.56 (ss_cold) | 9.92 | 10.0 (ff_cold) | uA | bias_op, 4 corners | schematic |
-| MDAC's own residue error (ideal op-amp fixture) | <= 2.6 (plan budget) | 0.038 (ss_hot) | 0.161 | 0.286 (ff_cold) | mV | mdac_ideal, 4 corners | schematic |
-| non-overlap between phases at the switch gates | 0.5-1.5 (plan) | 0.58 (ff_cold) | 0.83 | 1.32 (ss_cold) | ns | clkgen_edges, 4 corners | schematic |
-| output common mode, 2 uA of first-stage imbalance a side | 0.8 +-0.03 (plan) | 0.776 (ss_hot) | 0.780 | 0.802 (ss_cold) | V | opamp_settle, 4 corners | schematic |
-| drawn core: DRC (KLayout deck and Magic's rules), LVS, area | 0, match | | 0, match, 53,573 um2 | | | signoff/core.toml | layout |
-| real-number model SNDR, -1 dBFS tone at 1.699 MHz, 4 MS/s, 1024 codes | >= 34 (stretch 35.5) | 36.66 (ff_cold) | 36.67 | 36.67 (tt) | dB | model, 4 corners, single-bench runs (not the CI run) | model fitted to the extracted core |
-| model against transistors, cycle-1 residue at 8 held-out inputs | <= 3 | 0.025 (ss_cold) | 0.098 | 0.100 (ss_hot) | mV | model, 4 corners, single-bench runs (not the CI run) | model; extracted core |
-| logic: self-check failures, unknown outputs after reset, I/Q pair mismatches | 0 | | 0, 0, 0 | | | logic (Icarus) | |
-| logic flow slack, derate, route | >= 0 ns, >= 5 %, 0 | | | | | flow (built after the CI run of 548eed9) | routed logic |
-
-The converter's one code error at ff_cold (input -364 mV read as code 17, 1.5 mV from the 16|17
-transition, within the +-1 LSB of the row) comes with the drawn core's residue offset of +1.0 to
-+1.3 mV at mid-scale (core_residue, extracted; 0 on the schematic), an offset of the layout that
-the review table lists under M1.
-
-The model's SNDR is taken on the codes of the real-number model (model/midrac_model.sv) with the
-logic in Icarus. Its gains, offset, slew rate, time constant and comparator thresholds come from
-one transient of the analog part at the same corner, and its noise from a .noise run there. An
-ideal 6-bit quantiser gives 36.58 dB on the same record. The model rows above come from single
-runs of the model bench at each corner, not from the CI run that the rest of the table names.
-
-The noise figure is an estimate from an ngspice .noise analysis with the op-amp and switches held
-in phase 2 (ngspice has no periodic noise analysis), integrated from 1 Hz to 100 GHz, divided by
-the residue gain of 2, plus the kT/C of C1 + C2 on both sides.
-
-What is not met or not built yet is listed, with its reason and best figure, in
-[signoff/pending](signoff/pending); the review findings and their runs are in
-[docs/review.md](docs/review.md), the crossings of the corners in [docs/crossings.md](docs/crossings.md),
-design failures met in [docs/failures.md](docs/failures.md), and CI's cost in
-[docs/ci-budget.md](docs/ci-budget.md).
-
-## Set-up and use
-
-On a fresh machine of this project's kind (ngspice 45 with d_cosim and Icarus Verilog, Magic, the
-sky130A kit under $PDK_ROOT, and the sign-off command `signoff`), two commands do all the set-up:
-
-    make convert   # builds the logic and the drawn core, then converts 16 DC inputs with the
-                   # whole converter on transistors (the core extracted) at the typical corner,
-                   # printing each input, code and error, max_err_lsb and power_mw
-    make test      # pytest of the measurement code (midrac/), then `signoff run` on each
-                   # configuration in signoff/
-
-CI (`.ci/run`) installs what these use, prints signoff/pending and runs `make test`.
-
-The project needs the sign-off command **`signoff`** (`signoff help`): it runs every bench of
-signoff/midrac.toml at every corner, holds each figure to the specification's locked rows
-(signoff/midrac.limits.toml, a copy of the lock) and to the project's own rows, checks the drawn
-core (signoff/core.toml: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and
-the core's own residue row), and its last line is the verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
-is on signoff/pending, which is the state of this project while parts are still to be built.
-
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a file: bias, op-amp, CMFB, MDAC, comparator, DAC selects, sub-ADC, clock generator (and its gate cells), core, logic interface, top |
-| rtl/ | sequencer, corrector, their top midrac_logic (TEST on its port list), the d_cosim wrapper |
+| rtl/ | sequencer, corrector, test-mode output, their top midrac_logic, the d_cosim wrapper |
 | model/ | the real-number model of the analog part (SystemVerilog, Icarus) |
 | tb/ | Icarus benches: the logic's self-check and reset test around the model, I/Q pair release, the model's tone |
 | benches/ | plain ngspice decks (common/top_force.spice: the sources and loads around the top cell) |
-| midrac/ | Python measurement code (codes, conversions, residues, tester procedure), each with its pytest in tests/ |
+| midrac/ | Python measurement code (codes, conversions, residues, tester procedure, model fit, SNDR, datasheet tables), each with its pytest in tests/ |
 | tests/ | pytest cases; tests/cases/ inputs written for them; tests/faults/ the planted faults (deliberate test bugs) |
 | layout/ | core.tcl (the drawn core) and its blocks mdac.tcl, opamp.tcl, cmfb.tcl; png.py (the picture) |
 | signoff/ | midrac.toml (benches, cells, project rows), core.toml (the drawn core), the locked limits, pending |
-| docs/ | review table, crossings, design failures, CI budget, the core's picture |
-| mk/ | make rules for the logic and the drawn core |
+| flow/ | the logic's stock OpenROAD flow (flow.tcl), its SDC and settings |
+| docs/ | datasheet (made from datasheet.in.md by midrac.datasheet) and its plots (plots.py), review table, crossings, design failures, CI budget, the core's picture |
+| mk/ | make rules for the logic, the drawn core, the flow and the datasheet |

@@ -7,55 +7,69 @@ held to 12,000 core-s. For this step the targets were 6,000 core-s before the dr
 
 ## The measured runs
 
-Two whole CI runs: `.ci/run` on a clean clone, on this project's machine (8 cores, 23 GB), under
-`/usr/bin/time -v`, with an empty HOME. Commit 548eed9 differs from d11dcb0 by comp_timing at the
-default reltol and by when midrac.convert reads the residue (no simulation change).
+Whole CI runs are `.ci/run` on a clean clone, on this project's machine (8 cores, 23 GB), under
+`/usr/bin/time -v`, with an empty HOME. Commit 548eed9 had the drawn core and its two faults.
+Commit 65c971a adds the model bench, the test mode read through DOUT, the logic's flow, the two
+last faults and trtol 7 in the cosimulated decks (below).
 
-| figure | commit d11dcb0 | commit 548eed9 |
-|---|---|---|
-| wall time | 18 min 58 s (717 % of one core) | 19 min 37 s (744 %) |
-| CPU time, user + sys | 8,102 + 71 = 8,173 core-s | 8,681 + 76 = **8,757 core-s** |
-| verdicts | core PASS, midrac OPEN | core PASS, midrac OPEN (every failing row on signoff/pending) |
-| on 2 cores (CPU time / 2) | ~68 min | ~73 min |
+| figure | commit d11dcb0 | commit 548eed9 | commit 65c971a |
+|---|---|---|---|
+| wall time | 18 min 58 s (717 % of one core) | 19 min 37 s (744 %) | 18 min 52 s (627 %) |
+| CPU time, user + sys | 8,102 + 71 = 8,173 core-s | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = **7,101 core-s** |
+| verdicts | core PASS, midrac OPEN | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply; every row met but m1_residue_sigma, which is pending) |
+| on 2 cores (CPU time / 2) | ~68 min | ~73 min | ~59 min |
 
-Both miss the 8,000 core-s target, by 2 and 9 %. The same decks took 7 % more CPU in the second
-run (convert 396 s a run against 338, stability 142 against 116), while comp_timing took 168 s
-less, so a figure of one run is good to a few hundred core-s. Before the drawn core the same
-decks cost 6,540 core-s summed over single-bench runs on the schematic (below); no whole CI run
-was made of that state, so the 6,000 core-s target before the layout is not shown, and by that
-sum it is missed by about 9 %.
+The run of 65c971a is within the 12,000 core-s of the whole CI and within the 8,000 core-s that
+the drawn core and its faults were held to. The same decks can differ by about 7 % between runs
+(548eed9 against d11dcb0), so a figure of one run is good to a few hundred core-s. Before the
+drawn core the decks cost 6,540 core-s summed over single-bench runs on the schematic. No whole
+run of that state was made, so the 6,000 core-s target before the layout is not shown, and by
+that sum it is missed by about 9 %.
 
-## Cost per bench in the run of commit 548eed9
+## Cost per bench in the run of commit 65c971a
 
 Each row is the sum over a bench's runs of each run's time from its deck to its log's last
 write (`python3 -m midrac.cicost build/signoff/midrac/spec build/signoff/core/spec` in the CI
-clone). Every run is one ngspice thread, and the runs never outnumbered the cores, so this is the
-run's CPU time within a few per cent: the runs add up to 8,666 s against the 8,757 core-s of the
-whole CI, which also holds the venv, pytest, the layout's build, DRC, LVS and the faults.
+clone). Every simulation is one ngspice thread, so this is the run's CPU time within a few per
+cent. The flow runs on two threads, so its line is wall time (its CPU time is about 1.5 times
+that). The runs add up to 6,677 s against the 7,101 core-s of the whole CI, which also holds the
+venv, pytest, the layout's build, DRC, LVS and the faults.
 
-| bench | runs | core-s a run | core-s | netlist |
-|---|---|---|---|---|
-| mismatch | 20 samples at tt | 111 | 2,222 | extracted core |
-| convert | 4 | 396 | 1,585 | extracted core |
-| startup | 4 | 324 | 1,297 | extracted core |
-| convert_6msps | 4 | 193 | 770 | extracted core |
-| tester | 4 | 191 | 766 | extracted core |
-| stability | 4 | 142 | 568 | extracted core |
-| residue | 4 | 115 | 461 | extracted core |
-| comp_timing | 3 (tt, ss_cold, ff_cold) | 137 | 410 | schematic |
-| mdac_ideal | 4 | 40 | 160 | schematic |
-| opamp_settle | 4 | 35 | 140 | schematic |
-| clkgen_edges | 4 | 27 | 109 | schematic |
-| logic_if | 4 | 19 | 74 | schematic |
-| core_residue (signoff/core.toml) | 4 | 14 | 54 | extracted core |
-| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 8 | 38 | schematic |
-| ron_sweep | 2 | 3 | 7 | schematic |
-| opamp_noise | 4 | 1 | 4 | extracted core |
-| bias_op, logic | 4, 1 | 0, 1 | 2 | schematic, Icarus |
-| **all runs** | 83 | | **8,666** | |
+| bench | runs | core-s a run | core-s | in the run of 548eed9 | netlist |
+|---|---|---|---|---|---|
+| mismatch | 20 samples at tt | 64 | 1,279 | 2,222 | extracted core |
+| convert | 4 | 250 | 1,000 | 1,585 | extracted core |
+| startup | 4 | 208 | 831 | 1,297 | extracted core |
+| tester | 4 | 201 | 803 | 766 | extracted core |
+| stability | 4 | 128 | 510 | 568 | extracted core |
+| residue | 4 | 125 | 500 | 461 | extracted core |
+| convert_6msps | 4 | 106 | 425 | 770 | extracted core |
+| comp_timing | 3 (tt, ss_cold, ff_cold) | 129 | 388 | 410 | schematic |
+| model | 4 | 90 | 362 | | extracted core, then the model |
+| opamp_settle | 4 | 34 | 137 | 140 | schematic |
+| mdac_ideal | 4 | 29 | 116 | 160 | schematic |
+| clkgen_edges | 4 | 22 | 88 | 109 | schematic |
+| flow | 1 | 87 (wall) | 87 | | routed logic |
+| logic_if | 4 | 16 | 62 | 74 | schematic |
+| core_residue (signoff/core.toml) | 4 | 11 | 45 | 54 | extracted core |
+| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 6 | 30 | 38 | schematic |
+| ron_sweep, opamp_noise, bias_op, logic | 2, 4, 4, 1 | | 13 | 13 | schematic, extracted core, Icarus |
+| **all runs** | 88 | | **6,677** | 8,666 | |
 
-The faults cost little: cc_wrong_node reruns opamp_ac at four corners, and array_via_missing
-rebuilds the GDS and runs LVS (together under 30 s).
+The faults took 197 s of wall time together: c2_one_unit_larger rebuilds and re-extracts the
+core and reruns the model bench at four corners, cc_wrong_node reruns opamp_ac at four corners,
+and array_via_missing (signoff/core.toml) rebuilds the GDS and runs LVS. corrector_weight_shifted
+did not apply in this run. Its logic bench takes about a second.
+
+## trtol in the cosimulated decks
+
+ngspice drops its truncation-error factor trtol from 7 to 1 once a circuit holds XSPICE devices,
+which the cosimulated logic's bridges are. The cosimulated decks (convert, convert_6msps,
+startup, mismatch, logic_if and the tester's deck) set it back to 7 (`set xtrtol=7`). On single
+runs against the CI run of 548eed9 the codes were the same (convert at tt and ff_cold, startup at
+tt, mismatch samples 1 to 3), the mismatch residues and offsets moved by 0.012 mV at most, power
+at tt by 0.03 %, and the tester's bisection by one step of 0.47 mV. Convert at tt took 208 s
+against 396 s.
 
 The simulated netlist of the drawn core is Magic's extraction with each set of parallel fingers
 merged into one device (midrac/netlist.py): 603 devices become 102, and the converter decks run
@@ -128,24 +142,6 @@ flow stops after its final report and writes no GDS, which nothing reads.
 
 ## Planned
 
-The parts still to come, in core-s, estimated from single-bench runs:
-
-| part | estimate |
-|---|---|
-| today's CI (measured above) | 8,757 |
-| the model bench at 4 corners (measured on single runs: tt 77 and 89 in two runs, ss_cold 84, ff_cold 107, ss_hot 86 core-s) | ~366 |
-| the logic's flow (OpenROAD, two threads), measured on one run below | 156 |
-| the test mode: the tester reading DOUT, one decision pair a clock (review S1): 3.50 us a corner at 176-216 core-s (single runs at tt, ss_cold, ff_cold), against 191 a run measured above | ~+50 |
-| faults: MDAC capacitor one unit larger (the model bench again at 4 corners, ~370, and the core's layout rebuilt), corrector weight (logic bench) | ~400 |
-| **whole CI** | **~9,750 to 10,050** |
-
-That stays within the 12,000 core-s. After the first run, comp_timing went to the default reltol
-(1e-3; it had 1e-4): against the first run its thresholds moved by one bisection step at most
-(threshold_err_mv 0.17 against 0.219 at ff_cold), r7_margin_ns by 0.01 ns and the kickback by
-0.001 mV, and its cost fell from 578 to 410 core-s. Setting reltol, vntol and abstol to their
-defaults voided mdac_ideal ("timestep too small" at three corners) and saved nothing in
-opamp_settle, so neither was kept. The largest single item is the mismatch row (20 samples of
-the whole converter on the extraction, review S6); the next cut to look at is its deck, which
-holds four conversions and the output latency, and the startup deck, which must hold the 1 us
-ramp and 2 us after it.
-
+The whole CI of 65c971a, 7,101 core-s, holds every part of the specification. The largest items
+are the mismatch row (20 samples of the whole converter on the extraction, review S6) and the
+converter decks at four corners. About 4,900 core-s of the 12,000 are left for further rows.

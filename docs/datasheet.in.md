@@ -137,19 +137,19 @@ All figures: {{run}}.
 
 ![Codes against input](codes.png)
 
-*Codes of 16 DC inputs at each corner over the ideal transfer (convert, extracted core).*
+*Codes of 16 DC inputs at each corner over the ideal transfer (convert, extracted core, {{run}}).*
 
 ![Residue](residue.png)
 
-*The differential residue during two conversions at tt (residue, extracted core).*
+*The differential residue during two conversions at tt (residue, extracted core, {{run}}).*
 
 ![Loop gain](loop-gain.png)
 
-*The phase-2 loop gain at each corner (stability, extracted core).*
+*The phase-2 loop gain at each corner, and the common-mode loop at tt (stability, extracted core, {{run}}).*
 
 ![Model spectrum](spectrum.png)
 
-*The model's output spectrum at the corner with the lowest SNDR (model).*
+*The model's output spectrum at the corner with the lowest SNDR, 1024 codes (model, {{run}}).*
 
 ## Layout
 
