@@ -8,7 +8,7 @@ LOGIC_RTL   := rtl/midrac_seq.sv rtl/midrac_corr.sv rtl/midrac_testmux.sv rtl/mi
 LOGIC_COSIM := $(LOGIC_BUILD)/midrac_logic_cosim.vvp
 LOGIC_MODEL := model/midrac_model.sv
 
-.PHONY: logic logic-test logic-clean
+.PHONY: logic logic-bench logic-test logic-clean
 
 # Build the Icarus image that analog/midrac_logic_if.spice loads
 logic: $(LOGIC_COSIM)
@@ -28,13 +28,19 @@ $(LOGIC_BUILD)/midrac_pair_tb.vvp: tb/midrac_pair_tb.sv $(LOGIC_RTL) | $(LOGIC_B
 $(LOGIC_BUILD)/midrac_test_tb.vvp: tb/midrac_test_tb.sv $(LOGIC_RTL) | $(LOGIC_BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s midrac_test_tb -o $@ $^
 
-# Run the self-check around model/midrac_model.sv, the I and Q release pair and the test mode
-# Each bench ends with $fatal (exit status 1) on a failed check.
-logic-test: $(LOGIC_BUILD)/midrac_logic_tb.vvp $(LOGIC_BUILD)/midrac_pair_tb.vvp \
-            $(LOGIC_BUILD)/midrac_test_tb.vvp $(LOGIC_COSIM)
+# Run the self-check around model/midrac_model.sv, the I and Q release pair and the test mode.
+# Each prints its counts and stops with $fatal only when it cannot finish (signoff's logic bench).
+logic-bench: $(LOGIC_BUILD)/midrac_logic_tb.vvp $(LOGIC_BUILD)/midrac_pair_tb.vvp \
+             $(LOGIC_BUILD)/midrac_test_tb.vvp $(LOGIC_COSIM)
 	cd $(LOGIC_BUILD) && $(VVP) -n midrac_logic_tb.vvp
 	cd $(LOGIC_BUILD) && $(VVP) -n midrac_pair_tb.vvp
 	cd $(LOGIC_BUILD) && $(VVP) -n midrac_test_tb.vvp
+
+# Fail on a failed check, an unknown output or a pair mismatch
+logic-test: | $(LOGIC_BUILD)
+	$(MAKE) -s logic-bench | tee $(LOGIC_BUILD)/logic-test.log
+	grep -q '^failures = ' $(LOGIC_BUILD)/logic-test.log
+	! grep -E '^(failures|unknown_outputs|pair_mismatches) = [1-9]' $(LOGIC_BUILD)/logic-test.log
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

@@ -56,8 +56,10 @@ Every figure below is from one CI run, `.ci/run` on a clean clone of commit 65c9
 project's 8-core machine. In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and
 every row of signoff/midrac.toml was met except m1_residue_sigma, which is on signoff/pending.
 The run then failed because the patch of the planted fault corrector_weight_shifted no longer
-applied to the corrector's comments. The patch was remade and the next commit's CI run is the
-release check (docs/ci-budget.md). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
+applied to the corrector's comments. The CI run of the next commit, d429897, failed on that fault
+again (the logic bench stopped with an error in place of printing its failures) and on the form
+of the M1 row's out_of_reach records. Both are mended, and the CI run of the commit after them is
+the release check (docs/ci-budget.md). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
 ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Min and max are over the corners or the 20
 mismatch samples, and typ is tt.
 

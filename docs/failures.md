@@ -210,3 +210,11 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   column 0 touched the new unit's via strip. Fix: the fault converts the two column-7 dummies
   beside C2AN and C2BP, whose ring joins are met3 only, and leaves column 0 whole; LVS matches
   the patched schematic.
+- **Two CI runs red on the planted faults' set-up** (CI runs of commits 65c971a and d429897, every
+  row met but the pending M1). First, the corrector fault's patch no longer applied, because the
+  corrector's comments had changed under it. Fix: the patch was remade against the corrector as
+  it reads. Then the logic bench stopped with $fatal under the fault, and signoff took the exit
+  status as a run that gave no value rather than a caught fault. Fix: the Icarus benches print
+  their counts and stop with $finish; `make logic-bench` (signoff's bench) runs them, and
+  `make logic-test` fails on any non-zero count. The same run refused the M1 row's out_of_reach,
+  which must name three record files; they are docs/records/m1_attempt_1.md to _3.md.
