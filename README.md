@@ -52,16 +52,13 @@ beside the device.
 
 ## Results
 
-Every figure below is from one CI run, `.ci/run` on a clean clone of commit 65c971a on this
-project's 8-core machine. In that run `signoff run signoff/core.toml` ended SIGNOFF PASS and
-every row of signoff/midrac.toml was met except m1_residue_sigma, which is on signoff/pending.
-The run then failed because the patch of the planted fault corrector_weight_shifted no longer
-applied to the corrector's comments. The CI run of the next commit, d429897, failed on that fault
-again (the logic bench stopped with an error in place of printing its failures) and on the form
-of the M1 row's out_of_reach records. Both are mended, and the CI run of the commit after them is
-the release check (docs/ci-budget.md). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
-ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Min and max are over the corners or the 20
-mismatch samples, and typ is tt.
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit 40ff03b on this
+project's 8-core machine. In that run `signoff run signoff/core.toml` ended SIGNOFF PASS, and
+`signoff run signoff/midrac.toml` ended SIGNOFF OPEN: every row was met and every planted fault
+caught, except the project row m1_residue_sigma, which is on signoff/pending and recorded as out
+of reach after three attempts. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
+(1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Min and max are over the corners or the 20 mismatch
+samples, and typ is tt.
 
 The netlist column says what was simulated. "Extracted core" is the drawn core's extraction
 (Magic, capacitance only, parallel fingers merged) with the blocks outside the core on their
@@ -109,10 +106,10 @@ the logic's RTL in Icarus under ngspice's d_cosim, not the flow's gate-level net
 flow bench builds from the same RTL.
 
 The planted faults are patches in tests/faults/, each a deliberate test bug. In the CI run of
-65c971a, cc_wrong_node failed s2_opamp_pm_phi1 (-19.4 to -17.0 deg), c2_one_unit_larger failed
-model_sndr (25.04 to 25.13 dB at the four corners) and array_via_missing failed lvs in
-signoff/core.toml. corrector_weight_shifted did not apply in that run. Remade, it gives
-failures = 34 in the logic bench (make logic-test on a patched copy).
+40ff03b, cc_wrong_node failed s2_opamp_pm_phi1 (-19.4 to -17.0 deg), c2_one_unit_larger failed
+model_sndr (25.04 to 25.13 dB at the four corners), corrector_weight_shifted failed logic_bench
+(34 and 6 failed checks in the two benches that check codes) and array_via_missing failed lvs in
+signoff/core.toml.
 
 What is not met is listed, with its reason and best figure, in [signoff/pending](signoff/pending).
 The review findings and their runs are in [docs/review.md](docs/review.md), the crossings of the

@@ -10,56 +10,58 @@ held to 12,000 core-s. For this step the targets were 6,000 core-s before the dr
 Whole CI runs are `.ci/run` on a clean clone, on this project's machine (8 cores, 23 GB), under
 `/usr/bin/time -v`, with an empty HOME. Commit 548eed9 had the drawn core and its two faults.
 Commit 65c971a adds the model bench, the test mode read through DOUT, the logic's flow, the two
-last faults and trtol 7 in the cosimulated decks (below).
+last faults and trtol 7 in the cosimulated decks (below). Commit 40ff03b mends the set-up of the
+corrector fault and of the M1 row's records, and runs the same decks.
 
-| figure | commit d11dcb0 | commit 548eed9 | commit 65c971a |
-|---|---|---|---|
-| wall time | 18 min 58 s (717 % of one core) | 19 min 37 s (744 %) | 18 min 52 s (627 %) |
-| CPU time, user + sys | 8,102 + 71 = 8,173 core-s | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = **7,101 core-s** |
-| verdicts | core PASS, midrac OPEN | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply; every row met but m1_residue_sigma, which is pending) |
-| on 2 cores (CPU time / 2) | ~68 min | ~73 min | ~59 min |
+| figure | commit d11dcb0 | commit 548eed9 | commit 65c971a | commit 40ff03b |
+|---|---|---|---|---|
+| wall time | 18 min 58 s (717 % of one core) | 19 min 37 s (744 %) | 18 min 52 s (627 %) | 18 min 49 s (615 %) |
+| CPU time, user + sys | 8,102 + 71 = 8,173 core-s | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = 7,101 core-s | 6,875 + 81 = **6,956 core-s** |
+| verdicts | core PASS, midrac OPEN | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply) | core PASS, midrac OPEN (only m1_residue_sigma, pending and out of reach), faults 3 of 3 |
+| on 2 cores (CPU time / 2) | ~68 min | ~73 min | ~59 min | ~58 min |
 
-The run of 65c971a is within the 12,000 core-s of the whole CI and within the 8,000 core-s that
+A run of commit d429897 between them (7,663 core-s, 19 min 48 s) failed on the same fault's exit
+status and on the M1 records (docs/failures.md). The run of 40ff03b is within the 12,000 core-s of the whole CI and within the 8,000 core-s that
 the drawn core and its faults were held to. The same decks can differ by about 7 % between runs
 (548eed9 against d11dcb0), so a figure of one run is good to a few hundred core-s. Before the
 drawn core the decks cost 6,540 core-s summed over single-bench runs on the schematic. No whole
 run of that state was made, so the 6,000 core-s target before the layout is not shown, and by
 that sum it is missed by about 9 %.
 
-## Cost per bench in the run of commit 65c971a
+## Cost per bench in the run of commit 40ff03b
 
 Each row is the sum over a bench's runs of each run's time from its deck to its log's last
 write (`python3 -m midrac.cicost build/signoff/midrac/spec build/signoff/core/spec` in the CI
 clone). Every simulation is one ngspice thread, so this is the run's CPU time within a few per
 cent. The flow runs on two threads, so its line is wall time (its CPU time is about 1.5 times
-that). The runs add up to 6,677 s against the 7,101 core-s of the whole CI, which also holds the
+that). The runs add up to 6,442 s against the 6,956 core-s of the whole CI, which also holds the
 venv, pytest, the layout's build, DRC, LVS and the faults.
 
 | bench | runs | core-s a run | core-s | in the run of 548eed9 | netlist |
 |---|---|---|---|---|---|
-| mismatch | 20 samples at tt | 64 | 1,279 | 2,222 | extracted core |
-| convert | 4 | 250 | 1,000 | 1,585 | extracted core |
-| startup | 4 | 208 | 831 | 1,297 | extracted core |
-| tester | 4 | 201 | 803 | 766 | extracted core |
-| stability | 4 | 128 | 510 | 568 | extracted core |
-| residue | 4 | 125 | 500 | 461 | extracted core |
-| convert_6msps | 4 | 106 | 425 | 770 | extracted core |
-| comp_timing | 3 (tt, ss_cold, ff_cold) | 129 | 388 | 410 | schematic |
-| model | 4 | 90 | 362 | | extracted core, then the model |
-| opamp_settle | 4 | 34 | 137 | 140 | schematic |
-| mdac_ideal | 4 | 29 | 116 | 160 | schematic |
-| clkgen_edges | 4 | 22 | 88 | 109 | schematic |
-| flow | 1 | 87 (wall) | 87 | | routed logic |
-| logic_if | 4 | 16 | 62 | 74 | schematic |
-| core_residue (signoff/core.toml) | 4 | 11 | 45 | 54 | extracted core |
-| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 6 | 30 | 38 | schematic |
+| mismatch | 20 samples at tt | 64 | 1,280 | 2,222 | extracted core |
+| convert | 4 | 225 | 900 | 1,585 | extracted core |
+| startup | 4 | 205 | 820 | 1,297 | extracted core |
+| tester | 4 | 201 | 804 | 766 | extracted core |
+| stability | 4 | 121 | 483 | 568 | extracted core |
+| residue | 4 | 104 | 416 | 461 | extracted core |
+| convert_6msps | 4 | 102 | 408 | 770 | extracted core |
+| comp_timing | 3 (tt, ss_cold, ff_cold) | 123 | 370 | 410 | schematic |
+| model | 4 | 79 | 316 | | extracted core, then the model |
+| opamp_settle | 4 | 38 | 151 | 140 | schematic |
+| mdac_ideal | 4 | 36 | 143 | 160 | schematic |
+| clkgen_edges | 4 | 25 | 100 | 109 | schematic |
+| flow | 1 | 93 (wall) | 93 | | routed logic |
+| core_residue (signoff/core.toml) | 4 | 15 | 58 | 54 | extracted core |
+| logic_if | 4 | 14 | 55 | 74 | schematic |
+| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 6 | 32 | 38 | schematic |
 | ron_sweep, opamp_noise, bias_op, logic | 2, 4, 4, 1 | | 13 | 13 | schematic, extracted core, Icarus |
-| **all runs** | 88 | | **6,677** | 8,666 | |
+| **all runs** | 88 | | **6,442** | 8,666 | |
 
-The faults took 197 s of wall time together: c2_one_unit_larger rebuilds and re-extracts the
+The faults took 231 s of wall time together: c2_one_unit_larger rebuilds and re-extracts the
 core and reruns the model bench at four corners, cc_wrong_node reruns opamp_ac at four corners,
-and array_via_missing (signoff/core.toml) rebuilds the GDS and runs LVS. corrector_weight_shifted
-did not apply in this run. Its logic bench takes about a second.
+corrector_weight_shifted reruns the logic bench, and array_via_missing (signoff/core.toml)
+rebuilds the GDS and runs LVS.
 
 ## trtol in the cosimulated decks
 
@@ -142,6 +144,6 @@ flow stops after its final report and writes no GDS, which nothing reads.
 
 ## Planned
 
-The whole CI of 65c971a, 7,101 core-s, holds every part of the specification. The largest items
+The whole CI of 40ff03b, 6,956 core-s, holds every part of the specification. The largest items
 are the mismatch row (20 samples of the whole converter on the extraction, review S6) and the
-converter decks at four corners. About 4,900 core-s of the 12,000 are left for further rows.
+converter decks at four corners. About 5,000 core-s of the 12,000 are left for further rows.
