@@ -90,7 +90,8 @@ change as follows:
 | DOUT[0] | L1, high when Vin is above the lower threshold (-Vref/4, -200 mV) |
 | DVALID | high every clock period |
 
-Each pair on DOUT comes from the phase 1 that ended one clock period earlier. The first pair is
+Each pair is registered on the rising CLK edge that ends a phase 2, half a clock period after
+the end of the phase 1 that sampled it, and holds for one clock period. The first pair is
 valid 3.5 clock periods after the falling CLK edge that first samples TEST high (175 to 225 ns
 after TEST rises). After TEST falls, the last test pair comes 2.5 clock periods after the falling
 edge that first samples TEST low. DVALID then stays low until the code of the first whole
