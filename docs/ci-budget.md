@@ -63,6 +63,20 @@ core and reruns the model bench at four corners, cc_wrong_node reruns opamp_ac a
 corrector_weight_shifted reruns the logic bench, and array_via_missing (signoff/core.toml)
 rebuilds the GDS and runs LVS.
 
+## The same decks with the core on its schematic
+
+To measure the cost before the layout, `signoff run` was timed on a copy of signoff/midrac.toml
+without the drawn core's [[cell]] entry and without the faults, in the CI clone of 40ff03b, so
+that every deck simulates the core's schematic. It took 6,220 + 72 = 6,291 core-s (14 min 2 s on
+8 cores), without the venv, pytest and signoff/core.toml. Those decks hold the model bench (306
+core-s here) and the flow (about 90), which the step before the layout did not have, and the
+tester through DOUT, which it read at the sub-ADC. Without the model and the flow the decks
+would take about 5,900 core-s, an estimate by subtraction, not a run. So the 6,000 core-s target
+before the layout is met by that estimate and missed by the measured run of today's decks.
+
+In the same run the cycle-1 residue spread of row m1_residue_sigma was 4.37 mV sigma on the
+schematic, against 5.57 mV on the extracted core.
+
 ## trtol in the cosimulated decks
 
 ngspice drops its truncation-error factor trtol from 7 to 1 once a circuit holds XSPICE devices,
