@@ -75,6 +75,7 @@ extracted core at that corner.
 | worst code error after a 0-to-vdd supply ramp in 1 us | within +-1 | 0 | 0 | 0 | LSB | startup, 4 corners | extracted core |
 | worst code error, 4 inputs 0.25 LSB from major transitions | within +-1 | 0 | | 1 (7 of 20 samples) | LSB | mismatch, tt, 20 fixed seeds | extracted core |
 | cycle-1 residue spread at +6.25 mV (review M1) | sigma <= 4 (project row) | | 5.57 (sigma) | | mV | mismatch, tt, 20 fixed seeds | extracted core, **unmet, pending** |
+| the same with the core on its schematic | sigma <= 4 (project row) | | 4.37 (sigma) | | mV | mismatch, tt, 20 fixed seeds, timed signoff run without the core's layout (CI clone of 40ff03b) | schematic |
 | input-referred offset | | | 2.78 (sigma), mean +0.21 | | mV | mismatch, tt, 20 fixed seeds | extracted core |
 | worst code error at 6 MS/s, 8 DC inputs | stretch: within +-1 | 0 | 0 | 0 | LSB | convert_6msps, 4 corners | extracted core |
 | model SNDR, -1 dBFS tone at 1.699 MHz, 4 MS/s, 1024 codes | >= 34 (stretch 35.5) | 36.66 (ff_cold) | 36.67 | 36.67 (tt) | dB | model, 4 corners | model |
