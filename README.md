@@ -27,7 +27,7 @@ production tester the first-cycle decisions every clock period. The datasheet is
  CLK -------->|--> midrac_clkgen: P1, P1E, P1C, P2, P3 = P1.FIRST_L, P1I = P1.notFIRST_L         |
               |        ^ FIRST                                                                   |
  RST_N,TEST ->|--> midrac_logic_if: kit sky130_fd_sc_hd cells <-> logic (rtl/, cosimulated):     |
-              |    sequencer (FIRST), corrector (H,L -> DOUT), ------------------------------->  |--> DOUT[5:0], DVALID
+              |    sequencer (FIRST), corrector (H,L -> DOUT), test-mode output ------------->  |--> DOUT[5:0], DVALID
  IREF ------->|--> midrac_bias: VBP, VBPC, VBNC, VCMB, VCMI, comparator currents                 |
  VREFP,VREFN >|--> reference decoupling (MIM) --> DAC selects, comparators, CMFB                 |
               +------------------------------------------------------------------------------+
@@ -409,5 +409,6 @@ raises DVALID.
 | layout/ | core.tcl (the drawn core) and its blocks mdac.tcl, opamp.tcl, cmfb.tcl; png.py (the picture) |
 | signoff/ | midrac.toml (benches, cells, project rows), core.toml (the drawn core), the locked limits, pending |
 | flow/ | the logic's stock OpenROAD flow (flow.tcl), its SDC and settings |
+| docs/records/ | the three recorded attempts on the mismatch margin (review M1), named by its row's out_of_reach |
 | docs/ | datasheet (made from datasheet.in.md by midrac.datasheet) and its plots (plots.py), review table, crossings, design failures, CI budget, the core's picture |
 | mk/ | make rules for the logic, the drawn core, the flow and the datasheet |

@@ -218,3 +218,7 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   their counts and stop with $finish; `make logic-bench` (signoff's bench) runs them, and
   `make logic-test` fails on any non-zero count. The same run refused the M1 row's out_of_reach,
   which must name three record files; they are docs/records/m1_attempt_1.md to _3.md.
+- **The model bench's first residues off after the operating point**: the first cycle-1 residue
+  after the deck's .ic start read 2 mV where 200 mV was due, and the second was 1.4 mV off (model
+  bench, tt, extracted core). Cause: the common-mode loop and the held nodes settle from the
+  preset levels over the first clocks. Fix: four warm-up samples that the fit does not use.

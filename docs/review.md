@@ -7,8 +7,9 @@ at the corners named there; the figures below name the run that made them. Rows 
 were first shown on the schematic; since the core is drawn, every converter bench (convert,
 convert_6msps, startup, mismatch, residue, stability, tester) simulates the core's extraction, as does the noise estimate (opamp_noise); the block benches (opamp_ac,
 opamp_settle, mdac_ideal, ron_sweep, comp_timing, clkgen_edges, bias_op, logic_if) simulate their
-blocks' schematics. "Open" means the row is not
-shown yet, and stands on signoff/pending where the specification holds it.
+blocks' schematics. The tables below add the reviews of the corners, the mismatch margin, CI cost
+and the drawn core (C1, M1, C2, S1..S8). Two rows are still open, each on signoff/pending: M1,
+unmet after three recorded attempts, and the part of C2 before the layout.
 
 | id | finding | test or run | result | corner |
 |---|---|---|---|---|
@@ -29,7 +30,7 @@ shown yet, and stands on signoff/pending where the specification holds it.
 | id | finding | test or run | result | corner |
 |---|---|---|---|---|
 | C1 | op-amp gain 57.3 dB at the ends of the swing at the crossing ff, 85 C, 1.62 V | benches/opamp_ac.sp at ff_cold with temp 85 C and vdd 1.62 V (signoff rows c1_gain_low_swing_ff_hot, c1_gain_high_swing_ff_hot, >= 65 dB); the other crossings in docs/crossings.md | met: 66.26 dB at both ends of the swing (rows c1_gain_low_swing_ff_hot, c1_gain_high_swing_ff_hot; 57.3 dB before the op-amp's mend, docs/failures.md). The other crossings and passives against transistors meet every limit of the blocks' shortest benches (docs/crossings.md, schematic, outside CI); the closest is the residue at ff, 85 C, 1.62 V, 5.14 mV of 6 (CI run of commit 548eed9) | ff_cold at 85 C, 1.62 V (schematic) |
-| M1 | the mismatch row held with no margin (cycle-1 residue sigma 7.8 mV) | benches/mismatch.sp prints each conversion's input-referred offset beside its code (offset_NN_mv); signoff row m1_residue_sigma (sigma of res1_00_mv over the 20 samples <= 4 mV) | unmet, on signoff/pending: sigma of the cycle-1 residue 5.57 mV over the 20 samples against 4 mV, after three recorded attempts on the input pair and sinks (docs/failures.md); input-referred offset sigma 2.71 mV, mean +0.21 mV. The locked mismatch row holds (worst 1 LSB, in 7 of 20 samples). The residue is read 0.5 ns before P2's falling edge: read on the edge (commit d11dcb0) it sat +9.7 mV high, the kick of the layout's 10 fF from P2 to OUTN. The drawn core keeps a residue offset of +1.0 to +1.3 mV at mid-scale (core_residue; 0 on the schematic), which with an input 1.5 mV from a transition gives convert's one 1 LSB error at ff_cold; its source in the layout is not found yet (CI run of commit 548eed9) | tt, 20 fixed seeds, extracted core |
+| M1 | the mismatch row held with no margin (cycle-1 residue sigma 7.8 mV) | benches/mismatch.sp prints each conversion's input-referred offset beside its code (offset_NN_mv); signoff row m1_residue_sigma (sigma of res1_00_mv over the 20 samples <= 4 mV) | unmet, on signoff/pending: sigma of the cycle-1 residue 5.57 mV over the 20 samples against 4 mV, after three recorded attempts on the input pair and sinks (docs/failures.md); input-referred offset 2.78 mV sigma (n - 1), mean +0.21 mV (CI run of 40ff03b). The locked mismatch row holds (worst 1 LSB, in 7 of 20 samples). The residue is read 0.5 ns before P2's falling edge: read on the edge (commit d11dcb0) it sat +9.7 mV high, the kick of the layout's 10 fF from P2 to OUTN. The drawn core keeps a residue offset of +1.0 to +1.3 mV at mid-scale (core_residue; 0 on the schematic), which with an input 1.5 mV from a transition gives convert's one 1 LSB error at ff_cold; its source in the layout is not found yet (CI run of commit 548eed9) | tt, 20 fixed seeds, extracted core |
 | C2 | CI cost 195 min of CPU before the layout | docs/ci-budget.md: core-seconds of each bench from a whole CI run's logs, the cuts and their proof | with the layout: met in the CI run of commit 40ff03b, 6,956 core-s with the drawn core, every fault, the model and the flow, against 8,000 (8,757 in the run of 548eed9, before trtol 7 in the cosimulated decks); before the layout: today's decks with the core on its schematic took 6,291 core-s in one timed signoff run (CI clone of 40ff03b), with the model and the flow that the step before the layout did not have; about 5,900 without them by subtraction only, so the target stays on signoff/pending (ci_cost) | all |
 | S2 | the compensation-capacitor fault is not caught where it is aimed | signoff row s2_opamp_pm_phi1 on benches/opamp_ac.sp (schematic), and its [[fault]] cc_wrong_node: tests/faults/cc_wrong_node.patch moves both Cc to the input pair's common source S (one run chose S: the first-stage output GN left 47.5 deg, the cascode source DN 57.5 deg, S -18.7 deg at tt) | met and caught: s2_opamp_pm_phi1 65.8-76.4 deg over the four corners; with the patch the same bench prints -17.0 to -19.4 deg at every corner (faults check PASS) (CI run of commit 548eed9) | tt, ss_hot, ss_cold, ff_cold |
 | S3 | the stability deck cannot run on the extracted core | midrac_core brings the op-amp pins out as OAP/OAN apart from OUTP/OUTN (unjoined in the layout); midrac_analog passes both pairs out, midrac joins them; benches/stability.sp instantiates midrac_analog with its probe between the pairs and prints no branch current; tests/test_bench_structure.py fails on any deck that rebuilds the core from its blocks | met on the extracted core at every corner: loop_pm 58.3-70.9 deg, hold_pm 58.2-65.2 deg, AC operating point within 0.12 mV of the settled transient (rows r4_op_point_phi2, r4_op_point_phi1); the deck uses the default sparse solver (docs/failures.md) (CI run of commit 548eed9) | tt, ss_hot, ss_cold, ff_cold (extracted core) |
