@@ -6,7 +6,7 @@
 .include $ROOT/analog/midrac_bias.spice
 
 *==== Options ===============================================================================
-.option method=gear klu tmax=0.5n
+.option method=gear klu
 
 *==== Parameters ============================================================================
 * every period is a cycle 1: P1 = P3 samples the input, P2 amplifies; ten warm-up periods at

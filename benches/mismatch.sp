@@ -12,7 +12,7 @@
 *** Options
 * Relax reltol to 2e-3 to save about a sixth of the run: against 1e-3 the codes of convert and
 * the residue errors of residue move by at most 0.02 mV (tt, ss_cold).
-.option method=gear klu tmax=0.5n reltol=2e-3
+.option method=gear klu reltol=2e-3
 
 *** Parameters
 * One mismatch sample a run: signoff runs the deck once for each fixed seed
@@ -50,7 +50,9 @@ set num_threads=1
 * XSPICE devices make ngspice drop trtol to 1; 7, its usual value, halves the run with the same
 * codes (convert tt and ff_cold, startup tt; mismatch samples 1-3 within 0.012 mV of residue)
 set xtrtol=7
-tran 0.1n $&tstop
+* Step at most 0.2 ns, not the output step's 0.1: the same codes at every corner and residue
+* errors within 0.09 mV (convert, residue; extracted core), for a third less CPU
+tran 0.1n $&tstop 0 0.2n
 let vind = v(vinp) - v(vinn)
 let p3 = v(xdut.xana.p3)
 let p2 = v(xdut.xana.p2)

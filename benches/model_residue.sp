@@ -13,7 +13,7 @@
 
 *==== Options ===============================================================================
 * reltol 2e-3 as in the residue and tester decks
-.option method=gear klu tmax=0.5n reltol=2e-3
+.option method=gear klu reltol=2e-3
 
 *==== Parameters ============================================================================
 * vdd comes from the corner (the header); clock period, first rising CLK edge and end from the script

@@ -11,7 +11,7 @@
 *==== Options ===============================================================================
 * default sparse solver: with KLU the AC operating point of the extracted core fell back to a
 * point 0.8 V off the settled transient at every corner
-.option method=gear tmax=0.5n
+.option method=gear
 
 *==== Parameters ============================================================================
 .param vdd=1.8 tclk=50n tdel=5n
@@ -165,7 +165,8 @@ while $ph gt 0
     reset
   end
   * ---- settled transient at this corner
-  tran 0.1n $&tstop
+  * step at most 0.2 ns: margins within 0.001 deg and output CM within 0.04 mV of a 0.1 ns step (tt)
+  tran 0.1n $&tstop 0 0.2n
   set tp = $curplot
   let nt = length(time) - 1
   let t_xp = v(xana.xcore.xp)[nt]

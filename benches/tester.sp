@@ -12,7 +12,7 @@
 .include $ROOT/analog/midrac.spice
 
 *==== Options ===============================================================================
-.option method=gear klu tmax=0.5n reltol=2e-3
+.option method=gear klu reltol=2e-3
 
 *==== Parameters ============================================================================
 * RST_N released 10 ns after the second rising CLK edge, as in the convert deck

@@ -72,8 +72,9 @@ def control(samples, table, tclk=TCLK, tdel=TDEL, tread=TREAD):
     lines = [".control", "set num_threads=1"]
     lines += [f"stop when time = {read_time(k, tclk, tdel, tread):.6e}" for k in range(n)]
     lines += bisection_start(samples[0][1])
+    # step at most 0.2 ns, as in the converter decks (same codes, residues within 0.09 mV)
     lines += [
-        "tran 0.1n $&tstop",
+        "tran 0.1n $&tstop 0 0.2n",
     ]
     for k, (kind, _) in enumerate(samples):
         lines += [
