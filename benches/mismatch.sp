@@ -51,7 +51,7 @@ set num_threads=1
 * codes (convert tt and ff_cold, startup tt; mismatch samples 1-3 within 0.012 mV of residue)
 set xtrtol=7
 * Step at most 0.2 ns, not the output step's 0.1: the same codes at every corner and residue
-* errors within 0.09 mV (convert, residue; extracted core), for a third less CPU
+* errors within 0.09 mV (convert, residue; extracted core), for about a fifth less CPU
 tran 0.1n $&tstop 0 0.2n
 let vind = v(vinp) - v(vinn)
 let p3 = v(xdut.xana.p3)

@@ -93,7 +93,7 @@ CW_CKO  clko  0 5f
 .control
 set num_threads=1
 * Step at most 0.2 ns, not the output step's 0.1: the same codes at every corner and residue
-* errors within 0.09 mV (convert, residue; extracted core), for a third less CPU
+* errors within 0.09 mV (convert, residue; extracted core), for about a fifth less CPU
 tran 0.1n $&tstop 0 0.2n
 let outd = v(outp) - v(outn)
 let vind = v(vinp) - v(vinn)

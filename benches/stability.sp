@@ -165,7 +165,7 @@ while $ph gt 0
     reset
   end
   * ---- settled transient at this corner
-  * step at most 0.2 ns: margins within 0.001 deg and output CM within 0.04 mV of a 0.1 ns step (tt)
+  * step at most 0.2 ns: margins within 0.02 deg and output CM within 0.2 mV of a 0.1 ns step
   tran 0.1n $&tstop 0 0.2n
   set tp = $curplot
   let nt = length(time) - 1

@@ -52,7 +52,7 @@ beside the device.
 
 ## Results
 
-Every figure below is from one CI run, `.ci/run` on a clean clone of commit 40ff03b on this
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit 2b4b410 on this
 project's 8-core machine. In that run `signoff run signoff/core.toml` ended SIGNOFF PASS, and
 `signoff run signoff/midrac.toml` ended SIGNOFF OPEN: every row was met and every planted fault
 caught, except the project row m1_residue_sigma, which is on signoff/pending and recorded as out
@@ -73,18 +73,18 @@ extracted core at that corner.
 | worst code error, 16 DC inputs at 4 MS/s, logic cosimulated | within +-1 | 0 | 0 | 1 (ff_cold) | LSB | convert, 4 corners | extracted core |
 | supply power while converting at 4 MS/s | < 4.2 at tt | 1.61 (ss_cold) | 1.91 | 2.19 (ff_cold) | mW | convert, 4 corners (row at tt) | extracted core |
 | worst code error after a 0-to-vdd supply ramp in 1 us | within +-1 | 0 | 0 | 0 | LSB | startup, 4 corners | extracted core |
-| worst code error, 4 inputs 0.25 LSB from major transitions | within +-1 | 0 | | 1 (7 of 20 samples) | LSB | mismatch, tt, 20 fixed seeds | extracted core |
+| worst code error, 4 inputs 0.25 LSB from major transitions | within +-1 | 0 | | 1 (6 of 20 samples) | LSB | mismatch, tt, 20 fixed seeds | extracted core |
 | cycle-1 residue spread at +6.25 mV (review M1) | sigma <= 4 (project row) | | 5.57 (sigma) | | mV | mismatch, tt, 20 fixed seeds | extracted core, **unmet, pending** |
-| the same with the core on its schematic | sigma <= 4 (project row) | | 4.37 (sigma) | | mV | mismatch, tt, 20 fixed seeds, timed signoff run without the core's layout (CI clone of 40ff03b) | schematic |
-| input-referred offset | | | 2.78 (sigma), mean +0.21 | | mV | mismatch, tt, 20 fixed seeds | extracted core |
+| the same with the core on its schematic | sigma <= 4 (project row) | | 4.37 (sigma) | | mV | mismatch, tt, 20 fixed seeds, timed signoff run without the core's layout (CI clone of 2b4b410) | schematic |
+| input-referred offset | | | 2.79 (sigma), mean +0.21 | | mV | mismatch, tt, 20 fixed seeds | extracted core |
 | worst code error at 6 MS/s, 8 DC inputs | stretch: within +-1 | 0 | 0 | 0 | LSB | convert_6msps, 4 corners | extracted core |
-| model SNDR, -1 dBFS tone at 1.699 MHz, 4 MS/s, 1024 codes | >= 34 (stretch 35.5) | 36.66 (ff_cold) | 36.67 | 36.67 (tt) | dB | model, 4 corners | model |
-| model against transistors, cycle-1 residue at 8 held-out inputs | <= 3 | 0.025 (ss_cold) | 0.098 | 0.100 (ss_hot) | mV | model, 4 corners | model, extracted core |
-| MDAC residue error at the end of phase 2 | <= 6 | 2.28 (ss_cold) | 2.88 | 3.11 (ff_cold) | mV | residue, 4 corners | extracted core |
+| model SNDR, -1 dBFS tone at 1.699 MHz, 4 MS/s, 1024 codes | >= 34 (stretch 35.5) | 36.67 (ff_cold) | 36.67 | 36.69 (ss_hot) | dB | model, 4 corners | model |
+| model against transistors, cycle-1 residue at 8 held-out inputs | <= 3 | 0.033 (ss_cold) | 0.090 | 0.096 (ss_hot) | mV | model, 4 corners | model, extracted core |
+| MDAC residue error at the end of phase 2 | <= 6 | 2.27 (ss_cold) | 2.84 | 3.12 (ff_cold) | mV | residue, 4 corners | extracted core |
 | residue error of the core alone | <= 6 | 2.21 (ss_cold) | 2.80 | 3.08 (ff_cold) | mV | core_residue, 4 corners | extracted core |
 | phase margin, phase-2 loop (lower of DM and CM) | >= 55 | 58.3 (ss_cold) | 70.9 | 70.9 (tt) | deg | stability, 4 corners | extracted core |
 | phase margin, phase-1 hold loop (lower of DM and CM) | >= 55 | 58.2 (ff_cold) | 62.5 | 65.2 (ss_hot) | deg | stability, 4 corners | extracted core |
-| tester's first-cycle thresholds through DOUT against the transistors | <= 10 | 2.27 | 2.27 | 2.27 | mV | tester, 4 corners | extracted core |
+| tester's first-cycle thresholds through DOUT against the transistors | <= 10 | 2.27 (ss_cold) | 2.27 | 2.73 (ss_hot) | mV | tester, 4 corners | extracted core |
 | input-referred noise (estimate from .noise) | <= 1 (plan) | 0.267 (ss_cold) | 0.297 | 0.322 (ss_hot) | mV rms | opamp_noise, 4 corners | extracted core |
 | op-amp DC gain at the ends of the output swing | >= 65 (plan) | 76.0 (ss_hot) | 80.5 | 83.7 (ff_cold) | dB | opamp_ac, 4 corners | schematic |
 | the same at the crossing ff, 85 C, 1.62 V (review C1) | >= 65 (plan) | | 66.3 | | dB | opamp_ac | schematic |
@@ -107,8 +107,8 @@ the logic's RTL in Icarus under ngspice's d_cosim, not the flow's gate-level net
 flow bench builds from the same RTL.
 
 The planted faults are patches in tests/faults/, each a deliberate test bug. In the CI run of
-40ff03b, cc_wrong_node failed s2_opamp_pm_phi1 (-19.4 to -17.0 deg), c2_one_unit_larger failed
-model_sndr (25.04 to 25.13 dB at the four corners), corrector_weight_shifted failed logic_bench
+2b4b410, cc_wrong_node failed s2_opamp_pm_phi1 (-19.4 to -17.0 deg), c2_one_unit_larger failed
+model_sndr (25.06 to 25.11 dB at the four corners), corrector_weight_shifted failed logic_bench
 (34 and 6 failed checks in the two benches that check codes) and array_via_missing failed lvs in
 signoff/core.toml.
 

@@ -5,77 +5,114 @@ must finish within 120 minutes on a machine of 2 cores, 14,400 core-seconds, and
 held to 12,000 core-s. For this step the targets were 6,000 core-s before the drawn core and
 8,000 core-s with it and its faults. A core-second is a second of CPU time (user + sys).
 
+Both are met. The whole CI of commit 2b4b410, with the drawn core, every fault, the model and
+the flow, took 4,840 core-s. The same decks with the core on its schematic took 4,485 core-s in a
+timed `signoff run` (below).
+
 ## The measured runs
 
 Whole CI runs are `.ci/run` on a clean clone, on this project's machine (8 cores, 23 GB), under
 `/usr/bin/time -v`, with an empty HOME. Commit 548eed9 had the drawn core and its two faults.
 Commit 65c971a adds the model bench, the test mode read through DOUT, the logic's flow, the two
 last faults and trtol 7 in the cosimulated decks (below). Commit 40ff03b mends the set-up of the
-corrector fault and of the M1 row's records, and runs the same decks.
+corrector fault and of the M1 row's records, and runs the same decks. Commit 2b4b410 caps the
+converter decks' step at 0.2 ns (below).
 
-| figure | commit d11dcb0 | commit 548eed9 | commit 65c971a | commit 40ff03b |
-|---|---|---|---|---|
-| wall time | 18 min 58 s (717 % of one core) | 19 min 37 s (744 %) | 18 min 52 s (627 %) | 18 min 49 s (615 %) |
-| CPU time, user + sys | 8,102 + 71 = 8,173 core-s | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = 7,101 core-s | 6,875 + 81 = **6,956 core-s** |
-| verdicts | core PASS, midrac OPEN | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply) | core PASS, midrac OPEN (only m1_residue_sigma, pending and out of reach), faults 3 of 3 |
-| on 2 cores (CPU time / 2) | ~68 min | ~73 min | ~59 min | ~58 min |
+| figure | commit d11dcb0 | commit 548eed9 | commit 65c971a | commit 40ff03b | commit 2b4b410 |
+|---|---|---|---|---|---|
+| wall time | 18 min 58 s (717 % of one core) | 19 min 37 s (744 %) | 18 min 52 s (627 %) | 18 min 49 s (615 %) | 13 min 29 s (598 %) |
+| CPU time, user + sys | 8,102 + 71 = 8,173 core-s | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = 7,101 core-s | 6,875 + 81 = 6,956 core-s | 4,783 + 57 = **4,840 core-s** |
+| verdicts | core PASS, midrac OPEN | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply) | core PASS, midrac OPEN (only m1_residue_sigma, pending and out of reach), faults 3 of 3 | the same as 40ff03b |
+| on 2 cores (CPU time / 2) | ~68 min | ~73 min | ~59 min | ~58 min | ~40 min |
 
 A run of commit d429897 between them (7,663 core-s, 19 min 48 s) failed on the same fault's exit
-status and on the M1 records (docs/failures.md). The run of 40ff03b is within the 12,000 core-s of the whole CI and within the 8,000 core-s that
-the drawn core and its faults were held to. The same decks can differ by about 7 % between runs
-(548eed9 against d11dcb0), so a figure of one run is good to a few hundred core-s. Before the
-drawn core the decks cost 6,540 core-s summed over single-bench runs on the schematic. No whole
-run of that state was made, so the 6,000 core-s target before the layout is not shown, and by
-that sum it is missed by about 9 %.
+status and on the M1 records (docs/failures.md).
 
-## Cost per bench in the run of commit 40ff03b
+The CPU time of a deck depends on the machine's state as well as on the deck. The decks whose
+simulation commit 2b4b410 did not change (comp_timing, opamp_settle, mdac_ideal, clkgen_edges, logic_if,
+core_residue, opamp_ac and the small ones) took 763 core-s in its run against 922 in the run of
+40ff03b, 17 % less for the same work; the decks with the new step cap took 3,665 against 5,427,
+32 % less. So about half of the drop from 6,956 to 4,840 core-s is the step cap and the rest is
+the machine. Had the whole run been 17 % slower, as the unchanged decks were in the run of
+40ff03b, it would have taken about 5,830 core-s, still under 6,000. The same decks also differed
+by about 7 % between the runs of d11dcb0 and 548eed9.
+
+## Cost per bench in the run of commit 2b4b410
 
 Each row is the sum over a bench's runs of each run's time from its deck to its log's last
 write (`python3 -m midrac.cicost build/signoff/midrac/spec build/signoff/core/spec` in the CI
 clone). Every simulation is one ngspice thread, so this is the run's CPU time within a few per
 cent. The flow runs on two threads, so its line is wall time (its CPU time is about 1.5 times
-that). The runs add up to 6,442 s against the 6,956 core-s of the whole CI, which also holds the
+that). The runs add up to 4,502 s against the 4,840 core-s of the whole CI, which also holds the
 venv, pytest, the layout's build, DRC, LVS and the faults.
 
-| bench | runs | core-s a run | core-s | in the run of 548eed9 | netlist |
+| bench | runs | core-s a run | core-s | in the run of 40ff03b | netlist |
 |---|---|---|---|---|---|
-| mismatch | 20 samples at tt | 64 | 1,280 | 2,222 | extracted core |
-| convert | 4 | 225 | 900 | 1,585 | extracted core |
-| startup | 4 | 205 | 820 | 1,297 | extracted core |
-| tester | 4 | 201 | 804 | 766 | extracted core |
-| stability | 4 | 121 | 483 | 568 | extracted core |
-| residue | 4 | 104 | 416 | 461 | extracted core |
-| convert_6msps | 4 | 102 | 408 | 770 | extracted core |
-| comp_timing | 3 (tt, ss_cold, ff_cold) | 123 | 370 | 410 | schematic |
-| model | 4 | 79 | 316 | | extracted core, then the model |
-| opamp_settle | 4 | 38 | 151 | 140 | schematic |
-| mdac_ideal | 4 | 36 | 143 | 160 | schematic |
-| clkgen_edges | 4 | 25 | 100 | 109 | schematic |
-| flow | 1 | 93 (wall) | 93 | | routed logic |
-| core_residue (signoff/core.toml) | 4 | 15 | 58 | 54 | extracted core |
-| logic_if | 4 | 14 | 55 | 74 | schematic |
-| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 6 | 32 | 38 | schematic |
-| ron_sweep, opamp_noise, bias_op, logic | 2, 4, 4, 1 | | 13 | 13 | schematic, extracted core, Icarus |
-| **all runs** | 88 | | **6,442** | 8,666 | |
+| mismatch | 20 samples at tt | 40 | 793 | 1,280 | extracted core |
+| convert | 4 | 158 | 633 | 900 | extracted core |
+| tester | 4 | 132 | 530 | 804 | extracted core |
+| startup | 4 | 132 | 529 | 820 | extracted core |
+| stability | 4 | 85 | 338 | 483 | extracted core |
+| comp_timing | 3 (tt, ss_cold, ff_cold) | 111 | 333 | 370 | schematic |
+| convert_6msps | 4 | 76 | 306 | 408 | extracted core |
+| residue | 4 | 73 | 292 | 416 | extracted core |
+| model | 4 | 61 | 244 | 316 | extracted core, then the model |
+| opamp_settle | 4 | 30 | 121 | 151 | schematic |
+| mdac_ideal | 4 | 25 | 99 | 143 | schematic |
+| clkgen_edges | 4 | 20 | 80 | 100 | schematic |
+| flow | 1 | 74 (wall) | 74 | 93 | routed logic |
+| logic_if | 4 | 14 | 56 | 55 | schematic |
+| core_residue (signoff/core.toml) | 4 | 10 | 39 | 58 | extracted core |
+| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 5 | 25 | 32 | schematic |
+| ron_sweep, opamp_noise, bias_op, logic | 2, 4, 4, 1 | | 10 | 13 | schematic, extracted core, Icarus |
+| **all runs** | 88 | | **4,502** | 6,442 | |
 
-The faults took 231 s of wall time together: c2_one_unit_larger rebuilds and re-extracts the
-core and reruns the model bench at four corners, cc_wrong_node reruns opamp_ac at four corners,
-corrector_weight_shifted reruns the logic bench, and array_via_missing (signoff/core.toml)
-rebuilds the GDS and runs LVS.
+The faults took 171 s of wall time together (164 s in signoff/midrac.toml, 7 s in
+signoff/core.toml): c2_one_unit_larger rebuilds and re-extracts the core and reruns the model
+bench at four corners, cc_wrong_node reruns opamp_ac at four corners, corrector_weight_shifted
+reruns the logic bench, and array_via_missing (signoff/core.toml) rebuilds the GDS and runs LVS.
 
 ## The same decks with the core on its schematic
 
 To measure the cost before the layout, `signoff run` was timed on a copy of signoff/midrac.toml
-without the drawn core's [[cell]] entry and without the faults, in the CI clone of 40ff03b, so
-that every deck simulates the core's schematic. It took 6,220 + 72 = 6,291 core-s (14 min 2 s on
-8 cores), without the venv, pytest and signoff/core.toml. Those decks hold the model bench (306
-core-s here) and the flow (about 90), which the step before the layout did not have, and the
-tester through DOUT, which it read at the sub-ADC. Without the model and the flow the decks
-would take about 5,900 core-s, an estimate by subtraction, not a run. So the 6,000 core-s target
-before the layout is met by that estimate and missed by the measured run of today's decks.
+without the drawn core's [[cell]] entry and without the faults, in the CI clone of 2b4b410, so
+that every deck simulates the core's schematic. It took 4,436 + 49 = 4,485 core-s (10 min 10 s on
+8 cores), against the target of 6,000, without the venv, pytest and signoff/core.toml. In the
+CI run of 2b4b410 all that was not a bench's run (the venv, pytest, the layout's build, DRC, LVS
+and the faults) took 4,840 - 4,502 = 338 core-s, so with them it stays under 4,900. Those decks hold the model bench (221 core-s here) and the flow (83 s of
+wall time), which the step before the layout did not have, so the target holds with them. The
+run ended SIGNOFF FAIL only on m1_residue_sigma: the copy's name is not midrac, so the row's
+pending entry did not cover it.
 
 In the same run the cycle-1 residue spread of row m1_residue_sigma was 4.37 mV sigma on the
 schematic, against 5.57 mV on the extracted core.
+
+An earlier run of the same kind, in the CI clone of 40ff03b (before the step cap), took 6,220 +
+72 = 6,291 core-s (14 min 2 s), over the 6,000 core-s target; in it m1_residue_sigma was 4.37 mV
+on the schematic.
+
+## Step at most 0.2 ns in the converter decks
+
+Commit 2b4b410 caps ngspice's step at 0.2 ns, with `tran`'s fourth argument, in convert,
+convert_6msps, startup, mismatch, residue, the stability deck's transients and the decks that
+the tester and model benches write. Before, the cap was the `tran` output step of 0.1 ns: the
+`.option tmax=0.5n` that these decks held is no ngspice option and did nothing (a test RC deck
+took the same 251 points with tmax=0.01n as without it), and it is gone. Side by side, on
+mismatch sample 1 at tt, the cap took 46.1 CPU s to 36.2 s (13,582 accepted points to 8,052).
+
+The proof is the CI run of 2b4b410 against that of 40ff03b, every figure at every corner
+(extracted core):
+
+| bench | compared | result |
+|---|---|---|
+| convert | 16 codes and power at 4 corners | the same codes; power within 0.06 % |
+| convert_6msps | 8 codes at 4 corners | the same codes |
+| startup | 4 codes at 4 corners | the same codes |
+| residue | 40 residue errors at 4 corners | within 0.089 mV (ff_cold; 0.036 mV at tt); max_err_mv 2.879 to 2.843 mV at tt, 3.110 to 3.125 at ff_cold; the phase-1 held error within 0.19 mV |
+| mismatch | 80 codes and cycle-1 residues, 20 samples at tt | 79 codes the same; residues within 0.074 mV and offsets within 0.036 mV; m1_residue_sigma 5.568 to 5.572 mV. Sample 19's input 01 (18.75 mV) gave 32, the right code, where it gave 31, with its cycle-1 residue 0.004 mV apart: that conversion lies on its code transition to within the simulator's accuracy |
+| stability | margins and settled levels at 4 corners | margins within 0.02 deg (loop_pm at ss_cold 58.275 to 58.292), output common mode within 0.19 mV |
+| tester | the transistors' thresholds at 4 corners | the same at tt and ss_cold, within 0.001 mV at ff_cold; at ss_hot the bisection moved by one and two of its 0.47 mV steps (max_err_mv 2.265 to 2.734 mV, against 10) |
+| model | the fit and the tone at 4 corners | model_sndr within 0.024 dB, model_residue within 0.011 mV |
 
 ## trtol in the cosimulated decks
 
@@ -125,8 +162,13 @@ Tried and not kept:
 - A step limit of 0.5, 1 or 2 ns (the fourth argument of `tran`). In residue at tt, P3 then fell
   before P1E, because the clock generator's FIRST_L latch moved in phase 1, which the 0.1 ns step
   does not show and clkgen_edges does not show with a 20 ps step. With 1 and 2 ns the residue
-  error was 38 and 48 mV. Note that the largest step of these decks is the `tran` output step of
-  0.1 ns: `.option tmax=0.5n` does not raise it.
+  error was 38 and 48 mV. The decks keep 0.2 ns (above).
+- A step limit of 0.3 ns: on mismatch sample 1 at tt, 25 % less CPU than 0.1 ns against 19 % for
+  0.2 ns in the same side-by-side set, residues within 0.03 mV; too little more for a step closer
+  to the 0.5 ns that fails.
+- `.option bypass=1` (ngspice skips a device's evaluation when its voltages hardly move): on
+  mismatch sample 1 at tt, 12 % less CPU, but the cycle-1 residues moved by up to 4.3 mV (6.377 to
+  2.037 mV) and a code changed.
 - `method=trap`, and abstol 1e-10 with vntol 1e-5: no saving in residue at tt.
 - reltol 2e-3 in stability: the phase margins moved by 0.1 deg, but the settled output common
   mode moved by 9 mV (796.3 to 787.3 mV at tt), so stability keeps reltol 1e-3.
@@ -158,6 +200,6 @@ flow stops after its final report and writes no GDS, which nothing reads.
 
 ## Planned
 
-The whole CI of 40ff03b, 6,956 core-s, holds every part of the specification. The largest items
+The whole CI of 2b4b410, 4,840 core-s, holds every part of the specification. The largest items
 are the mismatch row (20 samples of the whole converter on the extraction, review S6) and the
-converter decks at four corners. About 5,000 core-s of the 12,000 are left for further rows.
+converter decks at four corners. About 7,000 core-s of the 12,000 are left for further rows.

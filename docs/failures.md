@@ -162,6 +162,14 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   ngspice drops trtol from its default 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices").
   Fix: `set xtrtol=7` in the bench's control block, 186 core-s; the bisection's thresholds moved
   by 0.47 mV, one step of its resolution (tester, tt, extracted core).
+- **`.option tmax=0.5n` did nothing** in the converter decks, the stability deck and
+  core_residue: ngspice has no such option and passes over it without a word (a test RC deck
+  took the same 251 points with tmax=0.01n as without it). The largest step was the `tran` output
+  step, 0.1 ns. Fix: the dead option is gone, and the converter decks cap the step with `tran`'s
+  fourth argument, 0.2 ns (docs/ci-budget.md gives the proof). This was also why the decks with
+  the core on its schematic took 6,291 core-s, over the 6,000 that CI was held to before the
+  layout (timed signoff run, CI clone of 40ff03b); with the cap they took 4,485 (CI clone of
+  2b4b410), and the whole CI with the drawn core 4,840.
 
 - **$ROOT not substituted inside listed cell files**: a level above a leaf cell, listed in the
   configuration, could not include its children. Fix: only leaf cells (devices only) are listed;
