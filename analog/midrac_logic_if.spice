@@ -4,11 +4,11 @@
 * ---- inputs: kit buffers (A VGND VNB VPB VPWR X), then adc_bridges
 * Cross the boundary through kit cells on both sides, so that no ideal source drives a pin or an
 * analog block and the dac_bridges drive only kit-cell inputs
-XBCLK CLKO  VSS VSS VDD VDD BCLK  sky130_fd_sc_hd__buf_2
-XBRST RST_N VSS VSS VDD VDD BRST  sky130_fd_sc_hd__buf_2
-XBTST TEST  VSS VSS VDD VDD BTST  sky130_fd_sc_hd__buf_2
-XBH   H     VSS VSS VDD VDD BH    sky130_fd_sc_hd__buf_2
-XBL   L     VSS VSS VDD VDD BL    sky130_fd_sc_hd__buf_2
+XBCLK CLKO  VSS VSS VDD VDD BCLK  sky130_fd_sc_hd__buf_2 ; buf_2: a kit buffer as the logic's input stage (its pin load and edge)
+XBRST RST_N VSS VSS VDD VDD BRST  sky130_fd_sc_hd__buf_2 ; buf_2: a kit buffer as the logic's input stage (its pin load and edge)
+XBTST TEST  VSS VSS VDD VDD BTST  sky130_fd_sc_hd__buf_2 ; buf_2: a kit buffer as the logic's input stage (its pin load and edge)
+XBH   H     VSS VSS VDD VDD BH    sky130_fd_sc_hd__buf_2 ; buf_2: a kit buffer as the logic's input stage (its pin load and edge)
+XBL   L     VSS VSS VDD VDD BL    sky130_fd_sc_hd__buf_2 ; buf_2: a kit buffer as the logic's input stage (its pin load and edge)
 Cw_bclk BCLK VSS 5f ; wire load estimate
 Cw_brst BRST VSS 5f ; wire load estimate
 Cw_btst BTST VSS 5f ; wire load estimate

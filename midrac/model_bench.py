@@ -12,6 +12,7 @@ from . import model_fit
 from .codes import logic_level, UndefinedLevel
 from .edges import crossings, value_at
 from .sndr import sndr_db, SndrError
+from . import stepping
 from .stepping import TCLK, TDEL, TREAD, bisection_start, read_time, step, windows
 from .tester import ThresholdError
 from .tester_bench import bracket, SPICEINIT
@@ -40,8 +41,6 @@ MODEL = os.path.join("model", "midrac_model.sv")
 # the logic as in rtl/, without the cosimulation wrapper
 RTL_SKIP = ("midrac_logic_cosim.sv",)
 COLUMNS = ["outd", "vind", "clk", "p1e", "p2", "h", "l", "vdd"]
-SAMPLE = re.compile(r"^model_sample\b")
-FIELDS = re.compile(r"^model_sample\s+(\d+)\s+(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 KINDS = ("warm", "fit", "held", "bis_h", "bis_l")
 NOISE_LINE = re.compile(r"^\s*in_noise_mv\s*=\s*(\S+)\s*$", re.M)
 CODE_LINE = re.compile(r"^tone_code\s+(\d+)\s+(\d+)\s*$")
@@ -117,44 +116,18 @@ def deck(template, header, netlist, root, samples, table, tclk=TCLK, tdel=TDEL, 
 
 def parse(text, n):
     """[(kind, vin V, applied V, h V, l V)] for samples 0..n-1 from ngspice's output."""
-    got = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if not SAMPLE.match(line):
-            continue
-        m = FIELDS.match(line)
-        if not m or m.group(2) not in KINDS:
-            raise BenchError(f"garbled sample line: {line}")
-        try:
-            values = tuple(float(m.group(i)) for i in (3, 4, 5, 6))
-        except ValueError as exc:
-            raise BenchError(f"garbled sample line: {line}") from exc
-        if not all(math.isfinite(v) for v in values):
-            raise BenchError(f"garbled sample line: {line}")
-        k = int(m.group(1))
-        if k in got:
-            raise BenchError(f"sample {k} read twice")
-        got[k] = (m.group(2),) + values
-    if "model_end" not in text:
-        raise BenchError("the control block did not reach its end")
-    missing = [k for k in range(n) if k not in got]
-    if missing:
-        raise BenchError(f"samples missing from the output: {missing[:5]}")
-    extra = sorted(k for k in got if k >= n)
-    if extra:
-        raise BenchError(f"samples beyond the schedule: {extra[:5]}")
-    return [got[k] for k in range(n)]
+    try:
+        return stepping.read_samples(text, n, "model", KINDS, 4)
+    except stepping.RecordError as exc:
+        raise BenchError(str(exc)) from exc
 
 
 def check_inputs(records, samples, tol=VIN_TOL):
     """Each read's applied input must be the level asked for; raises BenchError."""
-    for k, ((kind, want), (rkind, vin, applied, _, _)) in enumerate(zip(samples, records)):
-        if rkind != kind:
-            raise BenchError(f"sample {k} is {rkind}, scheduled {kind}")
-        if want is not None and abs(vin - want) > 1e-6:
-            raise BenchError(f"sample {k} asked for {vin} V, scheduled {want} V")
-        if abs(applied - vin) > tol:
-            raise BenchError(f"sample {k}: input {applied} V applied, {vin} V asked for")
+    try:
+        stepping.check_inputs(records, samples, tol)
+    except stepping.RecordError as exc:
+        raise BenchError(str(exc)) from exc
 
 
 def thresholds(records, vdd):

@@ -1,13 +1,13 @@
 """Tester bench through DOUT."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
 import sys
 
 from .codes import UndefinedLevel, logic_level
+from . import stepping
 from .stepping import HALF, TCLK, TDEL, TREAD, VREF, bisection_start, read_time, step, windows
 from .tester import ThresholdError, format_record, record_thresholds
 
@@ -24,8 +24,6 @@ TEMPLATE = os.path.join("benches", "tester.sp")
 BOUNDARY = os.path.join("analog", "midrac_logic_if.spice")
 # ngspice's start-up settings, as signoff gives its own deck benches (it gives command benches none)
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-SAMPLE = re.compile(r"^tester_sample\b")
-FIELDS = re.compile(r"^tester_sample\s+(\d+)\s+(\w+)" + r"\s+(\S+)" * 11 + r"\s*$")
 KINDS = ("warm", "stair_h", "stair_l", "bis_h", "bis_l")
 PINS = ["d5", "d4", "d3", "d2", "d1", "d0", "dvalid"]
 
@@ -129,45 +127,20 @@ def boundary_copy(root, folder):
 def parse(text, n):
     """[(kind, vin V, applied V, h V, l V, (DOUT5..DOUT0, DVALID) V)] for samples 0..n-1 from
     ngspice's output."""
-    got = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if not SAMPLE.match(line):
-            continue
-        m = FIELDS.match(line)
-        if not m or m.group(2) not in KINDS:
-            raise BenchError(f"garbled sample line: {line}")
-        try:
-            vals = tuple(float(m.group(i)) for i in range(3, 14))
-        except ValueError as e:
-            raise BenchError(f"garbled sample line: {line}") from e
-        if not all(math.isfinite(v) for v in vals):
-            raise BenchError(f"garbled sample line: {line}")
-        k = int(m.group(1))
-        if k in got:
-            raise BenchError(f"sample {k} read twice")
-        got[k] = (m.group(2),) + vals[:4] + (vals[4:],)
-    if "tester_end" not in text:
-        raise BenchError("the control block did not reach its end")
-    missing = [k for k in range(n) if k not in got]
-    if missing:
-        raise BenchError(f"samples missing from the output: {missing[:5]}")
-    extra = sorted(k for k in got if k >= n)
-    if extra:
-        raise BenchError(f"samples beyond the schedule: {extra[:5]}")
-    return [got[k] for k in range(n)]
+    try:
+        rows = stepping.read_samples(text, n, "tester", KINDS, 4 + len(PINS))
+    except stepping.RecordError as exc:
+        raise BenchError(str(exc)) from exc
+    return [row[:5] + (row[5:],) for row in rows]
 
 
 def check_inputs(records, samples, tol=VIN_TOL):
     """Each read's applied input must be the level asked for, and the staircase's the scheduled
     one; raises BenchError."""
-    for k, ((kind, want), (rkind, vin, applied, *_)) in enumerate(zip(samples, records)):
-        if rkind != kind:
-            raise BenchError(f"sample {k} is {rkind}, scheduled {kind}")
-        if want is not None and abs(vin - want) > 1e-6:
-            raise BenchError(f"sample {k} asked for {vin} V, scheduled {want} V")
-        if abs(applied - vin) > tol:
-            raise BenchError(f"sample {k}: input {applied} V applied, {vin} V asked for")
+    try:
+        stepping.check_inputs(records, samples, tol)
+    except stepping.RecordError as exc:
+        raise BenchError(str(exc)) from exc
 
 
 def pin(v, vdd):

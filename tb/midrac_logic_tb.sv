@@ -97,40 +97,13 @@ module midrac_logic_tb;
   end
 
   // ---- bookkeeping
-  int   failures = 0;
+  `include "midrac_tb_checks.svh"
   int   conversions = 0;
   int   idx = 0;                // index of the input being converted
-  logic rst_seen = 1'b0;        // RST_N has been low
-  logic [7:0] unknown_seen = 8'h00;
-  realtime t_clk_rise, t_clk_fall, t_first_rise, t_dvalid_rise, t_release_edge;
+  realtime t_first_rise, t_dvalid_rise, t_release_edge;
   logic expect_first_dvalid;    // next DVALID is the first after a release
   logic check_dvalid_period;    // DVALID pulses are 250 ns apart
   logic in_reset;
-
-  always @(posedge CLK) t_clk_rise = $realtime;
-  always @(negedge CLK) t_clk_fall = $realtime;
-
-  task automatic fail(input string what);
-    failures++;
-    $display("FAIL at %0.3f ns: %s", $realtime, what);
-  endtask
-
-  // no X or Z on any output from the moment RST_N is low (checked 1 ps after, then every 0.5 ns)
-  always @(negedge RST_N) if (RST_N === 1'b0) rst_seen = 1'b1;
-  initial begin : xz_monitor
-    logic [7:0] o;
-    wait (rst_seen === 1'b1);
-    #0.001;
-    forever begin
-      o = {FIRST, DOUT, DVALID};
-      for (int b = 0; b < 8; b++)
-        if (o[b] !== 1'b0 && o[b] !== 1'b1) begin
-          if (!unknown_seen[b]) $display("UNKNOWN output bit %0d at %0.3f ns", b, $realtime);
-          unknown_seen[b] = 1'b1;
-        end
-      #0.5;
-    end
-  end
 
   // FIRST moves only on falling CLK edges; one period high in five
   always @(FIRST) if (rst_seen && !in_reset) begin

@@ -23,21 +23,20 @@ module midrac_test_tb;
     forever #(TCLK / 2) CLK = ~CLK;
   end
 
-  // Model the analog part as midrac_logic_tb does: the comparators strobe 0.5 ns after CLK
-  // falls, on the input after a P3 or on the residue after a P1I, H and L follow 2 ns later,
-  // and the clock generator latches FIRST 5.5 ns after CLK falls.
+  // ---- analog part: the model, ideal (gain 2, thresholds at +-Vref/4, no noise)
   real  vin_next;                   // input that the next P3 samples
   real  vin_conv;                   // input sampled at the last P3
-  real  res;
-  logic first_l;
+  real  vres;
   logic ph_p3, ph_h, ph_l;          // the last phase 1 that strobed: P3 or not, and its decisions
   int   p1i_since_p3;
 
+  midrac_model #(
+      .GS(2.0), .GD(1.0), .VO(0.0), .TH_H(VREF / 4.0), .TH_L(-VREF / 4.0), .NOISE(0.0)
+  ) analog (
+      .CLK(CLK), .FIRST(FIRST), .VIN(vin_next), .H(H), .L(L), .VRES(vres)
+  );
+
   initial begin
-    first_l      = 1'b1;
-    H            = 1'bx;
-    L            = 1'bx;
-    res          = 0.0;
     vin_next     = 0.0;
     vin_conv     = 0.0;
     ph_p3        = 1'b0;
@@ -46,29 +45,18 @@ module midrac_test_tb;
     p1i_since_p3 = 0;
   end
 
-  always @(negedge CLK) begin : analog
-    real  v;
-    logic hn, ln;
-    #0.5;
-    if (first_l) begin
-      v            = vin_next;
+  // Note each phase 1 from the model's FIRST_L latch, and its decisions 0.5 ns after H and L are out
+  always @(negedge CLK) begin : phase_1
+    if (analog.first_l === 1'b1) begin
       vin_conv     = vin_next;
       p1i_since_p3 = 0;
     end else begin
-      v            = res;
       p1i_since_p3 = p1i_since_p3 + 1;
     end
-    hn    = (v > VREF / 4.0);
-    ln    = (v > -VREF / 4.0);
-    res   = 2.0 * v - (int'(hn) + int'(ln) - 1) * VREF;
-    ph_p3 = first_l;
-    ph_h  = hn;
-    ph_l  = ln;
-    #2.0;
-    H = hn;
-    L = ln;
-    #3.0;
-    first_l = FIRST;
+    ph_p3 = analog.first_l;
+    #(analog.T_STROBE + analog.T_DECIDE + 0.5);
+    ph_h = H;
+    ph_l = L;
   end
 
   function automatic int ideal_code(input real v);
@@ -86,38 +74,11 @@ module midrac_test_tb;
   realtime t_quiet_from = 0;        // DVALID low after this ...
   realtime t_first_code = NEVER;    // ... until this edge, which brings the first whole code
 
-  int   failures = 0;
+  `include "midrac_tb_checks.svh"
   int   conversions = 0;
   int   pairs = 0;
-  logic rst_seen = 1'b0;
   logic in_reset = 1'b1;
-  logic [7:0] unknown_seen = 8'h00;
-  realtime t_clk_rise = 0, t_clk_fall = 0, t_last_code = 0;
-
-  always @(posedge CLK) t_clk_rise = $realtime;
-  always @(negedge CLK) t_clk_fall = $realtime;
-
-  task automatic fail(input string what);
-    failures++;
-    $display("FAIL at %0.3f ns: %s", $realtime, what);
-  endtask
-
-  // watch every output bit for X or Z from the moment RST_N is low
-  always @(negedge RST_N) if (RST_N === 1'b0) rst_seen = 1'b1;
-  initial begin : xz_monitor
-    logic [7:0] o;
-    wait (rst_seen === 1'b1);
-    #0.001;
-    forever begin
-      o = {FIRST, DOUT, DVALID};
-      for (int b = 0; b < 8; b++)
-        if (o[b] !== 1'b0 && o[b] !== 1'b1) begin
-          if (!unknown_seen[b]) $display("UNKNOWN output bit %0d at %0.3f ns", b, $realtime);
-          unknown_seen[b] = 1'b1;
-        end
-      #0.5;
-    end
-  end
+  realtime t_last_code = 0;
 
   // check that the outputs move only on clock edges outside reset
   always @(FIRST) if (rst_seen && !in_reset && $realtime != t_clk_fall)

@@ -1,3 +1,5 @@
+"""Shared test set-up."""
+
 import os
 import sys
 

@@ -1,3 +1,5 @@
+"""CI cost from run logs."""
+
 import os
 
 import pytest

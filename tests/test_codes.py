@@ -1,3 +1,5 @@
+"""Code and logic-level reading."""
+
 import pytest
 
 from midrac.codes import ideal_code, logic_level, decode_word, worst_error, UndefinedLevel

@@ -1,3 +1,5 @@
+"""Converter bench measurement."""
+
 import pytest
 
 from midrac import convert

@@ -1,3 +1,5 @@
+"""Model bench."""
+
 import os
 import shutil
 

@@ -1,3 +1,5 @@
+"""Model fit."""
+
 import math
 
 import pytest

@@ -1,3 +1,5 @@
+"""Extracted netlist merging."""
+
 import pytest
 
 from midrac import netlist

@@ -1,3 +1,5 @@
+"""Residue measurement."""
+
 import pytest
 
 from midrac import residue

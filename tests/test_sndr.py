@@ -1,3 +1,5 @@
+"""SNDR of a tone."""
+
 import math
 
 import pytest

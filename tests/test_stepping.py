@@ -35,3 +35,47 @@ def test_step_fixed_then_bisection():
 
 def test_step_fixed_input():
     assert stepping.step([("warm", 0.0), ("fit", -0.55)], 0) == ["let vin = -0.550000", "alter vd dc = $&vin"]
+
+
+RECORD = "\n".join([
+    "x_sample 0 warm 0.1 0.2",
+    "noise between the samples",
+    "  x_sample 1 fit -0.3 4e-1",
+    "x_end",
+])
+
+
+def test_read_samples_known_record():
+    rows = stepping.read_samples(RECORD, 2, "x", ("warm", "fit"), 2)
+    assert rows == [("warm", 0.1, 0.2), ("fit", -0.3, 0.4)]
+
+
+@pytest.mark.parametrize("text, message", [
+    (RECORD.replace("0.2", "nan"), "garbled"),
+    (RECORD.replace("0.2", "0.2 0.3"), "garbled"),
+    (RECORD.replace("fit", "other"), "garbled"),
+    (RECORD.replace("x_sample 1", "x_sample 0"), "read twice"),
+    (RECORD.replace("x_end", ""), "did not reach its end"),
+    (RECORD.replace("x_sample 1", "x_sample 2"), "missing"),
+])
+def test_read_samples_refuses_a_bad_record(text, message):
+    with pytest.raises(stepping.RecordError, match=message):
+        stepping.read_samples(text, 2, "x", ("warm", "fit"), 2)
+
+
+def test_read_samples_refuses_samples_beyond_the_schedule():
+    with pytest.raises(stepping.RecordError, match="beyond"):
+        stepping.read_samples(RECORD, 1, "x", ("warm", "fit"), 2)
+
+
+def test_check_inputs():
+    samples = [("warm", 0.1), ("bis_h", None)]
+    good = [("warm", 0.1, 0.1002), ("bis_h", 0.23, 0.2298)]
+    stepping.check_inputs(good, samples, 0.5e-3)
+    for bad, message in [
+        ([("fit", 0.1, 0.1), good[1]], "scheduled warm"),
+        ([("warm", 0.12, 0.12), good[1]], "scheduled 0.1"),
+        ([good[0], ("bis_h", 0.23, 0.2306)], "applied"),
+    ]:
+        with pytest.raises(stepping.RecordError, match=message):
+            stepping.check_inputs(bad, samples, 0.5e-3)

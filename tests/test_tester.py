@@ -1,3 +1,5 @@
+"""Tester procedure."""
+
 import math
 import os
 

@@ -1,3 +1,5 @@
+"""Tester bench through DOUT."""
+
 import os
 import stat
 

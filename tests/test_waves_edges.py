@@ -1,3 +1,5 @@
+"""Wave tables and edges."""
+
 import os
 
 import pytest

@@ -402,7 +402,7 @@ raises DVALID.
 | analog/ | one hand-written SPICE subcircuit a file: bias, op-amp, CMFB, MDAC, comparator, DAC selects, sub-ADC, clock generator (and its gate cells), core, logic interface, top |
 | rtl/ | sequencer, corrector, test-mode output, their top midrac_logic, the d_cosim wrapper |
 | model/ | the real-number model of the analog part (SystemVerilog, Icarus) |
-| tb/ | Icarus benches: the logic's self-check and reset test around the model, I/Q pair release, the model's tone |
+| tb/ | Icarus benches: the logic's self-check and reset test, and its test mode, both around the model with shared output checks (midrac_tb_checks.svh); I/Q pair release; the model's tone |
 | benches/ | plain ngspice decks (common/top_force.spice: the sources and loads around the top cell) |
 | midrac/ | Python measurement code (codes, conversions, residues, tester procedure, model fit, SNDR, datasheet tables), each with its pytest in tests/ |
 | tests/ | pytest cases; tests/cases/ inputs written for them; tests/faults/ the planted faults (deliberate test bugs) |

@@ -226,6 +226,10 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   their counts and stop with $finish; `make logic-bench` (signoff's bench) runs them, and
   `make logic-test` fails on any non-zero count. The same run refused the M1 row's out_of_reach,
   which must name three record files; they are docs/records/m1_attempt_1.md to _3.md.
+- **Test-mode bench read the decisions in a race**: once the bench's own copy of the analog
+  part gave way to model/midrac_model.sv, it read H and L at the instant the model drives them, so
+  13 test pairs were checked against the previous decisions (make logic-test). Fix: the bench
+  reads them 0.5 ns after the model's decision time; 152 pairs, 0 failures.
 - **The model bench's first residues off after the operating point**: the first cycle-1 residue
   after the deck's .ic start read 2 mV where 200 mV was due, and the second was 1.4 mV off (model
   bench, tt, extracted core). Cause: the common-mode loop and the held nodes settle from the

@@ -37,6 +37,6 @@ after three recorded attempts.
 | S4 | stripping wire loads for LVS strips them from the block benches | the sources keep their estimates, each marked "wire load estimate"; make builds the core's LVS schematic build/lvs/midrac_core.spice without those lines (mk/layout.mk); wire loads of the analog part keep only their part outside the core | LVS match of midrac_core (signoff/core.toml); the block benches simulate the unchanged sources | - |
 | S5 | a command bench can simulate the schematic core unnoticed | midrac_core is a cell with its layout in signoff/midrac.toml; the tester bench lists midrac_core in its cells, and no deck includes a copy of the core; the converter benches name cell = ["midrac_core"] | signoff's notes list every block simulated from its schematic, and midrac_core is in none of them (CI run of commit 548eed9) | all |
 | S6 | mismatch moves to the extraction | the mismatch row simulates the extracted core, stricter than the schematic that the specification names; stated here and in the README, its cost in docs/ci-budget.md | the mismatch row is met on the extraction (worst 1 LSB); the README names the netlist of every figure (CI run of commit 548eed9) | tt, 20 fixed seeds |
-| S1 | reading the test mode through DOUT breaks the CI budget | with TEST high the sequencer holds FIRST, so every phase 1 samples the input and DOUT = {0000, H1, L1} changes every clock (rtl/midrac_testmux.sv, tb/midrac_test_tb.sv in make logic-test); the tester bench drives the top cell in test mode with its logic cosimulated and reads DOUT1, DOUT0 and DVALID, while the bisection reads the sub-ADC's H and L in the same deck | met: tester.max_err_mv 2.27 mV at every corner; 3.50 us simulated a corner at 201 core-s a run, 804 core-s for four corners (CI run of commit 40ff03b) | tt, ss_hot, ss_cold, ff_cold (extracted core) |
+| S1 | reading the test mode through DOUT breaks the CI budget | with TEST high the sequencer holds FIRST, so every phase 1 samples the input and DOUT = {0000, H1, L1} changes every clock (rtl/midrac_testmux.sv, tb/midrac_test_tb.sv in make logic-test); the tester bench drives the top cell in test mode with its logic cosimulated and reads DOUT1, DOUT0 and DVALID, while the bisection reads the sub-ADC's H and L in the same deck | met: tester.max_err_mv 2.27 to 2.73 mV over the corners; 3.50 us simulated a corner at 132 core-s a run, 530 core-s for four corners (CI run of commit 2b4b410) | tt, ss_hot, ss_cold, ff_cold (extracted core) |
 | S7 | the model cannot read the noise bench's figure | the model bench runs benches/opamp_noise.sp itself at its corner and adds that noise, input-referred, to each sample of the model (noise_mv, an estimate from .noise) | met: noise_mv 0.297 mV at tt, 0.267 (ss_cold) to 0.322 mV (ss_hot) on single runs of the model bench; model SNDR 36.66-36.67 dB against 34 dB (CI run of commit 40ff03b) | tt, ss_hot, ss_cold, ff_cold |
 | S8 | the MDAC fault is safe in one direction only | [[fault]] c2_one_unit_larger: tests/faults/c2_one_unit_larger.patch makes C2 three units on each side, in analog/midrac_mdac.spice and layout/mdac.tcl alike (two dummies of column 7 become units), aimed at model_sndr; the fault rebuilds and re-extracts the core (make layout, whose extraction checks LVS) | caught: model_sndr 25.04-25.13 dB against 34 at the four corners (CI run of commit 40ff03b); the fit gave Gs 1.66 and Gd 0.67 at tt on a single run, and the model's residue agreement still held (0.05 mV); LVS matched the patched schematic | tt, ss_hot, ss_cold, ff_cold |
