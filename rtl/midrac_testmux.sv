@@ -1,4 +1,4 @@
-// midrac_testmux: test-mode output of Midrac
+// Test-mode output
 `timescale 1ns / 1ps
 module midrac_testmux (
     input  logic       CLK,         // converter clock

@@ -1,4 +1,4 @@
-// midrac_test_tb: test mode of midrac_logic
+// Logic test mode around the model
 `timescale 1ns / 1ps
 module midrac_test_tb;
 

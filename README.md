@@ -53,8 +53,9 @@ beside the device.
 ## Results
 
 Every figure below is from one CI run, `.ci/run` on a clean clone of commit 2b4b410 on this
-project's 8-core machine. In that run `signoff run signoff/core.toml` ended SIGNOFF PASS, and
-`signoff run signoff/midrac.toml` ended SIGNOFF OPEN: every row was met and every planted fault
+project's 8-core machine; the run of commit 6cbfd61 gave every one of its 190 figures the same.
+In that run `signoff run signoff/core.toml` ended SIGNOFF PASS, and `signoff run
+signoff/midrac.toml` ended SIGNOFF OPEN: every row was met and every planted fault
 caught, except the project row m1_residue_sigma, which is on signoff/pending and recorded as out
 of reach after three attempts. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
 (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Min and max are over the corners or the 20 mismatch

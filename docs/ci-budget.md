@@ -5,9 +5,9 @@ must finish within 120 minutes on a machine of 2 cores, 14,400 core-seconds, and
 held to 12,000 core-s. For this step the targets were 6,000 core-s before the drawn core and
 8,000 core-s with it and its faults. A core-second is a second of CPU time (user + sys).
 
-Both are met. The whole CI of commit 2b4b410, with the drawn core, every fault, the model and
-the flow, took 4,840 core-s. The same decks with the core on its schematic took 4,485 core-s in a
-timed `signoff run` (below).
+Both are met. The last whole CI, of commit 6cbfd61, with the drawn core, every fault, the model
+and the flow, took 5,810 core-s (4,840 for the same decks in the run of 2b4b410). The same decks
+with the core on its schematic took 4,485 core-s in a timed `signoff run` (below).
 
 ## The measured runs
 
@@ -16,61 +16,65 @@ Whole CI runs are `.ci/run` on a clean clone, on this project's machine (8 cores
 Commit 65c971a adds the model bench, the test mode read through DOUT, the logic's flow, the two
 last faults and trtol 7 in the cosimulated decks (below). Commit 40ff03b mends the set-up of the
 corrector fault and of the M1 row's records, and runs the same decks. Commit 2b4b410 caps the
-converter decks' step at 0.2 ns (below).
+converter decks' step at 0.2 ns (below). Commit 6cbfd61 shares the tester and model benches'
+record reading and the logic benches' output checks, and runs the same decks; every one of its
+190 figures is the same as in the run of 2b4b410.
 
-| figure | commit d11dcb0 | commit 548eed9 | commit 65c971a | commit 40ff03b | commit 2b4b410 |
-|---|---|---|---|---|---|
-| wall time | 18 min 58 s (717 % of one core) | 19 min 37 s (744 %) | 18 min 52 s (627 %) | 18 min 49 s (615 %) | 13 min 29 s (598 %) |
-| CPU time, user + sys | 8,102 + 71 = 8,173 core-s | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = 7,101 core-s | 6,875 + 81 = 6,956 core-s | 4,783 + 57 = **4,840 core-s** |
-| verdicts | core PASS, midrac OPEN | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply) | core PASS, midrac OPEN (only m1_residue_sigma, pending and out of reach), faults 3 of 3 | the same as 40ff03b |
-| on 2 cores (CPU time / 2) | ~68 min | ~73 min | ~59 min | ~58 min | ~40 min |
+| figure | commit d11dcb0 | commit 548eed9 | commit 65c971a | commit 40ff03b | commit 2b4b410 | commit 6cbfd61 |
+|---|---|---|---|---|---|---|
+| wall time | 18 min 58 s (717 % of one core) | 19 min 37 s (744 %) | 18 min 52 s (627 %) | 18 min 49 s (615 %) | 13 min 29 s (598 %) | 16 min 14 s (596 %) |
+| CPU time, user + sys | 8,102 + 71 = 8,173 core-s | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = 7,101 core-s | 6,875 + 81 = 6,956 core-s | 4,783 + 57 = 4,840 core-s | 5,743 + 67 = **5,810 core-s** |
+| verdicts | core PASS, midrac OPEN | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply) | core PASS, midrac OPEN (only m1_residue_sigma, pending and out of reach), faults 3 of 3 | the same as 40ff03b | the same as 40ff03b |
+| on 2 cores (CPU time / 2) | ~68 min | ~73 min | ~59 min | ~58 min | ~40 min | ~48 min |
 
 A run of commit d429897 between them (7,663 core-s, 19 min 48 s) failed on the same fault's exit
 status and on the M1 records (docs/failures.md).
 
-The CPU time of a deck depends on the machine's state as well as on the deck. The decks whose
-simulation commit 2b4b410 did not change (comp_timing, opamp_settle, mdac_ideal, clkgen_edges, logic_if,
-core_residue, opamp_ac and the small ones) took 763 core-s in its run against 922 in the run of
-40ff03b, 17 % less for the same work; the decks with the new step cap took 3,665 against 5,427,
-32 % less. So about half of the drop from 6,956 to 4,840 core-s is the step cap and the rest is
-the machine. Had the whole run been 17 % slower, as the unchanged decks were in the run of
-40ff03b, it would have taken about 5,830 core-s, still under 6,000. The same decks also differed
-by about 7 % between the runs of d11dcb0 and 548eed9.
+The CPU time of a deck depends on the machine's state as well as on the deck: the runs of
+2b4b410 and 6cbfd61 ran the same decks, with the same figures, in 4,840 and 5,810 core-s. The
+decks whose simulation the step cap did not change (comp_timing, opamp_settle, mdac_ideal,
+clkgen_edges, logic_if, core_residue, opamp_ac and the small ones) took 922, 763 and 911 core-s
+in the runs of 40ff03b, 2b4b410 and 6cbfd61. Between 40ff03b and 6cbfd61, with the machine alike,
+the decks with the step cap went from 5,427 to 4,392 core-s, 19 % less, and the whole CI from
+6,956 to 5,810. The run of 2b4b410 was about 17 % faster throughout. The same decks also differed
+by about 7 % between the runs of d11dcb0 and 548eed9, so the whole CI stands 3 to 20 % under
+6,000 core-s, depending on the run.
 
-## Cost per bench in the run of commit 2b4b410
+## Cost per bench in the last run, of commit 6cbfd61
 
 Each row is the sum over a bench's runs of each run's time from its deck to its log's last
 write (`python3 -m midrac.cicost build/signoff/midrac/spec build/signoff/core/spec` in the CI
 clone). Every simulation is one ngspice thread, so this is the run's CPU time within a few per
 cent. The flow runs on two threads, so its line is wall time (its CPU time is about 1.5 times
-that). The runs add up to 4,502 s against the 4,840 core-s of the whole CI, which also holds the
+that). The runs add up to 5,395 s against the 5,810 core-s of the whole CI, which also holds the
 venv, pytest, the layout's build, DRC, LVS and the faults.
 
-| bench | runs | core-s a run | core-s | in the run of 40ff03b | netlist |
-|---|---|---|---|---|---|
-| mismatch | 20 samples at tt | 40 | 793 | 1,280 | extracted core |
-| convert | 4 | 158 | 633 | 900 | extracted core |
-| tester | 4 | 132 | 530 | 804 | extracted core |
-| startup | 4 | 132 | 529 | 820 | extracted core |
-| stability | 4 | 85 | 338 | 483 | extracted core |
-| comp_timing | 3 (tt, ss_cold, ff_cold) | 111 | 333 | 370 | schematic |
-| convert_6msps | 4 | 76 | 306 | 408 | extracted core |
-| residue | 4 | 73 | 292 | 416 | extracted core |
-| model | 4 | 61 | 244 | 316 | extracted core, then the model |
-| opamp_settle | 4 | 30 | 121 | 151 | schematic |
-| mdac_ideal | 4 | 25 | 99 | 143 | schematic |
-| clkgen_edges | 4 | 20 | 80 | 100 | schematic |
-| flow | 1 | 74 (wall) | 74 | 93 | routed logic |
-| logic_if | 4 | 14 | 56 | 55 | schematic |
-| core_residue (signoff/core.toml) | 4 | 10 | 39 | 58 | extracted core |
-| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 5 | 25 | 32 | schematic |
-| ron_sweep, opamp_noise, bias_op, logic | 2, 4, 4, 1 | | 10 | 13 | schematic, extracted core, Icarus |
-| **all runs** | 88 | | **4,502** | 6,442 | |
+| bench | runs | core-s a run | core-s | in the run of 2b4b410 | in the run of 40ff03b | netlist |
+|---|---|---|---|---|---|---|
+| mismatch | 20 samples at tt | 51 | 1,015 | 793 | 1,280 | extracted core |
+| convert | 4 | 190 | 758 | 633 | 900 | extracted core |
+| tester | 4 | 156 | 625 | 530 | 804 | extracted core |
+| startup | 4 | 153 | 611 | 529 | 820 | extracted core |
+| stability | 4 | 97 | 386 | 338 | 483 | extracted core |
+| comp_timing | 3 (tt, ss_cold, ff_cold) | 127 | 380 | 333 | 370 | schematic |
+| convert_6msps | 4 | 93 | 373 | 306 | 408 | extracted core |
+| residue | 4 | 89 | 356 | 292 | 416 | extracted core |
+| model | 4 | 67 | 268 | 244 | 316 | extracted core, then the model |
+| mdac_ideal | 4 | 37 | 147 | 99 | 143 | schematic |
+| opamp_settle | 4 | 35 | 142 | 121 | 151 | schematic |
+| clkgen_edges | 4 | 25 | 101 | 80 | 100 | schematic |
+| flow | 1 | 91 (wall) | 91 | 74 | 93 | routed logic |
+| logic_if | 4 | 13 | 53 | 56 | 55 | schematic |
+| core_residue (signoff/core.toml) | 4 | 12 | 49 | 39 | 58 | extracted core |
+| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 5 | 27 | 25 | 32 | schematic |
+| ron_sweep, opamp_noise, bias_op, logic | 2, 4, 4, 1 | | 12 | 10 | 13 | schematic, extracted core, Icarus |
+| **all runs** | 88 | | **5,395** | 4,502 | 6,442 | |
 
-The faults took 171 s of wall time together (164 s in signoff/midrac.toml, 7 s in
-signoff/core.toml): c2_one_unit_larger rebuilds and re-extracts the core and reruns the model
-bench at four corners, cc_wrong_node reruns opamp_ac at four corners, corrector_weight_shifted
-reruns the logic bench, and array_via_missing (signoff/core.toml) rebuilds the GDS and runs LVS.
+The faults took 210 s of wall time together in the run of 6cbfd61 (202 s in
+signoff/midrac.toml, 8 s in signoff/core.toml; 171 s in the run of 2b4b410): c2_one_unit_larger
+rebuilds and re-extracts the core and reruns the model bench at four corners, cc_wrong_node
+reruns opamp_ac at four corners, corrector_weight_shifted reruns the logic bench, and
+array_via_missing (signoff/core.toml) rebuilds the GDS and runs LVS.
 
 ## The same decks with the core on its schematic
 
@@ -78,8 +82,10 @@ To measure the cost before the layout, `signoff run` was timed on a copy of sign
 without the drawn core's [[cell]] entry and without the faults, in the CI clone of 2b4b410, so
 that every deck simulates the core's schematic. It took 4,436 + 49 = 4,485 core-s (10 min 10 s on
 8 cores), against the target of 6,000, without the venv, pytest and signoff/core.toml. In the
-CI run of 2b4b410 all that was not a bench's run (the venv, pytest, the layout's build, DRC, LVS
-and the faults) took 4,840 - 4,502 = 338 core-s, so with them it stays under 4,900. Those decks hold the model bench (221 core-s here) and the flow (83 s of
+CI run of 2b4b410, on the machine in the same state, all that was not a bench's run (the venv,
+pytest, the layout's build, DRC, LVS and the faults) took 4,840 - 4,502 = 338 core-s, so with them
+it stays under 4,900. Scaled by the 20 % between the runs of 2b4b410 and 6cbfd61 it would be about
+5,900, still under 6,000. Those decks hold the model bench (221 core-s here) and the flow (83 s of
 wall time), which the step before the layout did not have, so the target holds with them. The
 run ended SIGNOFF FAIL only on m1_residue_sigma: the copy's name is not midrac, so the row's
 pending entry did not cover it.
@@ -200,6 +206,6 @@ flow stops after its final report and writes no GDS, which nothing reads.
 
 ## Planned
 
-The whole CI of 2b4b410, 4,840 core-s, holds every part of the specification. The largest items
+The whole CI of 6cbfd61, 5,810 core-s, holds every part of the specification. The largest items
 are the mismatch row (20 samples of the whole converter on the extraction, review S6) and the
-converter decks at four corners. About 7,000 core-s of the 12,000 are left for further rows.
+converter decks at four corners. About 6,000 core-s of the 12,000 are left for further rows.

@@ -20,7 +20,7 @@ after three recorded attempts.
 | R5 | residue budget closed only at typical | benches/residue.sp at +-full scale, +-Vref/4 +-1 mV and mid-scale, cycle 1 and later cycles (locked row residue); op-amp gain across the swing: benches/opamp_ac.sp (a0_lo_db, a0_hi_db) | max_err_mv 2.88 / 2.28-3.11 mV (tt / over the corners) against 6 mV on the extracted core, over 40 phases 2 of eight conversions (0.17-0.55 mV on the schematic before the layout); op-amp gain at the ends of the swing 76.0 dB at worst (ss_hot, schematic), loop crossover 75.5 MHz at ss_hot against 66 MHz (CI run of commit 548eed9) | tt, ss_hot, ss_cold, ff_cold |
 | R6 | cycle 1's phase 2 starts from the last conversion's residue | benches/residue.sp: full-scale conversions of opposite signs back to back, op-amp reset in P3 | cycle-1 residue of a full-scale conversion after one of the opposite sign: -0.97 mV (+FS after -FS) and +2.88 mV (-FS after +FS) at tt, extracted core (CI run of commit 548eed9); inside max_err_mv at every corner | tt, ss_hot, ss_cold, ff_cold |
 | R7 | the decision reaches the DAC after phase 2 begins | benches/comp_timing.sp at every corner: strobe to select at 1 mV overdrive against lead + gap - 0.5 ns, both measured on the real clock generator (signoff row r7_strobe_to_select, r7_margin_ns >= 0) | r7_margin_ns 4.17 at ss_cold (strobe to select 2.32 ns against lead 5.67 + gap 1.30 - 0.5 ns); 3.75 / 2.64 ns at tt / ff_cold (CI run of commit 548eed9); 5.13 ns at ss_hot in the last run there (commit a92fb65), before the comparator's rows were held to tt, ss_cold and ff_cold | tt, ss_cold, ff_cold (R7 names ss_cold) |
-| R8 | CI time does not close as planned | docs/ci-budget.md: core-seconds of each bench from a whole CI run | 4,840 core-s, 13 min 29 s on 8 cores (~40 min on 2), CI run of commit 2b4b410 with every part built; see C2 | all |
+| R8 | CI time does not close as planned | docs/ci-budget.md: core-seconds of each bench from a whole CI run | 5,810 core-s, 16 min 14 s on 8 cores (~48 min on 2), CI run of commit 6cbfd61 with every part built (4,840 core-s for the same decks in the run of 2b4b410); see C2 | all |
 | R9 | a single interstage gain cannot agree within 3 mV | the model bench (midrac/model_bench.py): one transient of the analog part with FIRST held high (benches/model_residue.sp, extracted core), Vres = Gs Vin - Gd D Vref + Vo fitted by least squares at 9 inputs (3 at each D), slew rate and time constant from the phase-2 waveforms, agreement at 8 other inputs (locked row model_residue) | met: residue_err_mv 0.098 mV at tt, 0.025-0.100 mV over the corners, against 3 mV (CI run of commit 40ff03b); Gs 1.9962-1.9974 and Gd 0.9986-0.9992 on single runs of the model bench, so one gain would differ from the other by ~0.07 % | tt, ss_hot, ss_cold, ff_cold |
 | I1 | I and Q converters can leave reset one clock apart | RST_N release window (README, midrac_logic: CLK high, 2 ns after its rise to 5 ns before its fall); tb/midrac_pair_tb.sv: two instances, clocks 0.5 ns apart either way, every release time in the window (signoff row i1_pair_release) | held for the plan, fixed: pair_mismatches = 0 inside the window; outside_window_mismatches = 12 for a release between the two instances' edges, which is why the window is stated | Icarus (no corner) |
 | I2 | a passive CMFB cannot set the common mode of both stages | benches/opamp_settle.sp: 2 uA of tail-sink imbalance into each first-stage node (signoff rows i2_cmfb_stage1 <= 10 mV, i2_cmfb_out_cm_min/max 0.8 V +-30 mV) | held for the plan, fixed by an inverting, statically biased branch (MNC, MND) from CMC to the first-stage sinks, one loop for both stages: first-stage CM moves 0.16-0.28 mV, output CM 0.776-0.802 V over the four corners (0.229 mV, 0.780 V at tt; CI run of commit 548eed9, schematic); the branch's pole is inside the stability deck's common-mode loops (phase margins above) | tt, ss_hot, ss_cold, ff_cold |
@@ -31,7 +31,7 @@ after three recorded attempts.
 |---|---|---|---|---|
 | C1 | op-amp gain 57.3 dB at the ends of the swing at the crossing ff, 85 C, 1.62 V | benches/opamp_ac.sp at ff_cold with temp 85 C and vdd 1.62 V (signoff rows c1_gain_low_swing_ff_hot, c1_gain_high_swing_ff_hot, >= 65 dB); the other crossings in docs/crossings.md | met: 66.26 dB at both ends of the swing (rows c1_gain_low_swing_ff_hot, c1_gain_high_swing_ff_hot; 57.3 dB before the op-amp's mend, docs/failures.md). The other crossings and passives against transistors meet every limit of the blocks' shortest benches (docs/crossings.md, schematic, outside CI); the closest is the residue at ff, 85 C, 1.62 V, 5.14 mV of 6 (CI run of commit 548eed9) | ff_cold at 85 C, 1.62 V (schematic) |
 | M1 | the mismatch row held with no margin (cycle-1 residue sigma 7.8 mV) | benches/mismatch.sp prints each conversion's input-referred offset beside its code (offset_NN_mv); signoff row m1_residue_sigma (sigma of res1_00_mv over the 20 samples <= 4 mV) | unmet, on signoff/pending: sigma of the cycle-1 residue 5.57 mV over the 20 samples against 4 mV, after three recorded attempts on the input pair and sinks (docs/failures.md); input-referred offset 2.79 mV sigma (n - 1), mean +0.21 mV (CI run of 2b4b410). The locked mismatch row holds (worst 1 LSB, in 6 of 20 samples). The residue is read 0.5 ns before P2's falling edge: read on the edge (commit d11dcb0) it sat +9.7 mV high, the kick of the layout's 10 fF from P2 to OUTN. The drawn core keeps a residue offset of +1.0 to +1.3 mV at mid-scale (core_residue; 0 on the schematic), which with an input 1.5 mV from a transition gives convert's one 1 LSB error at ff_cold; its source in the layout is not found yet (CI run of commit 548eed9) | tt, 20 fixed seeds, extracted core |
-| C2 | CI cost 195 min of CPU before the layout | docs/ci-budget.md: core-seconds of each bench from a whole CI run's logs, the cuts and their proof | met. With the layout: the CI run of commit 2b4b410 took 4,840 core-s with the drawn core, every fault, the model and the flow, against 8,000 (6,956 in the run of 40ff03b, before the converter decks' 0.2 ns step cap; 8,757 in the run of 548eed9, before trtol 7 in the cosimulated decks). Before the layout: the same decks with the core on its schematic took 4,485 core-s in a timed signoff run (CI clone of 2b4b410), against 6,000, and they hold the model and the flow, which the step before the layout did not have. About half of the drop from 6,956 is the step cap and half the machine: the unchanged decks ran 17 % faster in that run | all |
+| C2 | CI cost 195 min of CPU before the layout | docs/ci-budget.md: core-seconds of each bench from a whole CI run's logs, the cuts and their proof | met. With the layout: the CI run of commit 6cbfd61 took 5,810 core-s with the drawn core, every fault, the model and the flow, against 8,000 (4,840 for the same decks in the run of 2b4b410) (6,956 in the run of 40ff03b, before the converter decks' 0.2 ns step cap; 8,757 in the run of 548eed9, before trtol 7 in the cosimulated decks). Before the layout: the same decks with the core on its schematic took 4,485 core-s in a timed signoff run (CI clone of 2b4b410), against 6,000, and they hold the model and the flow, which the step before the layout did not have. with the machine alike (runs of 40ff03b and 6cbfd61) the step cap took the capped decks 19 % lower, and the run of 2b4b410 was 17 % faster throughout | all |
 | S2 | the compensation-capacitor fault is not caught where it is aimed | signoff row s2_opamp_pm_phi1 on benches/opamp_ac.sp (schematic), and its [[fault]] cc_wrong_node: tests/faults/cc_wrong_node.patch moves both Cc to the input pair's common source S (one run chose S: the first-stage output GN left 47.5 deg, the cascode source DN 57.5 deg, S -18.7 deg at tt) | met and caught: s2_opamp_pm_phi1 65.8-76.4 deg over the four corners; with the patch the same bench prints -17.0 to -19.4 deg at every corner (faults check PASS) (CI run of commit 548eed9) | tt, ss_hot, ss_cold, ff_cold |
 | S3 | the stability deck cannot run on the extracted core | midrac_core brings the op-amp pins out as OAP/OAN apart from OUTP/OUTN (unjoined in the layout); midrac_analog passes both pairs out, midrac joins them; benches/stability.sp instantiates midrac_analog with its probe between the pairs and prints no branch current; tests/test_bench_structure.py fails on any deck that rebuilds the core from its blocks | met on the extracted core at every corner: loop_pm 58.3-70.9 deg, hold_pm 58.2-65.2 deg, AC operating point within 0.12 mV of the settled transient (rows r4_op_point_phi2, r4_op_point_phi1); the deck uses the default sparse solver (docs/failures.md) (CI run of commit 548eed9) | tt, ss_hot, ss_cold, ff_cold (extracted core) |
 | S4 | stripping wire loads for LVS strips them from the block benches | the sources keep their estimates, each marked "wire load estimate"; make builds the core's LVS schematic build/lvs/midrac_core.spice without those lines (mk/layout.mk); wire loads of the analog part keep only their part outside the core | LVS match of midrac_core (signoff/core.toml); the block benches simulate the unchanged sources | - |
