@@ -1,0 +1,63 @@
+"""Nets that a deck reads or holds inside a drawn block."""
+
+import sys
+
+# ngspice ASCII raw file holding one real vector
+RAW = ("Title: inner nets\nDate: -\nPlotname: inner_nets\nFlags: real\nNo. Variables: 1\n"
+       "No. Points: 1\nVariables:\n\t0\tinner_nets_missing\tnotype\nValues:\n 0\t{count}\n")
+
+
+class ListingError(ValueError):
+    """A listing that this check cannot read."""
+
+
+def element_nets(listing):
+    """[(element, [words after the name])] of an expanded ngspice listing (`listing e`)."""
+    elements = []
+    for line in listing.splitlines():
+        words = line.split()
+        if len(words) < 3 or words[1] != ":" or not words[0].isdigit():
+            continue
+        name = words[2].lower()
+        if name.startswith("."):
+            continue
+        elements.append((name, [w.lower() for w in words[3:]]))
+    if not elements:
+        raise ListingError("no element lines in the listing")
+    return elements
+
+
+def missing(listing, nets):
+    """Nets (dotted paths such as xana.xsub.xch_gp) that no element inside their instance touches."""
+    elements = element_nets(listing)
+    lost = []
+    for net in nets:
+        net = net.lower()
+        if "." not in net:
+            raise ListingError(f"{net!r} is no net inside an instance")
+        inside = "." + net.rsplit(".", 1)[0] + "."
+        if not any(inside in name and net in words for name, words in elements):
+            lost.append(net)
+    return lost
+
+
+def main(argv):
+    if len(argv) < 4:
+        sys.exit("usage: python3 -m midrac.innernets LISTING RAW NET [NET ...]")
+    listing, raw, nets = argv[1], argv[2], argv[3:]
+    try:
+        with open(listing) as f:
+            lost = missing(f.read(), nets)
+    except (OSError, ListingError) as err:
+        sys.exit(f"innernets: {err}")
+    for net in lost:
+        print(f"innernets: {net} is not in the netlist")
+    print(f"innernets: {len(nets) - len(lost)} of {len(nets)} nets found")
+
+    # Hand the count to the deck as a vector it can load
+    with open(raw, "w") as f:
+        f.write(RAW.format(count=len(lost)))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
