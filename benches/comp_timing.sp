@@ -3,9 +3,6 @@
 *------------------------------------------------------------------ Include
 * midrac_comp, midrac_dacsel, the clock generator's gate cells and the kit buf_2 come from the
 * configuration's cell list; the levels above them are included here
-.include $ROOT/analog/midrac_subadc.spice
-.include $ROOT/analog/midrac_clkgen_drv.spice
-.include $ROOT/analog/midrac_clkgen.spice
 
 *------------------------------------------------------------------ Options
 * default reltol (1e-3): against 1e-4 the thresholds moved by one bisection step at most
@@ -106,11 +103,15 @@ XDUT bp bn vrp vrn ibh ibl p1 p1b p1c p1cb p2 p2b h l sh shb snh snhb sl slb snl
 
 *------------------------------------------------------------------ Probe
 .save v(vdd) v(clk) v(p1) v(p1e) v(p1c) v(p2) v(h) v(l) v(xdut.hb) v(xdut.lb) v(sh) v(snh) v(sl) v(snl)
-+ v(xdut.xsel.p2s) v(bp) v(bn) i(vsup)
++ v(xdut.xsel_p2s) v(bp) v(bn) i(vsup)
 
 *------------------------------------------------------------------ control
 .control
 set num_threads=1
+set inner_nets = ( xdut.hb xdut.lb xdut.xsel_p2s )
+.endc
+.include $ROOT/benches/common/inner_nets.ctl
+.control
 * (plain variables: the vectors of each run go with it)
 set nerr = 0
 * ---- 1) thresholds by bisection: one cycle a step, the decision read in its phase 2
@@ -274,7 +275,7 @@ while k le 8
     let tsel = -1
     meas tran tqa when v($qa)=$&vh cross=1 td=$&ts > /dev/null
     meas tran tqb when v($qb)=$&vh cross=1 td=$&ts > /dev/null
-    meas tran tp2s when v(xdut.xsel.p2s)=$&vh rise=1 td=$&t1 > /dev/null
+    meas tran tp2s when v(xdut.xsel_p2s)=$&vh rise=1 td=$&t1 > /dev/null
     meas tran tsel when v($sa)=$&vh rise=1 td=$&t1 > /dev/null
     * both outputs must have moved before P2 rises (else the decision was late or wrong)
     if (tqa lt ts) | (tqb lt ts) | (tqa gt t2) | (tqb gt t2) | (tp2s lt t1) | (tsel lt tp2s)

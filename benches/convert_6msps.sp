@@ -2,9 +2,6 @@
 
 *** Include: the levels above the leaf cells (signoff supplies the leaf cells, the drawn core
 * as extracted from its layout, and the models)
-.include $ROOT/analog/midrac_subadc.spice
-.include $ROOT/analog/midrac_clkgen_drv.spice
-.include $ROOT/analog/midrac_clkgen.spice
 .include $ROOT/analog/midrac_logic_if.spice
 .include $ROOT/analog/midrac_analog.spice
 .include $ROOT/analog/midrac.spice
@@ -51,6 +48,10 @@ VD vd_src 0 pwl(0 -0.7000
 
 .control
 set num_threads=1
+set inner_nets = ( xdut.xana.xcore.xp xdut.xana.xcore.xn xdut.xana.xcore.cmc )
+.endc
+.include $ROOT/benches/common/inner_nets.ctl
+.control
 * XSPICE devices make ngspice drop trtol to 1; 7, its usual value, halves the run with the same
 * codes (convert tt and ff_cold, startup tt; mismatch samples 1-3 within 0.012 mV of residue)
 set xtrtol=7

@@ -6,9 +6,6 @@
 * netlist after the title line, fills in $ROOT, $TCLK, $TDEL, $VIN0 and $TSTOP, and appends the
 * control block, which steps the input once a clock period (stop, alter, resume) and bisects
 * both thresholds.
-.include $ROOT/analog/midrac_subadc.spice
-.include $ROOT/analog/midrac_clkgen_drv.spice
-.include $ROOT/analog/midrac_clkgen.spice
 .include $ROOT/analog/midrac_analog.spice
 
 *==== Options ===============================================================================

@@ -114,6 +114,10 @@ RTK tk 0 1meg
 *==== control ===============================================================================
 .control
 set num_threads=1
+set inner_nets = ( xcore.xp xcore.xn xcore.cmc )
+.endc
+.include $ROOT/benches/common/inner_nets.ctl
+.control
 
 * operating point
 op

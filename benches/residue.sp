@@ -3,9 +3,6 @@
 *==== Include ===============================================================================
 * (signoff supplies the leaf cells, the drawn core as extracted from its layout, and the models;
 * the levels above them are included here)
-.include $ROOT/analog/midrac_subadc.spice
-.include $ROOT/analog/midrac_clkgen_drv.spice
-.include $ROOT/analog/midrac_clkgen.spice
 .include $ROOT/analog/midrac_analog.spice
 
 *==== Options ===============================================================================
@@ -92,6 +89,10 @@ CW_CKO  clko  0 5f
 
 .control
 set num_threads=1
+set inner_nets = ( xana.xcore.xp xana.xcore.xn xana.xcore.cmc )
+.endc
+.include $ROOT/benches/common/inner_nets.ctl
+.control
 * Step at most 0.2 ns, not the output step's 0.1: the same codes at every corner and residue
 * errors within 0.09 mV (convert, residue; extracted core), for about a fifth less CPU
 tran 0.1n $&tstop 0 0.2n

@@ -3,9 +3,6 @@
 *==== Include ===============================================================================
 * (signoff supplies the leaf cells, the drawn core as extracted from its layout, and the models;
 * the levels above them are included here)
-.include $ROOT/analog/midrac_subadc.spice
-.include $ROOT/analog/midrac_clkgen_drv.spice
-.include $ROOT/analog/midrac_clkgen.spice
 .include $ROOT/analog/midrac_analog.spice
 
 *==== Options ===============================================================================
@@ -114,16 +111,16 @@ LPCM pcm pcm1 {lpin}
 RPCM pcm1 xana.xcore.cmc {rpin}
 VPHP php 0 {vpg}
 LPHP php php1 {lpin}
-RPHP php1 xana.xsub.xch.gp {rpinc}
+RPHP php1 xana.xsub.xch_gp {rpinc}
 VPHN phn 0 {vpg}
 LPHN phn phn1 {lpin}
-RPHN phn1 xana.xsub.xch.gn {rpinc}
+RPHN phn1 xana.xsub.xch_gn {rpinc}
 VPLP plp 0 {vpg}
 LPLP plp plp1 {lpin}
-RPLP plp1 xana.xsub.xcl.gp {rpinc}
+RPLP plp1 xana.xsub.xcl_gp {rpinc}
 VPLN pln 0 {vpg}
 LPLN pln pln1 {lpin}
-RPLN pln1 xana.xsub.xcl.gn {rpinc}
+RPLN pln1 xana.xsub.xcl_gn {rpinc}
 
 * transient start: floating nodes preset near their cycling levels (released at t = 0); the
 * FIRST_L latch (holding when CLK is high at the AC operating point of phase 1) starts low
@@ -143,11 +140,15 @@ RPLN pln1 xana.xsub.xcl.gn {rpinc}
 *==== Probe =================================================================================
 * nodes inside the core at the core's own level, which the extracted netlist keeps
 .save v(xana.xcore.xp) v(xana.xcore.xn) v(xana.xcore.cmc) v(outp) v(outn) v(xana.bp) v(xana.bn) v(oap) v(oan) i(vzp) i(vzn) v(vdd) v(xana.p1i)
-+ v(xana.xsub.xch.gp) v(xana.xsub.xch.gn) v(xana.xsub.xcl.gp) v(xana.xsub.xcl.gn) v(h) v(l) v(xana.vcmi) v(xana.vcmb)
++ v(xana.xsub.xch_gp) v(xana.xsub.xch_gn) v(xana.xsub.xcl_gp) v(xana.xsub.xcl_gn) v(h) v(l) v(xana.vcmi) v(xana.vcmb)
 
 *==== control ===============================================================================
 .control
 set num_threads=1
+set inner_nets = ( xana.xcore.xp xana.xcore.xn xana.xcore.cmc xana.xsub.xch_gp xana.xsub.xch_gn xana.xsub.xcl_gp xana.xsub.xcl_gn xana.xclk.ls )
+.endc
+.include $ROOT/benches/common/inner_nets.ctl
+.control
 * ------------------------------------------------------------------------------------------
 * phase 2 then phase 1: one pass each
 let m = 1e6
@@ -176,10 +177,10 @@ while $ph gt 0
   let t_outn = v(outn)[nt]
   let t_bp = v(xana.bp)[nt]
   let t_bn = v(xana.bn)[nt]
-  let t_hp = v(xana.xsub.xch.gp)[nt]
-  let t_hn = v(xana.xsub.xch.gn)[nt]
-  let t_lp = v(xana.xsub.xcl.gp)[nt]
-  let t_ln = v(xana.xsub.xcl.gn)[nt]
+  let t_hp = v(xana.xsub.xch_gp)[nt]
+  let t_hn = v(xana.xsub.xch_gn)[nt]
+  let t_lp = v(xana.xsub.xcl_gp)[nt]
+  let t_ln = v(xana.xsub.xcl_gn)[nt]
   * settledness: output change over the last 50 ns of the hold
   let t_dp = -1
   let t_dn = -1
@@ -217,10 +218,10 @@ while $ph gt 0
   let dop = max(dop, abs(v(xana.bp) - {$tp}.t_bp))
   let dop = max(dop, abs(v(xana.bn) - {$tp}.t_bn))
   if $ph eq 1
-    let dop = max(dop, abs(v(xana.xsub.xch.gp) - {$tp}.t_hp))
-    let dop = max(dop, abs(v(xana.xsub.xch.gn) - {$tp}.t_hn))
-    let dop = max(dop, abs(v(xana.xsub.xcl.gp) - {$tp}.t_lp))
-    let dop = max(dop, abs(v(xana.xsub.xcl.gn) - {$tp}.t_ln))
+    let dop = max(dop, abs(v(xana.xsub.xch_gp) - {$tp}.t_hp))
+    let dop = max(dop, abs(v(xana.xsub.xch_gn) - {$tp}.t_hn))
+    let dop = max(dop, abs(v(xana.xsub.xcl_gp) - {$tp}.t_lp))
+    let dop = max(dop, abs(v(xana.xsub.xcl_gn) - {$tp}.t_ln))
   end
   let dop_mv = 1e3*dop
   let drift_now_mv = {$tp}.drift_mv

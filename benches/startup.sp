@@ -2,9 +2,6 @@
 
 *** Include: the levels above the leaf cells (signoff supplies the leaf cells, the drawn core
 * as extracted from its layout, and the models)
-.include $ROOT/analog/midrac_subadc.spice
-.include $ROOT/analog/midrac_clkgen_drv.spice
-.include $ROOT/analog/midrac_clkgen.spice
 .include $ROOT/analog/midrac_logic_if.spice
 .include $ROOT/analog/midrac_analog.spice
 .include $ROOT/analog/midrac.spice

@@ -4,9 +4,6 @@
 * Include the levels above the leaf cells (the run's netlist holds the leaf cells and the
 * drawn core's extraction, its header the models); midrac/tester_bench.py points the logic
 * boundary at a copy in the run folder and appends the control block
-.include $ROOT/analog/midrac_subadc.spice
-.include $ROOT/analog/midrac_clkgen_drv.spice
-.include $ROOT/analog/midrac_clkgen.spice
 .include $ROOT/analog/midrac_logic_if.spice
 .include $ROOT/analog/midrac_analog.spice
 .include $ROOT/analog/midrac.spice

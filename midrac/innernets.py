@@ -1,6 +1,10 @@
 """Nets that a deck reads or holds inside a drawn block."""
 
+import os
 import sys
+
+# The check's control lines, which plain decks include; $ROOT is the project's root
+CHECK = os.path.join("benches", "common", "inner_nets.ctl")
 
 # ngspice ASCII raw file holding one real vector
 RAW = ("Title: inner nets\nDate: -\nPlotname: inner_nets\nFlags: real\nNo. Variables: 1\n"
@@ -39,6 +43,23 @@ def missing(listing, nets):
         if not any(inside in name and net in words for name, words in elements):
             lost.append(net)
     return lost
+
+
+def check_lines(root, nets):
+    """Control lines that stop a deck written by a script when one of `nets` is missing."""
+    with open(os.path.join(root, CHECK)) as f:
+        text = f.read().replace("$ROOT", root)
+    return [".control", f"set inner_nets = ( {' '.join(nets)} )", ".endc"] + text.splitlines()
+
+
+def inline(deck, root):
+    """A plain deck's text with its include of the check replaced by the check, $ROOT filled in."""
+    include = f".include $ROOT/{CHECK}"
+    if deck.count(include) != 1:
+        raise ListingError(f"the deck includes {CHECK} {deck.count(include)} times, not once")
+    with open(os.path.join(root, CHECK)) as f:
+        text = f.read().replace("$ROOT", root)
+    return deck.replace(include, text.rstrip("\n"))
 
 
 def main(argv):

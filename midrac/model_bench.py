@@ -12,7 +12,7 @@ from . import model_fit
 from .codes import logic_level, UndefinedLevel
 from .edges import crossings, value_at
 from .sndr import sndr_db, SndrError
-from . import stepping
+from . import innernets, stepping
 from .stepping import TCLK, TDEL, TREAD, bisection_start, read_time, step, windows
 from .tester import ThresholdError
 from .tester_bench import bracket, SPICEINIT
@@ -36,6 +36,8 @@ NOISE_SEED = 20250
 
 TEMPLATE = os.path.join("benches", "model_residue.sp")
 NOISE_DECK = os.path.join("benches", "opamp_noise.sp")
+# Nets inside the drawn core that the deck presets
+INNER_NETS = ["xana.xcore.xp", "xana.xcore.xn", "xana.xcore.cmc"]
 TONE_TB = os.path.join("tb", "midrac_model_tone_tb.sv")
 MODEL = os.path.join("model", "midrac_model.sv")
 # the logic as in rtl/, without the cosimulation wrapper
@@ -111,7 +113,11 @@ def deck(template, header, netlist, root, samples, table, tclk=TCLK, tdel=TDEL, 
     title, _, body = text.partition("\n")
     head = [title, f"* written by midrac/model_bench.py from {TEMPLATE}",
             f".include {header}", f".include {netlist}"]
-    return "\n".join(head + [body.rstrip("\n")] + control(samples, table, tclk, tdel, tread))
+    try:
+        check = innernets.check_lines(root, INNER_NETS)
+    except OSError as exc:
+        raise BenchError(f"cannot read the inner-net check: {exc}") from exc
+    return "\n".join(head + [body.rstrip("\n")] + check + control(samples, table, tclk, tdel, tread))
 
 
 def parse(text, n):
@@ -236,7 +242,10 @@ def transistor_run(env, root, folder):
 
 def noise_run(env, root, folder):
     """Input-referred noise (V rms), an estimate from .noise at the corner."""
-    text = read_text(os.path.join(root, NOISE_DECK))
+    try:
+        text = innernets.inline(read_text(os.path.join(root, NOISE_DECK)), root)
+    except (OSError, innernets.ListingError) as exc:
+        raise BenchError(str(exc)) from exc
     title, _, body = text.partition("\n")
     head = [title, f"* written by midrac/model_bench.py from {NOISE_DECK}",
             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]

@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 from .codes import UndefinedLevel, logic_level
-from . import stepping
+from . import innernets, stepping
 from .stepping import HALF, TCLK, TDEL, TREAD, VREF, bisection_start, read_time, step, windows
 from .tester import ThresholdError, format_record, record_thresholds
 
@@ -26,6 +26,8 @@ BOUNDARY = os.path.join("analog", "midrac_logic_if.spice")
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 KINDS = ("warm", "stair_h", "stair_l", "bis_h", "bis_l")
 PINS = ["d5", "d4", "d3", "d2", "d1", "d0", "dvalid"]
+# Nets inside the drawn core that the deck presets
+INNER_NETS = ["xdut.xana.xcore.xp", "xdut.xana.xcore.xn", "xdut.xana.xcore.cmc"]
 
 
 class BenchError(RuntimeError):
@@ -95,7 +97,11 @@ def deck(template, header, netlist, root, samples, boundary, tclk=TCLK, tdel=TDE
     title, _, body = text.partition("\n")
     head = [title, "* written by midrac/tester_bench.py from benches/tester.sp",
             f".include {header}", f".include {netlist}"]
-    return "\n".join(head + [body.rstrip("\n")] + control(samples, tclk, tdel, tread))
+    try:
+        check = innernets.check_lines(root, INNER_NETS)
+    except OSError as exc:
+        raise BenchError(f"cannot read the inner-net check: {exc}") from exc
+    return "\n".join(head + [body.rstrip("\n")] + check + control(samples, tclk, tdel, tread))
 
 
 def boundary_copy(root, folder):

@@ -106,3 +106,22 @@ def test_the_deck_stops_on_a_missing_net(tmp_path, net, stops):
     else:
         assert run.returncode == 0
         assert "v(x1.n1) = 1.000000e+00" in run.stdout
+
+
+def test_check_lines_name_the_nets_and_the_root():
+    lines = innernets.check_lines(ROOT, ["xana.xsub.xch_gp", "xana.xclk.ls"])
+    assert lines[:3] == [".control", "set inner_nets = ( xana.xsub.xch_gp xana.xclk.ls )", ".endc"]
+    assert f"shell PYTHONPATH={ROOT} python3 -m midrac.innernets inner_nets.lst inner_nets.raw $inner_nets" \
+        in lines
+    assert not any("$ROOT" in line for line in lines)
+
+
+def test_inline_replaces_the_include_once():
+    deck = f"* deck\nR1 a 0 1\n.include $ROOT/{innernets.CHECK}\n.end\n"
+    text = innernets.inline(deck, ROOT)
+    assert ".include" not in text and "$ROOT" not in text
+    assert f"shell PYTHONPATH={ROOT} python3" in text
+    with pytest.raises(innernets.ListingError):
+        innernets.inline("* deck\n.end\n", ROOT)
+    with pytest.raises(innernets.ListingError):
+        innernets.inline(deck + deck, ROOT)

@@ -5,6 +5,8 @@ import stat
 
 import pytest
 
+from midrac import innernets
+
 from midrac import tester_bench as tb
 from midrac.tester import ThresholdError, record_thresholds
 
@@ -94,17 +96,21 @@ def template():
         return f.read()
 
 
-def test_deck_includes_the_corner_and_fills_the_template():
+def test_deck_includes_the_corner_and_fills_the_template(tmp_path):
     s = tb.schedule()
-    d = tb.deck(template(), "/run/header.spice", "/run/cells.spice", "/proj", s,
+    root = project(tmp_path)
+    d = tb.deck(template(), "/run/header.spice", "/run/cells.spice", root, s,
                 "/run/midrac_logic_if.spice")
     lines = d.splitlines()
     assert lines[0].startswith("* tester")
     assert ".include /run/header.spice" in lines[:5] and ".include /run/cells.spice" in lines[:5]
-    assert ".include /proj/analog/midrac_subadc.spice" in lines
-    assert ".include /proj/analog/midrac.spice" in lines
+    assert f".include {root}/analog/midrac.spice" in lines
+    assert f".include {root}/analog/midrac_subadc.spice" not in lines   # a drawn cell, from signoff
     assert ".include /run/midrac_logic_if.spice" in lines
-    assert ".include /proj/analog/midrac_logic_if.spice" not in lines
+    assert f".include {root}/analog/midrac_logic_if.spice" not in lines
+    assert "set inner_nets = ( xdut.xana.xcore.xp xdut.xana.xcore.xn xdut.xana.xcore.cmc )" in lines
+    assert any(line.startswith(f"shell PYTHONPATH={root} python3 -m midrac.innernets") for line in lines)
+    assert lines.index("  quit 1") < lines.index("set xtrtol=7")        # the check runs first
     assert "set xtrtol=7" in lines
     assert any(line.startswith("XDUT ") and line.endswith(" midrac") for line in lines)
     assert "VTST tst_src 0 {vdd}" in lines                               # test mode from t = 0
@@ -304,7 +310,7 @@ def fake_ngspice(tmp_path, body):
 def project(tmp_path):
     """A root with the template, the logic boundary and a stand-in for the Icarus image."""
     root = tmp_path / "proj"
-    for rel in (tb.TEMPLATE, tb.BOUNDARY):
+    for rel in (tb.TEMPLATE, tb.BOUNDARY, innernets.CHECK):
         (root / rel).parent.mkdir(parents=True, exist_ok=True)
         (root / rel).write_text(open(os.path.join(ROOT, rel)).read())
     (root / "build" / "logic").mkdir(parents=True)
