@@ -114,7 +114,10 @@ let dsel[0] = 1
 let dsel[1] = -1
 let dsel[2] = 1
 let dsel[6] = -1
+* take the fifth input's signed error: mid-scale (D = 0), the core's residue offset
+let kmid = 4
 let max_err_mv = -1
+let mid_err_mv = 0
 let k = 0
 while k < nconv
   * input held at the top-plate sampling edge (P1E), residue 0.1 ns before phase 2 ends
@@ -135,8 +138,12 @@ while k < nconv
   if abs(err_mv) gt max_err_mv
     let max_err_mv = abs(err_mv)
   end
+  if k eq kmid
+    let mid_err_mv = err_mv
+  end
   let k = k + 1
 end
 print max_err_mv
+print mid_err_mv
 .endc
 .end

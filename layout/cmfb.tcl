@@ -19,19 +19,21 @@ proc draw_midrac_cmfb {} {
     set busx {P1B@p 3.0 P2B@p 4.0 P1@n 22.7 P2@n 23.7}
     set pright 8.0
     set x 9.5
-    foreach net {OUTP OUTN BRP TRP CMC VREFP VCMB VREFN BRN TRN} {
+    # Mirror the P and N nets about CMC, which stays above the op-amp's CMC pin
+    foreach net {BRP TRP VREFP OUTP CMC OUTN VREFN TRN BRN VCMB} {
         dict set busx $net $x
         set x [expr {$x + 1.0}]
     }
     set nleft 20.0
 
-    # Transmission gates (lvt, Wn 1 / Wp 2.4 in two fingers), one pair a row
+    # Transmission gates (lvt, Wn 1 / Wp 2.4 in two fingers), one pair a row, the N side's rows
+    # mirroring the P side's
     set p sky130_fd_pr__pfet_01v8_lvt
     set n sky130_fd_pr__nfet_01v8_lvt
     set rows {}
     foreach {pname nname phase a b} {
         XS1B XS1A 1 BRP OUTP  XS1D XS1C 1 TRP CMC   XS2B XS2A 2 BRP VREFP  XS2D XS2C 2 TRP VCMB
-        XS2F XS2E 2 BRN VREFN XS2H XS2G 2 TRN VCMB  XS1F XS1E 1 BRN OUTN   XS1H XS1G 1 TRN CMC} {
+        XS2H XS2G 2 TRN VCMB  XS2F XS2E 2 BRN VREFN XS1H XS1G 1 TRN CMC    XS1F XS1E 1 BRN OUTN} {
         lappend rows [list 2.86 \
             [list $pname $p 0.35 1.2 2 $pright 1 P${phase}B@p $a $b] \
             [list $nname $n 0.15 1.0 1 $nleft -1 P${phase}@n $a $b]]
@@ -77,6 +79,16 @@ proc draw_midrac_cmfb {} {
             }
         }
         set y [expr {$edge + 2.4}]
+    }
+
+    # Run OUTP and OUTN over the same span, and the phase lines and references over the whole
+    # height, so that each line passes both outputs alike
+    set out_taps [concat [dict get $taps OUTP] [dict get $taps OUTN]]
+    foreach net {OUTP OUTN} {
+        dict lappend taps $net [tcl::mathfunc::min {*}$out_taps] [tcl::mathfunc::max {*}$out_taps]
+    }
+    foreach net {P1B@p P2B@p P1@n P2@n VREFP VREFN} {
+        dict lappend taps $net 0.2 [expr {$height - 0.2}]
     }
 
     # Buses, run to their pins at the top or bottom edge

@@ -150,7 +150,8 @@ proc draw_midrac_core {} {
     # Pins on each channel: block, pin, net
     set up {
         midrac_mdac P1 P1  midrac_mdac P1B P1B  midrac_mdac P3 P3  midrac_mdac P3B P3B
-        midrac_mdac VREFP VREFP  midrac_cmfb P1 P1  midrac_cmfb P1B P1B  midrac_cmfb P2 P2
+        midrac_mdac VREFP VREFP  midrac_mdac P3@r P3  midrac_mdac P2@r P2
+        midrac_cmfb P1 P1  midrac_cmfb P1B P1B  midrac_cmfb P2 P2
         midrac_cmfb P2B P2B  midrac_cmfb VREFP VREFP  midrac_cmfb VREFN VREFN
     }
     set down {

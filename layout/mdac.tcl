@@ -52,13 +52,13 @@ proc draw::unit {name x y {w 9.85}} {
     cellname rename [instance list celldef $name] ${cell}_$name
 }
 
-# Draw a pin, label it as a port and record it in ::pin
-proc draw::pin {name layer x0 y0 x1 y1} {
+# Draw a pin, label it as a port and record it in ::pin under key (default: its name)
+proc draw::pin {name layer x0 y0 x1 y1 {key ""}} {
     rect $layer $x0 $y0 $x1 $y1
     variable cell
     label $name FreeSans 0.5 0 0 0 c $layer
     port make
-    set ::pin($cell,$name) [list $x0 $y0 $x1 $y1 $layer]
+    set ::pin($cell,[expr {$key eq "" ? $name : $key}]) [list $x0 $y0 $x1 $y1 $layer]
 }
 
 # Draw the capacitor array: 2 x 6 units in a dummy ring, returns track ends
@@ -335,13 +335,17 @@ proc draw_midrac_mdac {} {
     }
     set pright 23.5
     set x 25.0
-    foreach net {VINP BP OUTP B1AP B1BP VREFP VREFN P2DN P2D P2DBN P2DB B1BN B1AN OUTN BN VINN} {
+    # Mirror the P and N nets about the column's middle, the references at its ends, where the
+    # other nets' bars and links cross VREFP and VREFN alike
+    foreach net {VREFP VINP BP OUTP B1AP B1BP P2DN P2D P2DBN P2DB B1BN B1AN OUTN BN VINN VREFN} {
         dict set busx $net $x
         set x [expr {$x + 1.0}]
     }
     set nleft 41.5
     set x 47.0
-    foreach net {P3 P1I P2D@n P1 SNL SNH SL SH P2@n P2DN@n P2B@n P2DBN@n} {
+    # The delay chain's own nets first: the phase lines stay beyond Magic's 8 um coupling halo
+    # of the N side's signal buses, as the pfet gates are of the P side's
+    foreach net {P2D@n P2DN@n P2DBN@n P3 P1I P1 SNL SNH SL SH P2@n P2B@n} {
         dict set busx $net $x
         set x [expr {$x + 1.0}]
     }
@@ -393,7 +397,8 @@ proc draw_midrac_mdac {} {
     set y [draw::rows $y 0.48 [lreverse $rows_N]]
 
     # Top-plate switches (lvt nfets), P side above N side
-    set y 57.0
+    set switch_top 57.0
+    set y $switch_top
     foreach s {P N} {
         set X X$s
         set T TP$s
@@ -408,6 +413,7 @@ proc draw_midrac_mdac {} {
         set y [draw::rows $y 0 $r]
         set y [expr {$y - 1.0}]
     }
+    set switch_bottom [expr {$y + 1.0}]
 
     # Tap-ring ties: pfet rings to VDD, nfet rings to VSS
     draw::rect metal1 [expr {$pright - 0.115}] 5.0 [expr {$pright + 0.115}] $height
@@ -432,21 +438,35 @@ proc draw_midrac_mdac {} {
         set y [expr {$y + 1.2}]
     }
 
-    # Links around the array: OUTP and P3 above it, OUTN and P2 below, X to the right edge.
-    # Each pin runs 1.8 um in, so that its via stays 1 um off the outline.
+    # Links around the array: OUTP above it, OUTN below, X to the right edge, XP and XN
+    # mirrored about the top-plate switches' middle. Both OUT links start at the signal column's
+    # left end, so that each crosses its own side's reference and inputs. Each pin runs 1.8 um
+    # in, so that its via stays 1 um off the outline.
     set edge [expr {$width - 1.5}]
-    foreach {net y} {OUTP 84.8 OUTN 4.0 XP 44.0 XN 30.0} {
-        draw::link $y [dict get $busx $net] $edge [list $net]
+    set out_x [dict get $busx VREFP]
+    set x_mid [expr {($switch_top + $switch_bottom) / 2}]
+    foreach {net y x0} [list OUTP 84.8 $out_x OUTN 4.0 $out_x XP [expr {$x_mid + 4.5}] [dict get $busx XP] \
+                            XN [expr {$x_mid - 4.5}] [dict get $busx XN]] {
+        draw::link $y $x0 $edge [list $net]
         draw::via via3 $edge $y
         draw::pin $net metal3 [expr {$width - 1.8}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
     }
-    draw::link 86.0 [dict get $busx P3] [dict get $busx P3@r] {P3 P3@r}
-    draw::link 5.2 [dict get $busx P2@n] [dict get $busx P2@r] {P2@n P2@r}
+
+    # Run the phase buses that the links cross over the whole height, so that each crosses the
+    # links of both halves. P3 and P2 of the top-plate switches leave at the top edge and join
+    # their other buses at the level above, away from OUTP and OUTN.
+    foreach net {P3 P1I P1 SNL SNH SL SH P2@n P2B@n P1E P2@r P3@r} {
+        dict lappend taps $net 0.2 [expr {$height - 0.2}]
+    }
 
     # Buses, run to their pins at the top or bottom edge
     draw::buses $height {VINP top BP top VREFP top P3B top P1IB top P1B top SLB top SHB top
         SNLB top SNHB top P3 top P1I top P1 top SNL top SNH top SL top SH top VCMI top P1E top
         VINN bottom BN bottom VREFN bottom P2@n bottom P2B@n bottom}
+    foreach {net name} {P3@r P3 P2@r P2} {
+        set x [dict get $busx $net]
+        draw::pin $name metal3 [expr {$x - 0.3}] [expr {$height - 1.0}] [expr {$x + 0.3}] $height $net
+    }
     # P1EB drives nothing here (the early-phase switches are NMOS only)
     draw::pin P1EB metal3 175.2 [expr {$height - 1.0}] 175.8 $height
 
