@@ -349,9 +349,13 @@ proc draw_midrac_mdac {} {
         dict set busx $net $x
         set x [expr {$x + 1.0}]
     }
-    set x 166.0
-    foreach net {TPP YPP YPN TPN VCMI XP XN} {
-        dict set busx $net $x
+    # Give each pair one column: the P half's switches lie above the N half's, so that the two
+    # segments of a column sit at one distance from every phase line
+    set x 167.0
+    foreach pair {{TPP TPN} {YPP YPN} VCMI {XP XN}} {
+        foreach net $pair {
+            dict set busx $net $x
+        }
         set x [expr {$x + 1.0}]
     }
     set rleft 173.5
@@ -396,19 +400,24 @@ proc draw_midrac_mdac {} {
     set y [draw::rows $y 0.48 $delay]
     set y [draw::rows $y 0.48 [lreverse $rows_N]]
 
-    # Top-plate switches (lvt nfets), P side above N side
-    set switch_top 57.0
+    # Top-plate switches (lvt nfets), P side above N side, centred on the top-plate tracks so
+    # that each pair's two segments mirror about one line
+    set levels [lmap {net level} [dict get $info top_tracks] {set level}]
+    set centre [expr {([tcl::mathfunc::min {*}$levels] + [tcl::mathfunc::max {*}$levels]) / 2}]
+    set heights {3.6 3.6 3.1 3.6 3.1}
+    set switch_top [expr {$centre + [tcl::mathop::+ {*}$heights] + 0.5}]
     set y $switch_top
     foreach s {P N} {
         set X X$s
         set T TP$s
         set Y YP$s
-        set r [list \
-            [list 3.6 [list XTXN$s $n 0.15 1.5 2 $rleft -1 P2@r $T $X]] \
-            [list 3.6 [list XTCN$s $n 0.15 1.5 2 $rleft -1 P1E $T VCMI]] \
-            [list 3.1 [list XYXN$s $n 0.15 1.0 2 $rleft -1 P1E $Y $X]] \
-            [list 3.6 [list XYCN$s $n 0.15 1.5 2 $rleft -1 P2@r $Y VCMI]] \
-            [list 3.1 [list XXCN$s $n 0.15 1.0 1 $rleft -1 P3@r $X VCMI]]]
+        set devices [list \
+            [list XTXN$s $n 0.15 1.5 2 $rleft -1 P2@r $T $X] \
+            [list XTCN$s $n 0.15 1.5 2 $rleft -1 P1E $T VCMI] \
+            [list XYXN$s $n 0.15 1.0 2 $rleft -1 P1E $Y $X] \
+            [list XYCN$s $n 0.15 1.5 2 $rleft -1 P2@r $Y VCMI] \
+            [list XXCN$s $n 0.15 1.0 1 $rleft -1 P3@r $X VCMI]]
+        set r [lmap h $heights d $devices {list $h $d}]
         if {$s eq "N"} { set r [lreverse $r] }
         set y [draw::rows $y 0 $r]
         set y [expr {$y - 1.0}]
@@ -418,7 +427,7 @@ proc draw_midrac_mdac {} {
     # Tap-ring ties: pfet rings to VDD, nfet rings to VSS
     draw::rect metal1 [expr {$pright - 0.115}] 5.0 [expr {$pright + 0.115}] $height
     draw::rect metal1 [expr {$nleft - 0.115}] 0 [expr {$nleft + 0.115}] 86.0
-    draw::rect metal1 [expr {$rleft - 0.115}] 0 [expr {$rleft + 0.115}] 57.0
+    draw::rect metal1 [expr {$rleft - 0.115}] 0 [expr {$rleft + 0.115}] $switch_top
 
     # Bottom-plate tracks up to met4 beside the array, over to their buses
     set x0 59.0
