@@ -343,8 +343,8 @@ proc draw_midrac_mdac {} {
     }
     set nleft 41.5
     set x 47.0
-    # The delay chain's own nets first: the phase lines stay beyond Magic's 8 um coupling halo
-    # of the N side's signal buses, as the pfet gates are of the P side's
+    # Put the delay chain's own nets first, so that the phase lines stay beyond Magic's 8 um
+    # coupling halo of the N side's signal buses, as the pfet gates stay beyond the P side's
     foreach net {P2D@n P2DN@n P2DBN@n P3 P1I P1 SNL SNH SL SH P2@n P2B@n} {
         dict set busx $net $x
         set x [expr {$x + 1.0}]

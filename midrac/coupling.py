@@ -34,10 +34,9 @@ def farads(word):
     number, suffix = float(match[1]), match[2].lower()
     if not suffix:
         return number
-    # Take "meg" before "m", as SPICE does; letters after the scale (the unit) are ignored
+    # Take "meg" before "m" and ignore the unit after the scale, as SPICE does (a bare F is femto)
     key = "meg" if suffix.startswith("meg") else suffix[0]
     if key not in SCALE:
-        # A bare unit letter F is SPICE's femto, so only other letters land here
         raise CouplingError(f"unknown scale in {word!r}")
     return number * SCALE[key]
 
