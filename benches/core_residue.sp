@@ -105,6 +105,10 @@ RIBL ibl 0 20k
 
 .control
 set num_threads=1
+set inner_nets = ( xcore.xp xcore.xn xcore.cmc )
+.endc
+.include $ROOT/benches/common/inner_nets.ctl
+.control
 tran 0.05n $&tstop
 let vind = v(vinp) - v(vinn)
 let outd = v(outp) - v(outn)
