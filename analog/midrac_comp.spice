@@ -48,6 +48,12 @@ XRCPN CIP P2  VRB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XRCPP CIP P2B VRB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CI P reset p
 XRCNN CIN P2  VRA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; CI N reset n
 XRCNP CIN P2B VRA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CI N reset p
+* Off copies of the CI resets on the other reference (gates at the rails), drawn beside the resets:
+* each reference then faces both CI bottoms alike, as it faces both CR bottoms
+XBCPN CIP VSS VRA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; CI P balance n, off
+XBCPP CIP VDD VRA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CI P balance p, off
+XBCNN CIN VSS VRB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; CI N balance n, off
+XBCNP CIN VDD VRB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CI N balance p, off
 * CR bottoms: P side VRA in phase 2, VRB in phase 1; N side the reverse. Same TG (60 fF: tau <= 0.5 ns)
 XRRP2N CRP P2  VRA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; CR P phase 2 n
 XRRP2P CRP P2B VRA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CR P phase 2 p
