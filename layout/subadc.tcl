@@ -16,12 +16,12 @@ namespace eval subadc {
     # MIM unit: cap_mim_m3_1 2.3 um square, turned so that its bottom contact faces a channel.
     # Columns 3.84 um apart keep a plate's met3 1.34 um from the next capm.
     variable mim_cols 3.84
-    variable mim_rows 10.5
+    variable mim_rows 12.1
     # Columns left of the comparator's axis (um): array exits, then the lines that the sub-ADC runs
-    # through both comparators (the right side mirrors them). VSS keeps the phases off the exits, the
-    # references and VDD flank the input bus.
-    variable exits {CIP -26.2 CRP -27.2 GP -28.2}
-    variable lines {VSS -29.5 P1C -30.5 P1B -31.5 P1 -32.5 P2 -33.5 P2B -34.5 IB -35.5 QB -36.5
+    # through both comparators (the right side mirrors them). VSS keeps the top plates' exit off
+    # the bottom plates', the references and VDD flank the input bus.
+    variable exits {GP -26.2 CIP -28.2 CRP -29.2}
+    variable lines {VSS -27.2 P1C -30.5 P1B -31.5 P1 -32.5 P2 -33.5 P2B -34.5 QB -35.5 IB -36.5
         Q -37.5 VREFN -38.5 VREFP -39.5 INP -40.5 VDD -41.5}
 
     variable cell
@@ -45,6 +45,11 @@ proc subadc::mirror {key} {
     }
     set tag [string map {l r r l} $tag]
     return [expr {$tag eq "" ? $net : "$net@$tag"}]
+}
+
+# A P-side net on the left (side -1), its N-side image on the right
+proc subadc::own {net side} {
+    return [expr {$side < 0 ? $net : [mirror $net]}]
 }
 
 # Net of a track key (NET or NET@tag)
@@ -519,14 +524,15 @@ proc subadc::array {ytop} {
         -1 {CIN CRN CIP CRP CIP D CRP CIP CIN CIN CRN}
     }
     set ytopdummy [expr {$ytop - 2.81}]
-    set yrow(1) [expr {$ytopdummy - 6.9}]
+    set yrow(1) [expr {$ytopdummy - 7.2}]
     set yrow(0) [expr {$yrow(1) - $mim_rows}]
     set yrow(-1) [expr {$yrow(0) - $mim_rows}]
-    set ybottomdummy [expr {$yrow(-1) - 6.9}]
+    set ybottomdummy [expr {$yrow(-1) - 7.2}]
     set xring [expr {6 * $mim_cols}]
 
     # Channel tracks beside each active row, from its capm centre: bottom plates on met2 (P
-    # nets above P units, N nets below N units), top plates on met4 past them
+    # nets above P units, N nets below N units), top plates on met4 past them, 1 um clear of the
+    # other half's bottom-plate tracks
     set bottom_track {CIP 3.4 CRP 4.1 CIN -3.4 CRN -4.1}
     set top_net {CIP GP CRP GP CIN GN CRN GN}
 
@@ -550,7 +556,7 @@ proc subadc::array {ytop} {
                 dict lappend landings $name/[expr {$s > 0 ? "up" : "down"}]/$r $x
                 # Top plate: met4 from the far side of the capm to its track
                 set top [dict get $top_net $name]
-                set ty [expr {$y - $s * 4.8}]
+                set ty [expr {$y - $s * 5.6}]
                 set edge [expr {$y - $s * 0.9}]
                 rect metal4 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] [expr {$ty - $s * 0.3}]
                 dict lappend landings $top/[expr {$s > 0 ? "down" : "up"}]/$r $x
@@ -585,7 +591,7 @@ proc subadc::array {ytop} {
         set xs [dict get $landings $key]
         set y $yrow($r)
         if {$name in {GP GN}} {
-            set ty [expr {$y + ($side eq "up" ? 4.8 : -4.8)}]
+            set ty [expr {$y + ($side eq "up" ? 5.6 : -5.6)}]
             set layer metal4
         } else {
             set ty [expr {$y + [dict get $bottom_track $name]}]
@@ -628,52 +634,62 @@ proc draw_midrac_comp {} {
 
     # Rows under it, each half from the axis outwards. A strip of a reference faces a half's own
     # net only inside a switch, and each of CI and CR meets both references so: CI's reset beside
-    # an off copy of it on the other reference.
+    # an off copy of it on the other reference. Cross-coupled gates (@x) sit at the axis, so that
+    # the tracks that cross it stay short.
     set pvt pfet_01v8_lvt
     set p pfet_01v8
     set nvt nfet_01v8_lvt
     set n nfet_01v8
+    set dummy_p [list $p 1 0.15 {} VDD VDD]
 
-    # Preamplifier pair (ABBA BAAB with end dummies), its tail and bias, P-side threshold switches
-    subadc::row pair p [subadc::halves [list \
-        [list $pvt 3 0.5 GP@c TL AP] [list $pvt 3 0.5 GN@c TL AN] [list $pvt 3 0.5 GN@c TL AN] \
-        [list $pvt 3 0.5 GP@c TL AP] [list $pvt 3 0.5 {} VDD VDD] {gap 0.5} \
+    # Preamplifier pair in two rows (B A | B A over A B | A B) with end dummies; the second row
+    # swaps the drains' track order, so that AP and AN see the same neighbours. The first row
+    # also holds the tail and bias, and the P-side threshold switches.
+    subadc::row pair1 p [subadc::halves [list \
+        [list $pvt 3 0.5 GP@c TL AP] [list $pvt 3 0.5 GN@c TL AN] [list $pvt 3 0.5 {} VDD VDD] {gap 0.5} \
         [list $p 2 1 PB TL VDD] [list $p 2 1 PB TL VDD] [list $p 2 1 PB PB VDD] {gap 1.8} \
         [list $pvt 4 0.35 P1B INP CIP] [list $pvt 4 0.35 P1B INP CIP] [list $pvt 4 0.35 P1B INP CIP] {gap 0.5} \
         [list $p 2 0.15 VDD CIP VRA] [list $p 2 0.15 P2B VRB CIP] \
         [list $p 2 0.15 P2B CRP VRA] [list $p 2 0.15 P1B VRB CRP]]] \
         {GP@s GP@c GN@c PB P1B P2B VDD} {TL AP AN PB CIP CRP INP VDD VRA VRB}
+    subadc::row pair2 p [subadc::halves [list \
+        [list $pvt 3 0.5 GN@c TL AN] [list $pvt 3 0.5 GP@c TL AP] [list $pvt 3 0.5 {} VDD VDD]]] \
+        {GN@c GP@c} {TL AN AP}
 
     # Preamplifier loads, the bias mirror, N-side threshold switches
     subadc::row load n [subadc::halves [list \
-        [list $nvt 0.5 1 AN VSS AP] [list $nvt 1 1 AP VSS AP] {gap 0.5} \
+        [list $nvt 0.5 1 AN@x VSS AP] [list $nvt 1 1 AP VSS AP] {gap 0.5} \
         [list $n 1 2 IB VSS PB] [list $n 1 2 IB VSS IB] {gap 1.8} \
         [list $nvt 2.5 0.15 P1 INP CIP] [list $nvt 2.5 0.15 P1 INP CIP] {gap 0.5} \
         [list $n 0.42 0.15 VSS CIP VRA] [list $n 0.42 0.15 P2 VRB CIP] \
         [list $n 0.42 0.15 P2 CRP VRA] [list $n 0.42 0.15 P1 VRB CRP] [list $n 0.42 0.15 P2 GP VLO]]] \
-        {P1 P2 VSS IB AP AN} {AP AN PB GP CIP CRP INP IB VLO VRA VRB}
+        {P1 P2 VSS IB AP AN@x} {AP AN PB GP CIP CRP INP IB VLO VRA VRB}
 
-    # Latch tail, input pair and cross-coupled PMOS, OP buffers, SR latch pull-ups, output buffers;
-    # the QI side's hold enable faces two dummies
+    # StrongARM latch: cross-coupled PMOS, input pair, tail, then the OP buffer
     subadc::row latchp p [subadc::halves [list \
-        [list $p 3 0.15 P1C T T0] [list $p 3 0.15 P1B T0 VDD] {gap 0.5} \
-        [list $pvt 4 0.35 AP T D1] {gap 0.5} \
-        [list $p 2 0.15 ON D1 OP] [list $p 2 0.15 OP OPB VDD] {gap 0.3} \
-        [list $p 2 0.15 OPB QI VDD] \
-        [list $p 1 0.15 QBI QI SA3 [list $p 1 0.15 QI QBI VDD]] \
-        [list $p 1 0.15 P1C SA3 SA2 [list $p 1 0.15 {} VDD VDD]] \
-        [list $p 1 0.15 P1B SA2 VDD [list $p 1 0.15 {} VDD VDD]] \
-        [list $p 2 0.15 QI QB VDD]]] \
-        {P1C P1B VDD AP OPB ON OP QBI QI} {T T0 D1 OP OPB QI SA3 SA2 QB Q}
+        [list $p 2 0.15 ON@x OP D1] {gap 0.5} [list $pvt 4 0.35 AP D1 T] {gap 0.5} \
+        [list $p 3 0.15 P1C T T0] [list $p 3 0.15 P1B T0 VDD] [list $p 2 0.15 OP OPB VDD]]] \
+        {P1C P1B VDD AP OP ON@x} {OP D1 T T0 OPB}
 
-    # Latch resets and cross-coupled NMOS, OP buffers, SR latch pull-downs, output buffers, the
-    # MOS capacitor on QI facing a dummy
+    # Cross-coupled NMOS, resets, the OP buffer; the crossing tracks in the other order than in
+    # the PMOS row, so that OP and ON each take the lower one once
     subadc::row latchn n [subadc::halves [list \
-        [list $n 0.42 0.15 P1C D1 VSS] [list $n 0.42 0.15 P1C OP VSS] [list $n 0.42 0.15 P1B OP VSS] \
-        [list $n 1 0.15 ON OP VSS] [list $n 1 0.15 OP OPB VSS] {gap 0.3} \
-        [list $n 2 0.15 OPB QI SA5] [list $n 2 0.15 QBI SA5 VSS] [list $n 1 0.15 QI QB VSS] {gap 0.3} \
-        [list $n 3 1 QI VSS VSS [list $n 3 1 {} VSS VSS]]]] \
-        {P1C P1B VSS OPB ON OP QBI QI} {D1 OP OPB QI SA5 QB Q}
+        [list $n 1 0.15 ON@x OP VSS] [list $n 0.42 0.15 P1C OP VSS] [list $n 0.42 0.15 P1B OP VSS] \
+        [list $n 0.42 0.15 P1C D1 VSS] [list $n 1 0.15 OP OPB VSS]]] \
+        {P1C P1B VSS OP OP@x} {OP D1 OPB}
+
+    # SR latch pull-ups and output buffers; the QI side's hold enable faces two dummies
+    set srp [subadc::halves [list \
+        [list $p 1 0.15 QBI@x QI SA3 [list $p 1 0.15 QI@x QBI VDD]] \
+        [list $p 1 0.15 P1C SA3 SA2 $dummy_p] [list $p 1 0.15 P1B SA2 VDD $dummy_p] \
+        [list $p 2 0.15 OPB QI VDD] [list $p 2 0.15 QI QB VDD]]]
+    subadc::row srp p $srp {P1C P1B VDD OPB QI QBI@x} {QI SA3 SA2 QB}
+
+    # SR latch pull-downs, output buffers, the MOS capacitor on QI facing a dummy
+    subadc::row srn n [subadc::halves [list \
+        [list $n 2 0.15 QBI@x SA5 VSS [list $n 2 0.15 QI@x SB3 VSS]] [list $n 2 0.15 OPB SA5 QI] \
+        [list $n 1 0.15 QI QB VSS] {gap 0.3} [list $n 3 1 QI VSS VSS [list $n 3 1 {} VSS VSS]]]] \
+        {OPB QI QI@x} {SA5 QI QB}
 
     # QI's bleed: two long devices in series across the axis
     subadc::row bleed n [subadc::halves [list \
@@ -691,55 +707,69 @@ proc draw_midrac_comp {} {
         set top [tcl::mathfunc::max {*}$tops]
         foreach key [list $net $twin] side {-1 1} {
             set keys [expr {$key in {GP GN} ? [list $key@s $key] : $key}]
-            subadc::wire $keys [expr {$side * -$x}] {pair load} \
+            subadc::wire $keys [expr {$side * -$x}] {pair1 load} \
                 [concat [dict get $landings $key] [list [list $top none]]]
         }
     }
 
-    # The pair's gates join the exits at jogs beside the pair, so that both sides' gate tracks match
-    foreach net {GP GN} side {-1 1} {
-        subadc::wire [list g:$net@s $net@c] [expr {$side * 7.6}] pair
-    }
-
-    # Pair and latch nets beside the axis
     foreach side {-1 1} {
-        foreach {net x rownames} {AP 5.6 {pair load latchp} D1 6.6 {latchp latchn} OP 7.6 {latchp latchn}
-            OPB 8.6 {latchp latchn} QI 9.6 {latchp latchn bleed} QB 10.6 {latchp latchn}} {
-            set key [expr {$side < 0 ? $net : [subadc::mirror $net]}]
-            # QBI has no bleed
-            if {$key eq "QBI"} {
-                set rownames {latchp latchn}
-            }
-            subadc::wire $key [expr {$side * $x}] $rownames
+        set half [expr {$side < 0 ? "l" : "r"}]
+
+        # The pair's gates in both rows join the exit's track at a jog beside the pair, so that
+        # both sides' gate tracks match
+        set g [subadc::own GP $side]
+        subadc::wire [list g:$g@s $g@c] [expr {$side * 7.6}] pair1
+        subadc::wire $g@c [expr {$side * 7.6}] {pair1 pair2}
+
+        # Nets of each half beside the axis; the cross-coupled gates' tracks land on their wires
+        foreach {net x rownames} {
+            AP 3.0 {pair1 pair2 load latchp} OP 0.6 {latchp latchn} D1 1.6 {latchp latchn}
+            OPB 5.0 {latchp latchn srp srn} QI 0.6 {srp srn} QB 2.2 {srp srn}} {
+            set k [subadc::own $net $side]
+            subadc::wire [list $k $k@x] [expr {$side * $x}] $rownames
         }
-        subadc::wire PB [expr {$side * 11.6}] {pair load}
+        subadc::wire PB [expr {$side * 11.0}] {pair1 load}
+        if {$side < 0} {
+            subadc::wire QI -0.6 {srp srn bleed}
+        }
 
         # Lines of the level above: phases and references of each half, bias, outputs, input
-        set half [expr {$side < 0 ? "l" : "r"}]
-        foreach {net rownames} {P1C {latchp latchn} P1B {pair latchp latchn} P1 load P2 load P2B pair} {
+        foreach {net rownames} {P1C {latchp latchn srp} P1B {pair1 latchp latchn srp} P1 load P2 load
+            P2B pair1} {
             subadc::wire $net@$half [subadc::line $net $side] $rownames {} 0
         }
-        foreach {net rownames} {IB {load bleed} QB latchn Q latchn} {
+        foreach {net rownames} {IB {load bleed} QB srn Q srn} {
             subadc::wire $net [subadc::line $net $side] $rownames {} 0
         }
-        subadc::wire [expr {$side < 0 ? "INP" : "INN"}] [subadc::line INP $side] {pair load} {} 0
+        subadc::wire [subadc::own INP $side] [subadc::line INP $side] {pair1 load} {} 0
         foreach ref {VREFN VREFP} {
-            foreach {net rownames} {VRA {pair load} VRB {pair load} VLO load} {
+            foreach {net rownames} {VRA {pair1 load} VRB {pair1 load} VLO load} {
                 subadc::wire $net@$half [subadc::line $ref $side] $rownames {} 0
             }
         }
 
         # Shields on the supplies: between the switches' own tracks and the references' in the pair
-        # row, between the phases' gate tracks and the cross-coupled ones in the latch rows; the
-        # off switches' gates
-        subadc::wire g:VDD@$half [subadc::line VDD $side] pair {} 0
+        # row, between the phases' gate tracks and the others in the latch rows; the off switches'
+        # gates
+        subadc::wire g:VDD@$half [subadc::line VDD $side] pair1 {} 0
         subadc::wire g:VSS@$half [subadc::line VSS $side] load {} 0
-        subadc::wire s:VDD@$half [subadc::line VDD $side] pair {} 0
-        subadc::wire s:VDD@$half [expr {$side * 14.0}] pair {} -1
-        subadc::wire g:VDD@$half [subadc::line VDD $side] latchp {} 0
-        subadc::wire g:VDD@$half [expr {$side * 0.6}] latchp {} -1
-        subadc::wire g:VSS@$half [subadc::line VSS $side] latchn {} 0
-        subadc::wire g:VSS@$half [expr {$side * 0.6}] latchn {} -1
+        subadc::wire s:VDD@$half [subadc::line VDD $side] pair1 {} 0
+        subadc::wire s:VDD@$half [expr {$side * 12.3}] pair1 {} -1
+        foreach {row supply} {latchp VDD latchn VSS srp VDD} {
+            subadc::wire g:$supply@$half [subadc::line $supply $side] $row {} 0
+            subadc::wire g:$supply@$half [expr {$side * 0.3}] $row {} -1
+        }
+    }
+    subadc::wire TL 0 {pair1 pair2}
+
+    # Phase tracks over the dummies that face the hold enable, as over the enable itself
+    foreach unit $srp {
+        lassign $unit x model w l gate
+        if {$gate in {P1C@l P1B@l}} {
+            set twin [string map {@l @r} $gate]
+            subadc::wire g:$twin [expr {-$x}] srp {} -1
+            subadc::wire $twin [subadc::line [subadc::net $gate] 1] srp {} 0
+        }
     }
     subadc::route
 
@@ -747,9 +777,9 @@ proc draw_midrac_comp {} {
     set y [expr {[dict get $array bottom] - 2.0}]
     set x0 [subadc::line VDD -1]
     set x1 [subadc::line VDD 1]
-    foreach name {pair load latchp latchn bleed} {
+    foreach name {pair1 pair2 load latchp latchn srp srn bleed} {
         set y [expr {[subadc::draw_row $name $y $x0 $x1] - 0.4}]
-        set supply [expr {$name in {pair latchp} ? "VDD" : "VSS"}]
+        set supply [expr {[dict get $subadc::rows $name kind] eq "p" ? "VDD" : "VSS"}]
         set ty [expr {([dict get $subadc::rows $name y taplo] + [dict get $subadc::rows $name y taphi]) / 2}]
         foreach side {-1 1} {
             subadc::tap $supply [subadc::line $supply $side] $ty metal1
@@ -898,7 +928,7 @@ proc draw_midrac_subadc {} {
     }
 
     # Join the two sides of each shared line over the comparators; label the ports on the lines'
-    # top ends (left side), the input bus and the selects at the bottom edge
+    # top ends (left side), the input bus, the decisions and the selects at the bottom edge
     set link_y 1.2
     foreach net {P1C P1B P1 P2 P2B VREFN VREFP VDD VSS} {
         set x [expr {-[dict get $lines $net]}]
@@ -913,11 +943,11 @@ proc draw_midrac_subadc {} {
     dict for {key yl} $ys {
         set top_net [dict get $line_net $key]
         lassign [subadc::span $yl] y0 y1
-        if {$top_net in {P1C P1B P1 P2 P2B VREFN VREFP VDD VSS IBH IBL H L} && ($key < 0 || $top_net in {IBL L})} {
+        if {$top_net in {P1C P1B P1 P2 P2B VREFN VREFP VDD VSS IBH IBL} && ($key < 0 || $top_net eq "IBL")} {
             set y1 $top
             draw::pin $top_net metal3 [expr {$key - 0.2}] [expr {$top - 0.6}] [expr {$key + 0.2}] $top
         }
-        if {$top_net in {BP BN}} {
+        if {$top_net in {BP BN H L}} {
             set y0 $bottom
             draw::pin $top_net metal3 [expr {$key - 0.2}] $bottom [expr {$key + 0.2}] [expr {$bottom + 0.6}]
         }
