@@ -88,9 +88,8 @@ proc subadc::device {model w l} {
     lassign [select bbox] px0 py0 px1 py1
     load $cell
     set scale 0.005
-    set cells($key) [dict create cell $name y0 [expr {$y0 * $scale}] y1 [expr {$y1 * $scale}] \
-        padlo [expr {($py0 - $y1) * $scale}] padhi [expr {($py1 - $y1) * $scale}] \
-        padhalf [expr {$px1 * $scale}]]
+    set cells($key) [dict create cell $name y0 [expr {$y0 * $scale}] \
+        padlo [expr {($py0 - $y1) * $scale}] padhi [expr {($py1 - $y1) * $scale}]]
     return $cells($key)
 }
 
@@ -114,7 +113,7 @@ proc subadc::pack {x0 dir entries} {
 }
 
 # Units of both halves about the axis: the P side's entries (from the axis outwards) on the left,
-# their mirror images with N-side nets on the right; an entry's optional sixth element replaces
+# their mirror images with N-side nets on the right; an entry's optional seventh element replaces
 # its mirror image
 proc subadc::halves {entries} {
     set left {}
@@ -212,7 +211,7 @@ proc subadc::route {} {
                 dict lappend room $k [expr {$x - 0.15}] [expr {$x + 0.15}]
             }
         }
-        # (the tracks that wires make come first)
+        # (first the tracks that wires make, then the landings on all tracks)
         foreach pass {make land} {
             foreach w $wires {
                 lassign $w keys x rownames landings mode
@@ -319,7 +318,7 @@ proc subadc::draw_row {name top x0 x1} {
         }
     }
 
-    # Rows of the zone: gate tracks, pads, diffusions (tops aligned), source/drain tracks, tap
+    # Stack the row: gate tracks, pads, diffusions, source/drain tracks, tap
     set wmax 0
     set height 0
     foreach unit [dict get $row units] {
