@@ -18,11 +18,15 @@ namespace eval subadc {
     variable mim_cols 3.84
     variable mim_rows 12.1
     # Columns left of the comparator's axis (um): array exits, then the lines that the sub-ADC runs
-    # through both comparators (the right side mirrors them). VSS keeps the top plates' exit off
-    # the bottom plates', the references and VDD flank the input bus.
+    # through both comparators (the right side mirrors them), 1.4 um apart to keep their coupling
+    # low. VSS keeps the top plates' exit off the bottom plates', the references and VDD flank
+    # the input bus.
     variable exits {GP -26.2 CIP -28.2 CRP -29.2}
-    variable lines {VSS -27.2 P1C -30.5 P1B -31.5 P1 -32.5 P2 -33.5 P2B -34.5 QB -35.5 IB -36.5
-        Q -37.5 VREFN -38.5 VREFP -39.5 INP -40.5 VDD -41.5}
+    variable lines {VSS -27.2 P1C -30.6 P1B -32.0 P1 -33.4 P2 -34.8 P2B -36.2 QB -37.6 IB -39.0
+        Q -40.4 VREFN -41.8 VREFP -43.2 INP -44.6 VDD -46.0}
+    # Over the latch rows the strobe and P1B run beside the devices, so that their tracks there
+    # stay short; met4 jogs join them to their lines
+    variable inner {P1C -7.6 P1B -8.6}
 
     variable cell
     variable cells
@@ -61,6 +65,12 @@ proc subadc::net {key} {
 proc subadc::line {net side} {
     variable lines
     return [expr {$side * -[dict get $lines $net]}]
+}
+
+# Position of a through net's wire over the latch rows
+proc subadc::inner {net side} {
+    variable inner
+    return [expr {$side * -[dict get $inner $net]}]
 }
 
 # Generate one transistor unit (nf 1, gate contact on top, no guard ring) once and measure it
@@ -733,9 +743,11 @@ proc draw_midrac_comp {} {
         }
 
         # Lines of the level above: phases and references of each half, bias, outputs, input
-        foreach {net rownames} {P1C {latchp latchn srp} P1B {pair1 latchp latchn srp} P1 load P2 load
-            P2B pair1} {
+        foreach {net rownames} {P1B pair1 P1 load P2 load P2B pair1} {
             subadc::wire $net@$half [subadc::line $net $side] $rownames {} 0
+        }
+        foreach net {P1C P1B} {
+            subadc::wire $net@$half [subadc::inner $net $side] {latchp latchn srp} {} 0
         }
         foreach {net rownames} {IB {load bleed} QB srn Q srn} {
             subadc::wire $net [subadc::line $net $side] $rownames {} 0
@@ -767,7 +779,7 @@ proc draw_midrac_comp {} {
         if {$gate in {P1C@l P1B@l}} {
             set twin [string map {@l @r} $gate]
             subadc::wire g:$twin [expr {-$x}] srp {} -1
-            subadc::wire $twin [subadc::line [subadc::net $gate] 1] srp {} 0
+            subadc::wire $twin [subadc::inner [subadc::net $gate] 1] srp {} 0
         }
     }
     subadc::route
@@ -884,10 +896,11 @@ proc draw_midrac_subadc {} {
     delete
     set draw::cell midrac_subadc
 
-    # Comparators, H over L, and the select gates under them
+    # Comparators, H over L, a channel between them for the joins of the lines, and the select
+    # gates under them
     set height [expr {-$::bottom(midrac_comp)}]
     set ych 0
-    set ycl [expr {-$height - 1.5}]
+    set ycl [expr {-$height - 9.6}]
     set ysel [expr {$ycl - $height - 1.5}]
     set taps [dict create \
         XCH [subadc::place midrac_comp XCH $ych] XCL [subadc::place midrac_comp XCL $ycl] \
@@ -910,13 +923,20 @@ proc draw_midrac_subadc {} {
         }
     }
 
-    # Land each block's nets on their lines
+    # Land each block's nets on their lines; the wires over each comparator's latch rows get a
+    # met4 jog to their lines above the rows
     set ys {}
+    set inner {}
     dict for {inst list} $taps {
         foreach t $list {
             lassign $t net x y layer
             set top [expr {[dict exists [dict get $nets $inst] $net] ? [dict get [dict get $nets $inst] $net] : $net}]
             set key [format %.2f $x]
+            if {[dict exists $subadc::inner $top] && abs(abs($x) + [dict get $subadc::inner $top]) < 0.01} {
+                subadc::via via2 $x $y
+                dict lappend inner $inst/$top/$key $y
+                continue
+            }
             if {![dict exists $line_net $key] || [dict get $line_net $key] ne $top} continue
             if {$layer eq "metal1"} {
                 subadc::via via1 $x $y
@@ -925,10 +945,28 @@ proc draw_midrac_subadc {} {
             dict lappend ys $key $y
         }
     }
+    set tops {}
+    dict for {item yl} $inner {
+        dict lappend tops [lindex [split $item /] 0] {*}$yl
+    }
+    dict for {item yl} $inner {
+        lassign [split $item /] inst net key
+        lassign [subadc::span $yl] y0 y1
+        set yj [expr {[lindex [subadc::span [dict get $tops $inst]] 1] + 1.0 + 0.9 * [lsearch {P1C P1B} $net]}]
+        set xl [expr {$key < 0 ? [subadc::line $net -1] : [subadc::line $net 1]}]
+        subadc::rect metal3 [expr {$key - 0.2}] [expr {$y0 - 0.3}] [expr {$key + 0.2}] [expr {$yj + 0.3}]
+        subadc::bridge $key $yl
+        subadc::via via3 $key $yj
+        subadc::via via3 $xl $yj
+        subadc::rect metal4 [expr {min($key, $xl) - 0.3}] [expr {$yj - 0.3}] [expr {max($key, $xl) + 0.3}] [expr {$yj + 0.3}]
+        dict lappend ys [format %.2f $xl] $yj
+    }
 
-    # Join the two sides of each shared line over the comparators; label the ports on the lines'
-    # top ends (left side), the input bus, the decisions and the selects at the bottom edge
-    set link_y 1.2
+    # Join the two sides of each shared line in the channel between the comparators, where the
+    # ports are labelled on the left side's lines; so no line runs on above the first comparator
+    # that uses it. The input bus, the decisions and the selects have their ports at the bottom edge.
+    set link_y [expr {$ycl + 1.2}]
+    set ports {}
     foreach net {P1C P1B P1 P2 P2B VREFN VREFP VDD VSS} {
         set x [expr {-[dict get $lines $net]}]
         foreach side {-1 1} {
@@ -936,16 +974,23 @@ proc draw_midrac_subadc {} {
             dict lappend ys [format %.2f [expr {$side * $x}]] $link_y
         }
         subadc::rect metal2 [expr {-$x - 0.3}] [expr {$link_y - 0.3}] [expr {$x + 0.3}] [expr {$link_y + 0.3}]
+        dict set ports $net [list [expr {-$x}] $link_y]
         set link_y [expr {$link_y + 0.9}]
     }
-    set top [expr {$link_y + 0.5}]
+    set mid [expr {$ycl + 4.8}]
+    foreach net {IB@-1 IB@1} port {IBH IBL} {
+        lassign [split $net @] net side
+        set x [subadc::line $net $side]
+        dict lappend ys [format %.2f $x] $mid
+        dict set ports $port [list $x $mid]
+    }
+    dict for {net at} $ports {
+        lassign $at x y
+        draw::pin $net metal3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    }
     dict for {key yl} $ys {
         set top_net [dict get $line_net $key]
         lassign [subadc::span $yl] y0 y1
-        if {$top_net in {P1C P1B P1 P2 P2B VREFN VREFP VDD VSS IBH IBL} && ($key < 0 || $top_net eq "IBL")} {
-            set y1 $top
-            draw::pin $top_net metal3 [expr {$key - 0.2}] [expr {$top - 0.6}] [expr {$key + 0.2}] $top
-        }
         if {$top_net in {BP BN H L}} {
             set y0 $bottom
             draw::pin $top_net metal3 [expr {$key - 0.2}] $bottom [expr {$key + 0.2}] [expr {$bottom + 0.6}]
@@ -961,7 +1006,7 @@ proc draw_midrac_subadc {} {
         draw::pin $net metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.6}]
     }
     # P1CB drives nothing here (the strobe's complement is not used)
-    draw::pin P1CB metal3 -0.2 [expr {$top - 0.6}] 0.2 $top
+    draw::pin P1CB metal3 -0.2 [expr {$mid - 0.3}] 0.2 [expr {$mid + 0.3}]
 
     # Label the nets that benches read or hold inside the block, by their flat names
     foreach {inst y} [list XCH $ych XCL $ycl] {
