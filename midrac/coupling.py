@@ -6,14 +6,27 @@ from collections import defaultdict
 
 from .netlist import NetlistError, logical_lines
 
-# Each drawn cell: its differential pairs (positive, negative), its phase lines and its references
-# with their mirrors. Net names are the extraction's flat names, compared without case.
+# Each drawn cell: its differential pairs (positive, negative), its phase lines and its references.
+# A cell whose references drive mirrored halves (the core's DAC: VREFP on one half where VREFN is
+# on the other) compares each with its mirror; a cell that uses both references on both halves
+# alike (the comparators) compares each reference between the two halves, as a phase line.
+# Net names are the extraction's flat names, compared without case.
 CELLS = {
     "midrac_core": {
         "pairs": [("OUTP", "OUTN"), ("OAP", "OAN"), ("XP", "XN"), ("xmdac_tpp", "xmdac_tpn"),
                   ("xmdac_ypp", "xmdac_ypn"), ("BP", "BN")],
         "lines": ["P1", "P1B", "P1E", "P1EB", "P2", "P2B", "P3", "P3B", "P1I", "P1IB"],
         "references": [("VREFP", "VREFN")],
+        "mirrored": True,
+    },
+    # Both comparators' sample, threshold, preamplifier and latch pairs; the delayed P2 of the selects
+    "midrac_subadc": {
+        "pairs": [("BP", "BN")] + [(f"{comp}_{p}", f"{comp}_{n}") for comp in ("xch", "xcl")
+                                   for p, n in (("cip", "cin"), ("crp", "crn"), ("gp", "gn"),
+                                                ("ap", "an"), ("op", "on"))],
+        "lines": ["P1", "P1B", "P1C", "P1CB", "P2", "P2B", "xsel_p2s"],
+        "references": [("VREFP", "VREFN")],
+        "mirrored": False,
     },
 }
 
@@ -111,7 +124,13 @@ def table(cell, nets, caps):
 
     phase = [row for row in halves_rows if row[0] in spec["lines"]]
     worst_phase = max(phase, key=lambda row: abs(row[5]))
-    worst_mirror = max(mirror_rows, key=lambda row: abs(row[6]))
+    if spec["mirrored"]:
+        worst_mirror = max(mirror_rows, key=lambda row: abs(row[6]))
+    else:
+        # A reference against itself on the other half
+        rows = [row for row in halves_rows if row[0] in references]
+        line, positive, negative, a, b, diff = max(rows, key=lambda row: abs(row[5]))
+        worst_mirror = (line, positive, line, negative, a, b, diff)
     return halves_rows, mirror_rows, worst_phase, worst_mirror
 
 
@@ -135,13 +154,14 @@ def report(path, text):
         for line, positive, negative, a, b, diff in halves_rows:
             lines.append(f"{line:<8}{positive + '/' + negative:<24}{a:>10.3f}{b:>10.3f}{diff:>+12.3f}")
 
-        # References against their mirrors
-        lines.append(f"{cell}: references against their mirrors (fF)")
-        lines.append(f"{'reference':<10}{'net':<12}{'coupling':>10}  {'mirror':<10}{'net':<12}"
-                     f"{'coupling':>10}{'difference':>12}")
-        for reference, near, mirror_name, far, a, b, diff in mirror_rows:
-            lines.append(f"{reference:<10}{near:<12}{a:>10.3f}  {mirror_name:<10}{far:<12}"
-                         f"{b:>10.3f}{diff:>+12.3f}")
+        # References against their mirrors, where they drive mirrored halves
+        if CELLS[cell]["mirrored"]:
+            lines.append(f"{cell}: references against their mirrors (fF)")
+            lines.append(f"{'reference':<10}{'net':<12}{'coupling':>10}  {'mirror':<10}{'net':<12}"
+                         f"{'coupling':>10}{'difference':>12}")
+            for reference, near, mirror_name, far, a, b, diff in mirror_rows:
+                lines.append(f"{reference:<10}{near:<12}{a:>10.3f}  {mirror_name:<10}{far:<12}"
+                             f"{b:>10.3f}{diff:>+12.3f}")
 
         # Worst of the cell
         line, positive, negative, _, _, diff = phase

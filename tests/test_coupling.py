@@ -113,3 +113,17 @@ def test_missing_file_fails_without_figures(tmp_path, capsys):
 
 def test_usage_without_a_netlist(capsys):
     assert coupling.main([]) == 2
+
+
+def test_the_subadc_table_compares_both_comparators(tmp_path, capsys):
+    ports = "BP BN VREFP VREFN IBH IBL P1 P1B P1C P1CB P2 P2B H L SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS"
+    inner = " ".join(f"{comp}_{net}" for comp in ("xch", "xcl")
+                     for net in ("cip", "cin", "crp", "crn", "gp", "gn", "ap", "an", "op", "on"))
+    caps = "C0 P1C xcl_gp 0.5f\nC1 P1C xcl_gn 0.2f\nC2 xsel_p2s BP 0.1f\nC3 VREFP xch_cip 0.3f\n"
+    text = (f"* extracted\n.subckt midrac_subadc {ports}\nX0 {inner} xsel_p2s model w=1\n"
+            f"{caps}.ends\n")
+    code, out, _ = run(tmp_path, capsys, text, "subadc.spice")
+    assert code == 0
+    assert "worst phase line P1C on xcl_gp/xcl_gn" in out
+    assert figures(out) == {"phase_coupling_diff_ff": pytest.approx(0.3, abs=1e-6),
+                            "reference_coupling_diff_ff": pytest.approx(0.3, abs=1e-6)}
