@@ -1,10 +1,8 @@
 * Clock generator edges
 
 * ==== Include ====
-* The gate cells (midrac_clkgen_inv, _invlvt, _nand2, _nor2) and the kit cell sky130_fd_sc_hd__buf_2
-* come from the configuration's cell list; the levels above them are included here.
-.include $ROOT/analog/midrac_clkgen_drv.spice
-.include $ROOT/analog/midrac_clkgen.spice
+* The clock generator (its extraction, the drawn cell) and the kit cell sky130_fd_sc_hd__buf_2 come
+* from the configuration's cell list
 
 * ==== Options ====
 .option method=gear
@@ -56,6 +54,13 @@ CLO clko 0 10f                                       ; kit-cell input and wire a
 .control
 set num_threads=1
 tran 20p 500n
+* stop when the latch output is missing: a flat extraction must name it firstl
+let firstl_max = -1
+meas tran firstl_max max v(xdut.firstl) > /dev/null
+if firstl_max lt 0
+  echo "clkgen_edges: no node xdut.firstl in the netlist"
+  quit 1
+end
 let vd = v(vdds)[0]
 let vh = 0.5*vd
 let vlo = 0.1*vd
