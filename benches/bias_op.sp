@@ -43,12 +43,24 @@ let ibh_ua = 1e6*i(vh)
 let ibl_ua = 1e6*i(vl)
 let idd_bias_ua = -1e6*i(vsup)
 print iref_v vbp_v vbp_from_vdd_v vbpc_v vbnc_v vcmb_v vcmi_v ibh_ua ibl_ua idd_bias_ua
-* compliance: IBH swept 0.3-1.2 V with IBL at the same level
+* compliance: IBH swept 0.3-1.2 V with IBL at either end
 dc VH 0.3 1.2 0.05 VL 0.3 1.2 0.9
 let ih = 1e6*i(vh)
+let il = 1e6*i(vl)
 let ibh_min_ua = vecmin(ih)
 let ibh_max_ua = vecmax(ih)
-print ibh_min_ua ibh_max_ua
+let ibl_min_ua = vecmin(il)
+let ibl_max_ua = vecmax(il)
+* both comparator currents together
+let ib_min_ua = ibh_min_ua
+if ibl_min_ua lt ib_min_ua
+  let ib_min_ua = ibl_min_ua
+end
+let ib_max_ua = ibh_max_ua
+if ibl_max_ua gt ib_max_ua
+  let ib_max_ua = ibl_max_ua
+end
+print ibh_min_ua ibh_max_ua ibl_min_ua ibl_max_ua ib_min_ua ib_max_ua
 .endc
 
 .end
