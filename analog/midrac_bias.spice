@@ -1,7 +1,7 @@
 * Midrac bias generator
 .subckt midrac_bias IREF VBP VBPC VBNC VCMB VCMI IBH IBL VDD VSS
-* Devices are unit cells (nf = 1) repeated with m and mult, so that the mirrors scale exactly: the
-* PMOS sources on VBP are 2.5/0.5 units, their cascodes 5/0.5, the NMOS mirror 5/2 (layout/bias.tcl
+* Devices are unit cells (nf = 1) repeated with m and mult, so that the mirrors scale exactly: every
+* PMOS is the 5/0.5 unit of the op-amp's sources, the NMOS mirror 5/2 (layout/bias.tcl
 * interdigitates each group with dummies). Junctions per unit: ad = as = 0.29 um x W,
 * pd = ps = 2 (W + 0.29 um).
 
@@ -17,20 +17,20 @@ XMNR2 VBPCC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd
 * MPB: diode with a high current density, Vsg = Vsg(cascode) + ~0.25 V, so the current sources
 * below the cascodes sit at Vsd 0.23-0.26 V, just above their Vdsat
 XMPB VBPCC VBPCC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* reference source: two units, as every PMOS current source on VBP (1 uA/sq, Vdsat ~0.17 V)
-XMPR RS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
+* reference source: the unit of every PMOS current source (1 uA/sq, Vdsat ~0.17 V)
+XMPR RS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * reference cascode at 0.25 uA/sq (Vdsat ~0.1 V) for 1.2 V compliance at 1.62 V
 XMPRC VBP VBPCC RS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 
 *---- comparator bias currents IBH, IBL: copies of the reference and its cascode ----------
-XMPH HS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
+XMPH HS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPHC IBH VBPCC HS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
-XMPL LS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
+XMPL LS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPLC IBL VBPCC LS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 
 *---- VCMI = 0.6 x V(VD): NMOS diode MNV like MNR0 (0.65-0.71 V over corners), divided
 * by res_high_po units (ratio of like units: no sheet-resistance corner), 4 pF decoupling
-XMPV VS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
+XMPV VS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPVC VD VBPCC VS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMNV VD VD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
 * divider: 10 units of ~28 kohm (w = 0.35, l = 27), 2.4 uA: VCMI at 6/10, VBPC at 5/10 of V(VD);
@@ -56,15 +56,16 @@ XCV2 VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCV3 VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCV4 VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
-*---- VBNC: 5 uA into a long NMOS diode at high density: Vgs(cascode) + ~0.25 V, which leaves the
-* op-amp's sinks 0.19-0.29 V and its cascodes >= 0.26 V over the corners
-XMPN VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; one unit
-XMNB VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.85 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; L for one VBP unit's 5 uA
+*---- VBNC: one unit's 10 uA into a long NMOS diode at high density: Vgs(cascode) + ~0.25 V
+* (1.05-1.17 V), which leaves the op-amp's sinks 0.19-0.29 V and its cascodes >= 0.26 V over the
+* corners
+XMPN VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNB VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-*---- VCMB: replica of the op-amp's MNC (W/L = 3.2/1) at the reference's current (11 uA at Vsd ~1 V),
+*---- VCMB: replica of the op-amp's MNC (W/L = 3.2/1) at one reference unit (11 uA at Vsd ~1 V),
 * the current MNC carries at balance with the op-amp's 21-unit tail: output CM 0.792-0.805 V
 * (opamp_ac, four corners)
-XMPC VCMB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
+XMPC VCMB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNCB VCMB VCMB VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 *---- decoupling of the bias lines (MIM, bottom plate on the supply it refers to) ----------

@@ -303,7 +303,7 @@ proc bias::draw {} {
 
     # ---- Transistor rows over the divider, NMOS then PMOS
     set y [expr {$rcy + $half + 3.6}]
-    lassign [row $n 0.5 2.85 2.0 $y dBd {B {VBNC VSS VBNC}} VSS] top1 a b
+    lassign [row $n 0.5 1.4 2.0 $y dBd {B {VBNC VSS VBNC}} VSS] top1 a b
     lassign [row $n 3.2 1 [expr {$b + 1.0}] $y dCd {C {VCMB VSS VCMB}} VSS] top2
     set y [expr {max($top1, $top2) + 0.6}]
     lassign [row $n 5 2 2.0 $y dVVd {V {VD VSS VD}} VSS] y
@@ -312,7 +312,7 @@ proc bias::draw {} {
     set nhi $y
     set y [expr {$y + 1.6}]
     set plo $y
-    lassign [row $p 2.5 0.5 2.0 $y dRHLVCNCVLHRd {R {RS VDD VBP} H {HS VDD VBP} L {LS VDD VBP}
+    lassign [row $p 5 0.5 2.0 $y dVHRLCNd {R {RS VDD VBP} H {HS VDD VBP} L {LS VDD VBP}
         V {VS VDD VBP} C {VCMB VDD VBP} N {VBNC VDD VBP}} VDD] top1 a b
     lassign [row $p 0.84 1 [expr {$b + 1.0}] $y dBd {B {VBPCC VDD VBPCC}} VDD] top2 a pright
     set y [expr {max($top1, $top2) + 0.6}]
