@@ -5,9 +5,9 @@
 XANA VINP VINN VREFP VREFN IREF CLK FIRST CLKO H L OUTP OUTN OUTP OUTN VDD VSS midrac_analog
 XLOG CLKO RST_N TEST H L FIRST DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID VDD VSS midrac_logic_if
 
-* Wire loads of the nets held at this level: the analog part to the logic boundary (no layout yet)
-CW_H    H    VSS 8f  ; wire load estimate: decision to its two select gates and the logic boundary
-CW_L    L    VSS 8f  ; wire load estimate
+* Wire loads of the nets held at this level: the analog part to the logic boundary
+CW_H    H    VSS 5f  ; wire load estimate: decision from the sub-ADC's edge to the logic boundary, ~50 um
+CW_L    L    VSS 5f  ; wire load estimate
 CW_FST  FIRST VSS 5f ; wire load estimate
 CW_CKO  CLKO VSS 5f  ; wire load estimate
 .ends midrac

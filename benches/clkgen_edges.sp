@@ -53,14 +53,11 @@ CLO clko 0 10f                                       ; kit-cell input and wire a
 * ==== control ====
 .control
 set num_threads=1
+set inner_nets = ( xdut.firstl )
+.endc
+.include $ROOT/benches/common/inner_nets.ctl
+.control
 tran 20p 500n
-* stop when the latch output is missing: a flat extraction must name it firstl
-let firstl_max = -1
-meas tran firstl_max max v(xdut.firstl) > /dev/null
-if firstl_max lt 0
-  echo "clkgen_edges: no node xdut.firstl in the netlist"
-  quit 1
-end
 let vd = v(vdds)[0]
 let vh = 0.5*vd
 let vlo = 0.1*vd

@@ -82,6 +82,10 @@ XDUT bp bn vrefp vrefn ibh ibl p1 p1b p1c p1cb p2 p2b h l sh shb snh snhb sl slb
 *==== control ===============================================================================
 .control
 set num_threads=1
+set inner_nets = ( xdut.xsel_p2s xdut.hb xdut.lb )
+.endc
+.include $ROOT/benches/common/inner_nets.ctl
+.control
 set nerr = 0
 
 * ---- thresholds by bisection, one cycle a step: H about +Vref/4, L about -Vref/4
@@ -155,13 +159,6 @@ foreach cmp 1 2
   alter vdin dc = $&vin
   tran 5p $&tread 0 10p
 
-  * stop where an inner net is missing from the netlist (ngspice would read an empty vector)
-  let found = 0
-  let found = length(v(xdut.xsel_p2s)) * length(v(xdut.hb)) * length(v(xdut.lb))
-  if found lt 1
-    echo "subadc_threshold: xsel_p2s, hb or lb missing from the sub-ADC's netlist"
-    quit 1
-  end
   let np = length(time)
   let vh = v(vdd)[np-1]/2
   let ts = -1

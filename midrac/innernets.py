@@ -6,10 +6,6 @@ import sys
 # The check's control lines, which plain decks include; $ROOT is the project's root
 CHECK = os.path.join("benches", "common", "inner_nets.ctl")
 
-# ngspice ASCII raw file holding one real vector
-RAW = ("Title: inner nets\nDate: -\nPlotname: inner_nets\nFlags: real\nNo. Variables: 1\n"
-       "No. Points: 1\nVariables:\n\t0\tinner_nets_missing\tnotype\nValues:\n 0\t{count}\n")
-
 
 class ListingError(ValueError):
     """A listing that this check cannot read."""
@@ -63,22 +59,22 @@ def inline(deck, root):
 
 
 def main(argv):
-    if len(argv) < 4:
-        sys.exit("usage: python3 -m midrac.innernets LISTING RAW NET [NET ...]")
-    listing, raw, nets = argv[1], argv[2], argv[3:]
+    """Exit 0 when every net is in the listing, 1 when one is missing, 2 when the check cannot run."""
+    if len(argv) < 3:
+        print("usage: python3 -m midrac.innernets LISTING NET [NET ...]", file=sys.stderr)
+        return 2
+    listing, nets = argv[1], argv[2:]
     try:
         with open(listing) as f:
             lost = missing(f.read(), nets)
     except (OSError, ListingError) as err:
-        sys.exit(f"innernets: {err}")
+        print(f"innernets: {err}")
+        return 2
     for net in lost:
         print(f"innernets: {net} is not in the netlist")
     print(f"innernets: {len(nets) - len(lost)} of {len(nets)} nets found")
-
-    # Hand the count to the deck as a vector it can load
-    with open(raw, "w") as f:
-        f.write(RAW.format(count=len(lost)))
+    return 1 if lost else 0
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main(sys.argv))

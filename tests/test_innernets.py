@@ -50,19 +50,17 @@ def test_a_garbled_listing_is_refused():
         innernets.missing("no listing here\n", ["xana.xsub.xch_gp"])
 
 
-def test_main_writes_the_count(tmp_path):
+def test_main_exits_on_a_missing_net(tmp_path, capsys):
     listing = tmp_path / "inner.lst"
     listing.write_text(LISTING)
-    raw = tmp_path / "inner.raw"
-    innernets.main(["innernets", str(listing), str(raw), "xana.xsub.xch_gp", "xana.xsub.xcl_gp"])
-    assert raw.read_text().rstrip().endswith("0\t1")
+    assert innernets.main(["innernets", str(listing), "xana.xsub.xch_gp"]) == 0
+    assert innernets.main(["innernets", str(listing), "xana.xsub.xch_gp", "xana.xsub.xcl_gp"]) == 1
+    assert "xana.xsub.xcl_gp is not in the netlist" in capsys.readouterr().out
 
 
-def test_main_fails_without_a_listing(tmp_path):
-    with pytest.raises(SystemExit) as exit_info:
-        innernets.main(["innernets", str(tmp_path / "none.lst"), str(tmp_path / "inner.raw"), "xa.gp"])
-    assert exit_info.value.code not in (0, None)
-    assert not (tmp_path / "inner.raw").exists()
+def test_main_fails_without_a_listing_or_nets(tmp_path):
+    assert innernets.main(["innernets", str(tmp_path / "none.lst"), "xa.gp"]) == 2
+    assert innernets.main(["innernets", str(tmp_path / "none.lst")]) == 2
 
 
 DECK = """inner nets deck
@@ -75,14 +73,10 @@ X1 in 0 blk
 RH hold x1.{net} 1e12
 VH hold 0 0.3
 .control
-let inner_nets_missing = -1
-listing e > inner_nets.lst
-shell PYTHONPATH={root} python3 -m midrac.innernets inner_nets.lst inner_nets.raw x1.{net}
-load inner_nets.raw
-if inner_nets_missing ne 0
-  echo "Error: a net inside a drawn block is missing from the netlist"
-  quit 1
-end
+set inner_nets = ( x1.{net} )
+.endc
+.include $ROOT/benches/common/inner_nets.ctl
+.control
 op
 print v(x1.n1)
 .endc
@@ -90,12 +84,13 @@ print v(x1.n1)
 """
 
 
-# The decks' own lines, run by ngspice on a block that has the net and one that lacks it
+# The decks' own check, with $ROOT filled in as signoff fills it, run by ngspice on a block
+# that has the net and one that lacks it
 @pytest.mark.parametrize("net, stops", [("n1", False), ("gp", True)])
 def test_the_deck_stops_on_a_missing_net(tmp_path, net, stops):
     assert shutil.which("ngspice"), "ngspice is not installed"
     deck = tmp_path / "deck.sp"
-    deck.write_text(DECK.format(net=net, root=ROOT))
+    deck.write_text(innernets.inline(DECK.replace("{net}", net), ROOT))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                          timeout=60)
     print(run.stdout[-400:])
@@ -111,8 +106,7 @@ def test_the_deck_stops_on_a_missing_net(tmp_path, net, stops):
 def test_check_lines_name_the_nets_and_the_root():
     lines = innernets.check_lines(ROOT, ["xana.xsub.xch_gp", "xana.xclk.ls"])
     assert lines[:3] == [".control", "set inner_nets = ( xana.xsub.xch_gp xana.xclk.ls )", ".endc"]
-    assert f"shell PYTHONPATH={ROOT} python3 -m midrac.innernets inner_nets.lst inner_nets.raw $inner_nets" \
-        in lines
+    assert f"shell PYTHONPATH={ROOT} python3 -m midrac.innernets inner_nets.lst $inner_nets" in lines
     assert not any("$ROOT" in line for line in lines)
 
 
