@@ -19,12 +19,13 @@ CELLS = {
         "references": [("VREFP", "VREFN")],
         "mirrored": True,
     },
-    # Both comparators' sample, threshold, preamplifier and latch pairs; the delayed P2 of the selects
+    # Both comparators' sample, threshold, preamplifier and latch pairs
     "midrac_subadc": {
         "pairs": [("BP", "BN")] + [(f"{comp}_{p}", f"{comp}_{n}") for comp in ("xch", "xcl")
                                    for p, n in (("cip", "cin"), ("crp", "crn"), ("gp", "gn"),
                                                 ("ap", "an"), ("op", "on"))],
-        "lines": ["P1", "P1B", "P1C", "P1CB", "P2", "P2B", "xsel_p2s"],
+        # the decisions and their complements switch at the strobe, while the bus still samples
+        "lines": ["P1", "P1B", "P1C", "P1CB", "P2", "P2B", "xsel_p2s", "H", "HB", "L", "LB"],
         "references": [("VREFP", "VREFN")],
         "mirrored": False,
     },

@@ -120,7 +120,7 @@ def test_the_subadc_table_compares_both_comparators(tmp_path, capsys):
     inner = " ".join(f"{comp}_{net}" for comp in ("xch", "xcl")
                      for net in ("cip", "cin", "crp", "crn", "gp", "gn", "ap", "an", "op", "on"))
     caps = "C0 P1C xcl_gp 0.5f\nC1 P1C xcl_gn 0.2f\nC2 xsel_p2s BP 0.1f\nC3 VREFP xch_cip 0.3f\n"
-    text = (f"* extracted\n.subckt midrac_subadc {ports}\nX0 {inner} xsel_p2s model w=1\n"
+    text = (f"* extracted\n.subckt midrac_subadc {ports}\nX0 {inner} xsel_p2s HB LB model w=1\n"
             f"{caps}.ends\n")
     code, out, _ = run(tmp_path, capsys, text, "subadc.spice")
     assert code == 0
