@@ -8,10 +8,12 @@
 XCSP CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XCSN CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-*---- CMC to VSS: 64 fF lowers the CM sense gain from ~0.9 to ~0.63 (phase 2) and the CM loop
-* crossover with it (phase-1 CM margin 56 -> 64 deg at ff_cold); it moves no charge in the
-* steady state, so the CM level is unchanged, and it dilutes the switches' injection on CMC
-XCPC CMC VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+*---- CMC to VSS: 18 x 18 um (0.65 pF) lowers the CM sense gain from ~0.9 to ~0.16 (phase 2)
+* and the CM loop crossover with it to 7-18 MHz, below the op-amp's VBN1 pole, which its sinks'
+* 4x gate area brought down to ~50 MHz (CM margin >= 64 deg, opamp_ac, four corners; 36 deg at
+* ff_cold with the 64 fF before); it moves no charge in the steady state, so the CM level is
+* unchanged, and it dilutes the switches' injection on CMC
+XCPC CMC VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 *---- refresh capacitors: 33 fF each (3.9 x 3.9 um), half the sense capacitors --------------
 XCRP TRP BRP sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9

@@ -24,25 +24,28 @@ XMP4 GP VBPC DP DP sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd
 * NMOS cascodes: gm 1.1-1.6 mS keeps the Ahuja node KN/KP low-impedance (pole > 2 GHz)
 XMN3 GN VBNC KN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
 XMN4 GP VBNC KP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
-* sinks: 0.11 mA each, 10 units of MND/MNC's 3.2/1 (ratio 10:5 to MND); Vdsat 0.12-0.18 V
-* with Vds 0.19-0.29 V set by VBNC; L = 1 (not 0.5, same W/L) quarters their share of the
-* offset; the VBN1 pole that the larger gates load is kept by a stronger MND (below)
-XMN1 KN VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=10 m=10
-XMN2 KP VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=10 m=10
+* sinks: 0.11 mA each, 10 units of MND's 6.4/2 (ratio 10:5 to MND); Vdsat 0.12-0.18 V with
+* Vds 0.19-0.29 V set by VBNC, so W/L stays 3.2; 4x the area of 3.2/1 halves their threshold
+* mismatch: their share of the residue offset variance 33 % -> 11 % (core_residue, schematic,
+* 20 seeds); the VBN1 pole that their gates load is kept clear of the CM loop (below)
+XMN1 KN VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 mult=10 m=10
+XMN2 KP VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 mult=10 m=10
 
 *---- CMFB inverting branch ---------------------------------------------------------------
 * One loop sets both stages: output CM up, CMC up, VBN1 down, sinks weaker, GP/GN up, outputs down
 * fixed 6 units of the PMOS reference (66 uA at tt) split between MNC (11 uA, gate CMC) and
 * the diode MND (55 uA, 5 units, sets VBN1 for the sinks). CM gain into each first-stage node:
-* gm(MNC) x 10/5; the VBN1 pole gm(MND)/C(VBN1) stays above the CM crossover (CM margin
-* 64-73 deg, opamp_ac, four corners). MNC = the unit 3.2/1, the level VCMB replicates.
+* gm(MNC) x 10/5. The VBN1 pole gm(MND)/C(VBN1), 56 MHz at tt with 1.8 pF of gate on VBN1,
+* stays above the CM crossover, which the CMFB's 0.65 pF from CMC to VSS holds at 7-18 MHz
+* (CM margin 64-78 deg, opamp_ac, four corners). MNC stays on the unit 3.2/1 that VCMB
+* replicates, not the sinks' (output CM 0.787-0.807 V, opamp_ac, four corners).
 XMPM VBN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=6 m=6
 XMNC VBN1 CMC VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=1 m=1
 * MND's drain is held by its own cascode MNDC (gate VBNC, W 5 um = 0.5 x the sinks' cascode,
 * the same density) at the sinks' drain level, so the 10:5 ratio holds without channel-length
 * error (an uncascoded MND, at Vds = Vgs, left the output CM 18 mV low)
 XMNDC VBN1 VBNC KD VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMND KD VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=5 m=5
+XMND KD VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 mult=5 m=5
 
 *---- second stage ------------------------------------------------------------------------
 * NMOS common source, lvt, W/L = 34 x 5 / 0.35 at 1.7 uA/um: Vgs 0.56 V (0.62 V ss_cold) is

@@ -12,7 +12,7 @@ proc draw_midrac_cmfb {} {
     select area
     delete
     set taps {}
-    set width 35.5
+    set width 57.0
     set height 44.4
 
     # Bus columns (um): pfet gates, pfet column, signals, nfet column, nfet gates, capacitors
@@ -48,7 +48,7 @@ proc draw_midrac_cmfb {} {
     # top-plate track and a bottom-plate via kept 1.34 um from the next capm
     set xc 30.0
     set y 4.0
-    foreach {name w top bottom} {XCPC 5.5 CMC VSS  XCSN 5.5 CMC OUTN  XCSP 5.5 CMC OUTP
+    foreach {name w top bottom} {XCSN 5.5 CMC OUTN  XCSP 5.5 CMC OUTP
                                  XCRN 3.9 TRN BRN  XCRP 3.9 TRP BRP} {
         set half [expr {$w / 2 + 0.2}]
         set yc [expr {$y + $half}]
@@ -57,29 +57,36 @@ proc draw_midrac_cmfb {} {
 
         # Top plate up into the gap above, then left to its bus
         set ty [expr {$edge + 0.6}]
+        dict set top_y $name $ty
         draw::rect metal4 [expr {$xc - 0.5}] [expr {$yc + $w / 2 - 0.4}] [expr {$xc + 0.5}] [expr {$ty + 0.3}]
         draw::link $ty [dict get $busx $top] [expr {$xc + 0.5}] [list $top]
 
         # Bottom plate down into the gap below, then left on met4
-        if {$bottom eq "VSS"} {
-            draw::rect metal3 [expr {$xc - 2.0}] 1.1 [expr {$xc + 2.0}] $y
-            draw::rect metal2 [expr {$xc - 2.0}] 1.1 [expr {$xc + 2.0}] 2.1
-            draw::rect via2 [expr {$xc - 1.8}] 1.3 [expr {$xc + 1.8}] 1.9
-            draw::rect via1 [expr {$xc - 1.8}] 1.3 [expr {$xc + 1.8}] 1.9
-        } else {
-            set by [expr {$y - 0.6}]
-            draw::rect metal3 [expr {$xc - 0.3}] $by [expr {$xc + 0.3}] $y
-            draw::via via3 $xc $by
-            # OUTP and OUTN run on to pins 1.8 um long, their vias 1 um off the outline
-            set left [expr {$bottom in {OUTP OUTN} ? 1.5 : [dict get $busx $bottom]}]
-            draw::link $by $left $xc [list $bottom]
-            if {$left == 1.5} {
-                draw::via via3 1.5 $by
-                draw::pin $bottom metal3 0 [expr {$by - 0.3}] 1.8 [expr {$by + 0.3}]
-            }
+        set by [expr {$y - 0.6}]
+        draw::rect metal3 [expr {$xc - 0.3}] $by [expr {$xc + 0.3}] $y
+        draw::via via3 $xc $by
+        # OUTP and OUTN run on to pins 1.8 um long, their vias 1 um off the outline
+        set left [expr {$bottom in {OUTP OUTN} ? 1.5 : [dict get $busx $bottom]}]
+        draw::link $by $left $xc [list $bottom]
+        if {$left == 1.5} {
+            draw::via via3 1.5 $by
+            draw::pin $bottom metal3 0 [expr {$by - 0.3}] 1.8 [expr {$by + 0.3}]
         }
         set y [expr {$edge + 2.4}]
     }
+
+    # Place XCPC (18 um) right of the stack, its capm 1.34 um from the stack's met3 plates
+    # Its bottom plate drops to the VSS strap; XCSN's CMC link runs on over the gap to its top plate.
+    set w 18.0
+    set xp [expr {$xc + 5.5 / 2 + 1.66 + 1.34 + $w / 2 + 0.25}]
+    set yc [expr {4.0 + $w / 2 + 0.2}]
+    draw::unit XCPC [expr {$xp + 0.73}] $yc $w
+    draw::rect metal3 [expr {$xp - 2.0}] 1.1 [expr {$xp + 2.0}] 4.0
+    draw::rect metal2 [expr {$xp - 2.0}] 1.1 [expr {$xp + 2.0}] 2.1
+    draw::rect via2 [expr {$xp - 1.8}] 1.3 [expr {$xp + 1.8}] 1.9
+    draw::rect via1 [expr {$xp - 1.8}] 1.3 [expr {$xp + 1.8}] 1.9
+    set ty [dict get $top_y XCSN]
+    draw::rect metal4 [expr {$xc + 0.5}] [expr {$ty - 0.3}] $xp [expr {$ty + 0.3}]
 
     # Run OUTP and OUTN over the same span, and the phase lines and references over the whole
     # height, so that each line passes both outputs alike

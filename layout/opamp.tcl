@@ -5,14 +5,16 @@ namespace eval opamp {
     variable pair_w 5
     variable pair_l 1
     variable pair_m 36
-    variable sink_w 3.2
-    variable sink_l 1
+    variable sink_w 6.4
+    variable sink_l 2
     variable sink_m 10
-    # Tail XMPT and CMFB branch XMPM in units of the VBP reference; XMND and XMNC use the sink
-    # unit; XMNDC's width at L 0.25
+    # Tail XMPT and CMFB branch XMPM in units of the VBP reference; XMND uses the sink unit and
+    # XMNC the VCMB replica's; XMNDC's width at L 0.25
     variable tail_m 21
     variable branch_m 6
     variable diode_m 5
+    variable control_w 3.2
+    variable control_l 1
     variable diode_cascode_w 5
 
     # Second stage, loads and cascodes: units per side
@@ -377,24 +379,25 @@ proc draw_midrac_opamp {} {
         set stage_yb [lindex $r 1]
         set y [expr {[lindex $r 0] + 1.0}]
 
-        # Draw the sinks XMN1/XMN2 with the diode XMND and the CMFB input XMNC
-        # Put XMNC at the row's end with one extra dummy on the left, so the sinks stay centred.
+        # Draw the sinks XMN1/XMN2 with the diode XMND
         set core [pattern [expr {2 * $sink_m + $diode_m}] [list D $diode_m] AB]
-        set r [row nfet_01v8 $sink_w $sink_l $xc $y dd${core}Cd \
-            {A {KN VSS VBN1 t} B {KP VSS VBN1 t} D {KD VSS VBN1 t} C {VBN1 VSS CMC t}} \
+        set r [row nfet_01v8 $sink_w $sink_l $xc $y d${core}d \
+            {A {KN VSS VBN1 t} B {KP VSS VBN1 t} D {KD VSS VBN1 t}} \
             [list {KN 0.05 0.45} [list KP [expr {$sink_w / 2 - 0.2}] [expr {$sink_w / 2 + 0.2}]] \
-                [list KD [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]] \
-                [list VBN1 [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]]] {VSS bottom}]
-        set n [expr {[string length $core] + 4}]
-        # Drop CMC onto XMNC and VBN1 one unit further in, clear of the KD track at that level
-        set vx(CMC) [expr {$xc + ($n - 2 - ($n - 1) / 2.0) * ($sink_l + 0.9)}]
-        set vx(VBN1) [expr {$vx(CMC) - $sink_l - 0.9}]
+                [list KD [expr {$sink_w - 0.45}] [expr {$sink_w - 0.05}]]] {VSS bottom}]
         set y [expr {[lindex $r 0] + 1.0}]
 
-        # Draw the diode's cascode XMNDC
+        # Draw the diode's cascode XMNDC, and the CMFB input XMNC right of it on the same tap
+        # XMNC keeps the replica's unit, which is not the sinks'. Drop CMC onto it, 24.7 um right of
+        # the axis between the slot wires and the outputs', and VBN1 one unit further in; both VBN1
+        # tracks share one band, which the VBN1 wire joins.
         set r [row nfet_01v8 $diode_cascode_w 0.25 $xc $y dXd \
             {X {VBN1 KD VBNC t}} {{KD 0.3 1.1} {VBN1 1.9 2.7}} {VSS bottom}]
-        set y [expr {[lindex $r 0] + 1.0}]
+        set vx(CMC) [expr {$xc + 24.7}]
+        set vx(VBN1) [expr {$vx(CMC) - $control_l - 0.9}]
+        set rc [row nfet_01v8 $control_w $control_l $vx(CMC) $y dCd \
+            {C {VBN1 VSS CMC t}} {{VBN1 1.9 2.7}} {VSS bottom}]
+        set y [expr {max([lindex $r 0], [lindex $rc 0]) + 1.0}]
 
         # Draw the NMOS cascodes XMN3/XMN4
         set r [row nfet_01v8 5 0.25 $xc $y d[pattern [expr {2 * $ncas_m}] {} AB]d \
