@@ -308,6 +308,23 @@ let pm_phi1_cm_deg = 180 + ph_phi1_cm_deg
 print a0_db a0_lo_db a0_hi_db t_phi2_dm_db t_phi2_cm_db
 print gbw_mhz ugf_phi2_dm_mhz ugf_phi2_cm_mhz ugf_phi1_dm_mhz ugf_phi1_cm_mhz
 print pm_phi2_dm_deg pm_phi2_cm_deg pm_phi1_dm_deg pm_phi1_cm_deg
+
+* ---- offset at the residue: the phase-2 copy's output offset, which is its input offset under
+* the unity DC loop, times the phase-2 noise gain (C1 + C2 + Cx)/C2, A0 over the loop gain at
+* 10 Hz; the sign is the mid-scale residue's
+* A failed measure leaves the residue offset at 1 V, which no row passes.
+let t2dm_mag = mag(t2dm)
+let a_10 = -1
+let t_10 = -1
+meas ac a_10 find adm_mag at=10
+meas ac t_10 find t2dm_mag at=10
+let noise_gain = -1
+let res_offset_mv = 1e3
+if (a_10 gt 0) & (t_10 gt 0)
+  let noise_gain = a_10/t_10
+  let res_offset_mv = op1.vos_mv*noise_gain
+end
+print noise_gain res_offset_mv
 .endc
 
 .end
