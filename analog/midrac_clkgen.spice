@@ -50,8 +50,9 @@ Cw_cd CD VSS 12f ; wire load estimate
 * Y2 high: phase 2 allowed (delayed clock low and P1 low at its switch gates)
 * Each gap is the path after the line that falls: P1 -> two inverters, NOR, inverter, driver -> P2,
 * and P2 -> NOR, inverter, two NANDs, driver -> P1. The phase-1 path holds two NANDs more, so P2
-* feeds its NOR directly; the gaps are 0.60-1.32 ns over the corners (window 0.5-1.5 ns).
-XF1A P1  F1A VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.25 ; its L sets the gap after P1 falls
+* feeds its NOR directly; on the lines' loads in the converter the gaps are 0.59-1.33 ns over the
+* corners (window 0.5-1.5 ns).
+XF1A P1  F1A VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.2 ; its L sets the gap after P1 falls
 XF1B F1A P1D VDD VSS midrac_clkgen_inv wn=0.84 wp=1.68 ; drives its link to the phase-2 NOR
 XN1 CDB P2  X1 VDD VSS midrac_clkgen_nor2 wn=0.6 wp=2.4 ; its size sets the gap after P2 falls
 XN2 CD  P1D Y2 VDD VSS midrac_clkgen_nor2 wn=0.42 wp=1.68 ; series PMOS 4x the NMOS
@@ -64,7 +65,7 @@ Cw_y2 Y2 VSS 12f ; wire load estimate
 * ---- Phase 1 family
 XX1B X1 X1B VDD VSS midrac_clkgen_inv wn=1.68 wp=3.36 ; drives two NANDs, the tail delay and their wiring
 Cw_x1b X1B VSS 15f ; wire load estimate
-* tail delay: P1, P3, P1I fall 0.22-0.53 ns after P1E
+* tail delay: P1, P3, P1I fall 0.30-0.69 ns after P1E
 XT1 X1B T1 VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84
 XT2 T1 X1D VDD VSS midrac_clkgen_inv wn=0.42 wp=0.84 l=0.3 ; its L sets the tail
 Cw_t1 T1 VSS 5f ; wire load estimate
@@ -75,27 +76,28 @@ XGE X1B VDD X1E VDD VSS midrac_clkgen_nand2 wn=2.4 wp=2.4 ; same gate as XGL, B 
 Cw_x1l X1L VSS 23f ; wire load estimate: across the block to the P3 and P1I gates
 Cw_x1e X1E VSS 15f ; wire load estimate
 * line gates: every line passes one NAND2 so all rise together; each drives ~10-16 fF of wiring
-XG1 X1L VDD     N1  VDD VSS midrac_clkgen_nand2 wn=2 wp=2       ; larger: the 250 fF driver's first stages
+XG1 X1L VDD     N1  VDD VSS midrac_clkgen_nand2 wn=2 wp=2       ; larger: the P1 driver's first stages
 XG3 X1L FIRSTL  N3  VDD VSS midrac_clkgen_nand2 wn=1.2 wp=1.2   ; FIRST_L static through phase 1
 XGI X1L FIRSTLB NI  VDD VSS midrac_clkgen_nand2 wn=1.2 wp=1.2
 XGE2 X1E VDD    NE  VDD VSS midrac_clkgen_nand2 wn=1.2 wp=1.2
 XGC X1E C       NC  VDD VSS midrac_clkgen_nand2 wn=1.2 wp=1.2   ; falls with the undelayed clock
-Cw_n1 N1 VSS 14f ; wire load estimate
-Cw_n3 N3 VSS 15f ; wire load estimate
+Cw_n1 N1 VSS 16f ; wire load estimate
+Cw_n3 N3 VSS 17f ; wire load estimate
 Cw_ni NI VSS 13f ; wire load estimate
 Cw_ne NE VSS 16f ; wire load estimate
 Cw_nc NC VSS 11f ; wire load estimate
-* drivers: the line's load and ~10 % for its wiring inside the block
-XDR1 N1 P1  P1B  VDD VSS midrac_clkgen_drv wn3=7.7 wp3=24.2 ; 250 fF
-XDR3 N3 P3  P3B  VDD VSS midrac_clkgen_drv wn3=4.6 wp3=14.5 ; 150 fF
-XDRI NI P1I P1IB VDD VSS midrac_clkgen_drv wn3=3.1 wp3=9.7  ; 100 fF
-XDRE NE P1E P1EB VDD VSS midrac_clkgen_drv wn3=3.7 wp3=11.6 ; 120 fF
-XDRC NC P1C P1CB VDD VSS midrac_clkgen_drv wn3=1.9 wp3=5.9  ; 60 fF
+* drivers: each output for its line's load in the converter (benches/clkgen_edges.sp) and ~10 %
+* for its wiring inside the block, edges <= 0.27 ns at ss
+XDR1 N1 P1  P1B  VDD VSS midrac_clkgen_drv wn3=7.7 wp3=24.2 wnb=11.5 wpb=41 ; P1 235 fF; P1B 460 fF, the lvt PMOS switch gates
+XDR3 N3 P3  P3B  VDD VSS midrac_clkgen_drv wn3=6.0 wp3=16.4 wnb=5.0 wpb=18.5 ; 190 fF each; the wider NMOS keeps P3's fall near P1's
+XDRI NI P1I P1IB VDD VSS midrac_clkgen_drv wn3=3.1 wp3=9.7 wnb=3.1 wpb=9.7 ; 45 and 73 fF, sized for 100 fF
+XDRE NE P1E P1EB VDD VSS midrac_clkgen_drv wn3=3.7 wp3=11.6 wnb=3.7 wpb=11.6 ; 40 fF; kept strong so that P1E falls early and sharp; P1EB unused
+XDRC NC P1C P1CB VDD VSS midrac_clkgen_drv wn3=3.9 wp3=13.6 wnb=1.9 wpb=5.9 ; P1C 153 fF, the strobe with its wiring beside P1B; P1CB unused
 
 * ---- Phase 2
-XY2B Y2 N2 VDD VSS midrac_clkgen_inv wn=0.84 wp=1.68  ; drives the 250 fF driver's first stages
+XY2B Y2 N2 VDD VSS midrac_clkgen_inv wn=1.26 wp=2.52  ; drives XDR2's first stages; its size trims the gap after P1 falls
 Cw_n2 N2 VSS 11f ; wire load estimate
-XDR2 N2 P2 P2B VDD VSS midrac_clkgen_drv wn3=7.7 wp3=24.2 ; 250 fF, as XDR1
+XDR2 N2 P2 P2B VDD VSS midrac_clkgen_drv wn3=8.7 wp3=30.8 wnb=7.7 wpb=26.8 ; P2 341 fF, P2B 271 fF
 
 * ---- FIRST_L latch, transparent while P2 is high, holds through phase 1
 * FIRST is latched so that P3 = P1.FIRST_L and P1I = P1.notFIRST_L cannot glitch in phase 1.

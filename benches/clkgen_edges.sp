@@ -11,7 +11,6 @@
 .param tclk = 50n                 ; 20 MHz
 .param tedge = 1n                 ; CLK edges at the pin source
 .param tfirst = 0.7n              ; FIRST source edge after the CLK pin's fall; the kit cell adds ~0.2 ns
-* Bench loads per line (first estimate of the switch gates and their wiring), MIM: ~2 fF/um^2
 
 * ==== Force ====
 * supply through 1 ohm; the FIRST kit cell has its own supply so that idd is the clock generator's
@@ -28,19 +27,26 @@ XFB firsts 0 0 vddl vddl first sky130_fd_sc_hd__buf_2
 
 * ==== DUT ====
 XDUT clk first clko p1 p1b p1e p1eb p1c p1cb p2 p2b p3 p3b p1i p1ib vdd 0 midrac_clkgen
-* loads (MIM, top plate on the line)
-XL1   p1   0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11    ; ~250 fF
-XL1B  p1b  0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XL2   p2   0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11    ; ~250 fF
-XL2B  p2b  0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XLE   p1e  0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6  ; ~120 fF
-XLEB  p1eb 0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-XLC   p1c  0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3  ; ~60 fF
-XLCB  p1cb 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-XL3   p3   0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  ; ~150 fF
-XL3B  p3b  0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XLI   p1i  0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9  ; ~100 fF
-XLIB  p1ib 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* Loads: each line's load in the drawn converter as one MIM (top plate on the line). A line's load
+* is the charge that it takes between its own 10 % and 90 % crossings over 0.8 vdd, the largest of
+* its edges, in a 565 ns transient of midrac_analog with every block extracted (the core's and the
+* sub-ADC's wiring and switch gates, the routes' estimates), each clock-generator pin through a 0 V
+* source and a 0.33 V input. Each MIM is the largest load of tt, ss_hot, ss_cold and ff_cold (fF, in
+* that order beside it). The loads move by up to 9 % over the corners (14 % on the light P1E and
+* P1IB), the kit's MIM by about +14 % at ss and -13 % at ff: so the bench is heavier than the
+* converter at the slow corners (slowest edges, largest gap) and lighter at ff (least gap).
+XL1   p1   0 sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 ; 235 fF: 224 219 215 231
+XL1B  p1b  0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15     ; 460 fF: 444 453 416 434
+XL2   p2   0 sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 ; 341 fF: 332 324 322 339
+XL2B  p2b  0 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 ; 271 fF: 267 268 267 270
+XLE   p1e  0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3   ; 40 fF: 37 35 34 38
+XLEB  p1eb 0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2   ; 3.6 fF: 3.6 3.5 3.5 3.6 (route only)
+XLC   p1c  0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6   ; 153 fF: 148 142 144 153
+XLCB  p1cb 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6   ; 6 fF: 5.5 5.4 5.4 5.5 (route only)
+XL3   p3   0 sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6   ; 190 fF: 183 178 176 186
+XL3B  p3b  0 sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6   ; 190 fF: 184 190 178 180
+XLI   p1i  0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6   ; 45 fF: 44 43 42 44
+XLIB  p1ib 0 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9   ; 73 fF: 69 72 64 66
 CLO clko 0 10f                                       ; kit-cell input and wire at the logic boundary
 
 * ==== Measures ====

@@ -492,15 +492,18 @@ proc clkgen::bus_end {name net y} {
     dict set stacks $name ends $net [concat [bus_ends $name $net] $y]
 }
 
-# Line driver, as midrac_clkgen_drv: N to P through three stages, to PB through two.
-# Stage widths as in the schematic; each device folded into fingers of at most 2.8 um.
-proc clkgen::driver {name in p pb wn3 wp3 {kj 6.5}} {
+# Line driver, as midrac_clkgen_drv: N to P through three stages, to PB through two, each
+# output's last stage sized for its own line. Stage widths as in the schematic; each device
+# folded into fingers of at most 2.8 um.
+proc clkgen::driver {name in p pb wn3 wp3 wnb wpb {kj 6.5}} {
     set wn3 [expr {double($wn3)}]
     set wp3 [expr {double($wp3)}]
+    set wnb [expr {double($wnb)}]
+    set wpb [expr {double($wpb)}]
     set stages [list \
-        XJ2 $name/B1 $pb $wn3 $wp3 \
+        XJ2 $name/B1 $pb $wnb $wpb \
         XI3 $name/A2 $p $wn3 $wp3 \
-        XJ1 $in $name/B1 [expr {max($wn3 / $kj, 0.42)}] [expr {max($wp3 / $kj, 0.42)}] \
+        XJ1 $in $name/B1 [expr {max($wnb / $kj, 0.42)}] [expr {max($wpb / $kj, 0.42)}] \
         XI2 $name/A1 $name/A2 [expr {max($wn3 / 3.3, 0.42)}] [expr {max($wp3 / 3.3, 0.42)}] \
         XI1 $in $name/A1 [expr {max($wn3 / 11, 0.42)}] [expr {max($wp3 / 11, 0.42)}]]
     foreach {stage a y wn wp} $stages {
@@ -588,16 +591,16 @@ proc clkgen::draw {} {
     # that P1 and P2 leave on equal tracks. Rows go bottom to top.
 
     # Stack S1: the gated lines P3 and P1I and their gates
-    driver XDR3 N3 P3 P3B 4.6 14.5
-    driver XDRI NI P1I P1IB 3.1 9.7
+    driver XDR3 N3 P3 P3B 6.0 16.4 5.0 18.5
+    driver XDRI NI P1I P1IB 3.1 9.7 3.1 9.7
     nand2 XG3 X1L FIRSTL N3 1.2 1.2
     nand2 XGI X1L FIRSTLB NI 1.2 1.2
     set rows_S1 $rows
     set rows {}
 
     # Stack S2: the early and strobe lines P1E and P1C and their gates
-    driver XDRE NE P1E P1EB 3.7 11.6
-    driver XDRC NC P1C P1CB 1.9 5.9
+    driver XDRE NE P1E P1EB 3.7 11.6 3.7 11.6
+    driver XDRC NC P1C P1CB 3.9 13.6 1.9 5.9
     nand2 XGC X1E C NC 1.2 1.2
     nand2 XGE2 X1E VDD NE 1.2 1.2
     set rows_S2 $rows
@@ -605,8 +608,8 @@ proc clkgen::draw {} {
 
     # Stack S3: P1 and its gate, the feedback from P1 right over its driver, X1L and X1E for
     # every phase-1 line, the tail delay
-    driver XDR1 N1 P1 P1B 7.7 24.2
-    inv XF1A P1 F1A 0.42 0.84 0.25
+    driver XDR1 N1 P1 P1B 7.7 24.2 11.5 41
+    inv XF1A P1 F1A 0.42 0.84 0.2
     inv XF1B F1A P1D 0.84 1.68
     nand2 XG1 X1L VDD N1 2 2
     nand2 XGL X1B X1D X1L 2.4 2.4
@@ -619,8 +622,8 @@ proc clkgen::draw {} {
 
     # Stack S4: P2 and its gate, the NOR fed back from P2 right over its driver, the phase-2 NOR,
     # and the FIRST_L latch on P2 and P2B, FIRST in at the top
-    driver XDR2 N2 P2 P2B 7.7 24.2
-    inv XY2B Y2 N2 0.84 1.68
+    driver XDR2 N2 P2 P2B 8.7 30.8 7.7 26.8
+    inv XY2B Y2 N2 1.26 2.52
     nor2 XN1 CDB P2 X1 0.6 2.4
     nor2 XN2 CD P1D Y2 0.42 1.68
     inv XLI3 FIRSTL FIRSTLB 0.42 0.84
