@@ -211,13 +211,14 @@ while k le 8
   end
   let leads[kk] = te - ts
   let gaps[kk] = t2 - t1
-  * kickback: BP, BN and BP-BN from the strobe to P1E's fall, against 0.1 ns before the strobe
-  let tb = ts - 0.1*ns
+  * kickback: BP, BN and BP-BN up to P1E's fall, against their level 1 ns before the strobe.
+  * P1C's edge begins ~0.2 ns before its mid-point, and 0.1 ns before it the bus has moved ~1 mV.
+  let tb = ts - 1*ns
   meas tran bp0 find v(bp) at=$&tb > /dev/null
   meas tran bn0 find v(bn) at=$&tb > /dev/null
   meas tran bpe find v(bp) at=$&te > /dev/null
   meas tran bne find v(bn) at=$&te > /dev/null
-  let win = (time ge ts) * (time le te)
+  let win = (time ge tb) * (time le te)
   let dd = vector(3)
   let dd[0] = vecmax(abs(v(bp) - bp0)*win)
   let dd[1] = vecmax(abs(v(bn) - bn0)*win)

@@ -18,15 +18,15 @@ namespace eval subadc {
     variable mim_cols 3.84
     variable mim_rows 12.1
     # Columns left of the comparator's axis (um): array exits, then the lines that the sub-ADC runs
-    # through both comparators (the right side mirrors them), 1.4 um apart to keep their coupling
-    # low. VSS keeps the top plates' exit off the bottom plates', the references and VDD flank
-    # the input bus.
+    # through both comparators and the select gates (the right side mirrors them), 1.4 um apart to
+    # keep their coupling low. VSS keeps the top plates' exit off the bottom plates'. Only the
+    # lines that stay still from the sampling to P1E's fall run there.
     variable exits {GP -26.2 CIP -28.2 CRP -29.2}
-    variable lines {VSS -27.2 P1C -30.6 P1B -32.0 P1 -33.4 P2 -34.8 P2B -36.2 QB -37.6 IB -39.0
-        Q -40.4 VREFN -41.8 VREFP -43.2 INP -44.6 VDD -46.0}
-    # Over the latch rows the strobe and P1B run beside the devices, so that their tracks there
-    # stay short; met4 jogs join them to their lines
-    variable inner {P1C -7.6 P1B -8.6}
+    variable lines {VSS -27.2 P1B -30.6 P1 -32.0 P2 -33.4 P2B -34.8 VREFN -36.2 VREFP -37.6 VDD -39.0}
+    # Wires inside the rows: the strobe and P1B beside the latch rows (a met4 jog joins P1B to its
+    # line), the decisions and the bias beside the latch, the input bus just outside the input
+    # switches. The nets that move at the strobe stay 9 um or more off the bus.
+    variable columns {P1C -7.6 P1B -8.6 QB -9.6 Q -10.6 IB -13.0 INP -22.6}
 
     variable cell
     variable cells
@@ -67,10 +67,10 @@ proc subadc::line {net side} {
     return [expr {$side * -[dict get $lines $net]}]
 }
 
-# Position of a through net's wire over the latch rows
-proc subadc::inner {net side} {
-    variable inner
-    return [expr {$side * -[dict get $inner $net]}]
+# Position of a net's wire inside the rows on the side of x
+proc subadc::column {net side} {
+    variable columns
+    return [expr {$side * -[dict get $columns $net]}]
 }
 
 # Generate one transistor unit (nf 1, gate contact on top, no guard ring) once and measure it
@@ -653,25 +653,26 @@ proc draw_midrac_comp {} {
 
     # Preamplifier pair in two rows (B A | B A over A B | A B) with end dummies; the second row
     # swaps the drains' track order, so that AP and AN see the same neighbours. The first row
-    # also holds the tail and bias, and the P-side threshold switches.
+    # also holds the tail and bias, and the P-side threshold switches, the input switches
+    # outermost beside the bus.
     subadc::row pair1 p [subadc::halves [list \
         [list $pvt 3 0.5 GP@c TL AP] [list $pvt 3 0.5 GN@c TL AN] [list $pvt 3 0.5 {} VDD VDD] {gap 0.5} \
         [list $p 2 1 PB TL VDD] [list $p 2 1 PB TL VDD] [list $p 2 1 PB PB VDD] {gap 1.8} \
-        [list $pvt 4 0.35 P1B INP CIP] [list $pvt 4 0.35 P1B INP CIP] [list $pvt 4 0.35 P1B INP CIP] {gap 0.5} \
-        [list $p 2 0.15 VDD CIP VRA] [list $p 2 0.15 P2B VRB CIP] \
-        [list $p 2 0.15 P2B CRP VRA] [list $p 2 0.15 P1B VRB CRP]]] \
+        [list $p 2 0.15 P2B CRP VRA] [list $p 2 0.15 P1B VRB CRP] \
+        [list $p 2 0.15 VDD CIP VRA] [list $p 2 0.15 P2B VRB CIP] {gap 0.5} \
+        [list $pvt 4 0.35 P1B CIP INP] [list $pvt 4 0.35 P1B INP CIP] [list $pvt 4 0.35 P1B CIP INP]]] \
         {GP@s GP@c GN@c PB P1B P2B VDD} {TL AP AN PB CIP CRP INP VDD VRA VRB}
     subadc::row pair2 p [subadc::halves [list \
         [list $pvt 3 0.5 GN@c TL AN] [list $pvt 3 0.5 GP@c TL AP] [list $pvt 3 0.5 {} VDD VDD]]] \
         {GN@c GP@c} {TL AN AP}
 
-    # Preamplifier loads, the bias mirror, N-side threshold switches
+    # Preamplifier loads, the bias mirror, N-side threshold switches (input switches outermost)
     subadc::row load n [subadc::halves [list \
         [list $nvt 0.5 1 AN@x VSS AP] [list $nvt 1 1 AP VSS AP] {gap 0.5} \
         [list $n 1 2 IB VSS PB] [list $n 1 2 IB VSS IB] {gap 1.8} \
-        [list $nvt 2.5 0.15 P1 INP CIP] [list $nvt 2.5 0.15 P1 INP CIP] {gap 0.5} \
-        [list $n 0.42 0.15 VSS CIP VRA] [list $n 0.42 0.15 P2 VRB CIP] \
-        [list $n 0.42 0.15 P2 CRP VRA] [list $n 0.42 0.15 P1 VRB CRP] [list $n 0.42 0.15 P2 GP VLO]]] \
+        [list $n 0.42 0.15 P2 VRA CRP] [list $n 0.42 0.15 P1 CRP VRB] [list $n 0.42 0.15 VSS VRA CIP] \
+        [list $n 0.42 0.15 P2 CIP VRB] [list $n 0.42 0.15 P2 VLO GP] {gap 0.5} \
+        [list $nvt 2.5 0.15 P1 CIP INP] [list $nvt 2.5 0.15 P1 INP CIP]]] \
         {P1 P2 VSS IB AP AN@x} {AP AN PB GP CIP CRP INP IB VLO VRA VRB}
 
     # StrongARM latch: cross-coupled PMOS, input pair, tail, then the OP buffer
@@ -742,17 +743,21 @@ proc draw_midrac_comp {} {
             subadc::wire QI -0.6 {srp srn bleed}
         }
 
-        # Lines of the level above: phases and references of each half, bias, outputs, input
+        # The bias from the mirror to the bleed beside the latch rows, on both sides alike
+        subadc::wire IB [subadc::column IB $side] {load bleed}
+
+        # Wires of the level above: phases and references of each half on the lines, the strobe,
+        # outputs and input on their columns
         foreach {net rownames} {P1B pair1 P1 load P2 load P2B pair1} {
             subadc::wire $net@$half [subadc::line $net $side] $rownames {} 0
         }
         foreach net {P1C P1B} {
-            subadc::wire $net@$half [subadc::inner $net $side] {latchp latchn srp} {} 0
+            subadc::wire $net@$half [subadc::column $net $side] {latchp latchn srp} {} 0
         }
-        foreach {net rownames} {IB {load bleed} QB srn Q srn} {
-            subadc::wire $net [subadc::line $net $side] $rownames {} 0
+        foreach net {QB Q} {
+            subadc::wire $net [subadc::column $net $side] srn {} 0
         }
-        subadc::wire [subadc::own INP $side] [subadc::line INP $side] {pair1 load} {} 0
+        subadc::wire [subadc::own INP $side] [subadc::column INP $side] {pair1 load} {} 0
         foreach ref {VREFN VREFP} {
             foreach {net rownames} {VRA {pair1 load} VRB {pair1 load} VLO load} {
                 subadc::wire $net@$half [subadc::line $ref $side] $rownames {} 0
@@ -779,7 +784,7 @@ proc draw_midrac_comp {} {
         if {$gate in {P1C@l P1B@l}} {
             set twin [string map {@l @r} $gate]
             subadc::wire g:$twin [expr {-$x}] srp {} -1
-            subadc::wire $twin [subadc::inner [subadc::net $gate] 1] srp {} 0
+            subadc::wire $twin [subadc::column [subadc::net $gate] 1] srp {} 0
         }
     }
     subadc::route
@@ -800,6 +805,8 @@ proc draw_midrac_comp {} {
     foreach side {-1 1} net {GP GN} {
         set ::mark(midrac_comp,$net) [list [expr {$side * -[dict get $exits GP]}] [subadc::track_y load s/$net]]
     }
+    set ::mark(midrac_comp,IB) [list [subadc::column IB -1] \
+        [expr {([subadc::track_y load g/IB] + [subadc::track_y bleed g/IB]) / 2}]]
     set ::bottom(midrac_comp) $y
     puts "midrac_comp: [format %.2f $y] um high"
 }
@@ -833,19 +840,20 @@ proc draw_midrac_dacsel {} {
     subadc::row stacks n [subadc::pack -9.0 1 $bottom] \
         {P2 P2SN P2S H HB L LB SHB SNHB SLB SNLB} {P2SN P2S NH1 NNH1 NL1 NNL1 SHB SNHB SLB SNLB SL SH SNL SNH}
 
-    # Wires: the delay's nodes over its column, each select to its pin column at the bottom edge
+    # Wires: the delay's nodes over its column, each select to its pin column beside the
+    # decisions' columns, 8 um or more off the input bus
     set xd1 [lindex $units 4 0]
     set xd2 [lindex $units 5 0]
     subadc::wire P2SN $xd1 {gates stacks}
     subadc::wire P2S $xd2 {gates stacks}
-    set outputs {SLB -24.25 SHB -23.25 SNLB -22.25 SNHB -21.25 SNL 21.25 SNH 22.25 SL 23.25 SH 24.25}
+    set outputs {SLB -11.8 SHB -12.8 SNLB -13.8 SNHB -14.8 SNL 11.8 SNH 12.8 SL 13.8 SH 14.8}
     foreach {net x} $outputs {
         subadc::wire $net $x {gates stacks}
     }
 
-    # Lines of the level above: decisions from their comparators' sides, P2 from both
+    # Wires of the level above: decisions from their comparators' sides, P2 from both lines
     foreach {net side} {H -1 HB -1 L 1 LB 1} {
-        subadc::wire $net [subadc::line [expr {$net in {H L} ? "Q" : "QB"}] $side] {gates stacks} {} 0
+        subadc::wire $net [subadc::column [expr {$net in {H L} ? "Q" : "QB"}] $side] {gates stacks} {} 0
     }
     foreach side {-1 1} {
         subadc::wire P2 [subadc::line P2 $side] {gates stacks} {} 0
@@ -864,29 +872,33 @@ proc draw_midrac_dacsel {} {
     }
     subadc::draw_wires
 
-    # Run the selects down to the bottom edge
+    # Select pins on their wires
     foreach {net x} $outputs {
-        subadc::rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [subadc::track_y stacks s/$net]
-        set ::mark(midrac_dacsel,$net) [list $x $y]
+        set ::mark(midrac_dacsel,$net) [list $x [subadc::track_y stacks s/$net]]
     }
     set ::mark(midrac_dacsel,P2S) [list $xd2 [subadc::track_y stacks g/P2S]]
     set ::bottom(midrac_dacsel) $y
     puts "midrac_dacsel: [format %.2f $y] um high"
 }
 
-# Place a block and return its landings in sub-ADC coordinates
-proc subadc::place {cell name y} {
+# Place a block at y, upside down for flip -1, and return its landings in sub-ADC coordinates
+# {net x y layer y-in-the-block}
+proc subadc::place {cell name y {flip 1}} {
     box 0 [u $y] 0 [u $y]
-    getcell $cell child 0 0
+    if {$flip > 0} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell v child 0 0
+    }
     identify $name
     return [lmap t $::tap($cell) {
         lassign $t net x ty layer
-        list $net $x [expr {$ty + $y}] $layer
+        list $net $x [expr {$y + $flip * $ty}] $layer $ty
     }]
 }
 
 proc draw_midrac_subadc {} {
-    namespace upvar subadc lines lines
+    namespace upvar subadc lines lines columns columns
     draw_midrac_comp
     draw_midrac_dacsel
     load midrac_subadc
@@ -896,16 +908,17 @@ proc draw_midrac_subadc {} {
     delete
     set draw::cell midrac_subadc
 
-    # Comparators, H over L, a channel between them for the joins of the lines, and the select
-    # gates under them
+    # H's comparator on top, a channel for the joins of the lines, the select gates, and L's
+    # comparator upside down at the bottom: both decisions reach the gates over a few um, and the
+    # input bus runs from one comparator's input switches to the other's past the latch rows only
     set height [expr {-$::bottom(midrac_comp)}]
     set ych 0
-    set ycl [expr {-$height - 9.6}]
-    set ysel [expr {$ycl - $height - 1.5}]
+    set ysel [expr {-$height - 9.6}]
+    set ycl [expr {$ysel + $::bottom(midrac_dacsel) - 1.5 - $height}]
+    set places [dict create XCH [list $ych 1] XSEL [list $ysel 1] XCL [list $ycl -1]]
     set taps [dict create \
-        XCH [subadc::place midrac_comp XCH $ych] XCL [subadc::place midrac_comp XCL $ycl] \
-        XSEL [subadc::place midrac_dacsel XSEL $ysel]]
-    set bottom [expr {$ysel + $::bottom(midrac_dacsel)}]
+        XCH [subadc::place midrac_comp XCH $ych] XSEL [subadc::place midrac_dacsel XSEL $ysel] \
+        XCL [subadc::place midrac_comp XCL $ycl -1]]
 
     # Nets of the sub-ADC that each block's landings join
     set nets [dict create \
@@ -913,106 +926,113 @@ proc draw_midrac_subadc {} {
         XCL {IB IBL QB LB Q L VRA VREFN VRB VREFP VLO VREFN INP BP INN BN} \
         XSEL {}]
 
-    # Lines through the blocks: the P side's nets on the left, the N side's on the right
-    set line_net {}
-    set names {IB {IBH IBL} QB {HB LB} Q {H L} INP {BP BN}}
+    # Nets each wire position takes: the lines at both sides, the columns inside the rows (the
+    # P side's nets on the left, the N side's on the right)
+    set accept {}
     dict for {net x} $lines {
-        foreach side {-1 1} i {0 1} {
-            set top [expr {[dict exists $names $net] ? [lindex [dict get $names $net] $i] : $net}]
-            dict set line_net [format %.2f [expr {$side * -$x}]] $top
+        foreach side {-1 1} {
+            dict lappend accept [format %.2f [expr {$side * -$x}]] $net
         }
     }
+    foreach {net left right} {P1C P1C P1C QB HB LB Q H L INP BP BN} {
+        set x [dict get $columns $net]
+        dict lappend accept [format %.2f $x] $left
+        dict lappend accept [format %.2f [expr {-$x}]] $right
+    }
 
-    # Land each block's nets on their lines; the wires over each comparator's latch rows get a
-    # met4 jog to their lines above the rows
+    # Land each block's nets on their wires; P1B over each comparator's latch rows gets a met4
+    # jog to its line on the array's side of the rows
     set ys {}
-    set inner {}
+    set jogs {}
     dict for {inst list} $taps {
         foreach t $list {
-            lassign $t net x y layer
+            lassign $t net x y layer ylocal
             set top [expr {[dict exists [dict get $nets $inst] $net] ? [dict get [dict get $nets $inst] $net] : $net}]
             set key [format %.2f $x]
-            if {[dict exists $subadc::inner $top] && abs(abs($x) + [dict get $subadc::inner $top]) < 0.01} {
+            if {$top eq "P1B" && abs(abs($x) + [dict get $columns P1B]) < 0.01} {
                 subadc::via via2 $x $y
-                dict lappend inner $inst/$top/$key $y
+                dict lappend jogs $inst/$key $y $ylocal
                 continue
             }
-            if {![dict exists $line_net $key] || [dict get $line_net $key] ne $top} continue
+            if {![dict exists $accept $key] || $top ni [dict get $accept $key]} continue
             if {$layer eq "metal1"} {
                 subadc::via via1 $x $y
             }
             subadc::via via2 $x $y
-            dict lappend ys $key $y
+            dict lappend ys $key/$top $y
         }
     }
-    set tops {}
-    dict for {item yl} $inner {
-        dict lappend tops [lindex [split $item /] 0] {*}$yl
-    }
-    dict for {item yl} $inner {
-        lassign [split $item /] inst net key
-        lassign [subadc::span $yl] y0 y1
-        set yj [expr {[lindex [subadc::span [dict get $tops $inst]] 1] + 1.0 + 0.9 * [lsearch {P1C P1B} $net]}]
-        set xl [expr {$key < 0 ? [subadc::line $net -1] : [subadc::line $net 1]}]
-        subadc::rect metal3 [expr {$key - 0.2}] [expr {$y0 - 0.3}] [expr {$key + 0.2}] [expr {$yj + 0.3}]
+    dict for {item list} $jogs {
+        lassign [split $item /] inst key
+        lassign [dict get $places $inst] origin flip
+        set yl [lmap {y ylocal} $list {set y}]
+        set locals [lmap {y ylocal} $list {set ylocal}]
+        set yj [expr {$origin + $flip * ([tcl::mathfunc::max {*}$locals] + 1.9)}]
+        set xl [expr {$key < 0 ? [subadc::line P1B -1] : [subadc::line P1B 1]}]
+        lassign [subadc::span [concat $yl [list $yj]]] y0 y1
+        subadc::rect metal3 [expr {$key - 0.2}] [expr {$y0 - 0.3}] [expr {$key + 0.2}] [expr {$y1 + 0.3}]
         subadc::bridge $key $yl
         subadc::via via3 $key $yj
         subadc::via via3 $xl $yj
         subadc::rect metal4 [expr {min($key, $xl) - 0.3}] [expr {$yj - 0.3}] [expr {max($key, $xl) + 0.3}] [expr {$yj + 0.3}]
-        dict lappend ys [format %.2f $xl] $yj
+        dict lappend ys [format %.2f $xl]/P1B $yj
     }
 
-    # Join the two sides of each shared line in the channel between the comparators, where the
-    # ports are labelled on the left side's lines; so no line runs on above the first comparator
-    # that uses it. The input bus, the decisions and the selects have their ports at the bottom edge.
-    set link_y [expr {$ycl + 1.2}]
+    # Join the two sides of each shared wire in the channel, where the ports are labelled on the
+    # left side's wires
+    set link_y [expr {$ysel + 1.2}]
     set ports {}
     foreach net {P1C P1B P1 P2 P2B VREFN VREFP VDD VSS} {
-        set x [expr {-[dict get $lines $net]}]
+        set x [expr {$net eq "P1C" ? -[dict get $columns $net] : -[dict get $lines $net]}]
         foreach side {-1 1} {
             subadc::via via2 [expr {$side * $x}] $link_y
-            dict lappend ys [format %.2f [expr {$side * $x}]] $link_y
+            dict lappend ys [format %.2f [expr {$side * $x}]]/$net $link_y
         }
         subadc::rect metal2 [expr {-$x - 0.3}] [expr {$link_y - 0.3}] [expr {$x + 0.3}] [expr {$link_y + 0.3}]
         dict set ports $net [list [expr {-$x}] $link_y]
         set link_y [expr {$link_y + 0.9}]
     }
-    set mid [expr {$ycl + 4.8}]
-    foreach net {IB@-1 IB@1} port {IBH IBL} {
-        lassign [split $net @] net side
-        set x [subadc::line $net $side]
-        dict lappend ys [format %.2f $x] $mid
-        dict set ports $port [list $x $mid]
+    set mid [expr {$ysel + 4.8}]
+    foreach net {BP BN} side {-1 1} {
+        dict set ports $net [list [subadc::column INP $side] $mid]
+    }
+    dict set ports H [list [subadc::column Q -1] $mid]
+    foreach inst {XCH XCL} port {IBH IBL} side {-1 1} {
+        lassign [dict get $places $inst] origin flip
+        lassign $::mark(midrac_comp,IB) x ym
+        dict set ports $port [list [expr {$side * -$x}] [expr {$origin + $flip * $ym}]]
     }
     dict for {net at} $ports {
         lassign $at x y
         draw::pin $net metal3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
     }
-    dict for {key yl} $ys {
-        set top_net [dict get $line_net $key]
+
+    # Draw the wires over their landings
+    dict for {item yl} $ys {
+        lassign [split $item /] key top_net
         lassign [subadc::span $yl] y0 y1
-        if {$top_net in {BP BN H L}} {
-            set y0 $bottom
-            draw::pin $top_net metal3 [expr {$key - 0.2}] $bottom [expr {$key + 0.2}] [expr {$bottom + 0.6}]
-        }
         subadc::rect metal3 [expr {$key - 0.2}] [expr {$y0 - 0.3}] [expr {$key + 0.2}] [expr {$y1 + 0.3}]
         subadc::bridge $key $yl
+        if {$top_net eq "L"} {
+            draw::pin L metal3 [expr {$key - 0.2}] [expr {($y0 + $y1) / 2 - 0.3}] [expr {$key + 0.2}] [expr {($y0 + $y1) / 2 + 0.3}]
+        }
         if {$top_net in {HB LB}} {
             mark [string tolower $top_net] $key [expr {($y0 + $y1) / 2}]
         }
     }
     foreach net {SLB SHB SNLB SNHB SNL SNH SL SH} {
         lassign $::mark(midrac_dacsel,$net) x y
-        draw::pin $net metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.6}]
+        draw::pin $net metal3 [expr {$x - 0.2}] [expr {$y + $ysel - 0.3}] [expr {$x + 0.2}] [expr {$y + $ysel + 0.3}]
     }
     # P1CB drives nothing here (the strobe's complement is not used)
     draw::pin P1CB metal3 -0.2 [expr {$mid - 0.3}] 0.2 [expr {$mid + 0.3}]
 
     # Label the nets that benches read or hold inside the block, by their flat names
-    foreach {inst y} [list XCH $ych XCL $ycl] {
+    foreach inst {XCH XCL} {
+        lassign [dict get $places $inst] origin flip
         foreach net {GP GN} {
             lassign $::mark(midrac_comp,$net) x ym
-            mark [string tolower ${inst}_$net] $x [expr {$ym + $y}]
+            mark [string tolower ${inst}_$net] $x [expr {$origin + $flip * $ym}]
         }
     }
     lassign $::mark(midrac_dacsel,P2S) x ym
