@@ -102,8 +102,8 @@ XMI1 D1 AP T VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 
 XMI2 D2 AN T VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair
 XMC1 OP ON D1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cross-coupled PMOS
 XMC2 ON OP D2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cross-coupled PMOS
-XMN1 OP ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cross-coupled NMOS
-XMN2 ON OP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cross-coupled NMOS
+XMN1 OP ON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cross-coupled NMOS, W 2 against ~11 fF of wiring on OP
+XMN2 ON OP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cross-coupled NMOS, as XMN1
 XMR1 OP P1C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset on P1C
 XMR2 ON P1C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset on P1C
 XMR3 D1 P1C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset on P1C
@@ -116,7 +116,8 @@ XMR6 ON P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * OPB = not OP, ONB = not ON, low-active set and reset of a NAND SR latch:
 * QI = NAND(OPB, QBI), QBI = NAND(ONB, QI). QI's hold pull-up (gate QBI) is enabled only in the decision
 * window (P1 high and P1C low, as the StrongARM's tail); outside it the set state (QI high) is held by
-* the charge on QI (~40 fF with the MOS capacitor) against a 0.14 uA bleed mirrored from IB: ~4 mV/ns,
+* the charge on QI (~40 fF with its wiring and the MOS capacitor) against a 0.14 uA bleed mirrored
+* from IB: ~4 mV/ns,
 * < 0.2 V over the ~45 ns to the next strobe. So every DC state outside the decision window has the
 * single solution Q = 0 (reset state, also at power-up), while a decision is held from the strobe to
 * the next strobe. QBI high is static.
@@ -132,7 +133,7 @@ XSA3 SA3 P1C SA2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XSA4 QI  QBI SA3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hold pull-up
 XSA5 QI  OPB SA5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down (series)
 XSA6 SA5 QBI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down (series)
-XSAC VSS QI  VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; MOS capacitor on QI, ~25 fF
+XSAC VSS QI  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; MOS capacitor on QI, ~12 fF beside its ~15 fF of wiring
 XSL1 QI  IB  SL1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bleed, 2 in series: IB x (0.42/30)/(2/2) = 0.14 uA
 XSL2 SL1 IB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bleed (L 15 each: inside the model's L range)
 * QBI = NAND(ONB, QI), static
@@ -140,11 +141,11 @@ XSB1 QBI ONB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XSB2 QBI QI  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hold pull-up
 XSB3 QBI ONB SB3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down (series)
 XSB4 SB3 QI  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND pull-down (series)
-* Output buffers: drive the select gates and the logic boundary (~20 fF)
-XOQ1 Q  QBI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; Q = not QBI
-XOQ2 Q  QBI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; Q = not QBI
-XOB1 QB QI  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; QB = not QI
-XOB2 QB QI  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; QB = not QI
+* Output buffers: drive the select gates, the logic boundary and ~17 fF of wiring (~35 fF)
+XOQ1 Q  QBI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; Q = not QBI, 2x for ~35 fF
+XOQ2 Q  QBI VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Q = not QBI, 2x for ~35 fF
+XOB1 QB QI  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; QB = not QI, as Q's
+XOB2 QB QI  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; QB = not QI, as Q's
 
 *---------------------------------------------------------------------------------------------------
 * Wire loads
@@ -155,8 +156,8 @@ CWCIP CIP VSS 4f ; wire load estimate: CI bottom plates (8 units) + route
 CWCIN CIN VSS 4f ; wire load estimate
 CWAP AP  VSS 2f ; wire load estimate
 CWAN AN  VSS 2f ; wire load estimate
-CWOP OP  VSS 2f ; wire load estimate
-CWON ON  VSS 2f ; wire load estimate
-CWQI QI  VSS 2f ; wire load estimate
-CWQB QBI VSS 2f ; wire load estimate
+CWOP OP  VSS 11f ; wire load estimate: as extracted
+CWON ON  VSS 11f ; wire load estimate: as extracted
+CWQI QI  VSS 15f ; wire load estimate: as extracted
+CWQB QBI VSS 10f ; wire load estimate: as extracted
 .ends midrac_comp

@@ -684,7 +684,7 @@ proc draw_midrac_comp {} {
     # Cross-coupled NMOS, resets, the OP buffer; the crossing tracks in the other order than in
     # the PMOS row, so that OP and ON each take the lower one once
     subadc::row latchn n [subadc::halves [list \
-        [list $n 1 0.15 ON@x OP VSS] [list $n 0.42 0.15 P1C OP VSS] [list $n 0.42 0.15 P1B OP VSS] \
+        [list $n 2 0.15 ON@x OP VSS] [list $n 0.42 0.15 P1C OP VSS] [list $n 0.42 0.15 P1B OP VSS] \
         [list $n 0.42 0.15 P1C D1 VSS] [list $n 1 0.15 OP OPB VSS]]] \
         {P1C P1B VSS OP OP@x} {OP D1 OPB}
 
@@ -692,13 +692,13 @@ proc draw_midrac_comp {} {
     set srp [subadc::halves [list \
         [list $p 1 0.15 QBI@x QI SA3 [list $p 1 0.15 QI@x QBI VDD]] \
         [list $p 1 0.15 P1C SA3 SA2 $dummy_p] [list $p 1 0.15 P1B SA2 VDD $dummy_p] \
-        [list $p 2 0.15 OPB QI VDD] [list $p 2 0.15 QI QB VDD]]]
+        [list $p 2 0.15 OPB QI VDD] [list $p 4 0.15 QI QB VDD]]]
     subadc::row srp p $srp {P1C P1B VDD OPB QI QBI@x} {QI SA3 SA2 QB}
 
     # SR latch pull-downs, output buffers, the MOS capacitor on QI facing a dummy
     subadc::row srn n [subadc::halves [list \
         [list $n 2 0.15 QBI@x SA5 VSS [list $n 2 0.15 QI@x SB3 VSS]] [list $n 2 0.15 OPB SA5 QI] \
-        [list $n 1 0.15 QI QB VSS] {gap 0.3} [list $n 3 1 QI VSS VSS [list $n 3 1 {} VSS VSS]]]] \
+        [list $n 2 0.15 QI QB VSS] {gap 0.3} [list $n 1.5 1 QI VSS VSS [list $n 1.5 1 {} VSS VSS]]]] \
         {OPB QI QI@x} {SA5 QI QB}
 
     # QI's bleed: two long devices in series across the axis
@@ -733,7 +733,7 @@ proc draw_midrac_comp {} {
 
         # Nets of each half beside the axis; the cross-coupled gates' tracks land on their wires
         foreach {net x rownames} {
-            AP 3.0 {pair1 pair2 load latchp} OP 0.6 {latchp latchn} D1 1.6 {latchp latchn}
+            AP 3.0 {pair1 pair2 load latchp} OP 1.0 {latchp latchn} D1 2.0 {latchp latchn}
             OPB 5.0 {latchp latchn srp srn} QI 0.6 {srp srn} QB 2.2 {srp srn}} {
             set k [subadc::own $net $side]
             subadc::wire [list $k $k@x] [expr {$side * $x}] $rownames
