@@ -10,6 +10,6 @@ XCL BP BN VREFN VREFP VREFN IBL P1 P1B P1C P1CB P2 P2B L  LB VDD VSS midrac_comp
 XSEL P2 H HB L LB SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS midrac_dacsel
 
 * Wire loads (nets held in this cell; H and L are ports, their wire loads are in midrac)
-CWHB  HB  VSS 3f ; wire load estimate
-CWLB  LB  VSS 3f ; wire load estimate
+CWHB  HB  VSS 17f ; wire load estimate: as extracted
+CWLB  LB  VSS 17f ; wire load estimate: as extracted
 .ends midrac_subadc
