@@ -234,3 +234,106 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   after the deck's .ic start read 2 mV where 200 mV was due, and the second was 1.4 mV off (model
   bench, tt, extracted core). Cause: the common-mode loop and the held nodes settle from the
   preset levels over the first clocks. Fix: four warm-up samples that the fit does not use.
+
+## Drawn core's coupling (layout/core.tcl, mdac.tcl, cmfb.tcl; midrac/coupling.py)
+
+- **Phase wires beside the outputs.** The MDAC's P3 wire to its right-hand switches ran 1.2 um from
+  OUTP's along the whole array (11.2 fF to OUTP, 0.3 fF to OUTN), and P2's ran beside OUTN the same
+  way (10.4 fF). Fix: those wires are gone, and P3 and P2 join their other lines in the core's top
+  channel (worst phase line 0.114 fF between the halves of a pair, coupling table of the
+  extraction).
+- **Mid-scale residue offset of +0.8 to +1.25 mV** (core_residue, four corners, extracted core; 0 on
+  the schematic). Cause, by a hand estimate from the coupling table: P3 crossed XP's wire but not
+  XN's (0.37 against 0.19 fF), and X floats when P3 falls; P2 added 0.05 fF the other way. Both
+  mends went in together, so their shares were not simulated apart. Fix: the right-hand phase lines
+  span the full height, and XP and XN leave the MDAC at mirrored heights. The offset is now -0.006
+  to -0.035 mV (row core_mid_residue, within +-0.3 mV).
+- **Magic couples edges up to 8 um apart.** The MDAC's signal columns stood 7 um from the nfet
+  phase lines and 12.5 um from the pfet ones, so P3 coupled 0.54 fF more to BN than to BP. Fix: the
+  delay-chain lines nearest the signal columns.
+- **Unequal spans in the CMFB.** Its OUTP and OUTN columns covered different heights, and its phase
+  and reference lines stopped above OUTN's wire, so P1, P1B, P2, P2B and the references saw OUTP
+  alone (up to 0.33 fF). Fix: mirrored columns and rows, equal output spans, lines over the full
+  height.
+- **Top-plate columns at unequal distances.** XP and XN stood 6 and 5 um from P1E (0.06 fF apart).
+  Fix: each pair's two halves share one column.
+
+## Drawn sub-ADC (layout/subadc.tcl, analog/midrac_comp.spice)
+
+- **Thresholds of the first drawing +71 and -50 mV off** (benches/subadc_threshold.sp, tt,
+  extracted). Cause: GP's exit wire ran 60 um beside CRP's and added 5 fF to CR, and the latch nodes
+  differed (OP 18.6 fF, ON 17.6 fF), where 1 fF on OP moves the threshold by 17 mV (schematic). Fix:
+  GP's exit inside a VSS line, the cross-coupled gates at the comparator's axis with the crossing
+  tracks swapped between rows, and the preamplifier pair in two rows with swapped drain tracks; OP
+  and ON now carry 10.7 fF each.
+- **A MIM unit extracts 0.71 fF of extra top-to-bottom capacitance** besides its device (12.3 fF), so
+  only top-to-bottom routing shifts the CI:CR ratio. Fix: top-plate and bottom-plate tracks in the
+  array's channels at least 1 um apart. The thresholds stay 4 to 8 mV low in magnitude.
+- **The strobe coupled to CRP of the H comparator only (0.29 fF)**: P1C's join above the array was
+  within Magic's 8 um of the channel tracks. Fix: VSS straps the array's width over its top and
+  bottom dummy rows.
+- **References coupled about 1 fF more to one CI half than the other**: CIP resets to VRB and CIN to
+  VRA, so each reference met one half's reset switch alone. Fix: off copies of the CI reset switches
+  on the other reference (XBCPN, XBCPP, XBCNN, XBCNP, gates at the rails), and unit orders that keep
+  the reference strips off each half's own nets.
+- **Overlapping units and DRC errors from integer division**: Tcl's `$l / 2` with l = 1 or 15 gave 0
+  or 7. Fix: divide by 2.0. The same slip drew the clock generator's 22 um drivers at 16 um, which
+  LVS caught.
+- **The first MIM placed at the origin**: the generator's own `box 0 0 0 0` ran after the placement
+  box was set. Fix: generate the unit before setting the box.
+- **Kickback left at P1E's fall 1.24, 1.28 and 1.02 mV** (comp_timing, tt, ss_cold, ff_cold, the
+  whole analog part extracted; row comp_kick_settled, 0.3 mV). Three causes. The bench took its
+  reference 0.1 ns before P1C's mid-point, inside the strobe's own edge, which had already moved
+  the bus by ~0.9 mV: the reference is now taken 1 ns before the strobe, and the kickback window
+  starts there (a stricter figure). With that fixed, 0.61 mV stayed at ss_cold: H coupled 1.45 fF
+  to BP and L 0.6 fF to BN on the cell's side lines, and at 1 mV overdrive they switch 1.3 to 2 ns
+  before P1E. And the strobe's 2 to 3 mV kick came from the P1C line 1.4 um beside the L
+  comparator's CR exit (3.8 fF a half). Fix: the L comparator drawn upside down below the select
+  gates, so that the decisions travel a few um, and the bus, P1C, the decisions and IB on inner
+  columns at least 9 um apart; 0.007 to 0.057 mV, kickback 0.4 to 0.8 mV.
+- **Phase-2 margin 55.6 deg at ss_cold** (stability, against 55; 58.3 with the sub-ADC on its
+  schematic). Cause: the bus ran 240 um to pins at the bottom edge, 1.4 um from VDD and beside the
+  bias and reference tracks, 63.7 fF a half, which the op-amp drives in phase 2 through S2f. Fix: a
+  184 um inner column beside the outermost input switches, 32 fF a half; 56.6 deg.
+- **Strobe to decision 4.62 ns at ss_cold extracted** (about 2 ns on the schematic). Cause: 2.8 fF
+  between OP and ON, and 47 fF on H and HB. Fix: shorter H and HB, OP and ON wires 2 um apart, the
+  cross-coupled NMOS at W 2 and the output buffers doubled; 3.85 ns.
+
+## Drawn clock generator and bias (layout/clkgen.tcl, bias.tcl)
+
+- **Extracted wiring doubled the non-overlap gap** (clkgen_edges, extracted: 0.83 to 1.8 ns at tt,
+  2.9 ns at ss_cold). Cause: each feedback node carried 4 to 5 fF of wiring and input-to-output
+  coupling on gates sized for about 1 fF. Fix: the gates resized on the extraction (shorter feedback
+  chains, stronger gates on the long nets, more room between each gate's input and output tracks,
+  the feedback gates over their drivers); gap 0.60 to 1.32 ns.
+- **The delay line ran slow** (lead 4.3 to 5.5 ns at tt, 7.5 ns at ss). Cause: about 10 fF of wiring
+  on each RC node and more on the detectors. Fix: R from 22.5 to 17 um and stronger XD2C and XD3.
+- **Edges of 0.32 to 0.52 ns on the real loads** (clkgen_edges at tt and ss with each line loaded as
+  in the drawn converter, against 0.3 ns). Cause: the drivers were sized on the plan's design loads,
+  and P1B carries 460 fF of lvt PMOS gates, P1C 153 fF (its wiring beside P1B in the sub-ADC), and P2
+  and P3 more than planned. Fix: each complement output gets a last stage of its own (wnb, wpb),
+  sized for its line; 0.27 ns at ss_cold.
+- **Loads that move with timing**: after the resize, P1C's rising load grew from 128 to 148 fF at tt,
+  because P1C and P1B now switch together across 44 fF of coupling. Fix: the loads measured again
+  with the final sizes, and the bench's MIM on each line sized to its largest load.
+- **Gap after P1 falls 1.40 to 1.43 ns at ss_cold** after the P2 driver grew. Fix: XF1A L 0.25 to
+  0.2 um and XY2B 1.5 times wider; 1.25 to 1.33 ns at ss_cold, 0.59 ns at ff_cold.
+- **Bias reference in 2.5 um units broke its match to the op-amp's 5/0.5 sources** (narrow-width
+  effect): VBP moved 14 mV and converter power fell to 1.74 mW. A two-unit series stack for VBNC
+  left it 65 mV low, and a longer diode to make up for it raised VBNC's impedance, so the op-amp's
+  phase-1 margin fell to 53.7 deg at ff_cold. Fix: one 5/0.5 unit everywhere, XMPN a whole unit and
+  MNB 0.5/1.4.
+- **Guard rings abutted** put tap contacts too close together (licon.2) and their implants 0.375 um
+  apart (psdm, 0.38 um). Fix: rings 0.4 um apart.
+
+## Offset's sources (review M2) and the fourth M1 attempt
+
+- **Sinks at four times the area broke the common-mode loop**: margins 36 to 51 deg (opamp_ac, four
+  corners), against 64 to 73. Cause: the same W/L at twice the length gives the VBN1 mirror a quarter
+  of its bandwidth (pole 213 to 56 MHz at tt). Fix: the CMFB's CMC-to-VSS capacitor from 64 fF to
+  0.65 pF (11, 13 and 16 um squares gave 49.1, 53.9 and 60.5 deg at ff_cold); margins 64.4 to 77.7
+  deg. An MND ratio of 10:10 was tried and dropped (output CM 0.845 to 0.857 V).
+- **A deck run with `--schematic` stops on its inner-net check**, because it names the drawn blocks'
+  nets by their flat extracted names, and `--schematic` simulates the LVS copies, which lack the
+  wire-load estimates. Such runs serve only as a first look; the figures of record are on the
+  extractions.
