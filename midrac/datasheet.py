@@ -139,7 +139,7 @@ def table(entries, records, spec_dir):
 
 # Figure: label, source (row:ROW of values.csv, figure:BENCH.NAME or sigma:BENCH.NAME of the run
 # logs), unit, specification, run (bench, corners, netlist), significant digits
-EXTRACTED = "extracted core"
+EXTRACTED = "every analog block extracted"
 TABLES = {
     "conversion": [
         ("worst code error, 16 DC inputs at 4 MS/s", "row:convert", "LSB", "within +-1",
@@ -150,8 +150,10 @@ TABLES = {
          f"mismatch, tt, 20 fixed seeds, {EXTRACTED}"),
         ("input-referred offset", "sigma:mismatch.offset_00_mv", "mV", "",
          f"mismatch, tt, 20 fixed seeds, {EXTRACTED}"),
-        ("cycle-1 residue at +6.25 mV input", "sigma:mismatch.res1_00_mv", "mV", "sigma <= 4 (unmet)",
+        ("cycle-1 residue at +6.25 mV input", "sigma:mismatch.res1_00_mv", "mV", "sigma <= 4",
          f"mismatch, tt, 20 fixed seeds, {EXTRACTED}"),
+        ("the op-amp's offset at the residue", "sigma:opamp_ac.res_offset_mv", "mV", "sigma <= 4",
+         "opamp_ac, tt, 20 fixed seeds, op-amp schematic, bias extracted"),
         ("worst code error at 6 MS/s, 8 DC inputs", "row:convert_6msps", "LSB", "stretch: within +-1",
          f"convert_6msps, 4 corners, {EXTRACTED}"),
         ("SNDR, -1 dBFS tone near 1.7 MHz at 4 MS/s", "row:model_sndr", "dB", ">= 34 (stretch 35.5)",
@@ -177,15 +179,23 @@ TABLES = {
         ("phase-2 loop crossover", "row:r5_loop_crossover", "MHz", ">= 66",
          "opamp_ac, 4 corners, schematic", 3, 1e-6),
         ("comparator threshold error", "row:comp_threshold", "mV", "<= 50",
-         "comp_timing, tt, ss_cold, ff_cold, schematic"),
+         "comp_timing, tt, ss_cold, ff_cold, sub-ADC and clock generator extracted"),
         ("comparator kickback on the sample bus", "row:comp_kickback", "mV", "<= 5",
-         "comp_timing, tt, ss_cold, ff_cold, schematic"),
+         "comp_timing, tt, ss_cold, ff_cold, sub-ADC and clock generator extracted"),
+        ("kickback left when the top plates open", "row:comp_kick_settled", "mV", "<= 0.3",
+         "comp_timing, tt, ss_cold, ff_cold, sub-ADC and clock generator extracted"),
+        ("strobe to DAC select against its budget (R7)", "row:r7_strobe_to_select", "ns", ">= 0",
+         "comp_timing, tt, ss_cold, ff_cold, sub-ADC and clock generator extracted"),
         ("non-overlap of the phases, least", "row:clk_gap_min", "ns", ">= 0.5",
-         "clkgen_edges, 4 corners, schematic"),
+         "clkgen_edges, 4 corners, clock generator extracted, real loads"),
         ("non-overlap of the phases, largest", "row:clk_gap_max", "ns", "<= 1.5",
-         "clkgen_edges, 4 corners, schematic"),
+         "clkgen_edges, 4 corners, clock generator extracted, real loads"),
+        ("slowest phase-line edge, 10-90 %", "row:clk_edges", "ns", "<= 0.3",
+         "clkgen_edges, 4 corners, clock generator extracted, real loads"),
+        ("comparator bias current over its compliance, least", "row:bias_ibh_min", "uA", ">= 9",
+         "bias_op, 4 corners, bias extracted"),
         ("op-amp input common mode VCMI", "row:bias_vcmi_min", "V", "0.36 to 0.44",
-         "bias_op, 4 corners, schematic"),
+         "bias_op, 4 corners, bias extracted"),
         ("tester's thresholds against the transistors", "row:tester", "mV", "<= 10",
          f"tester, 4 corners, {EXTRACTED}"),
     ],
