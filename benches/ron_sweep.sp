@@ -1,8 +1,9 @@
 * Switch on-resistance sweep
 
 *------------------------------------------------------------------ Include
-* (midrac_mdac, midrac_comp and midrac_cmfb are supplied by the configuration's cell list)
-* The cells run on their schematics with wire-load estimates, not on the drawn core's extraction
+* (midrac_mdac, midrac_cmfb and midrac_subadc are supplied by the configuration's cell list)
+* The MDAC and CMFB run on their schematics with wire-load estimates, not on the drawn core's
+* extraction; the comparators' switches run in the drawn sub-ADC's extraction
 
 *------------------------------------------------------------------ Options
 .options reltol=1e-5 abstol=1e-15
@@ -57,6 +58,8 @@ VCM vcm 0 0.4
 VOUT vout 0 0.8
 IB 0 ib 10u
 IB2 0 ib2 10u
+IBL 0 ibl 10u
+IBL2 0 ibl2 10u
 
 *------------------------------------------------------------------ DUT
 * port order: VINP VINN OUTP OUTN XP XN BP BN VREFP VREFN VCMI P1 P1B P1E P1EB P2 P2B P3 P3B P1I P1IB
@@ -121,21 +124,25 @@ VAR2N  vrnd xtr2.b1ap 0
 VAR2NB vrnd xtr2.b1bp 0
 VAR2P  vrpd xtr2.b1an 0
 VAR2PB vrpd xtr2.b1bn 0
-* comparator (+Vref/4 pins), port order: INP INN VRA VRB VLO IB P1 P1B P1C P1CB P2 P2B Q QB VDD VSS
+* comparators: the sub-ADC, port order BP BN VREFP VREFN IBH IBL P1 P1B P1C P1CB P2 P2B H L
+* SH SHB SNH SNHB SL SLB SNL SNLB VDD VSS; the H comparator's switches (+Vref/4: VRA = VREFP,
+* VRB = VLO = VREFN) through its flat nets
 * phase 1: input TGs IN = V, CI bottom = V + 1 mV; CR bottoms on VRB (0.4 V) and VRA (1.2 V)
-XC1  sig sign vrp vrn vrn ib vdd 0 vdd 0 0 vdd c1q c1qb vdd 0 midrac_comp
-VAC1  sigd  xc1.cip 0
-VAC1N signd xc1.cin 0
-VAC1R vrnd xc1.crp 0
-VAC1S vrpd xc1.crn 0
+XS1  sig sign vrp vrn ib ibl vdd 0 vdd 0 0 vdd s1h s1l s1sh s1shb s1snh s1snhb s1sl s1slb s1snl s1snlb
++ vdd 0 midrac_subadc
+VAC1  sigd  xs1.xch_cip 0
+VAC1N signd xs1.xch_cin 0
+VAC1R vrnd xs1.xch_crp 0
+VAC1S vrpd xs1.xch_crn 0
 * phase 2: CI bottoms to VRB/VRA, CR bottoms to VRA/VRB, tops to VLO
-XC2  vout vout vrp vrn vrn ib2 0 vdd 0 vdd vdd 0 c2q c2qb vdd 0 midrac_comp
-VAC2P vrnd xc2.cip 0
-VAC2N vrpd xc2.cin 0
-VAC2R vrpd xc2.crp 0
-VAC2S vrnd xc2.crn 0
-VAC2G vrnd xc2.gp 0
-VAC2H vrnd xc2.gn 0
+XS2  vout vout vrp vrn ib2 ibl2 0 vdd 0 vdd vdd 0 s2h s2l s2sh s2shb s2snh s2snhb s2sl s2slb s2snl s2snlb
++ vdd 0 midrac_subadc
+VAC2P vrnd xs2.xch_cip 0
+VAC2N vrpd xs2.xch_cin 0
+VAC2R vrpd xs2.xch_crp 0
+VAC2S vrnd xs2.xch_crn 0
+VAC2G vrnd xs2.xch_gp 0
+VAC2H vrnd xs2.xch_gn 0
 * CMFB, port order: OUTP OUTN CMC VCMB VREFP VREFN P1 P1B P2 P2B VDD VSS
 * phase 1: refresh caps across OUT (= V) and CMC (= V): bottoms and tops at V + 1 mV
 XCM1 sig sign sig vout vrp vrn vdd 0 0 vdd vdd 0 midrac_cmfb
@@ -163,6 +170,10 @@ VAM2U sigd xcm2.trn 0
 *------------------------------------------------------------------ control
 .control
 set num_threads=1
+set inner_nets = ( xs1.xch_cip xs1.xch_cin xs1.xch_crp xs1.xch_crn xs2.xch_cip xs2.xch_cin xs2.xch_crp xs2.xch_crn xs2.xch_gp xs2.xch_gn )
+.endc
+.include $ROOT/benches/common/inner_nets.ctl
+.control
 dc vs 0 1 0.025
 * ---- check every ammeter and take its worst Ron over the sweep, kohm
 set nbad = 0

@@ -20,8 +20,7 @@ Features:
 - 1.6 V peak-to-peak differential input around 0.8 V
 - 1.9 mW typical from 1.8 V
 - test mode that gives the first-cycle decisions every clock period, for a production tester
-- every analog block drawn: core 53,573 um2, sub-ADC 22,975 um2, clock generator 6,963 um2 and
-  bias 12,025 um2
+- every analog block drawn and signed off on its extraction
 
 ## Pins
 
@@ -408,12 +407,7 @@ generators with straight wires, and checked by DRC (the kit's KLayout deck and M
 LVS and extraction. The blocks' placement in the top cell and the wires between them are
 estimates (analog/midrac_analog.spice).
 
-| block | size | area |
-|---|---|---|
-| midrac_core | 334.6 x 160.1 um | 53,573 um2 |
-| midrac_subadc | 78.6 x 292.3 um | 22,975 um2 |
-| midrac_clkgen | 93.1 x 74.8 um | 6,963 um2 |
-| midrac_bias | 115.2 x 104.4 um | 12,025 um2 |
+The README gives each block's size and area.
 
 ![Drawn core](core-layout.png)
 
