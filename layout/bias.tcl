@@ -26,13 +26,8 @@ proc bias::unit {model w l} {
     if {[info exists units($key)]} {
         return $units($key)
     }
-    box 0 0 0 0
-    magic::gencell sky130::$model proto w $w l $l nf 1 guard 0 topc 1 botc 0 full_metal 1
-    set cell [instance list celldef proto]
-    select cell proto
-    delete
-    set name midrac_bias_unit[array size units]
-    cellname rename $cell $name
+    set name [draw::prototype midrac_bias_unit[array size units] $model w $w l $l nf 1 guard 0 \
+        topc 1 botc 0 full_metal 1]
 
     # Measure the diffusion and the gate pad above it, in the cell's own coordinates
     load $name
@@ -211,12 +206,7 @@ proc bias::stub {net x y} {
 proc bias::mim {name w x y} {
     set cell midrac_bias_mim[string map {. p} $w]
     if {[cellname list exists $cell] eq 0} {
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 proto w $w l $w
-        set generated [instance list celldef proto]
-        select cell proto
-        delete
-        cellname rename $generated $cell
+        draw::prototype $cell sky130_fd_pr__cap_mim_m3_1 w $w l $w
     }
     box [u $x] [u $y] [u $x] [u $y]
     getcell $cell child 0 0
@@ -270,12 +260,7 @@ proc bias::draw {} {
     set rl 27
     set half [expr {$rl / 2.0}]
     set rcy [expr {2.4 + $half + 2.55}]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rproto l $rl viagb 100
-    set rcell [instance list celldef rproto]
-    select cell rproto
-    delete
-    cellname rename $rcell midrac_bias_res
+    draw::prototype midrac_bias_res sky130_fd_pr__res_high_po_0p35 l $rl viagb 100
     set rpitch 2.05
     set yfoot [expr {$rcy - $half - 1.0}]
     set yhead [expr {$rcy + $half + 1.0}]

@@ -46,13 +46,8 @@ proc clkgen::proto {model w l nf} {
     set pmos [string match *pfet* $model]
     set ring [expr {$pmos ? "viagl" : "viagr"}]
     set botc [expr {$nf == 1 ? 0 : 1}]
-    box 0 0 0 0
-    magic::gencell sky130::$model proto w $w l $l nf $nf $ring 100 topc 1 botc $botc
-    set cell [instance list celldef proto]
-    select cell proto
-    delete
-    set name midrac_clkgen_dev[array size proto]
-    cellname rename $cell $name
+    set name [draw::prototype midrac_clkgen_dev[array size proto] $model w $w l $l nf $nf $ring 100 \
+        topc 1 botc $botc]
 
     # Measure diffusion and ring in the cell's own coordinates
     load $name
@@ -753,12 +748,7 @@ proc clkgen::draw {} {
     }
 
     # Resistors (one cell, placed twice) with their ring's bottom side on the VSS strap
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rproto l $rl viagb 100
-    set rcell [instance list celldef rproto]
-    select cell rproto
-    delete
-    cellname rename $rcell midrac_clkgen_res
+    draw::prototype midrac_clkgen_res sky130_fd_pr__res_high_po_0p35 l $rl viagb 100
     foreach name {XR1 XR2} xr [list $xr1 $xr2] {
         box [u $xr] [u $rcy] [u $xr] [u $rcy]
         getcell midrac_clkgen_res child 0 0
@@ -776,12 +766,7 @@ proc clkgen::draw {} {
 
     # Delay-line capacitors, turned so that their bottom-plate side faces down: C1 low, C2 high,
     # bottom plates joined on met3 at the right edge and dropped to the VSS strap
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cproto w 7 l 7
-    set ccell [instance list celldef cproto]
-    select cell cproto
-    delete
-    cellname rename $ccell midrac_clkgen_mim
+    draw::prototype midrac_clkgen_mim sky130_fd_pr__cap_mim_m3_1 w 7 l 7
     set yc1 [expr {[dict get $rc_links RC1] + 1.5}]
     set yc2 [expr {[dict get $rc_links RC2] - 1.5}]
     foreach name {XC1 XC2} y [list $yc1 $yc2] {

@@ -43,6 +43,17 @@ proc draw::via {type x y {size 0.4} {margin 0.1}} {
     centred $type $x $y [expr {$size / 2}] [expr {$size / 2}]
 }
 
+# Generate a cell with the kit's device generator under the name given, leaving no instance of it
+proc draw::prototype {name model args} {
+    box 0 0 0 0
+    magic::gencell sky130::$model prototype {*}$args
+    set generated [instance list celldef prototype]
+    select cell prototype
+    delete
+    cellname rename $generated $name
+    return $name
+}
+
 # Place one square MIM (met3 plate centred at x y), its cell named after the instance
 proc draw::unit {name x y {w 9.85}} {
     variable cell

@@ -81,12 +81,8 @@ proc subadc::device {model w l} {
     if {[info exists cells($key)]} {
         return $cells($key)
     }
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model probe w $w l $l nf 1 guard 0 topc 1 botc 0 full_metal 1
-    set name [string map {. p} midrac_subadc_${model}_${w}_${l}]
-    cellname rename [instance list celldef probe] $name
-    select cell probe
-    delete
+    set name [draw::prototype [string map {. p} midrac_subadc_${model}_${w}_${l}] \
+        sky130_fd_pr__$model w $w l $l nf 1 guard 0 topc 1 botc 0 full_metal 1]
 
     # Measure diffusion and gate pad in the unit's own coordinates
     load $name
@@ -501,12 +497,7 @@ proc subadc::mim {} {
     variable cells
     variable cell
     if {![info exists cells(mim)]} {
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w 2.3 l 2.3
-        cellname rename [instance list celldef probe] midrac_subadc_mim
-        select cell probe
-        delete
-        set cells(mim) midrac_subadc_mim
+        set cells(mim) [draw::prototype midrac_subadc_mim sky130_fd_pr__cap_mim_m3_1 w 2.3 l 2.3]
     }
     return $cells(mim)
 }
