@@ -77,6 +77,14 @@ def read_figure(spec_dir, bench, name):
     return values
 
 
+def samples(values):
+    """The mismatch samples' values of {run folder: value}, without the bench's corner runs."""
+    picked = {folder: value for folder, value in values.items() if "_sample_" in folder}
+    if not picked:
+        raise DatasheetError("no mismatch sample among the runs " + ", ".join(sorted(values)))
+    return picked
+
+
 def mean_sigma(values):
     """Mean and sample standard deviation (n - 1) of mismatch samples."""
     if len(values) < 2:
@@ -123,7 +131,7 @@ def figure_line(entry, records, spec_dir):
         cells = spread_cells(read_figure(spec_dir, bench, name), digits, scale)
     elif kind == "sigma":
         bench, name = key.split(".")
-        mean, sigma = mean_sigma([v * scale for v in read_figure(spec_dir, bench, name).values()])
+        mean, sigma = mean_sigma([v * scale for v in samples(read_figure(spec_dir, bench, name)).values()])
         cells = ["", f"{number(sigma, digits)} sigma, mean {number(mean, digits)}", ""]
     else:
         raise DatasheetError(f"unknown source {source!r}")
@@ -157,7 +165,7 @@ TABLES = {
         ("worst code error at 6 MS/s, 8 DC inputs", "row:convert_6msps", "LSB", "stretch: within +-1",
          f"convert_6msps, 4 corners, {EXTRACTED}"),
         ("SNDR, -1 dBFS tone near 1.7 MHz at 4 MS/s", "row:model_sndr", "dB", ">= 34 (stretch 35.5)",
-         "model, 4 corners, parameters from the extracted core", 4),
+         "model, 4 corners, parameters from the extracted analog part", 4),
         ("model residue against the transistors", "row:model_residue", "mV", "<= 3",
          f"model, 4 corners, {EXTRACTED}"),
         ("input-referred noise (estimate from .noise)", "row:noise_input", "mV rms", "<= 1",

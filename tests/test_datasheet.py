@@ -105,3 +105,10 @@ def test_spread_cells_lone_equal_and_scaled():
     assert ds.spread_cells({"tt": 4.64}, 3, 1.0) == ["", "4.64", ""]
     assert ds.spread_cells({"tt": 5.0, "ss_cold": 5.0}, 3, 1.0) == ["5", "5", "5"]
     assert ds.spread_cells({"tt": 96.7e6, "ss_hot": 75.5e6}, 3, 1e-6) == ["75.5 (ss_hot)", "96.7", "96.7 (tt)"]
+
+
+def test_samples_leave_out_the_corner_runs():
+    values = {"tt": 9.0, "ss_hot": 8.0, "tt_sample_1": 1.0, "tt_sample_2": 3.0}
+    assert ds.samples(values) == {"tt_sample_1": 1.0, "tt_sample_2": 3.0}
+    with pytest.raises(ds.DatasheetError):
+        ds.samples({"tt": 9.0, "ff_cold": 8.0})

@@ -1,13 +1,14 @@
 # CI cost budget (review R8, C2)
 
-CI (`.ci/run`: the venv, pytest, then `signoff run` on signoff/core.toml and signoff/midrac.toml)
-must finish within 120 minutes on a machine of 2 cores, 14,400 core-seconds, and the whole CI is
-held to 12,000 core-s. For this step the targets were 6,000 core-s before the drawn core and
-8,000 core-s with it and its faults. A core-second is a second of CPU time (user + sys).
+CI (`.ci/run`: the venv, pytest, then `signoff run` on every configuration in signoff/) must
+finish within 120 minutes on a machine of 2 cores, 14,400 core-seconds, and the whole CI is held
+to 12,000 core-s. A core-second is a second of CPU time (user + sys).
 
-Both are met. The last whole CI, of commit 6cbfd61, with the drawn core, every fault, the model
-and the flow, took 5,810 core-s (4,840 for the same decks in the run of 2b4b410). The same decks
-with the core on its schematic took 4,485 core-s in a timed `signoff run` (below).
+The budget is met with every analog block drawn. The last whole
+CI, of commit 9581e38, with the four drawn blocks extracted in every converter bench, their
+configurations, the offset-share rows, every fault, the model and the flow, took 6,268 core-s
+(16 min 30 s on 8 cores, about 52 min on 2). The CI before the blocks were drawn (6cbfd61) took
+5,810 core-s.
 
 ## The measured runs
 
@@ -17,64 +18,63 @@ Commit 65c971a adds the model bench, the test mode read through DOUT, the logic'
 last faults and trtol 7 in the cosimulated decks (below). Commit 40ff03b mends the set-up of the
 corrector fault and of the M1 row's records, and runs the same decks. Commit 2b4b410 caps the
 converter decks' step at 0.2 ns (below). Commit 6cbfd61 shares the tester and model benches'
-record reading and the logic benches' output checks, and runs the same decks; every one of its
-190 figures is the same as in the run of 2b4b410.
+record reading and the logic benches' output checks, and runs the same decks. Commit 9581e38 has
+every analog block drawn and extracted, signoff/subadc.toml, clkgen.toml and bias.toml, the
+coupling rows and the offset shares (review M2). A run of commit bf998a6 before it failed one row,
+r1_switch_settling, whose deck still named the comparator's schematic (6,042 + 72 = 6,114 core-s,
+16 min 1 s).
 
-| figure | commit d11dcb0 | commit 548eed9 | commit 65c971a | commit 40ff03b | commit 2b4b410 | commit 6cbfd61 |
+| figure | commit 548eed9 | commit 65c971a | commit 40ff03b | commit 2b4b410 | commit 6cbfd61 | commit 9581e38 |
 |---|---|---|---|---|---|---|
-| wall time | 18 min 58 s (717 % of one core) | 19 min 37 s (744 %) | 18 min 52 s (627 %) | 18 min 49 s (615 %) | 13 min 29 s (598 %) | 16 min 14 s (596 %) |
-| CPU time, user + sys | 8,102 + 71 = 8,173 core-s | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = 7,101 core-s | 6,875 + 81 = 6,956 core-s | 4,783 + 57 = 4,840 core-s | 5,743 + 67 = **5,810 core-s** |
-| verdicts | core PASS, midrac OPEN | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply) | core PASS, midrac OPEN (only m1_residue_sigma, pending and out of reach), faults 3 of 3 | the same as 40ff03b | the same as 40ff03b |
-| on 2 cores (CPU time / 2) | ~68 min | ~73 min | ~59 min | ~58 min | ~40 min | ~48 min |
-
-A run of commit d429897 between them (7,663 core-s, 19 min 48 s) failed on the same fault's exit
-status and on the M1 records (docs/failures.md).
+| wall time | 19 min 37 s (744 % of one core) | 18 min 52 s (627 %) | 18 min 49 s (615 %) | 13 min 29 s (598 %) | 16 min 14 s (596 %) | 16 min 30 s (633 %) |
+| CPU time, user + sys | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = 7,101 core-s | 6,875 + 81 = 6,956 core-s | 4,783 + 57 = 4,840 core-s | 5,743 + 67 = 5,810 core-s | 6,195 + 73 = **6,268 core-s** |
+| verdicts | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply) | core PASS, midrac OPEN (only m1_residue_sigma, pending and out of reach), faults 3 of 3 | the same as 40ff03b | the same as 40ff03b | PASS on midrac, core, subadc, clkgen and bias; faults 4 of 4; pending empty |
+| on 2 cores (CPU time / 2) | ~73 min | ~59 min | ~58 min | ~40 min | ~48 min | ~52 min |
 
 The CPU time of a deck depends on the machine's state as well as on the deck: the runs of
-2b4b410 and 6cbfd61 ran the same decks, with the same figures, in 4,840 and 5,810 core-s. The
-decks whose simulation the step cap did not change (comp_timing, opamp_settle, mdac_ideal,
-clkgen_edges, logic_if, core_residue, opamp_ac and the small ones) took 922, 763 and 911 core-s
-in the runs of 40ff03b, 2b4b410 and 6cbfd61. Between 40ff03b and 6cbfd61, with the machine alike,
-the decks with the step cap went from 5,427 to 4,392 core-s, 19 % less, and the whole CI from
-6,956 to 5,810. The run of 2b4b410 was about 17 % faster throughout. The same decks also differed
-by about 7 % between the runs of d11dcb0 and 548eed9, so the whole CI stands 3 to 20 % under
-6,000 core-s, depending on the run.
+2b4b410 and 6cbfd61 ran the same decks, with the same figures, in 4,840 and 5,810 core-s, so a
+figure here is good to about 20 %.
 
-## Cost per bench in the last run, of commit 6cbfd61
+## Cost per bench in the last run, of commit 9581e38
 
-Each row is the sum over a bench's runs of each run's time from its deck to its log's last
-write (`python3 -m midrac.cicost build/signoff/midrac/spec build/signoff/core/spec` in the CI
-clone). Every simulation is one ngspice thread, so this is the run's CPU time within a few per
-cent. The flow runs on two threads, so its line is wall time (its CPU time is about 1.5 times
-that). The runs add up to 5,395 s against the 5,810 core-s of the whole CI, which also holds the
-venv, pytest, the layout's build, DRC, LVS and the faults.
+Each row is the sum over a bench's runs of each run's time from its deck to its log's last write
+(`python3 -m midrac.cicost build/signoff/midrac/spec build/signoff/core/spec
+build/signoff/subadc/spec build/signoff/clkgen/spec build/signoff/bias/spec` in the CI clone).
+Every simulation is one ngspice thread, so this is the run's CPU time within a few per cent. The
+flow runs on two threads, so its line is wall time (its CPU time is about 1.5 times that). The
+runs add up to 6,071 s against the 6,268 core-s of the whole CI, which also holds the venv,
+pytest, the layouts' build, DRC, LVS and the faults. clkgen_edges and bias_op run in both
+signoff/midrac.toml and their blocks' own configurations, and core_residue counts its 20 samples.
 
-| bench | runs | core-s a run | core-s | in the run of 2b4b410 | in the run of 40ff03b | netlist |
-|---|---|---|---|---|---|---|
-| mismatch | 20 samples at tt | 51 | 1,015 | 793 | 1,280 | extracted core |
-| convert | 4 | 190 | 758 | 633 | 900 | extracted core |
-| tester | 4 | 156 | 625 | 530 | 804 | extracted core |
-| startup | 4 | 153 | 611 | 529 | 820 | extracted core |
-| stability | 4 | 97 | 386 | 338 | 483 | extracted core |
-| comp_timing | 3 (tt, ss_cold, ff_cold) | 127 | 380 | 333 | 370 | schematic |
-| convert_6msps | 4 | 93 | 373 | 306 | 408 | extracted core |
-| residue | 4 | 89 | 356 | 292 | 416 | extracted core |
-| model | 4 | 67 | 268 | 244 | 316 | extracted core, then the model |
-| mdac_ideal | 4 | 37 | 147 | 99 | 143 | schematic |
-| opamp_settle | 4 | 35 | 142 | 121 | 151 | schematic |
-| clkgen_edges | 4 | 25 | 101 | 80 | 100 | schematic |
-| flow | 1 | 91 (wall) | 91 | 74 | 93 | routed logic |
-| logic_if | 4 | 13 | 53 | 56 | 55 | schematic |
-| core_residue (signoff/core.toml) | 4 | 12 | 49 | 39 | 58 | extracted core |
-| opamp_ac | 5 (4 corners and the crossing ff, 85 C, 1.62 V) | 5 | 27 | 25 | 32 | schematic |
-| ron_sweep, opamp_noise, bias_op, logic | 2, 4, 4, 1 | | 12 | 10 | 13 | schematic, extracted core, Icarus |
-| **all runs** | 88 | | **5,395** | 4,502 | 6,442 | |
+| bench | runs | core-s a run | core-s | in the run of 6cbfd61 | netlist |
+|---|---|---|---|---|---|
+| mismatch | 20 samples at tt | 59 | 1,181 | 1,015 | every analog block extracted |
+| convert | 4 | 201 | 806 | 758 | every analog block extracted |
+| startup | 4 | 170 | 679 | 611 | every analog block extracted |
+| tester | 4 | 164 | 655 | 625 | every analog block extracted |
+| stability | 4 | 95 | 382 | 386 | every analog block extracted |
+| convert_6msps | 4 | 91 | 363 | 373 | every analog block extracted |
+| residue | 4 | 83 | 332 | 356 | every analog block extracted |
+| comp_timing | 3 (tt, ss_cold, ff_cold) | 109 | 328 | 380 | sub-ADC and clock generator extracted |
+| model | 4 | 70 | 279 | 268 | every analog block extracted, then the model |
+| core_residue (signoff/core.toml) | 4 corners and 20 samples | 8 | 200 | 49 | extracted core |
+| clkgen_edges (midrac.toml and clkgen.toml) | 8 | 21 | 170 | 101 | extracted clock generator |
+| subadc_threshold (signoff/subadc.toml) | 4 | 39 | 157 | | extracted sub-ADC |
+| mdac_ideal | 4 | 39 | 155 | 147 | schematic |
+| opamp_settle | 4 | 28 | 111 | 142 | schematic, extracted bias |
+| opamp_ac | 5 corners and 20 samples | 4 | 102 | 27 | schematic, extracted bias |
+| flow | 1 | 71 (wall) | 71 | 91 | routed logic |
+| logic_if | 4 | 11 | 43 | 53 | schematic |
+| ron_sweep | 2 | 17 | 34 | | schematic MDAC and CMFB, extracted sub-ADC |
+| mdac_offset | 20 samples | 1 | 17 | | schematic |
+| opamp_noise, bias_op (both configurations), logic, coupling | 4, 8, 1, 2 | | 6 | 12 | extracted core and bias, Icarus, extractions |
+| **all runs** | 162 | | **6,071** | 5,395 | |
 
-The faults took 210 s of wall time together in the run of 6cbfd61 (202 s in
-signoff/midrac.toml, 8 s in signoff/core.toml; 171 s in the run of 2b4b410): c2_one_unit_larger
-rebuilds and re-extracts the core and reruns the model bench at four corners, cc_wrong_node
-reruns opamp_ac at four corners, corrector_weight_shifted reruns the logic bench, and
-array_via_missing (signoff/core.toml) rebuilds the GDS and runs LVS.
+The faults took 112 s of wall time together (107 s in signoff/midrac.toml, 5 s in
+signoff/core.toml): c2_one_unit_larger rebuilds and re-extracts the drawn blocks and reruns the
+model bench at four corners, cc_wrong_node reruns opamp_ac at four corners, corrector_weight_shifted
+reruns the logic bench, and array_via_missing (signoff/core.toml) rebuilds the core's GDS and runs
+LVS.
 
 ## The same decks with the core on its schematic
 
@@ -206,6 +206,7 @@ flow stops after its final report and writes no GDS, which nothing reads.
 
 ## Planned
 
-The whole CI of 6cbfd61, 5,810 core-s, holds every part of the specification. The largest items
-are the mismatch row (20 samples of the whole converter on the extraction, review S6) and the
-converter decks at four corners. About 6,000 core-s of the 12,000 are left for further rows.
+The whole CI of 9581e38, 6,268 core-s, holds every part of the specification with every analog
+block drawn. The largest items are the mismatch row (20 samples of the whole converter on the
+extraction, review S6) and the converter decks at four corners. About 5,700 core-s of the 12,000
+are left for further rows.

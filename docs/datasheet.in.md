@@ -266,7 +266,7 @@ delayed copy of P2, so that the MDAC's TP->X switch opens before any reference s
 | P1, P1B | in | 0-VDD | phase 1 |
 | P1C, P1CB | in | 0-VDD | strobe (P1CB is not used) |
 | P2, P2B | in | 0-VDD | phase 2 |
-| H, L | out | 0-VDD | decisions, valid 0.9 to 3.9 ns after the strobe (1 mV overdrive, comp_timing, extracted) until the next one |
+| H, L | out | 0-VDD | decisions, valid 0.9 to 3.8 ns after the strobe (1 mV overdrive, comp_timing, extracted) until the next one |
 | SH ... SNLB | out | 0-VDD | DAC selects, as at midrac_mdac |
 | VDD, VSS | supply | 1.62-1.98 V | supply, ground |
 
@@ -285,7 +285,7 @@ VRA and VRB gives -Vref/4. Outside the decision window the comparator has one DC
 | P1, P1B | in | 0-VDD | phase 1 (track) |
 | P1C, P1CB | in | 0-VDD | strobe, reset while high, decides at the fall (P1CB is not used) |
 | P2, P2B | in | 0-VDD | phase 2 (threshold network reset) |
-| Q, QB | out | 0-VDD, valid 0.9 to 3.9 ns after the strobe | decision (1: INP - INN > VTH) and its complement |
+| Q, QB | out | 0-VDD, valid 0.9 to 3.8 ns after the strobe | decision (1: INP - INN > VTH) and its complement |
 | VDD, VSS | supply | 1.62-1.98 V | supply, ground |
 
 ### midrac_dacsel (DAC select gates)

@@ -297,7 +297,7 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   184 um inner column beside the outermost input switches, 32 fF a half; 56.6 deg.
 - **Strobe to decision 4.62 ns at ss_cold extracted** (about 2 ns on the schematic). Cause: 2.8 fF
   between OP and ON, and 47 fF on H and HB. Fix: shorter H and HB, OP and ON wires 2 um apart, the
-  cross-coupled NMOS at W 2 and the output buffers doubled; 3.85 ns.
+  cross-coupled NMOS at W 2 and the output buffers doubled; 3.81 ns (CI run of commit 9581e38).
 
 ## Drawn clock generator and bias (layout/clkgen.tcl, bias.tcl)
 
