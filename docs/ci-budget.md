@@ -8,7 +8,9 @@ The budget is met with every analog block drawn. The last whole
 CI, of commit 9581e38, with the four drawn blocks extracted in every converter bench, their
 configurations, the offset-share rows, every fault, the model and the flow, took 6,268 core-s
 (16 min 30 s on 8 cores, about 52 min on 2). The CI before the blocks were drawn (6cbfd61) took
-5,810 core-s.
+5,810 core-s. The CI run of commit 2959e1d (the same GDS from the layout scripts' shared
+drawing helper, and these docs) gave every figure the same in 6,132 + 74 = 6,207 core-s
+(16 min 18 s), with the same verdicts.
 
 ## The measured runs
 
