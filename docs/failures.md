@@ -179,6 +179,17 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
 - **Figures not printed as `name = value`** by some decks (vectors printed as tables). Fix: `print`
   of scalars only; measures written to /dev/null.
 
+- **The inner-net check's first form renamed the decks' plots**: it read the checker's answer back
+  by loading a raw file, which shifted the numbers ngspice gives the plots that follow, so
+  opamp_noise's `setplot noise1` found no plot and its row gave no value (opamp_noise, tt, every
+  block extracted). Fix: the check reads the checker's exit status (`$shellstatus`) and loads
+  nothing.
+- **A CI run red on r1_switch_settling** (CI run of commit bf998a6, every other row met): ron_sweep
+  still instantiated the comparator's schematic, which is no longer a listed cell once the sub-ADC
+  is drawn ("unknown subckt midrac_comp"). Fix: the deck holds two drawn sub-ADCs, one in each
+  phase's state, and reaches the H comparator's switches through their flat nets, with the
+  inner-net check (CI run of commit 9581e38, 0.836 at ss_cold as before).
+
 ## Drawn core (layout/*.tcl, benches/core_residue.sp)
 
 - **Generated device cells reused across sizes**: the kit's generator gave two devices of
