@@ -1,0 +1,67 @@
+* First codes after a fast supply ramp and a short reset
+
+*** Include: the levels above the leaf cells (signoff supplies the leaf cells, the drawn blocks
+* as extracted from their layouts, and the models)
+.include $ROOT/analog/midrac_logic_if.spice
+.include $ROOT/analog/midrac_analog.spice
+.include $ROOT/analog/midrac.spice
+
+*** Options
+.option method=gear klu reltol=2e-3
+
+*** Parameters
+* Supply from 0 V to vdd in 10 ns, every node from 0 V (uic); CLK running from t = 0
+.param vdd=1.8 vdd0=0 tramp=10n
+.param tclk=50n
+* Hold: RST_N released thold after the ramp ends (the datasheet's T), 10 ns after a rising CLK
+* edge; the clock's phase is set so that this edge falls there
+.param thold=1.5u
+.param trst={tramp+thold}
+.param tdel={trst-10n-tclk*floor((trst-10n)/tclk)}
+* P3 of conversion j rises 2 + 5 j edges after the release edge; its level is applied 3 periods
+* before, the first one from t = 0
+.param tedge={trst-10n} tconv={5*tclk}
+.param tstop={tedge+18*tclk+10n}
+
+*** Force
+.include $ROOT/benches/common/top_force.spice
+* three inputs off code centres, one a conversion: ideal codes 36, 17, 54
+VD vd_src 0 pwl(0 0.1234
++ {tedge+4*tclk} 0.1234 {tedge+4*tclk+1n} -0.3456
++ {tedge+9*tclk} -0.3456 {tedge+9*tclk+1n} 0.5678
++ )
+
+.csparam tstop={tstop}
+.csparam trst={trst}
+.csparam tramp={tramp}
+
+*** Probe: only what is read
+.save v(vinp) v(vinn) v(xdut.xana.p3) v(rst_n) v(dvalid) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd)
++ v(xdut.outp) v(xdut.outn)
+
+.control
+set num_threads=1
+set xtrtol=7
+tran 0.1n $&tstop 0 0.2n uic
+* output common mode when RST_N is released (the CMFB holds 0.8 V)
+meas tran outp_rel find v(xdut.outp) at=$&trst
+meas tran outn_rel find v(xdut.outn) at=$&trst
+let out_cm_rel_v = (outp_rel + outn_rel) / 2
+let hold_ns = ($&trst - $&tramp) * 1e9
+print out_cm_rel_v hold_ns
+let vind = v(vinp) - v(vinn)
+let p3 = v(xdut.xana.p3)
+let rst_n = v(rst_n)
+let dvalid = v(dvalid)
+let d5 = v(d5)
+let d4 = v(d4)
+let d3 = v(d3)
+let d2 = v(d2)
+let d1 = v(d1)
+let d0 = v(d0)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat vind p3 rst_n dvalid d5 d4 d3 d2 d1 d0 vdd
+.endc
+.end
