@@ -45,6 +45,14 @@ Each phase 2 then forms the residue, which C3 holds through the next phase 1 whi
 and compared again. The blocks are one subcircuit a file in analog/, each size with its reason
 beside the device.
 
+To start the converter, hold RST_N low, with CLK running, for at least 1.5 us after the supply and
+IREF have settled (counted from CLK's restart if it was stopped), then release it while CLK is
+high, from 2 ns after its rising edge to 5 ns before its falling edge. A shorter hold can give wrong
+first codes, because the op-amp's output common mode starts near a rail and only the clocked CMFB
+brings it to 0.8 V. The 1.5 us comes from a sweep of the hold in the benches startup_fast and
+startup_clock at the four corners with every analog block extracted, in which the first codes were
+right from 0.8 us (docs/records/reset_hold_sweep.md, commit ecbcc16).
+
 ## Results
 
 Every figure below is from one CI run, `.ci/run` on a clean clone of commit 9581e38 on this

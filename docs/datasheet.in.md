@@ -62,10 +62,21 @@ devices, 1.62 V, -40 C) and ff_cold (ff devices, 1.98 V, -40 C).
 
 ## Normal operation
 
-Hold RST_N low until the supply and IREF have settled, then release it while CLK is high, at
-least 2 ns after its rising edge and at least 5 ns before its falling edge. Converters that share
-CLK and RST_N (the I and Q channels) then leave reset on the same edge. In reset DOUT is 0, DVALID
-is low and the op-amp is held reset.
+Hold RST_N low, with CLK running, for at least 1.5 us after the supply and IREF have settled,
+then release it while CLK is high, at least 2 ns after its rising edge and at least 5 ns before its
+falling edge. If CLK has been stopped, count the 1.5 us from its restart. A shorter hold can give
+wrong first codes. After power-up, or after CLK has stood still, the op-amp's output common mode
+starts near a rail, and only the clocked CMFB brings it to 0.8 V. Converters that share CLK and
+RST_N (the I and Q channels) leave reset on the same edge. In reset DOUT is 0, DVALID is low and
+the op-amp is held reset.
+
+The hold of 1.5 us comes from a sweep of the hold from 0.3 to 2 us in two benches, startup_fast
+(the supply from 0 V to VDD in 10 ns, every node from 0 V) and startup_clock (the supply settled,
+CLK started after standing high), at the four corners with every analog block extracted, at commit
+ecbcc16 ([records/reset_hold_sweep.md](records/reset_hold_sweep.md)). The first three codes were
+right from a hold of 0.8 us at every corner, and at 1.5 us the output common mode had settled to
+within 3.1 mV of its level after a 2 us hold. The rows reset_hold_fast_ramp and
+reset_hold_clock_start (Characteristics) hold the first codes at 1.5 us.
 
 Each conversion samples the input while CLK is high in its first cycle. The ideal code is
 

@@ -112,6 +112,18 @@ Each entry: what failed, in which run (bench, corner, schematic unless said), th
   fraction of a nanosecond. The converter's codes were right; the reading was not. Fix: the input
   is read 1 ns before P3's fall (pytest test_input_is_read_before_the_sampling_edge_kick);
   max_err_lsb 1 -> 0 at tt.
+- **First codes wrong after a short reset** (startup_fast and startup_clock, every analog block
+  extracted, commit ecbcc16). With the supply ramped from 0 V in 10 ns and RST_N released 200 ns
+  later, the first code was 43 for 36 at tt. With CLK started on the settled supply and released
+  after 185 ns, it was 31. In a sweep of the hold, first codes were wrong for holds up to 0.6 us
+  after the fast ramp (19 LSB at worst) and up to 285 ns after the clock start
+  (docs/records/reset_hold_sweep.md). Cause: the switched-capacitor CMFB leaves
+  CMC with no DC path, so the output common mode starts near a rail, and reset does not help,
+  because P3 shorts OUTP to OUTN. The converter benches preset the outputs and CMC by .ic, and
+  startup counts conversions 2 us after a 1 us ramp, so none read the first code after a short
+  reset. Fix: the datasheet states a hold of at least 1.5 us with CLK running, and rows
+  reset_hold_fast_ramp and reset_hold_clock_start hold the first three codes at 1.5 us, every
+  corner. The circuit is unchanged.
 
 ## Benches and sign-off set-up
 
