@@ -55,7 +55,7 @@ right from 0.8 us (docs/records/reset_hold_sweep.md, commit ecbcc16).
 
 ## Results
 
-Every figure below is from one CI run, `.ci/run` on a clean clone of commit 9581e38 on this
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit 1ac6135 on this
 project's 8-core machine. In that run `signoff run` ended SIGNOFF PASS on every configuration:
 signoff/midrac.toml (the converter's rows and the project's), and signoff/core.toml,
 subadc.toml, clkgen.toml and bias.toml (each drawn block). Every row was met, every planted fault
@@ -76,7 +76,9 @@ its parameters fitted to the extracted analog part at that corner.
 |---|---|---|---|---|---|---|---|
 | worst code error, 16 DC inputs at 4 MS/s, logic cosimulated | within +-1 | 0 | 0 | 0 | LSB | convert, 4 corners | extracted |
 | supply power while converting at 4 MS/s | < 4.2 at tt | 1.71 (ss_cold) | 2.02 | 2.33 (ff_cold) | mW | convert, 4 corners (row at tt) | extracted |
-| worst code error after a 0-to-vdd supply ramp in 1 us | within +-1 | 0 | 0 | 0 | LSB | startup, 4 corners | extracted |
+| worst code error of the conversions that start 2 us after a 0-to-vdd supply ramp of 1 us ends | within +-1 | 0 | 0 | 0 | LSB | startup, 4 corners | extracted |
+| worst error of the first three codes, RST_N released 1.5 us after a 10 ns supply ramp | within +-1 (project row) | 0 | 0 | 0 | LSB | startup_fast, 4 corners | extracted |
+| worst error of the first three codes, RST_N released 1.485 us after CLK starts | within +-1 (project row) | 0 | 0 | 0 | LSB | startup_clock, 4 corners | extracted |
 | worst code error, 4 inputs 0.25 LSB from major transitions | within +-1 | 0 | | 1 (2 of 20 samples) | LSB | mismatch, tt, 20 fixed seeds | extracted |
 | cycle-1 residue spread at +6.25 mV (review M1) | sigma <= 4 (project row) | | 3.77 (sigma) | | mV | mismatch, tt, 20 fixed seeds | extracted |
 | input-referred offset | | | 1.88 (sigma), mean +0.38 | | mV | mismatch, tt, 20 fixed seeds | extracted |
@@ -116,7 +118,7 @@ the logic's RTL in Icarus under ngspice's d_cosim, not the flow's gate-level net
 flow bench builds from the same RTL.
 
 The planted faults are patches in tests/faults/, each a deliberate test bug. In the CI run of
-9581e38, cc_wrong_node failed s2_opamp_pm_phi1 (-19.2 to -16.8 deg), c2_one_unit_larger failed
+1ac6135, cc_wrong_node failed s2_opamp_pm_phi1 (-19.2 to -16.8 deg), c2_one_unit_larger failed
 model_sndr (24.99 to 25.12 dB at the four corners), corrector_weight_shifted failed logic_bench
 (34 and 6 failed checks in the two benches that check codes) and array_via_missing failed lvs in
 signoff/core.toml.
@@ -130,7 +132,8 @@ signoff/core.toml.
   corners.
 - [docs/failures.md](docs/failures.md): design failures met, with cause and fix.
 - [docs/ci-budget.md](docs/ci-budget.md): CI's cost, bench by bench.
-- [docs/records/](docs/records/): the four recorded attempts on the cycle-1 residue spread.
+- [docs/records/](docs/records/): the four recorded attempts on the cycle-1 residue spread, and the
+  sweep of the reset hold.
 - [signoff/pending](signoff/pending): rows not met and parts not built yet (none at present).
 
 ## Layout

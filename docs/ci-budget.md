@@ -4,13 +4,12 @@ CI (`.ci/run`: the venv, pytest, then `signoff run` on every configuration in si
 finish within 120 minutes on a machine of 2 cores, 14,400 core-seconds, and the whole CI is held
 to 12,000 core-s. A core-second is a second of CPU time (user + sys).
 
-The budget is met with every analog block drawn. The last whole
-CI, of commit 9581e38, with the four drawn blocks extracted in every converter bench, their
-configurations, the offset-share rows, every fault, the model and the flow, took 6,268 core-s
-(16 min 30 s on 8 cores, about 52 min on 2). The CI before the blocks were drawn (6cbfd61) took
-5,810 core-s. The CI run of commit 2959e1d (the same GDS from the layout scripts' shared
-drawing helper, and these docs) gave every figure the same in 6,132 + 74 = 6,207 core-s
-(16 min 18 s), with the same verdicts.
+The budget is met with every analog block drawn and the reset-hold benches. The last whole CI, of
+commit 1ac6135, took 9,500 + 102 = 9,602 core-s (26 min 11 s on 8 cores, about 80 min on 2),
+against 12,000. The two reset-hold benches (startup_fast and startup_clock) add 1,096 core-s of it.
+The rest of that run took about 1.3 times as long as the same decks in the run of 9581e38 (6,268
+core-s), with the same figures at every corner, so on the machine as it was then the whole CI
+would be about 7,100 core-s.
 
 ## The measured runs
 
@@ -22,61 +21,66 @@ corrector fault and of the M1 row's records, and runs the same decks. Commit 2b4
 converter decks' step at 0.2 ns (below). Commit 6cbfd61 shares the tester and model benches'
 record reading and the logic benches' output checks, and runs the same decks. Commit 9581e38 has
 every analog block drawn and extracted, signoff/subadc.toml, clkgen.toml and bias.toml, the
-coupling rows and the offset shares (review M2). A run of commit bf998a6 before it failed one row,
+coupling rows and the offset shares (review M2). Commit 1ac6135 adds the reset-hold benches startup_fast and startup_clock
+at four corners each. A run of commit bf998a6 before it failed one row,
 r1_switch_settling, whose deck still named the comparator's schematic (6,042 + 72 = 6,114 core-s,
 16 min 1 s).
 
-| figure | commit 548eed9 | commit 65c971a | commit 40ff03b | commit 2b4b410 | commit 6cbfd61 | commit 9581e38 |
-|---|---|---|---|---|---|---|
-| wall time | 19 min 37 s (744 % of one core) | 18 min 52 s (627 %) | 18 min 49 s (615 %) | 13 min 29 s (598 %) | 16 min 14 s (596 %) | 16 min 30 s (633 %) |
-| CPU time, user + sys | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = 7,101 core-s | 6,875 + 81 = 6,956 core-s | 4,783 + 57 = 4,840 core-s | 5,743 + 67 = 5,810 core-s | 6,195 + 73 = **6,268 core-s** |
-| verdicts | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply) | core PASS, midrac OPEN (only m1_residue_sigma, pending and out of reach), faults 3 of 3 | the same as 40ff03b | the same as 40ff03b | PASS on midrac, core, subadc, clkgen and bias; faults 4 of 4; pending empty |
-| on 2 cores (CPU time / 2) | ~73 min | ~59 min | ~58 min | ~40 min | ~48 min | ~52 min |
+| figure | commit 548eed9 | commit 65c971a | commit 40ff03b | commit 2b4b410 | commit 6cbfd61 | commit 9581e38 | commit 1ac6135 |
+|---|---|---|---|---|---|---|---|
+| wall time | 19 min 37 s (744 % of one core) | 18 min 52 s (627 %) | 18 min 49 s (615 %) | 13 min 29 s (598 %) | 16 min 14 s (596 %) | 16 min 30 s (633 %) | 26 min 11 s (611 %) |
+| CPU time, user + sys | 8,681 + 76 = 8,757 core-s | 7,018 + 83 = 7,101 core-s | 6,875 + 81 = 6,956 core-s | 4,783 + 57 = 4,840 core-s | 5,743 + 67 = 5,810 core-s | 6,195 + 73 = 6,268 core-s | 9,500 + 102 = **9,602 core-s** |
+| verdicts | core PASS, midrac OPEN | core PASS, midrac FAIL (the corrector fault's patch did not apply) | core PASS, midrac OPEN (only m1_residue_sigma, pending and out of reach), faults 3 of 3 | the same as 40ff03b | the same as 40ff03b | PASS on midrac, core, subadc, clkgen and bias; faults 4 of 4; pending empty | the same as 9581e38 |
+| on 2 cores (CPU time / 2) | ~73 min | ~59 min | ~58 min | ~40 min | ~48 min | ~52 min | ~80 min |
 
 The CPU time of a deck depends on the machine's state as well as on the deck: the runs of
 2b4b410 and 6cbfd61 ran the same decks, with the same figures, in 4,840 and 5,810 core-s, so a
 figure here is good to about 20 %.
 
-## Cost per bench in the last run, of commit 9581e38
+## Cost per bench in the last run, of commit 1ac6135
 
 Each row is the sum over a bench's runs of each run's time from its deck to its log's last write
 (`python3 -m midrac.cicost build/signoff/midrac/spec build/signoff/core/spec
 build/signoff/subadc/spec build/signoff/clkgen/spec build/signoff/bias/spec` in the CI clone).
 Every simulation is one ngspice thread, so this is the run's CPU time within a few per cent. The
 flow runs on two threads, so its line is wall time (its CPU time is about 1.5 times that). The
-runs add up to 6,071 s against the 6,268 core-s of the whole CI, which also holds the venv,
+runs add up to 9,075 s against the 9,602 core-s of the whole CI, which also holds the venv,
 pytest, the layouts' build, DRC, LVS and the faults. clkgen_edges and bias_op run in both
 signoff/midrac.toml and their blocks' own configurations, and core_residue counts its 20 samples.
 
-| bench | runs | core-s a run | core-s | in the run of 6cbfd61 | netlist |
+| bench | runs | core-s a run | core-s | in the run of 9581e38 | netlist |
 |---|---|---|---|---|---|
-| mismatch | 20 samples at tt | 59 | 1,181 | 1,015 | every analog block extracted |
-| convert | 4 | 201 | 806 | 758 | every analog block extracted |
-| startup | 4 | 170 | 679 | 611 | every analog block extracted |
-| tester | 4 | 164 | 655 | 625 | every analog block extracted |
-| stability | 4 | 95 | 382 | 386 | every analog block extracted |
-| convert_6msps | 4 | 91 | 363 | 373 | every analog block extracted |
-| residue | 4 | 83 | 332 | 356 | every analog block extracted |
-| comp_timing | 3 (tt, ss_cold, ff_cold) | 109 | 328 | 380 | sub-ADC and clock generator extracted |
-| model | 4 | 70 | 279 | 268 | every analog block extracted, then the model |
-| core_residue (signoff/core.toml) | 4 corners and 20 samples | 8 | 200 | 49 | extracted core |
-| clkgen_edges (midrac.toml and clkgen.toml) | 8 | 21 | 170 | 101 | extracted clock generator |
-| subadc_threshold (signoff/subadc.toml) | 4 | 39 | 157 | | extracted sub-ADC |
-| mdac_ideal | 4 | 39 | 155 | 147 | schematic |
-| opamp_settle | 4 | 28 | 111 | 142 | schematic, extracted bias |
-| opamp_ac | 5 corners and 20 samples | 4 | 102 | 27 | schematic, extracted bias |
-| flow | 1 | 71 (wall) | 71 | 91 | routed logic |
-| logic_if | 4 | 11 | 43 | 53 | schematic |
-| ron_sweep | 2 | 17 | 34 | | schematic MDAC and CMFB, extracted sub-ADC |
-| mdac_offset | 20 samples | 1 | 17 | | schematic |
-| opamp_noise, bias_op (both configurations), logic, coupling | 4, 8, 1, 2 | | 6 | 12 | extracted core and bias, Icarus, extractions |
-| **all runs** | 162 | | **6,071** | 5,395 | |
+| mismatch | 20 samples at tt | 65 | 1,304 | 1,181 | every analog block extracted |
+| convert | 4 | 291 | 1,166 | 806 | every analog block extracted |
+| startup | 4 | 227 | 909 | 679 | every analog block extracted |
+| tester | 4 | 186 | 745 | 655 | every analog block extracted |
+| stability | 4 | 147 | 587 | 382 | every analog block extracted |
+| startup_fast | 4 | 146 | 583 | | every analog block extracted |
+| startup_clock | 4 | 128 | 513 | | every analog block extracted |
+| convert_6msps | 4 | 124 | 495 | 363 | every analog block extracted |
+| residue | 4 | 122 | 487 | 332 | every analog block extracted |
+| comp_timing | 3 (tt, ss_cold, ff_cold) | 154 | 463 | 328 | sub-ADC and clock generator extracted |
+| model | 4 | 88 | 351 | 279 | every analog block extracted, then the model |
+| core_residue (signoff/core.toml) | 4 corners and 20 samples | 14 | 348 | 200 | extracted core |
+| clkgen_edges (midrac.toml and clkgen.toml) | 8 | 32 | 258 | 170 | extracted clock generator |
+| subadc_threshold (signoff/subadc.toml) | 4 | 61 | 246 | 157 | extracted sub-ADC |
+| mdac_ideal | 4 | 37 | 148 | 155 | schematic |
+| opamp_settle | 4 | 33 | 132 | 111 | schematic, extracted bias |
+| opamp_ac | 5 corners and 20 samples | 5 | 129 | 102 | schematic, extracted bias |
+| flow | 1 | 100 (wall) | 100 | 71 | routed logic |
+| logic_if | 4 | 15 | 60 | 43 | schematic |
+| ron_sweep | 2 | 15 | 29 | 34 | schematic MDAC and CMFB, extracted sub-ADC |
+| mdac_offset | 20 samples | 1 | 17 | 17 | schematic |
+| opamp_noise, bias_op (both configurations), logic, coupling | 4, 8, 1, 2 | | 7 | 6 | extracted core and bias, Icarus, extractions |
+| **all runs** | 170 | | **9,075** | 6,071 | |
 
-The faults took 112 s of wall time together (107 s in signoff/midrac.toml, 5 s in
-signoff/core.toml): c2_one_unit_larger rebuilds and re-extracts the drawn blocks and reruns the
-model bench at four corners, cc_wrong_node reruns opamp_ac at four corners, corrector_weight_shifted
-reruns the logic bench, and array_via_missing (signoff/core.toml) rebuilds the core's GDS and runs
-LVS.
+The benches common to both runs took 7,979 s against 6,071, 1.31 times as long, with the same
+figures at every corner (the datasheet's tables from both runs differ only in the two new rows),
+so the difference is the machine's state. The faults took 229 s of wall time together (220 s in
+signoff/midrac.toml, 9 s in signoff/core.toml): c2_one_unit_larger rebuilds and re-extracts the
+drawn blocks and reruns the model bench at four corners, cc_wrong_node reruns opamp_ac at four
+corners, corrector_weight_shifted reruns the logic bench, and array_via_missing
+(signoff/core.toml) rebuilds the core's GDS and runs LVS.
 
 ## The same decks with the core on its schematic
 
@@ -208,7 +212,8 @@ flow stops after its final report and writes no GDS, which nothing reads.
 
 ## Planned
 
-The whole CI of 9581e38, 6,268 core-s, holds every part of the specification with every analog
-block drawn. The largest items are the mismatch row (20 samples of the whole converter on the
-extraction, review S6) and the converter decks at four corners. About 5,700 core-s of the 12,000
-are left for further rows.
+The whole CI of 1ac6135, 9,602 core-s, holds every part of the specification with every analog
+block drawn, and the reset-hold rows. The largest items are the mismatch row (20 samples of the
+whole converter on the extraction, review S6) and the converter decks at four corners. About
+2,400 core-s of the 12,000 are left at that run's machine speed, and about 4,900 at the speed of
+the run of 9581e38.
