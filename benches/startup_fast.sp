@@ -7,6 +7,7 @@
 .include $ROOT/analog/midrac.spice
 
 *** Options
+* reltol 2e-3, as in the other converter decks (its proof in docs/ci-budget.md)
 .option method=gear klu reltol=2e-3
 
 *** Parameters
@@ -41,6 +42,7 @@ VD vd_src 0 pwl(0 0.1234
 
 .control
 set num_threads=1
+* trtol back to 7 under XSPICE and a 0.2 ns step cap, as in the other converter decks
 set xtrtol=7
 tran 0.1n $&tstop 0 0.2n uic
 * output common mode when RST_N is released (the CMFB holds 0.8 V)
@@ -49,6 +51,7 @@ meas tran outn_rel find v(xdut.outn) at=$&trst
 let out_cm_rel_v = (outp_rel + outn_rel) / 2
 let hold_ns = ($&trst - $&tramp) * 1e9
 print out_cm_rel_v hold_ns
+* Record for midrac.convert
 let vind = v(vinp) - v(vinn)
 let p3 = v(xdut.xana.p3)
 let rst_n = v(rst_n)

@@ -58,8 +58,9 @@ right from 0.8 us (docs/records/reset_hold_sweep.md, commit ecbcc16).
 Every figure below is from one CI run, `.ci/run` on a clean clone of commit 1ac6135 on this
 project's 8-core machine. In that run `signoff run` ended SIGNOFF PASS on every configuration:
 signoff/midrac.toml (the converter's rows and the project's), and signoff/core.toml,
-subadc.toml, clkgen.toml and bias.toml (each drawn block). Every row was met, every planted fault
-was caught, and signoff/pending is empty. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
+subadc.toml, clkgen.toml and bias.toml (each drawn block). Every row was met and every planted
+fault was caught. signoff/pending holds no unmet row, only the power-down and rate-scaled modes,
+which are not built yet. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
 ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Min and max are over the corners or the 20
 mismatch samples, and typ is tt.
 
@@ -134,7 +135,8 @@ signoff/core.toml.
 - [docs/ci-budget.md](docs/ci-budget.md): CI's cost, bench by bench.
 - [docs/records/](docs/records/): the four recorded attempts on the cycle-1 residue spread, and the
   sweep of the reset hold.
-- [signoff/pending](signoff/pending): rows not met and parts not built yet (none at present).
+- [signoff/pending](signoff/pending): rows not met and parts not built yet (no row is unmet; the
+  power-down and rate-scaled modes are not built).
 
 ## Layout
 

@@ -5,15 +5,16 @@ review of the plan (I1, I2), each with the test or run that shows it in this pro
 the corner. Rows marked "signoff row" are rows of signoff/midrac.toml (or of a drawn block's
 configuration, where named), judged by `signoff run` in CI at the corners named there; the figures
 below name the run that made them. Rows R1..R9, I1 and I2 were first shown on the schematic. Since
-every analog block is drawn, every converter bench (convert, convert_6msps, startup, startup_fast, startup_clock, mismatch,
-residue, stability, tester, model) and the noise estimate (opamp_noise) simulate the core, sub-ADC,
-clock generator and bias from their extractions, and so do the block benches of those blocks
-(comp_timing, clkgen_edges, bias_op, and the comparators' switches in ron_sweep). The op-amp, CMFB
-and MDAC benches (opamp_ac, opamp_settle, mdac_ideal, mdac_offset, the MDAC and CMFB switches of
-ron_sweep) and logic_if run on their schematics. The tables below add the reviews of the corners,
-the mismatch margin, CI cost and the drawn core (C1, M1, C2, S1..S8), and of the drawn blocks
-(D1, L1, M2), and the reset hold (H1). No row is open on signoff/pending. The power-down and rate-scaled modes (D2..D7) are
-not built yet, and their rows are listed as open in the last table.
+every analog block is drawn, every converter bench (convert, convert_6msps, startup, startup_fast,
+startup_clock, mismatch, residue, stability, tester, model) and the noise estimate (opamp_noise)
+simulate the core, sub-ADC, clock generator and bias from their extractions, and so do the block
+benches of those blocks (comp_timing, clkgen_edges, bias_op, and the comparators' switches in
+ron_sweep). The op-amp, CMFB and MDAC benches (opamp_ac, opamp_settle, mdac_ideal, mdac_offset,
+the MDAC and CMFB switches of ron_sweep) and logic_if run on their schematics. The tables below add
+the reviews of the corners, the mismatch margin, CI cost and the drawn core (C1, M1, C2, S1..S8),
+of the drawn blocks (D1, L1, M2), and the reset hold (H1). No row is unmet. The power-down and
+rate-scaled modes (D2..D7) are not built yet: signoff/pending lists them, and their rows are open
+in the last table.
 
 | id | finding | test or run | result | corner |
 |---|---|---|---|---|
